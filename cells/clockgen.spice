@@ -1,0 +1,103 @@
+* clockgen: moire-trip's phases PH1E, PH1, PH2 and the comparator clock CMPCLK, from CLK and the
+* StrongARM's outputs (docs/design.md, "Signals" and "One clock cycle").
+*
+*   DONE = OUTP OR OUTN                  (NOR2 + inverter; OUTP and OUTN see identical gates)
+*   E  = NOR(CLK, EB), EB = NOR(DONE, E) (cleared while CLK is high, set by the decision)
+*   PH2 is requested while E = 0; PH1E/PH1 while E = 1, through a non-overlapping generator:
+*     N1 = NOR(EB, FB2) -> N1B -> PH1E;   PH1 = OR(PH1E, Y)     (branch 1)
+*     N2 = NOR(E, FB1)  -> P2B -> PH2                           (branch 2)
+*   with three one-sided delays (each delays one edge only, the other edge passes in < 1 ns):
+*     D1: PH1E falls -> Y falls       sets PH1E-fall to PH1-fall
+*     D2: PH1 falls  -> FB1 falls     sets PH1-fall to PH2-rise (covers the bootstrap's turn-off)
+*     D3: PH2 falls  -> FB2 falls     sets PH2-fall to PH1E-rise (PH1 rises one NOR later)
+*   CMPCLK = NOR(CLK, PH1), buffered: rises at CLK's fall, falls when PH1 rises after the decision.
+*
+* Each delay is two stages and draws no static current (design-review finding DR6):
+*   stage a: inverter with a long, minimum-width PMOS (slow rise, fast fall);
+*   stage b: NMOS pull-down (fast), pull-up = a minimum PMOS gated by the inverse of the delay's
+*            input in series with a long PMOS gated by a. The long PMOS's gate is a's load
+*            capacitance; the gated PMOS is off while a rises slowly, so b has no crowbar path,
+*            and b's fall is a sharp edge into the next NOR. b rises slowly (through its long
+*            PMOS) only on the other edge, when that NOR's other input already holds it low.
+* The delay of a stage pair goes as La*Lb (current 1/La, load Lb): to lengthen the PH1-to-PH2
+* gap, raise l of XA2P and XB2P2 together (D2); D1 and D3 likewise (XA1P/XB1P2, XA3P/XB3P2).
+* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
+.subckt clockgen VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK
+
+*** DONE = OUTP OR OUTN; each output sees one nfet and one pfet gate of the same size
+XDNA DONEB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: light load on the comparator
+XDNB DONEB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDNA
+XDPA dd1 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDPB
+XDPB DONEB OUTN dd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDPA
+XDIN DONE DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
+XDIP DONE DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
+
+*** E latch: E = NOR(CLK, EB), EB = NOR(DONE, E)
+XEN1 E CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: clears E while CLK is high
+XEN2 E EB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+XEP1 e1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: E drives two NOR inputs
+XEP2 E EB e1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+XBN1 EB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: DONE sets E through EB
+XBN2 EB E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+XBP1 e2 DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: EB drives two NOR inputs
+XBP2 EB E e2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+
+*** branch 1: N1 = NOR(EB, FB2); PH1E = buffered N1
+XN1N1 N1 EB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: N1 drives one inverter
+XN1N2 N1 FB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XN1P1 n1m EB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum; off while FB2 rises slowly (EB = 1)
+XN1P2 N1 FB2 n1m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XN1BN N1B N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives the PH1E driver and one gate in D1
+XN1BP N1B N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: sharp rise into the PH1E driver's nfet
+XPEN PH1E N1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~30 fF (switches, wire, D1): sharp fall, the sampling instant
+XPEP PH1E N1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~30 fF: rise in < 1 ns at tt
+
+*** D1: PH1E falls -> a1 rises slowly -> Y falls
+XA1P a1 PH1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: ~2.5 uA charges a1 (~17 fF) slowly; sets D1 with XB1P2
+XA1N a1 PH1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a1
+XB1N Y a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of Y as a1 passes the threshold
+XB1P1 b1m N1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (N1B = 1) while a1 rises: no crowbar
+XB1P2 Y a1 b1m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: its gate is a1's load capacitance
+
+*** PH1 = OR(PH1E, Y): P1B = NOR(PH1E, Y), PH1 = NOT P1B
+XP1N1 P1B PH1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XP1N2 P1B Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XP1P1 p1m PH1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: the stack drives the PH1 driver; off while Y rises slowly
+XP1P2 P1B Y p1m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: as XP1P1
+XPH1N PH1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~50 fF (bootstrap, ctrl, switch, wire, D2, CMPCLK gate)
+XPH1P PH1 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; ~50 fF: edges < 1 ns at tt
+
+*** D2: PH1 falls -> a2 rises slowly -> FB1 falls (the PH1-to-PH2 gap)
+XA2P a2 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: sets D2 with XB2P2 (>= 5 ns at ff_hot)
+XA2N a2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a2
+XB2N FB1 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of FB1
+XB2P1 b2m P1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (P1B = 1) while a2 rises
+XB2P2 FB1 a2 b2m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a2's load capacitance
+
+*** branch 2: N2 = NOR(E, FB1); PH2 = buffered N2
+XN2N1 N2 E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XN2N2 N2 FB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XN2P1 n2m E VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum; off while FB1 rises slowly (E = 1)
+XN2P2 N2 FB1 n2m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XP2BN P2B N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives the PH2 driver and one gate in D3
+XP2BP P2B N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: sharp rise into the PH2 driver's nfet
+XPH2N PH2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~40 fF (switches, ctrl, wire, D3)
+XPH2P PH2 P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; ~40 fF: edges < 1 ns at tt
+
+*** D3: PH2 falls -> a3 rises slowly -> FB2 falls (the PH2-to-PH1E gap)
+XA3P a3 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: sets D3 with XB3P2
+XA3N a3 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a3
+XB3N FB2 a3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of FB2
+XB3P1 b3m P2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (P2B = 1) while a3 rises
+XB3P2 FB2 a3 b3m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a3's load capacitance
+
+*** CMPCLK = NOR(CLK, PH1), two inverters to the comparator's clock inverter (~10 fF)
+XC0N1 CK0 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC0N2 CK0 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC0P1 c0m CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC0P2 CK0 PH1 c0m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC1N CKB CK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC1P CKB CK0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XC2N CMPCLK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: the falling edge (reset) is not critical
+XC2P CMPCLK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: sharp rise starts the decision (~10 fF)
+.ends clockgen

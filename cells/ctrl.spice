@@ -1,0 +1,158 @@
+* ctrl: bottom-plate switch drives of moire-trip's array (docs/design.md, "Signals").
+*   GRk = PH2 AND TRIMk          (bottom plate of trim bit k to VREF)
+*   GNk = PH1 OR NOT TRIMk       (bottom plate of trim bit k to VREFN)
+*   GRH = PH2 AND HYS, GNH = PH1 OR NOT HYS, HYS = FLAG_L AND HYST_EN
+* FLAG_L is FLAG taken by a latch that is transparent while PH1 is high and holds through PH2:
+* FLAG changes at a decision near the end of PH2, and without the latch GRH would pulse for the
+* few ns left of PH2 after the decision. HYS therefore changes only inside PH1, where GRH = 0 and
+* GNH = 1 whatever HYS is, and it is steady from PH2's rise to the decision. TRIM and HYST_EN act
+* at once (a change during PH2 is used by that cycle's decision, docs/design.md).
+* Break-before-make inside each bit: GR is a NOR3 that includes GN, GN an AOI21 that includes GR,
+* so one of the pair rises only once the other is below the gate threshold, for any order of
+* input edges (PH1/PH2 or a TRIM/HYST_EN change during PH2).
+* Each output drives one NMOS switch gate (w=1 l=0.15) plus about 5 fF of wire (the wire is
+* estimated in cells/monitor.spice). No static current in any state.
+* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
+* All gates are minimum devices: nothing here is timing-critical beyond a few ns against the
+* >= 5 ns PH1-to-PH2 gap, and every switched gate and drain is charge drawn each cycle.
+.subckt ctrl VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
++ GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH
+
+*** shared clock inverters: PH1B feeds the seven GN gates and the FLAG latch, PH2B the seven GR
+*** gates; one inverter each instead of a NAND/NOR internal node per bit
+XP1BN PH1B PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~12 fF load, edges < 1 ns at ss_cold
+XP1BP PH1B PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x the nfet: even edges
+XP2BN PH2B PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~10 fF load
+XP2BP PH2B PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x the nfet: even edges
+
+*** FLAG latch: transparent while PH1 = 1, holds while PH1 = 0
+XLTN FLAG PH1 FLM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, nfet half
+XLTP FLAG PH1B FLM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, pfet half
+XLIN FLN FLM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: latch inverter
+XLIP FLN FLM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: latch inverter
+XLKN1 lkn FLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: keeper
+XLKN2 FLM PH1B lkn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeper enabled while PH1 = 0 only: FLAG never fights it
+XLKP1 lkp FLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: keeper
+XLKP2 FLM PH1 lkp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeper enabled while PH1 = 0 only
+
+*** HYS = FLAG_L AND HYST_EN (HYSB a NAND2, HYS its inverse); changes only inside PH1
+XHBN1 HYSB FLM hbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHBN2 hbn HYST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHBP1 HYSB FLM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHBP2 HYSB HYST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHN HYS HYSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHP HYS HYSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+
+*** static inverses of the trim bits (TRIM is static: these draw nothing per cycle)
+XT5N T5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT5P T5B TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT4N T4B TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT4P T4B TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT3N T3B TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT3P T3B TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT2N T2B TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT2P T2B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT1N T1B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT1P T1B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT0N T0B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+XT0P T0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static
+
+*** one bit pair per trim bit and one for HYS, each:
+***   GRk = NOR3(PH2B, TkB, GNk)            nfets in parallel, pfets in series (PH2B nearest VDD)
+***   GNk = AOI21(PH1B AND TRIMk ; GRk)     (PH1B series TRIMk) || GRk down; (PH1B || TRIMk) series GRk up
+*** bit 5
+XR5N1 GR5 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~7 fF load falls in < 0.5 ns at ss_cold
+XR5N2 GR5 T5B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: static input
+XR5N3 GR5 GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: holds GR low while GN is high
+XR5P1 r5a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: the 3-high stack rises in ~2 ns at ss_cold, well inside the 500 ns PH2
+XR5P2 r5b T5B r5a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: stack
+XR5P3 GR5 GN5 r5b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: GR rises only once GN is low
+XN5N1 n5a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: 2-high stack pulls GN down in < 1 ns at ss_cold
+XN5N2 GN5 TRIM5 n5a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: stack
+XN5N3 GN5 GR5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: holds GN low while GR is high
+XN5P1 n5b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: pull-up when PH1 = 1
+XN5P2 n5b TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: pull-up when TRIM5 = 0
+XN5P3 GN5 GR5 n5b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: GN rises only once GR is low
+*** bit 4 (as bit 5)
+XR4N1 GR4 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XR4N2 GR4 T4B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XR4N3 GR4 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XR4P1 r4a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XR4P2 r4b T4B r4a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XR4P3 GR4 GN4 r4b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XN4N1 n4a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XN4N2 GN4 TRIM4 n4a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XN4N3 GN4 GR4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XN4P1 n4b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XN4P2 n4b TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XN4P3 GN4 GR4 n4b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+*** bit 3 (as bit 5)
+XR3N1 GR3 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XR3N2 GR3 T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XR3N3 GR3 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XR3P1 r3a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XR3P2 r3b T3B r3a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XR3P3 GR3 GN3 r3b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XN3N1 n3a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XN3N2 GN3 TRIM3 n3a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XN3N3 GN3 GR3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XN3P1 n3b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XN3P2 n3b TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XN3P3 GN3 GR3 n3b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+*** bit 2 (as bit 5)
+XR2N1 GR2 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XR2N2 GR2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XR2N3 GR2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XR2P1 r2a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XR2P2 r2b T2B r2a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XR2P3 GR2 GN2 r2b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XN2N1 n2a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XN2N2 GN2 TRIM2 n2a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XN2N3 GN2 GR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XN2P1 n2b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XN2P2 n2b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XN2P3 GN2 GR2 n2b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+*** bit 1 (as bit 5)
+XR1N1 GR1 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XR1N2 GR1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XR1N3 GR1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XR1P1 r1a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XR1P2 r1b T1B r1a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XR1P3 GR1 GN1 r1b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XN1N1 n1a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XN1N2 GN1 TRIM1 n1a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XN1N3 GN1 GR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XN1P1 n1b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XN1P2 n1b TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XN1P3 GN1 GR1 n1b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+*** bit 0 (as bit 5)
+XR0N1 GR0 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XR0N2 GR0 T0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XR0N3 GR0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XR0P1 r0a PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XR0P2 r0b T0B r0a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XR0P3 GR0 GN0 r0b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XN0N1 n0a PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XN0N2 GN0 TRIM0 n0a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XN0N3 GN0 GR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XN0P1 n0b PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XN0P2 n0b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XN0P3 GN0 GR0 n0b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+*** HYS pair (as bit 5, with HYSB for TkB and HYS for TRIMk)
+XRHN1 GRH PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N1
+XRHN2 GRH HYSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N2
+XRHN3 GRH GNH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5N3
+XRHP1 rha PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P1
+XRHP2 rhb HYSB rha VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P2
+XRHP3 GRH GNH rhb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XR5P3
+XNHN1 nha PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N1
+XNHN2 GNH HYS nha VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N2
+XNHN3 GNH GRH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5N3
+XNHP1 nhb PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P1
+XNHP2 nhb HYS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P2
+XNHP3 GNH GRH nhb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XN5P3
+
+*** wires inside the cell (the outputs' wires to the array are in cells/monitor.spice)
+CWPH1B PH1B VSS 2f ; estimate: PH1B runs past the seven GN gates and the latch, ~20 um of met1
+CWPH2B PH2B VSS 2f ; estimate: PH2B runs past the seven GR gates, ~20 um of met1
+.ends ctrl

@@ -1,0 +1,32 @@
+* moire-trip brown-out monitor, top level (`monitor`). It wires the leaves core, clockgen, ctrl and
+* srlatch; it is never listed as a cell. Benches .include this file and signoff supplies the leaves
+* (cells/core.spice, cells/clockgen.spice, cells/ctrl.spice, cells/srlatch.spice).
+* Ports (docs/design.md): VDD VSS supply, shared with the chip's logic; VREFN the quiet return of
+* VREF and VMON; VMON the monitored rail; VREF 0.6 V; CLK 1 MHz; TRIM5..TRIM0 the trim code, MSB
+* first; HYST_EN 1 in use; FLAG = 1 when VMON is below the active trip point.
+
+.subckt monitor VDD VSS VREFN VMON VREF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
+Xclk VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK clockgen
+Xctrl VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
++ GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH ctrl
+Xcore VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH
++ GN5 GN4 GN3 GN2 GN1 GN0 GNH OUTP OUTN core
+Xsr VDD VSS OUTP OUTN FLAG srlatch
+* estimated wire loads between the leaves
+CWOUTP OUTP VSS 3f ; OUTP: comparator to the SR latch and the DONE gate, about 30 um
+CWOUTN OUTN VSS 3f ; OUTN: matched to OUTP
+CWGR GR5 VSS 5f ; ctrl to the array's trim switches: about 50 um each
+CWGR4 GR4 VSS 5f ; as GR5
+CWGR3 GR3 VSS 5f ; as GR5
+CWGR2 GR2 VSS 5f ; as GR5
+CWGR1 GR1 VSS 5f ; as GR5
+CWGR0 GR0 VSS 5f ; as GR5
+CWGRH GRH VSS 5f ; as GR5
+CWGN5 GN5 VSS 5f ; as GR5
+CWGN4 GN4 VSS 5f ; as GR5
+CWGN3 GN3 VSS 5f ; as GR5
+CWGN2 GN2 VSS 5f ; as GR5
+CWGN1 GN1 VSS 5f ; as GR5
+CWGN0 GN0 VSS 5f ; as GR5
+CWGNH GNH VSS 5f ; as GR5
+.ends monitor

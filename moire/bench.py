@@ -1,0 +1,253 @@
+"""The command benches that search (trim, hyst, latency, noise): the whole monitor in ngspice,
+one continuous transient, VMON and the tester's inputs changed between clock cycles.
+
+Run through signoff (`signoff sim signoff/monitor.toml hyst --corner tt`), which sets
+SIGNOFF_HEADER (models, temperature, vdd, seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR.
+Each prints its figures as `name = number` and exits non-zero when a simulation or a search fails.
+
+Cycle timing (docs/design.md): the sample is taken at CLK's rising edge r_k = tclk0 + k tclk, the
+decision at the falling edge f_k = r_k + tclk/2, and FLAG holds it from a few ns later. A step
+sets VMON mid-track (200 ns after the previous decision), changes TRIM at the tester's clock edge
+r_k, and reads FLAG 200 ns after f_k: the FLAG a tester reads at r_(k+1).
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+from . import ngspice, search
+
+TCLK0 = 0.25e-6
+READ_AFTER = 200e-9          # FLAG is read, and VMON changed, this long after a decision
+T_BRACKET = 0.080            # the trip search brackets T_nominal +/- 80 mV ...
+T_STEPS = 10                 # ... and halves it 10 times: 0.16 mV, well inside the 0.2 mV asked
+R_SPAN, R_STEPS = 0.080, 9   # release: T .. T + 80 mV in 9 halvings (0.16 mV)
+WARM = 3                     # cycles from power-up before the first step
+
+
+def trip_nominal(code):
+    """The array's ideal trip point, 0.6 V x (304 + code) / 168."""
+    return 0.6 * (304 + code) / 168
+
+
+def bits(code, vdd):
+    return {f"vtrim{k}": vdd * ((code >> k) & 1) for k in range(6)}
+
+
+class Monitor:
+    """The monitor in its fixture, stepped one decision at a time."""
+
+    def __init__(self, title, vdd=None, temp=None, tclk=1e-6, code=32, hyst=1, vmon=1.5, body="", cycles=400,
+                 ringing=False, ramp=False, saves=("v(flag)",), session=None):
+        self.vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+        self.tclk, self.k, self.code = tclk, 0, code
+        params = {"vdd": self.vdd, "trim_code": code, "hyst_en": hyst, "tclk": f"{tclk:.9e}",
+                  "tclk0": f"{TCLK0:.9e}", "ring_td": 0 if ringing else 1}
+        if ramp:  # VMON = VVMON + a fall at 1 V/ms from the time VRAMP_T0 holds (1 s: never)
+            body = (f"VVMON vmon_d 0 DC {vmon}\nBVMON_RAMP vmon_s vmon_d V = -1e3 * max(0, time - v(ramp_t0))\n"
+                    f"VRAMP_T0 ramp_t0 0 DC 1\n{body}")
+        else:
+            body = f"VVMON vmon_s 0 DC {vmon}\n{body}"
+        if temp is not None:
+            body += f"\n.temp {temp}"
+        deck = ngspice.deck(title, body, params, TCLK0 + cycles * tclk, step="10n", saves=saves)
+        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+        if session is None:
+            self.sim = ngspice.Session(deck, folder)
+        else:
+            self.sim = session
+            session.load(deck)
+        self.sim.run_until(self.fall(WARM - 1) + READ_AFTER)
+        self.k = WARM
+
+    def rise(self, k):
+        return TCLK0 + k * self.tclk
+
+    def fall(self, k):
+        return self.rise(k) + self.tclk / 2
+
+    def flag(self):
+        value = self.sim.last("v(flag)")
+        if 0.1 * self.vdd < value < 0.9 * self.vdd:
+            raise ngspice.SimulationError(f"FLAG is {value:.3f} V at {self.sim.time:.4g} s: neither 0 nor 1")
+        return value > self.vdd / 2
+
+    def set(self, vmon=None, hyst=None, source_values=None):
+        """Change VMON, HYST_EN or other sources now (mid-track)."""
+        if vmon is not None:
+            self.sim.alter("vvmon", vmon)
+        if hyst is not None:
+            self.sim.alter("vhyst", self.vdd * hyst)
+        for name, value in (source_values or {}).items():
+            self.sim.alter(name, value)
+
+    def step(self, vmon, code=None, hyst=None):
+        """One decision: VMON (and HYST_EN) now, TRIM at the next rising edge; FLAG after the decision."""
+        self.set(vmon, hyst)
+        if code is not None and code != self.code:
+            self.sim.run_until(self.rise(self.k))
+            for name, value in bits(code, self.vdd).items():
+                self.sim.alter(name, value)
+            self.code = code
+        self.sim.run_until(self.fall(self.k) + READ_AFTER)
+        self.k += 1
+        return self.flag()
+
+    def resync(self):
+        """After a free run, stop at the next read point, 200 ns after a decision."""
+        k = 0
+        while self.fall(k) + READ_AFTER <= self.sim.time:
+            k += 1
+        self.sim.run_until(self.fall(k) + READ_AFTER)
+        self.k = k + 1
+
+    def hold(self, vmon, cycles, hyst=None):
+        return [self.step(vmon, hyst=hyst) for _ in range(cycles)]
+
+    def set_code(self, code):
+        """A new code, applied now (mid-track), for searches at one code."""
+        for name, value in bits(code, self.vdd).items():
+            self.sim.alter(name, value)
+        self.code = code
+
+    def trip(self, code):
+        self.set_code(code)
+        centre = trip_nominal(code)
+        return search.find_trip(self.step, centre - T_BRACKET, centre + T_BRACKET, T_STEPS)
+
+    def release(self, trip):
+        return search.find_release(self.step, trip, R_SPAN, R_STEPS)
+
+
+def say(name, value):
+    if value is None or not math.isfinite(value):
+        raise ngspice.SimulationError(f"{name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# ---- the benches -----------------------------------------------------------------------------
+
+def hyst():
+    """Trip point T and release point R at codes 0, 32 and 63; the window R - T of each."""
+    mon = Monitor("hyst: trip and release points at codes 0, 32, 63", cycles=3 * 60 + WARM + 5)
+    for code in (0, 32, 63):
+        trip = mon.trip(code)
+        release = mon.release(trip)
+        say(f"trip_mv_code{code}", trip * 1e3)
+        say(f"release_mv_code{code}", release * 1e3)
+        say("window_mv", (release - trip) * 1e3)
+
+
+def trim():
+    """One mismatch sample: trimmed at 1.80 V, 27 C on the run's process, then its trip point at
+    the run's supply and temperature with that code. At 1.80 V and 27 C the untrimmed trip point
+    (code 32) is found first."""
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    at_trim = abs(vdd - 1.80) < 1e-9 and abs(temp - 27) < 1e-9
+    mon = Monitor("trim: search at 1.80 V, 27 C", vdd=1.80, temp=27, code=32, hyst=0, vmon=1.2,
+                  cycles=WARM + 2 * (T_STEPS + 2) + 6 + 5)
+    if at_trim:
+        say("untrimmed_trip_mv", mon.trip(32) * 1e3)
+    code = search.trim_search(mon.step)
+    say("trim_code", code)
+    if not at_trim:
+        mon = Monitor(f"trim: trip point at {vdd:g} V, {temp:g} C, code {code}", code=code, hyst=0, vmon=1.2,
+                      cycles=WARM + T_STEPS + 2 + 5, session=mon.sim)
+    trip = mon.trip(code)
+    say("trip_mv", trip * 1e3)
+    say("trip_error_mv", abs(trip - 1.20) * 1e3)
+
+
+def latency(phases=4, above=0.010, limit_cycles=4):
+    """Code 32, HYST_EN = 1. T first; then, at four phases of the clock, VMON two cycles at T + 50 mV
+    (FLAG = 0), then from T + 10 mV falling at 1 V/ms through T; the delay from VMON = T to FLAG's
+    rise. Starting the 1 V/ms fall 10 mV above T (not 50 mV) saves 40 cycles a phase; every decision
+    above T + 10 mV reads FLAG = 0 either way."""
+    slope = 1e3  # 1 V/ms
+    cycles = WARM + T_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
+    mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=32, hyst=0, cycles=cycles, ramp=True)
+    trip = mon.trip(32)
+    say("trip_mv", trip * 1e3)
+    worst = 0.0
+    for phase in range(phases):
+        flags = mon.hold(trip + 0.050, 2, hyst=1)
+        if any(flags[1:]):
+            raise search.SearchError(f"FLAG did not clear at T + 50 mV: {flags}")
+        k = mon.k + int(round(above / slope / mon.tclk))
+        crossing = mon.rise(k) - 5e-9 + phase * mon.tclk / 4
+        mon.set(vmon=trip + above, source_values={"vramp_t0": crossing - above / slope})
+        mon.sim.run_until(crossing + limit_cycles * mon.tclk)
+        time, flag = mon.sim.vector("time"), mon.sim.vector("v(flag)")
+        rises = [t for t, v in zip(time, flag) if t > crossing - 2 * mon.tclk and v > mon.vdd / 2]
+        if not rises:
+            raise search.SearchError(f"FLAG did not rise within {limit_cycles} cycles of the crossing")
+        delay = rises[0] - crossing
+        if delay < 0:
+            raise search.SearchError(f"FLAG rose {-delay * 1e9:.0f} ns before VMON reached T")
+        say(f"flag_delay_us_phase{phase}", delay * 1e6)
+        worst = max(worst, delay)
+        mon.set(source_values={"vramp_t0": 1})
+        mon.resync()
+    say("flag_delay_us", worst * 1e6)
+
+
+def noise(runs=20, margin=0.015, noise_at_x=None):
+    """Code 32. T and R first, with quiet supplies; then the ringing (150 mVpp on VDD, 50 mVpp on VSS,
+    100 MHz, 1 ns edges) starts and stays. Four runs of 20 cycles (architecture, "Active trip point"):
+    A: FLAG 0, VMON = T + 15 mV, 20 safe decisions; B: HYST_EN = 0, VMON = T - 15 mV, 20 unsafe;
+    C: FLAG 1 (entered from below), VMON = R - 15 mV, 20 unsafe; D: FLAG 1, VMON = R + 15 mV, the
+    first decision releases and 19 stay safe. The four runs are made with VSS ringing in phase with
+    VDD and again in antiphase (review case: a current pulse of the shared logic moves them apart).
+    The clock runs at 1 MHz x (1 - 1/2000), so each edge meets every phase of the ringing in 0.5 ns
+    steps over 20 cycles. ngspice's transient is noiseless: a seeded trrandom source coupled onto X
+    adds the estimated thermal noise (an estimate, see docs/noise.md)."""
+    sigma_x = NOISE_AT_X if noise_at_x is None else noise_at_x
+    c_x, c_couple = 1.6e-12, 1e-15
+    step_sigma = sigma_x * c_x / (c_couple * math.sqrt(2))  # X moves by c/C_X times the step of two draws
+    tclk = 1e-6 / (1 - 1 / 2000)
+    body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
+            f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n")
+    cycles = WARM + (T_STEPS + 2) + 3 * (R_STEPS + 2) + 2 * (4 + 4 * runs) + 5
+    mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=32, hyst=0, cycles=cycles, body=body,
+                  ringing=True)
+    trip = mon.trip(32)
+    release = mon.release(trip)
+    say("trip_mv", trip * 1e3)
+    say("release_mv", release * 1e3)
+    total = 0
+    for sign, phase in ((1, "inphase"), (-1, "antiphase")):
+        mon.set(source_values={"vring_en": 1, "vss_phase": sign})
+        if mon.hold(trip + 0.080, 2, hyst=1)[-1]:
+            raise search.SearchError("FLAG did not clear at T + 80 mV before run A")
+        wrong = {"a": sum(mon.hold(trip + margin, runs, hyst=1)),
+                 "b": sum(not flag for flag in mon.hold(trip - margin, runs, hyst=0))}
+        if not mon.hold(trip - 0.060, 2, hyst=1)[-1]:
+            raise search.SearchError("FLAG did not set at T - 60 mV before run C")
+        wrong["c"] = sum(not flag for flag in mon.hold(release - margin, runs, hyst=1))
+        wrong["d"] = sum(mon.hold(release + margin, runs, hyst=1))
+        for run, count in wrong.items():
+            say(f"false_{run}_{phase}", count)
+        total += sum(wrong.values())
+    say("false_decisions", total)
+
+
+# Input-referred thermal noise at X, rms: the StrongARM's (a .noise estimate) and kT/C of X and Y.
+NOISE_AT_X = 0.4e-3
+
+
+def main(argv):
+    benches = {"hyst": hyst, "trim": trim, "latency": latency, "noise": noise}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m moire.bench {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]]()
+    except (ngspice.SimulationError, search.SearchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,141 @@
+"""One ngspice session in this process, through the shared library, for benches that decide
+their next step from the last decision (searches): run to a time, read a node, alter a source,
+run on. The transient is one continuous run; nothing is restarted between steps.
+
+Any error that ngspice prints, a failed load, or a run that ends before the time asked for raises
+SimulationError: a search built on a broken simulation must not print a figure.
+"""
+
+import ctypes
+import ctypes.util
+import os
+import pathlib
+import re
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"could not find a valid modelname|Too (few|many) parameters for subcircuit", re.I)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or did not reach the time that a step needs."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Session:
+    """A circuit loaded into libngspice. Only one can live in a process (the library is global)."""
+
+    _live = False
+
+    def __init__(self, deck, folder, log_name="ngspice.log"):
+        if Session._live:
+            raise SimulationError("one ngspice session per process")
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.log = open(self.folder / log_name, "w")
+        self.lines, self.errors, self.exited = [], [], None
+        name = ctypes.util.find_library("ngspice") or "libngspice.so"
+        try:
+            self.lib = ctypes.CDLL(name)
+        except OSError as error:
+            raise SimulationError(f"libngspice can't be loaded: {error}") from None
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._callbacks = [_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit), _BACKGROUND(lambda *_: 0)]
+        self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
+                              self._callbacks[3], None)
+        Session._live = True
+        self.command("set num_threads=1")
+        self.loads = 0
+        self.load(deck)
+
+    def load(self, deck):
+        """Load a circuit (a second one replaces the first as the one that runs)."""
+        self.loads += 1
+        self.path = self.folder / f"deck{self.loads}.sp"
+        self.path.write_text(deck)
+        self.command(f"source {self.path}")
+        self.time = 0.0
+        self.started = False
+
+    def _print(self, text, _id, _user):
+        line = text.decode(errors="replace")
+        line = re.sub(r"^std(out|err) ", "", line)
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        if ERROR.search(line):
+            self.errors.append(line.strip())
+        return 0
+
+    def _exit(self, status, _unload, _quit, _id, _user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        self.log.write(f"> {text}\n")
+        self.lib.ngSpice_Command(text.encode())
+        self.log.flush()
+        if self.errors:
+            raise SimulationError(f"ngspice: {self.errors[0]} (after '{text}'; see {self.log.name})")
+        if self.exited is not None:
+            raise SimulationError(f"ngspice quit with status {self.exited} (after '{text}')")
+
+    def run_until(self, when):
+        """Advance the transient (started on the first call) to just past `when` seconds."""
+        if when <= self.time:
+            raise SimulationError(f"asked to run to {when:.6g} s, but the run is at {self.time:.6g} s")
+        self.command("delete all")
+        self.command(f"stop when time > {when:.9e}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        reached = self.last("time")
+        if reached < when:
+            raise SimulationError(f"the transient stopped at {reached:.6g} s before {when:.6g} s (see {self.log.name})")
+        self.time = reached
+
+    def alter(self, source, value):
+        """Set a DC source's value; it applies from the present time point on."""
+        self.command(f"alter {source} dc = {value:.9g}")
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimulationError(f"ngspice has no vector {name}")
+        data = info.contents
+        if not data.v_realdata or data.v_length < 1:
+            raise SimulationError(f"the vector {name} is empty")
+        return [data.v_realdata[n] for n in range(data.v_length)]
+
+    def last(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
+            raise SimulationError(f"ngspice has no value of {name}")
+        return info.contents.v_realdata[info.contents.v_length - 1]
+
+    def close(self):
+        self.log.close()
+
+
+def deck(title, body, params, tstop, step="0.5n", saves=()):
+    """A deck for a command bench: signoff's header and netlist, the fixture, the bench's body."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run this bench through signoff")
+    root = pathlib.Path(__file__).resolve().parent.parent
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{root / "benches" / "fixture.spice"}"', body]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [".save " + " ".join(saves)] if saves else []
+    lines += [f".tran {step} {tstop:.9e}", ".end", ""]
+    return "\n".join(lines)

@@ -1,0 +1,78 @@
+"""The project's search procedures, as the architecture reads the specification ("Reading of the
+specification"). Each works on a `step` function: step(vmon, code=None, hyst=None) sets VMON (and
+the trim code and HYST_EN where given) before the next sample, lets one decision happen, and
+returns FLAG after it (True = VMON below the active trip point). The transistor benches give a
+step that runs ngspice one clock cycle; the tests give stand-ins with a known answer.
+
+Design-review finding DR2: FLAG's state carries from one step to the next. With HYST_EN = 1 a
+step inside the window reads the previous state, so
+- the trip point T is searched with HYST_EN = 0, where every decision stands alone (with FLAG = 0,
+  HYS = 0, so T is the same with HYST_EN = 1);
+- each step of the release-point search first holds VMON at least 60 mV below T for two cycles
+  (FLAG = 1), then steps to the level; a release there means the level is above R.
+"""
+
+
+class SearchError(RuntimeError):
+    """The search could not stand: its bracket does not hold the point, or an entry failed."""
+
+
+def find_trip(step, lo, hi, steps):
+    """T, the VMON level at which FLAG rises on a falling VMON, by bisection with HYST_EN = 0.
+
+    lo must read FLAG = 1 and hi FLAG = 0; both are tried first, so a bracket that misses T fails.
+    Returns the middle of the last bracket: its width is (hi - lo) / 2**steps.
+    """
+    if not lo < hi:
+        raise SearchError(f"empty bracket {lo!r} .. {hi!r}")
+    if not step(lo, hyst=0):
+        raise SearchError(f"VMON = {lo:.5f} V reads FLAG = 0: the trip point is below the bracket")
+    if step(hi, hyst=0):
+        raise SearchError(f"VMON = {hi:.5f} V reads FLAG = 1: the trip point is above the bracket")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if step(mid, hyst=0):
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def released(step, level, trip, below=0.060, entry=2):
+    """Whether FLAG releases at `level`, entered from FLAG = 1 (`entry` cycles at trip - below)."""
+    for _ in range(entry):
+        flag = step(trip - below, hyst=1)
+    if not flag:
+        raise SearchError(f"FLAG stayed 0 at {trip - below:.5f} V, {below * 1e3:.0f} mV below the trip point")
+    return not step(level, hyst=1)
+
+
+def find_release(step, trip, span, steps, below=0.060, entry=2):
+    """R, the VMON level at which FLAG falls on a rising VMON, with HYST_EN = 1.
+
+    The bracket is trip .. trip + span: trip must hold FLAG and trip + span must release it.
+    """
+    lo, hi = trip, trip + span
+    if released(step, lo, trip, below, entry):
+        raise SearchError(f"FLAG released at the trip point {lo:.5f} V: no hysteresis")
+    if not released(step, hi, trip, below, entry):
+        raise SearchError(f"FLAG held at {hi:.5f} V: the release point is above the bracket")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if released(step, mid, trip, below, entry):
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
+def trim_search(step, vmon=1.20, bits=6):
+    """The tester's trim: VMON held at 1.20 V, HYST_EN = 0, the code set MSB first, each bit kept
+    where FLAG stays 0 (the trip point, which rises with the code, is then still below VMON).
+    The result's trip point lies within one LSB below VMON."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if not step(vmon, code=trial, hyst=0):
+            code = trial
+    return code

@@ -1,0 +1,221 @@
+"""Figures read off waveforms that a deck wrote with `wrdata` (columns: time, value, time, value...).
+
+    python3 -m moire.waves ramp   # after benches/ramp.sp: cycle_ok, trip_mv, release_mv
+    python3 -m moire.waves boot   # after benches/boot.sp: drive_min_v and the drive at each VMON
+    python3 -m moire.waves soa    # after benches/soa.sp: the worst device's margin
+
+Each reads $SIGNOFF_DIR and prints `name = number`; a missing, short or garbled file raises.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+TCLK0, TCLK = 0.25e-6, 1e-6   # the fixture's clock: first rising edge, period
+
+
+class WaveError(RuntimeError):
+    """The waveform file is missing, garbled, or does not hold what the measure needs."""
+
+
+def read(path, names):
+    """{name: (time, values)} from a wrdata file of len(names) vectors."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveError(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise WaveError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows; expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path} holds a value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: (data[:, 2 * n], data[:, 2 * n + 1]) for n, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge):
+    """Times where value crosses level, rising (edge = +1) or falling (edge = -1), interpolated."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[(value[index + 1] > value[index]) == (edge > 0)]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ramp_cycle(time, flag, vmon, vdd, start, turn, tclk0=TCLK0, tclk=TCLK, edge_ns=10):
+    """Judge one fall-and-rise ramp of VMON (falling from `start` to `turn`, rising after it).
+
+    Returns (cycle_ok, trip, release): cycle_ok is 1 when FLAG rises exactly once while VMON falls,
+    falls exactly once while it rises, and otherwise stays within 10 % of its rail from `start` on.
+    trip and release are VMON at the sample (CLK's rising edge) whose decision moved FLAG; nan
+    where there is no such edge.
+    """
+    keep = time >= start
+    time, flag, vmon = time[keep], flag[keep], vmon[keep]
+    ups, downs = crossings(time, flag, vdd / 2, +1), crossings(time, flag, vdd / 2, -1)
+    ok = (len(ups) == 1 and len(downs) == 1 and ups[0] < turn <= downs[0])
+
+    def sample(when):
+        edge = tclk0 + np.floor((when - tclk0) / tclk) * tclk   # the last rising edge before the decision
+        return float(np.interp(edge, time, vmon))
+
+    trip = sample(ups[0]) if len(ups) == 1 else float("nan")
+    release = sample(downs[0]) if len(downs) == 1 else float("nan")
+    if ok:
+        expected = np.where((time > ups[0]) & (time < downs[0]), vdd, 0.0)
+        near = np.zeros(len(time), bool)
+        for edge in (ups[0], downs[0]):
+            near |= np.abs(time - edge) < edge_ns * 1e-9
+        ok = bool(np.all(np.abs(flag - expected)[~near] <= 0.1 * vdd))
+    return int(ok), trip, release
+
+
+def track_windows(time, ph1, ph1e, vdd, settle=20e-9):
+    """(start, end) of each track phase: from PH1's rise + settle to PH1E's fall (the sample)."""
+    rises, falls = crossings(time, ph1, vdd / 2, +1), crossings(time, ph1e, vdd / 2, -1)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise + settle, later[0]))
+    return windows
+
+
+def least_in(time, value, windows):
+    """The least value over the windows, and the window's start where it occurs."""
+    best, where = np.inf, None
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if not np.any(inside):
+            raise WaveError(f"no time point between {start:.4g} and {end:.4g} s")
+        low = value[inside].min()
+        if low < best:
+            best, where = low, start
+    if where is None:
+        raise WaveError("no track window in the waveform")
+    return float(best), where
+
+
+# ---- SOA of the bootstrap devices ------------------------------------------------------------
+
+# (name, kind, drain, gate, source, bulk) as in cells/bootstrap.spice; nodes as written by soa.sp
+BOOT_DEVICES = [
+    ("MS", "n", "vmon", "vgate", "vbot", "vss"),
+    ("M1", "p", "vdd", "vgate", "cb_top", "cb_top"),
+    ("M2", "n", "cb_bot", "clksb", "vss", "vss"),
+    ("M3", "n", "vmon", "vgate", "cb_bot", "vss"),
+    ("M4", "p", "cb_top", "g4", "vgate", "cb_top"),
+    ("M4A", "n", "g4", "vgate", "vmon", "vss"),
+    ("M4B", "p", "vdd", "clks", "g4", "vdd"),
+    ("M4C", "n", "g4", "clks", "cb_bot", "vss"),
+    ("M5", "n", "n5", "clksb", "vss", "vss"),
+    ("M5A", "n", "vgate", "vdd", "n5", "vss"),
+    ("INVN", "n", "clksb", "clks", "vss", "vss"),
+    ("INVP", "p", "clksb", "clks", "vdd", "vdd"),
+]
+OXIDE_LIMIT = 1.98      # V, 1.8 V devices at the top of the supply range
+JUNCTION_LIMIT = 5.5    # V, the kit's 5.5 V diode rating (diode_pw2nd_05v5, diode_pd2nw_05v5)
+CHANNEL_ON = 0.6        # V of gate overdrive past source or drain, beyond which the channel is inverted
+
+
+def soa(nodes, devices=BOOT_DEVICES, oxide=OXIDE_LIMIT, junction=JUNCTION_LIMIT, on=CHANNEL_ON):
+    """The worst margin over devices and time: (margin in V, device, which voltage).
+
+    nodes maps a node name to its voltage array (one time base). |Vgs|, |Vgd|, |Vds| are held to
+    `oxide` always, |Vgb| only while the channel is off, and the reverse bias of each source and
+    drain junction to `junction`.
+    """
+    worst = (np.inf, "", "")
+    for name, kind, d, g, s, b in devices:
+        try:
+            vd, vg, vs, vb = (np.asarray(nodes[n]) for n in (d, g, s, b))
+        except KeyError as error:
+            raise WaveError(f"no waveform of node {error} for {name}") from None
+        sign = 1 if kind == "n" else -1
+        channel_on = np.maximum(sign * (vg - vs), sign * (vg - vd)) > on
+        checks = {"Vgs": (np.abs(vg - vs), oxide), "Vgd": (np.abs(vg - vd), oxide), "Vds": (np.abs(vd - vs), oxide),
+                  "Vgb (off)": (np.where(channel_on, 0, np.abs(vg - vb)), oxide),
+                  "Vdb": (sign * (vd - vb), junction), "Vsb": (sign * (vs - vb), junction)}
+        for what, (value, limit) in checks.items():
+            margin = limit - float(np.max(value))
+            if margin < worst[0]:
+                worst = (margin, name, what)
+    return worst
+
+
+# ---- the benches' post scripts ---------------------------------------------------------------
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set: run this through signoff")
+    return pathlib.Path(folder)
+
+
+def _say(name, value):
+    if not np.isfinite(value):
+        raise WaveError(f"{name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def post_ramp():
+    code, vdd = int(float(os.environ["SIGNOFF_TRIM_CODE"])), float(os.environ["SIGNOFF_VDD"])
+    waves = read(_folder() / "ramp.txt", ["flag", "vmon"])
+    time, flag = waves["flag"]
+    vmon = waves["vmon"][1]
+    nominal = 0.6 * (304 + code) / 168
+    turn = TCLK0 + (3 + 120) * TCLK          # the ramp's lowest point (benches/ramp.sp)
+    ok, trip, release = ramp_cycle(time, flag, vmon, vdd, start=TCLK0 + 3 * TCLK, turn=turn)
+    print(f"cycle_ok = {ok}")
+    if np.isfinite(trip):
+        _say("trip_mv", trip * 1e3)
+        _say("trip_offset_mv", (trip - nominal) * 1e3)
+    if np.isfinite(release):
+        _say("release_mv", release * 1e3)
+
+
+def post_boot():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    waves = read(_folder() / "boot.txt", ["vgate", "vmon", "ph1", "ph1e"])
+    time, vgate = waves["vgate"]
+    vmon, ph1, ph1e = waves["vmon"][1], waves["ph1"][1], waves["ph1e"][1]
+    windows = track_windows(time, ph1, ph1e, vdd)
+    drive = vgate - vmon
+    least, _ = least_in(time, drive, windows)
+    _say("drive_min_v", least)
+    for level in (0.0, 0.5, 1.0, 1.5):
+        mine = [w for w in windows if abs(np.interp(w[1], time, vmon) - level) < 0.02]
+        if not mine:
+            raise WaveError(f"no track phase with VMON at {level} V")
+        _say(f"drive_v_vmon{level:g}".replace(".", "p"), least_in(time, drive, mine)[0])
+
+
+def post_soa():
+    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]
+    waves = read(_folder() / "soa.txt", names)
+    margin, device, what = soa({name: waves[name][1] for name in names})
+    print(f"worst device: {device}, {what}")
+    _say("worst_margin_v", margin)
+
+
+def main(argv):
+    posts = {"ramp": post_ramp, "boot": post_boot, "soa": post_soa}
+    if len(argv) != 1 or argv[0] not in posts:
+        print(f"usage: python3 -m moire.waves {{{'|'.join(posts)}}}", file=sys.stderr)
+        return 2
+    try:
+        posts[argv[0]]()
+    except (WaveError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

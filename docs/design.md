@@ -1,0 +1,68 @@
+# moire-trip: circuit plan, ports and timing
+
+This is the project's reading of the architecture ("moire-trip: architecture and budgets") as it is
+built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1.8 V devices
+(`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`) and `sky130_fd_pr__cap_mim_m3_1`.
+
+## Conventions in the cells
+
+- MOSFETs are written `XMn d g s b sky130_fd_pr__nfet_01v8 w=.. l=.. as=.. ad=.. ps=.. pd=..`,
+  sizes in um (the kit's models set `scale=1u`), junctions from the drawn diffusion: for one
+  finger of width W, `as = ad = 0.29*W`, `ps = pd = 2*(W + 0.29)`. Each device carries the reason
+  for its size in a `;` comment beside it.
+- Capacitors are the kit's `sky130_fd_pr__cap_mim_m3_1` (first pin: top plate, capm; second:
+  bottom plate, met3). The unit is 1 x 1 um (2.645 fF at nominal), each unit its own instance.
+- Estimated wire loads are plain capacitors named `CW...`, to VSS, with the estimate beside them.
+  They are the only elements that are not kit devices, and they go when a block is drawn.
+
+## Ports
+
+| subcircuit | ports, in order |
+|---|---|
+| `monitor` | VDD VSS VREFN VMON VREF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG |
+| `core` | VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH OUTP OUTN |
+| `bootstrap` | VDD VSS VMON CLKS VBOT |
+| `array` | VSS VREF VREFN VBOT X Y PH1 PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH |
+| `strongarm` | VDD VSS INP INN CLK OUTP OUTN |
+| `clockgen` | VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK |
+| `ctrl` | VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH |
+| `srlatch` | VDD VSS OUTP OUTN FLAG |
+
+## Signals
+
+- **PH1** (track, high = on): MS tracks VMON onto C_S's bottom plates (VBOT); C_R's bottom plates
+  sit at VREFN; it is the bootstrap's CLKS.
+- **PH1E**: the top-plate switches S_X and S_Y (X, Y to VREF). It falls at least 2 ns before PH1
+  (bottom-plate sampling: X is isolated before MS opens) and rises no later than PH1.
+- **PH2** (redistribute): VBOT to VREFN; C_R's bottom plates to VREF. PH1 and PH2 never overlap
+  (gaps >= 2 ns at ff_hot, and PH2 rises only after the bootstrap has pulled VGATE down).
+- **GRk / GNk** (from ctrl): the bottom plate of trim bit k to VREF (GRk = PH2 AND TRIMk) or to
+  VREFN (GNk = PH1 OR NOT TRIMk). A bit that is off stays at VREFN in both phases. GRH / GNH do the
+  same for C_H with HYS = FLAG AND HYST_EN.
+- **CMPCLK** (high = compare) = NOR(CLK, PH1): the StrongARM decides at CLK's falling edge and is
+  reset when the next track phase starts, well before the next sample.
+- **OUTP / OUTN**: the StrongARM's outputs; both rest low. OUTP rises when INP (X) > INN (Y), that
+  is, when VMON is below the active trip point; OUTN rises otherwise.
+- **DONE** (inside clockgen) = OUTP OR OUTN. A NOR latch E, set by DONE and cleared while CLK is
+  high, ends PH2 after the decision and starts the track phase.
+- **FLAG**: NOR SR latch, set by OUTP, reset by OUTN, holding while both rest low.
+
+## One clock cycle (CLK 1 MHz, 50 % duty)
+
+| when | event |
+|---|---|
+| CLK rises (t = 0) | E clears; PH1E falls (sample taken on X), PH1 falls, VGATE falls, then PH2 rises |
+| 0 to 500 ns | redistribution settles for about 500 ns |
+| CLK falls (t = 500 ns) | CMPCLK rises; the StrongARM decides; FLAG is set or reset |
+| decision + a few ns | DONE sets E; PH2 falls; PH1E and PH1 rise; CMPCLK falls (comparator reset) |
+| to t = 1000 ns | track phase, about 470 ns |
+
+## Trim and FLAG timing at the ports
+
+TRIM[5:0] and HYST_EN act through ctrl's gates on the bottom plates, which are re-driven in
+every PH2. A change of TRIM or HYST_EN that is settled 50 ns before a CLK falling edge is used by
+the decision at that edge, whatever the point in PH2 at which it arrived (charge is conserved on X:
+only the final bottom-plate voltages count). FLAG carries that decision within 20 ns plus the
+decision time after the falling edge, so it is valid at the next CLK rising edge. A tester that
+changes TRIM at rising edge n therefore reads the new code's FLAG at rising edge n+1, and never
+the previous code's.

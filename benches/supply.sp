@@ -2,7 +2,10 @@
 * from a transient, VMON 1.5 V, code 32, HYST_EN 1, printed positive (current_ua). Design-review
 * finding DR6: each supply's share, and each block's share of VDD from a second copy of the monitor
 * whose four leaves are wired as in cells/monitor.spice but fed through one ammeter each (its total
-* is printed too, beside the first copy's, as a check that the copy is the same circuit).
+* is printed too, beside the first copy's, as a check that the copy is the same circuit). The copy
+* draws from vdd_m, ahead of VIDD, so that VIDD measures the first copy alone.
+* Averages run from 10.25 us to 30.25 us: cycles 10 to 30 of the fixture's clock (tclk0 = 0.25 us,
+* tclk = 1 us). A measure that fails leaves no vector, and the print then fails the run.
 .include fixture.spice
 VVMON vmon_s 0 DC 1.5
 
@@ -25,10 +28,10 @@ CT2 t2 0 4.5p
 CT1 t1 0 4.5p
 CT0 t0 0 4.5p
 CH2 h2 0 4.5p
-VI_CLK vdd vdd_clk DC 0
-VI_CTRL vdd vdd_ctrl DC 0
-VI_CORE vdd vdd_core DC 0
-VI_SR vdd vdd_sr DC 0
+VI_CLK vdd_m vdd_clk DC 0
+VI_CTRL vdd_m vdd_ctrl DC 0
+VI_CORE vdd_m vdd_core DC 0
+VI_SR vdd_m vdd_sr DC 0
 Xclk2 vdd_clk vss clk2 outp2 outn2 ph1_2 ph1e_2 ph2_2 cmpclk2 clockgen
 Xctrl2 vdd_ctrl vss ph1_2 ph2_2 t5 t4 t3 t2 t1 t0 h2 flag2
 + gr5 gr4 gr3 gr2 gr1 gr0 grh gn5 gn4 gn3 gn2 gn1 gn0 gnh ctrl
@@ -56,15 +59,15 @@ CW2G14 gnh vss 5f
 
 .save i(vidd) i(vvmon) i(vi_clk) i(vi_ctrl) i(vi_core) i(vi_sr) i(vvmon2) v(flag) v(flag2)
 .tran 10n {tclk0 + 31 * tclk}
-.meas tran i_vdd avg i(vidd) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_vmon avg i(vvmon) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_clk avg i(vi_clk) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_ctrl avg i(vi_ctrl) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_core avg i(vi_core) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_sr avg i(vi_sr) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
-.meas tran i_vmon2 avg i(vvmon2) from={tclk0 + 10 * tclk} to={tclk0 + 30 * tclk}
 .control
 run
+meas tran i_vdd avg i(vidd) from=10.25u to=30.25u
+meas tran i_vmon avg i(vvmon) from=10.25u to=30.25u
+meas tran i_clk avg i(vi_clk) from=10.25u to=30.25u
+meas tran i_ctrl avg i(vi_ctrl) from=10.25u to=30.25u
+meas tran i_core avg i(vi_core) from=10.25u to=30.25u
+meas tran i_sr avg i(vi_sr) from=10.25u to=30.25u
+meas tran i_vmon2 avg i(vvmon2) from=10.25u to=30.25u
 let vdd_ua = i_vdd * 1e6
 let vmon_ua = -i_vmon * 1e6
 let current_ua = vdd_ua + vmon_ua
@@ -73,5 +76,12 @@ let ctrl_ua = i_ctrl * 1e6
 let core_vdd_ua = i_core * 1e6
 let srlatch_ua = i_sr * 1e6
 let copy_total_ua = clockgen_ua + ctrl_ua + core_vdd_ua + srlatch_ua - i_vmon2 * 1e6
-print current_ua vdd_ua vmon_ua clockgen_ua ctrl_ua core_vdd_ua srlatch_ua copy_total_ua
+echo "current_ua = $&current_ua"
+echo "vdd_ua = $&vdd_ua"
+echo "vmon_ua = $&vmon_ua"
+echo "clockgen_ua = $&clockgen_ua"
+echo "ctrl_ua = $&ctrl_ua"
+echo "core_vdd_ua = $&core_vdd_ua"
+echo "srlatch_ua = $&srlatch_ua"
+echo "copy_total_ua = $&copy_total_ua"
 .endc

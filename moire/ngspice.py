@@ -139,3 +139,42 @@ def deck(title, body, params, tstop, step="0.5n", saves=()):
     lines += [".save " + " ".join(saves)] if saves else []
     lines += [f".tran {step} {tstop:.9e}", ".end", ""]
     return "\n".join(lines)
+
+
+# The specification's corners (the locked limits hold the same three): process, supply, temperature.
+CORNERS = {"tt": ("tt", 1.80, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
+LEAVES = ("core", "clockgen", "ctrl", "srlatch")
+
+
+def local_header(corner="tt"):
+    """Models and leaf cells for a run outside signoff (make demo, make plots): the kit's combined
+    models at the corner's process, its supply and temperature, and the leaves' schematics."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    process, vdd, temp = CORNERS[corner]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not pathlib.Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
+        raise SimulationError("PDK_ROOT does not hold sky130A/libs.tech/combined/sky130.lib.spice")
+    root = pathlib.Path(__file__).resolve().parent.parent
+    lines = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+             ".option reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f'.include "{root / "cells" / (cell + ".spice")}"' for cell in LEAVES]
+    return "\n".join(lines) + "\n", vdd
+
+
+def run_batch(deck_text, folder, name="run"):
+    """Write a deck into its own folder and run `ngspice -b` there; raise on any error line."""
+    import subprocess
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                              f"{errors[0] if errors else 'see ' + name + '.log'}")
+    return log

@@ -40,6 +40,8 @@ def find_trip(step, lo, hi, steps):
 
 def released(step, level, trip, below=0.060, entry=2):
     """Whether FLAG releases at `level`, entered from FLAG = 1 (`entry` cycles at trip - below)."""
+    if entry < 1:
+        raise SearchError(f"entry = {entry!r}: the release search needs at least one cycle below the trip point")
     for _ in range(entry):
         flag = step(trip - below, hyst=1)
     if not flag:
@@ -76,3 +78,13 @@ def trim_search(step, vmon=1.20, bits=6):
         if not step(vmon, code=trial, hyst=0):
             code = trial
     return code
+
+
+def latest(delays):
+    """The worst (largest) of the delays measured at each clock phase; an empty or negative one fails."""
+    delays = list(delays)
+    if not delays:
+        raise SearchError("no delay was measured")
+    if min(delays) < 0:
+        raise SearchError(f"a negative delay {min(delays)!r}: FLAG rose before VMON reached the trip point")
+    return max(delays)

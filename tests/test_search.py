@@ -2,6 +2,7 @@
 
 import pytest
 
+from moire import search
 from moire.search import SearchError, find_release, find_trip, trim_search
 from moire.standin import StandIn, linear_trip
 
@@ -79,3 +80,137 @@ def test_trim_keeps_msb_when_part_is_low():
     assert trim_search(part.step) >= 56
     part = StandIn(linear_trip(+0.100), window=0.03)
     assert trim_search(part.step) <= 8
+
+
+class Recorder:
+    """A stand-in's step that keeps every (vmon, hyst) it was given, to check the step order."""
+
+    def __init__(self, part):
+        self.part, self.calls = part, []
+
+    def step(self, vmon, code=None, hyst=None):
+        self.calls.append((vmon, hyst))
+        return self.part.step(vmon, code=code, hyst=hyst)
+
+
+def naive_release(step, lo, hi, steps):
+    """A release search that steps straight to each level with HYST_EN = 1, without entering
+    from below: after a release, FLAG = 0 and the active point is T, so levels inside the window
+    read as released too."""
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if step(mid, hyst=1):
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+@pytest.mark.parametrize("start_flag", [False, True])
+@pytest.mark.parametrize("window", [0.0215, 0.0362])   # R below the first midpoint (T + 30 mV), and above it
+def test_release_known_answer_in_both_step_orders(start_flag, window):
+    offset = -0.0037
+    part = StandIn(linear_trip(offset), window=window, code=32, flag=start_flag)
+    trip = find_trip(part.step, 1.12, 1.28, 10)
+    release = find_release(part.step, trip, 0.060, 10)
+    assert abs(trip - (T32 + offset)) <= 0.16 / 2 ** 10
+    assert abs(release - (T32 + offset + window)) <= 0.16 / 2 ** 10 + 0.060 / 2 ** 10
+    # a factor of 2 in the window, or R measured from the bracket's end, is far outside this
+
+
+def test_release_search_steps_in_order():
+    part = StandIn(linear_trip(0.0021), window=0.0286, code=32)
+    rec = Recorder(part)
+    trip = find_trip(rec.step, 1.12, 1.28, 10)
+    assert len(rec.calls) == 12 and all(hyst == 0 for _, hyst in rec.calls)
+    assert rec.calls[0][0] == 1.12 and rec.calls[1][0] == 1.28     # the bracket's ends, then the halvings
+    rec.calls.clear()
+    find_release(rec.step, trip, 0.060, 8)      # the defaults: two entry cycles, 60 mV below T
+    assert len(rec.calls) == (2 + 8) * 3
+    assert all(hyst == 1 for _, hyst in rec.calls)
+    for n in range(0, len(rec.calls), 3):          # each level entered from two cycles 60 mV below T
+        assert rec.calls[n][0] == rec.calls[n + 1][0] == pytest.approx(trip - 0.060)
+        assert rec.calls[n + 2][0] > trip - 1e-12
+    assert rec.calls[2][0] == trip and rec.calls[5][0] == pytest.approx(trip + 0.060)
+
+
+def test_hysteresis_fools_the_naive_release_search_but_not_ours():
+    worst_naive = worst_ours = 0
+    for window in (0.0215, 0.0286, 0.0321, 0.0362):   # unequal windows, R on both sides of the midpoint
+        part = StandIn(linear_trip(0.0), window=window, code=32)
+        worst_naive = max(worst_naive, abs(naive_release(part.step, T32, T32 + 0.060, 10) - (T32 + window)))
+        part = StandIn(linear_trip(0.0), window=window, code=32)
+        worst_ours = max(worst_ours, abs(find_release(part.step, T32, 0.060, 10) - (T32 + window)))
+    assert worst_naive > 0.015     # the DR2 failure: the naive search finds T, not R
+    assert worst_ours < 0.0001
+
+
+def test_trip_search_ignores_hysteresis_and_flag_state():
+    # started with HYST_EN = 1 and FLAG = 1 (the active point at T + window), or with FLAG = 0:
+    # the same T, because every step of find_trip clears HYST_EN
+    for flag in (True, False):
+        part = StandIn(linear_trip(0.0055), window=0.0362, code=32, hyst=1, flag=flag)
+        assert abs(find_trip(part.step, 1.12, 1.28, 12) - (T32 + 0.0055)) <= 0.16 / 2 ** 12
+
+
+def test_release_entry_that_does_not_set_flag_fails():
+    # a trip point passed 70 mV too high: its entry level, 60 mV below it, is still above T
+    part = StandIn(linear_trip(0.0), window=0.03, code=32)
+    with pytest.raises(SearchError):
+        find_release(part.step, T32 + 0.070, 0.060, 8)
+
+
+def test_release_bracket_that_misses_fails():
+    part = StandIn(linear_trip(0.0), window=0.0362, code=32)
+    with pytest.raises(SearchError):
+        find_release(part.step, T32, 0.030, 8)      # R = T + 36.2 mV lies above T + 30 mV
+
+
+def test_trip_empty_bracket_fails():
+    part = StandIn(linear_trip(0.0), window=0.03, code=32)
+    with pytest.raises(SearchError):
+        find_trip(part.step, 1.28, 1.12, 8)
+
+
+@pytest.mark.parametrize("flag", [False, True])
+def test_trim_ignores_hysteresis_and_flag_state(flag):
+    for offset in (0.0040, -0.0093):
+        fresh = trim_search(StandIn(linear_trip(offset), window=0.0362).step)
+        rec = Recorder(StandIn(linear_trip(offset), window=0.0362, hyst=1, flag=flag))
+        assert trim_search(rec.step) == fresh
+        assert all(hyst == 0 and vmon == 1.20 for vmon, hyst in rec.calls)
+
+
+def test_trim_known_codes():
+    # trip(code) = 1.2 V + (code - 32) x LSB + offset; the largest code with trip <= 1.20 V
+    lsb = 0.6 / 168
+    # (offsets a quarter or a half LSB off the code grid: a trip exactly at 1.20 V is a tie)
+    for offset, code in ((-0.25 * lsb, 32), (0.25 * lsb, 31), (-0.5 * lsb, 32), (-10.5 * lsb, 42), (20.5 * lsb, 11)):
+        assert trim_search(StandIn(linear_trip(offset), window=0.03).step) == code
+
+
+def test_trip_is_the_middle_of_the_last_bracket():
+    # find_trip returns the middle of its last bracket: within half its width of T for any T
+    width = 0.16 / 2 ** 10
+    for n in range(40):
+        offset = -0.07 + n * 0.0035 + 0.000013 * n    # T at many positions inside the bracket's grid
+        part = StandIn(linear_trip(offset), window=0.03, code=32)
+        assert abs(find_trip(part.step, 1.12, 1.28, 10) - (T32 + offset)) <= width / 2 + 1e-12
+
+
+def test_latest_picks_the_largest_in_either_order():
+    assert search.latest([1.2e-6, 2.7e-6, 0.9e-6]) == 2.7e-6
+    assert search.latest([2.7e-6, 1.2e-6, 0.9e-6]) == 2.7e-6
+    assert search.latest([0.9e-6, 1.2e-6, 2.7e-6]) == 2.7e-6
+
+
+def test_latest_fails_on_no_delay_or_a_negative_one():
+    with pytest.raises(search.SearchError):
+        search.latest([])
+    with pytest.raises(search.SearchError):
+        search.latest([1e-6, -5e-9])
+
+
+def test_release_entry_below_one_cycle_fails():
+    with pytest.raises(search.SearchError):
+        search.released(lambda vmon, code=None, hyst=None: True, 1.21, 1.2, entry=0)

@@ -9,9 +9,10 @@ VDD = 1.8
 TCLK0, TCLK = waves.TCLK0, waves.TCLK
 
 
-def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False):
+def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False, answer=None):
     """A ramp of VMON at 1 mV a cycle down from trip + 60 mV and back, with FLAG as an ideal
-    sampled monitor would give it (decision 0.5 us after each sample, 1 ns edges)."""
+    sampled monitor would give it (decision 0.5 us after each sample, 1 ns edges). When `answer`
+    is a list, VMON at each sample whose decision moved FLAG is appended to it."""
     start = TCLK0 + 3 * TCLK
     turn = start + 120 * TCLK
     time = np.arange(0, turn + 123 * TCLK, 1e-9)
@@ -22,7 +23,10 @@ def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False):
     while TCLK0 + k * TCLK < time[-1]:
         sample = TCLK0 + k * TCLK
         level = np.interp(sample, time, vmon)
-        state = int(level < (trip + window if state else trip))
+        moved = int(level < (trip + window if state else trip))
+        if answer is not None and moved != state:
+            answer.append(float(level))
+        state = moved
         decided = sample + TCLK / 2 + 5e-9
         flag[time >= decided] = state * VDD
         k += 1
@@ -128,3 +132,198 @@ def test_read_missing_and_garbled(tmp_path):
     nan.write_text("\n".join(f"{t} nan" for t in range(20)))
     with pytest.raises(waves.WaveError):
         waves.read(nan, ["a"])
+
+
+# ---- ramp_cycle: known answers from the generator's own decisions --------------------------------
+
+@pytest.mark.parametrize("trip, window", [(1.2, 0.03), (1.0857, 0.0286), (1.3107, 0.0321)])
+def test_ramp_exact_sample_levels(trip, window):
+    # trip and release are VMON at the sample (CLK's rising edge) whose decision moved FLAG:
+    # the decision instant 0.5 us later reads 0.5 mV off on this 1 mV-a-cycle ramp, and a swapped
+    # edge reads the other point, a window away
+    answer = []
+    time, flag, vmon, start, turn = ramp_signal(trip=trip, window=window, answer=answer)
+    assert len(answer) == 2 and answer[0] < trip <= answer[0] + 0.0011
+    ok, found_trip, found_release = waves.ramp_cycle(time, flag, vmon, VDD, start, turn)
+    assert ok == 1
+    assert found_trip == pytest.approx(answer[0], abs=1e-6)
+    assert found_release == pytest.approx(answer[1], abs=1e-6)
+    assert found_release - found_trip == pytest.approx(window, abs=0.0021)
+
+
+def test_ramp_inverted_flag_fails():
+    # FLAG with the wrong sign: it falls on the fall and rises on the rise
+    time, flag, vmon, start, turn = ramp_signal()
+    ok, trip, release = waves.ramp_cycle(time, VDD - flag, vmon, VDD, start, turn)
+    assert ok == 0
+
+
+def test_ramp_flag_never_released_fails():
+    answer = []
+    time, flag, vmon, start, turn = ramp_signal(answer=answer)
+    flag = np.where(time > turn, VDD, flag)          # FLAG stays high through the rise
+    ok, trip, release = waves.ramp_cycle(time, flag, vmon, VDD, start, turn)
+    assert ok == 0 and np.isnan(release)
+    assert trip == pytest.approx(answer[0], abs=1e-6)
+
+
+def test_ramp_full_swing_glitch_fails():
+    # a 3 ns pulse to VDD, 20 cycles before the trip: two more edges
+    time, flag, vmon, start, turn = ramp_signal()
+    glitch = (time > TCLK0 + 40.6 * TCLK) & (time < TCLK0 + 40.6 * TCLK + 3e-9)
+    flag = np.where(glitch, VDD, flag)
+    assert waves.ramp_cycle(time, flag, vmon, VDD, start, turn)[0] == 0
+
+
+def test_ramp_flag_high_before_start_is_ignored_but_not_after():
+    time, flag, vmon, start, turn = ramp_signal()
+    early = np.where(time < start - 10e-9, VDD, flag)   # before `start`: not judged
+    assert waves.ramp_cycle(time, early, vmon, VDD, start, turn)[0] == 1
+    late = np.where(time < start + 2 * TCLK, VDD, flag)  # high through the first judged cycles
+    assert waves.ramp_cycle(time, late, vmon, VDD, start, turn)[0] == 0
+
+
+# ---- soa: known answers on small device lists ------------------------------------------------
+
+def nodes_of(**volts):
+    """Node waveforms of 50 points; a scalar is held, a (value, at) pair peaks there once."""
+    out = {}
+    for name, value in volts.items():
+        wave = np.zeros(50)
+        if isinstance(value, tuple):
+            wave[value[1]] = value[0]
+        else:
+            wave[:] = value
+        out[name] = wave
+    return out
+
+
+DA = ("DA", "n", "a_d", "a_g", "a_s", "vss")
+DB = ("DB", "p", "b_d", "b_g", "b_s", "b_s")
+
+
+@pytest.mark.parametrize("order", [[DA, DB], [DB, DA]])
+def test_soa_picks_the_worst_in_either_order(order):
+    # DA: Vds = 2.2 V at one instant (margin -0.22); DB: PMOS Vgs = -2.1 V throughout (margin -0.12)
+    nodes = nodes_of(vss=0.0, a_d=(2.2, 7), a_g=(1.1, 7), a_s=0.0, b_d=1.5, b_g=0.0, b_s=2.1)
+    assert waves.soa(nodes, devices=order) == pytest.approx((1.98 - 2.2, "DA", "Vds"))
+    nodes["a_d"][7], nodes["a_g"][7] = 2.05, 1.0    # now DA is over by 0.07 and DB by 0.12
+    assert waves.soa(nodes, devices=order) == pytest.approx((1.98 - 2.1, "DB", "Vgs"))
+    nodes = {name: wave[::-1] for name, wave in nodes.items()}   # the same, reversed in time
+    assert waves.soa(nodes, devices=order) == pytest.approx((1.98 - 2.1, "DB", "Vgs"))
+
+
+def test_soa_gate_bulk_known_answer():
+    dev = [("DC", "n", "c_d", "c_g", "c_s", "vss")]
+    off = nodes_of(vss=0.0, c_d=2.0, c_g=2.3, c_s=2.0)     # Vgs = 0.3 V: off, so Vgb = 2.3 V counts
+    assert waves.soa(off, devices=dev) == pytest.approx((1.98 - 2.3, "DC", "Vgb (off)"))
+    on = nodes_of(vss=0.0, c_d=1.0, c_g=2.3, c_s=1.0)      # Vgs = 1.3 V: on, Vgb not counted
+    assert waves.soa(on, devices=dev) == pytest.approx((1.98 - 1.3, "DC", "Vgs"))
+    pdev = [("DP", "p", "p_d", "p_g", "p_s", "p_b")]
+    p_off = nodes_of(p_d=0.2, p_g=0.0, p_s=0.2, p_b=2.2)   # |Vgs| = 0.2 V: off, Vgb = 2.2 V counts
+    assert waves.soa(p_off, devices=pdev) == pytest.approx((1.98 - 2.2, "DP", "Vgb (off)"))
+    p_on = nodes_of(p_d=1.8, p_g=0.0, p_s=1.8, p_b=2.5)    # Vsg = 1.8 V: on, Vgb 2.5 V not counted
+    assert waves.soa(p_on, devices=pdev) == pytest.approx((1.98 - 1.8, "DP", "Vgs"))
+
+
+def test_soa_junction_sign():
+    # oxide limit lifted so that only the junctions count: reverse bias is drain above bulk for
+    # NMOS and below it for PMOS; forward bias is no stress
+    ndev, pdev = [("DN", "n", "d", "g", "s", "b")], [("DP", "p", "d", "g", "s", "b")]
+    assert waves.soa(nodes_of(d=5.6, g=0.0, s=0.0, b=0.0), devices=ndev, oxide=10) == \
+        pytest.approx((5.5 - 5.6, "DN", "Vdb"))
+    assert waves.soa(nodes_of(d=-3.8, g=1.8, s=1.8, b=1.8), devices=pdev, oxide=10) == \
+        pytest.approx((5.5 - 5.6, "DP", "Vdb"))
+    margin, _, what = waves.soa(nodes_of(d=-3.8, g=0.0, s=0.0, b=0.0), devices=ndev, oxide=10)
+    assert margin > 5 and what != "Vdb"                    # NMOS drain forward-biased: no junction stress
+
+
+def test_soa_missing_node_fails():
+    nodes = nodes_of(vss=0.0, a_d=0.0, a_g=0.0)
+    with pytest.raises(waves.WaveError):
+        waves.soa(nodes, devices=[DA])
+
+
+# ---- read, and the post scripts through main -------------------------------------------------
+
+@pytest.mark.filterwarnings("ignore:loadtxt")      # numpy warns of the empty file before read raises
+def test_read_known_columns_and_bad_tables(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("\n".join(f"{t} {2 * t} {t} {-t}" for t in range(12)))
+    table = waves.read(good, ["a", "b"])
+    assert np.array_equal(table["a"][1], 2 * np.arange(12)) and np.array_equal(table["b"][1], -np.arange(12))
+    few = tmp_path / "few.txt"
+    few.write_text("\n".join(f"{t} {t}" for t in range(9)))       # fewer than 10 rows
+    back = tmp_path / "back.txt"
+    back.write_text("\n".join(f"{t} {t}" for t in [0, 1, 2, 3, 4, 3, 6, 7, 8, 9, 10]))
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("\n".join(f"{t} {t}" for t in range(12)) + "\n12\n")
+    for path in (few, back, empty, ragged):
+        with pytest.raises(waves.WaveError):
+            waves.read(path, ["a"])
+
+
+def write_table(path, columns):
+    """A wrdata file: time, value, time, value... (columns is a list of (time, value) pairs)."""
+    data = np.column_stack([array for pair in columns for array in pair])
+    np.savetxt(path, data)
+
+
+def test_post_ramp_known_answer_through_the_file(tmp_path, monkeypatch, capsys):
+    answer = []
+    time, flag, vmon, _, _ = ramp_signal(trip=1.2071, window=0.0286, answer=answer)
+    keep = slice(None, None, 10)                  # 10 ns steps, as the deck writes them
+    write_table(tmp_path / "ramp.txt", [(time[keep], flag[keep]), (time[keep], vmon[keep])])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "34")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert waves.main(["ramp"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(out) == {"cycle_ok", "trip_mv", "trip_offset_mv", "release_mv"}
+    assert out["cycle_ok"] == "1"
+    assert float(out["trip_mv"]) == pytest.approx(answer[0] * 1e3, abs=0.002)
+    assert float(out["release_mv"]) == pytest.approx(answer[1] * 1e3, abs=0.002)
+    nominal = 0.6 * (304 + 34) / 168
+    assert float(out["trip_offset_mv"]) == pytest.approx((answer[0] - nominal) * 1e3, abs=0.002)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "columns", "no_dir", "no_vdd"])
+def test_post_ramp_bad_input_fails(tmp_path, monkeypatch, capsys, fault):
+    time, flag, vmon, _, _ = ramp_signal()
+    keep = slice(None, None, 10)
+    path = tmp_path / "ramp.txt"
+    write_table(path, [(time[keep], flag[keep]), (time[keep], vmon[keep])])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "32")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        path.write_text("\n".join(lines))
+    elif fault == "columns":
+        write_table(path, [(time[keep], flag[keep])])
+    elif fault == "no_dir":
+        monkeypatch.delenv("SIGNOFF_DIR")
+    else:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    assert waves.main(["ramp"]) == 1
+    assert capsys.readouterr().out == ""          # no figure from input that failed
+
+
+def test_post_soa_known_answer_and_missing(tmp_path, monkeypatch, capsys):
+    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]
+    volts = {"vdd": 1.8, "vss": 0.0, "vmon": 1.5, "vbot": 1.5, "vgate": 3.4, "cb_top": 3.4, "cb_bot": 1.5,
+             "g4": 1.5, "n5": 1.2, "clks": 1.8, "clksb": 0.0}          # the track phase; M5A Vds = 2.2 V
+    time = np.linspace(0, 1e-6, 20)
+    write_table(tmp_path / "soa.txt", [(time, np.full(20, volts[name])) for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waves.main(["soa"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["worst device: M5A, Vds", "worst_margin_v = -0.22"]
+    (tmp_path / "soa.txt").unlink()
+    assert waves.main(["soa"]) == 1
+    assert waves.main(["nothing"]) == 2

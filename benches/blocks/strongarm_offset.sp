@@ -1,11 +1,21 @@
 * strongarm_offset: input-referred offset of the StrongARM for one mismatch sample.
 * One ngspice run is one sample: the .lib line selects <process>_mm and the .option line sets the
-* sample's seed (a Makefile swaps both). Bisection on VINP - VINN over +/-20 mV, 16 steps
-* (0.6 uV); each step is one fresh transient of one reset and one compare. The inputs are driven
-* from 0.6 V +/- dv/2 sources through 1 kOhm into 1.5 pF nodes (node X and Y's capacitance).
+* sample's seed (moire.blocks swaps both: python3 -m moire.blocks strongarm_offset --seeds 1-20).
+* The kit draws mismatch as AGAUSS terms in each device's delvto when the netlist is read, in the
+* order of the instances, from the seed of `.option seed`; the deck prints the draws of the six
+* latch devices (dvt_m1_mv .. dvt_m6_mv) so that runs can show that a seed repeats its draw, that
+* another seed draws anew, and that XM1 and XM2 draw apart (separate instances, no m=).
+* Offset: bisection on VINP - VINN over +/-20 mV, 16 steps (0.6 uV), after two checks that the
+* ends decide the right way (OUTN wins at -20 mV, OUTP at +20 mV); each step is one fresh
+* transient of one reset and one compare (decision read at 200 ns, 180 ns into the compare).
+* The inputs come from 0.6 V +/- dv/2 sources into 1.5 pF nodes (node X and Y's capacitance):
+* first floating (1 TOhm), as X and Y are in the macro during the compare, so that any
+* differential kickback of the mismatched pair counts; then through 1 kOhm (driven).
 * Each output is loaded by the srlatch (one NOR input) and by a NOR2 input standing for
 * clockgen's DONE detector, all built from kit devices.
-* Prints: offset_mv (the VINP - VINN at which OUTP starts to win; OUTP wins above it).
+* Prints: offset_mv (floating inputs: the VINP - VINN at which OUTP starts to win; OUTP wins above
+* it), offset_driven_mv (the same with 1 kOhm sources), dvt_m1_mv .. dvt_m6_mv and dvt_pair_mv
+* (delvto of XM1 minus that of XM2).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
 .param vdd=1.8
@@ -47,11 +57,14 @@ CDN done 0 2f
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn)
-let lo = -0.02
-let hi = 0.02
+* every vector used in the loops lives in the const plot (declared before the first transient)
+let sent = -1e30
+let lo = 0
+let hi = 0
 let bad = 0
+let badend = 0
 let k = 0
-* every vector used in the loop lives in the const plot (declared before the first transient)
+let mode = 0
 let mid = 0
 let vpv = 0
 let vnv = 0
@@ -59,36 +72,103 @@ let n = 0
 let vh = 0
 let vop = 0
 let von = 0
-while k lt 16
-  let mid = (lo + hi)/2
-  let vpv = 0.6 + mid/2
-  let vnv = 0.6 - mid/2
-  alter vp dc = $&vpv
-  alter vn dc = $&vnv
-  tran 0.05n 200n
-  let n = length(time) - 1
-  let vh = v(vdd)[0]/2
-  let vop = v(outp)[n]
-  let von = v(outn)[n]
-  if vop gt vh
-    if von gt vh
-      let bad = bad + 1
-    end
-    let hi = mid
+let win = 0
+let res = vector(2)
+let dvt = vector(6)
+let dvt[0] = sent
+* mode 0: floating inputs (1 TOhm); mode 1: driven through 1 kOhm
+while mode lt 2
+  if mode eq 0
+    alter rp = 1e12
+    alter rn = 1e12
   else
-    if von lt vh
+    alter rp = 1e3
+    alter rn = 1e3
+  end
+  let lo = -0.02
+  let hi = 0.02
+  let k = 0
+  while k lt 18
+    if k eq 0
+      let mid = -0.02
+    else
+      if k eq 1
+        let mid = 0.02
+      else
+        let mid = (lo + hi)/2
+      end
+    end
+    let vpv = 0.6 + mid/2
+    let vnv = 0.6 - mid/2
+    alter vp dc = $&vpv
+    alter vn dc = $&vnv
+    tran 0.05n 200n
+    if dvt[0] eq sent
+      let dvt[0] = 1000*@m.x1.xm1.msky130_fd_pr__pfet_01v8[delvto]
+      let dvt[1] = 1000*@m.x1.xm2.msky130_fd_pr__pfet_01v8[delvto]
+      let dvt[2] = 1000*@m.x1.xm3.msky130_fd_pr__pfet_01v8[delvto]
+      let dvt[3] = 1000*@m.x1.xm4.msky130_fd_pr__pfet_01v8[delvto]
+      let dvt[4] = 1000*@m.x1.xm5.msky130_fd_pr__nfet_01v8[delvto]
+      let dvt[5] = 1000*@m.x1.xm6.msky130_fd_pr__nfet_01v8[delvto]
+    end
+    let n = length(time) - 1
+    let vh = v(vdd)[0]/2
+    let vop = v(outp)[n]
+    let von = v(outn)[n]
+    let win = 0
+    if vop gt vh
+      if von lt vh
+        let win = 1
+      end
+    else
+      if von gt vh
+        let win = -1
+      end
+    end
+    if win eq 0
       let bad = bad + 1
     end
-    let lo = mid
+    if k eq 0
+      if win ne -1
+        let badend = badend + 1
+      end
+    end
+    if k eq 1
+      if win ne 1
+        let badend = badend + 1
+      end
+    end
+    if k gt 1
+      if win eq 1
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    destroy all
+    let k = k + 1
   end
-  destroy all
-  let k = k + 1
+  let res[mode] = 1000*(lo + hi)/2
+  let mode = mode + 1
 end
 if bad gt 0
   echo "error: $&bad steps without one clean decision"
   quit 1
 end
-let offset_mv = 1000*(lo + hi)/2
-print offset_mv
+if badend gt 0
+  echo "error: the offset is outside +/-20 mV (an end decided the wrong way)"
+  quit 1
+end
+let offset_mv = res[0]
+let offset_driven_mv = res[1]
+let dvt_m1_mv = dvt[0]
+let dvt_m2_mv = dvt[1]
+let dvt_m3_mv = dvt[2]
+let dvt_m4_mv = dvt[3]
+let dvt_m5_mv = dvt[4]
+let dvt_m6_mv = dvt[5]
+let dvt_pair_mv = dvt[0] - dvt[1]
+print offset_mv offset_driven_mv
+print dvt_m1_mv dvt_m2_mv dvt_m3_mv dvt_m4_mv dvt_m5_mv dvt_m6_mv dvt_pair_mv
 .endc
 .end

@@ -1,11 +1,17 @@
 * strongarm_tran: decision time, loser peak, kickback, charge per decision, idle currents and
-* input capacitance of the StrongARM at one corner (the Makefile swaps the .lib, vdd and temp lines).
+* input capacitance of the StrongARM at one corner (moire.blocks swaps the .lib, vdd and temp lines:
+* python3 -m moire.blocks strongarm_tran --corner ss_cold).
 * CLK (CMPCLK) is driven with 1 ns edges through 100 Ohm: period 1 us, compare 20 ns to 220 ns of
 * each period. The inputs come from 0.6 V +/- dv/2 sources through 1 kOhm into 1.5 pF (X and Y);
 * the floating runs raise the 1 kOhm to 1 TOhm, so that X and Y hold their charge on 1.5 pF as in
 * the macro (where they float through PH2 and the compare). Each output is loaded by the srlatch
 * (one NOR input) and by a NOR2 input standing for clockgen's DONE detector, all kit devices.
 * Times are from CLK at the cell pin crossing VDD/2 to the winning output crossing VDD/2.
+* Kickback (floating runs): the common-mode kick at X is the largest |X - X(0)| over the compare; the
+* differential kick that can move the decision is the largest |(X - Y) - dv| from the compare's start
+* to the latch's start (the winner at VDD/10, the end of the integration: T_int of strongarm_noise);
+* after it the regenerating drains kick X - Y by a few mV along the decision, which no longer
+* matters (X is reset in the next track phase) and is printed apart (kick_diff_after_float_mv).
 * A measure that fails leaves its -1e30 sentinel: the deck then prints the failure and exits 1.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -62,6 +68,7 @@ let res_td = vector(6)
 let res_loser = vector(6)
 let res_kick = vector(6)
 let res_dkick = vector(6)
+let res_ekick = vector(6)
 let res_ok = vector(6)
 let dv = 0
 let vpv = 0
@@ -88,28 +95,42 @@ while k lt 6
   let xmax = sent
   let dmin = sent
   let dmax = sent
+  let emin = sent
+  let emax = sent
   meas tran tdp trig v(clk) val=vh rise=1 targ v(outp) val=vh rise=1
   meas tran tdn trig v(clk) val=vh rise=1 targ v(outn) val=vh rise=1
   meas tran lp max v(outp) from=20n to=220n
   meas tran ln max v(outn) from=20n to=220n
+  let tck = sent
+  meas tran tck when v(clk)=vh rise=1
   meas tran xmin min v(inpin) from=20n to=220n
   meas tran xmax max v(inpin) from=20n to=220n
   let vdif = v(inpin) - v(inn) - dv
-  let tend = 21n + max(tdp, tdn)
+  let vt = v(vdd)[0]/10
+  let t10 = sent
+  if dv gt 0
+    meas tran t10 trig v(clk) val=vh rise=1 targ v(outp) val=vt rise=1
+  else
+    meas tran t10 trig v(clk) val=vh rise=1 targ v(outn) val=vt rise=1
+  end
+  let tend = tck + t10
   meas tran dmin min vdif from=20n to=tend
   meas tran dmax max vdif from=20n to=tend
+  meas tran emin min vdif from=20n to=220n
+  meas tran emax max vdif from=20n to=220n
   let nlast = length(time) - 1
   if dv gt 0
     let res_td[k] = tdp
     let res_loser[k] = ln
-    let res_ok[k] = (tdp gt 0) and (tdn eq sent) and (ln gt -1)
+    let res_ok[k] = (tdp gt 0) and (tdn eq sent) and (ln gt -1) and (tck gt 0) and (t10 gt 0) and (xmin gt -1) and (xmax gt -1) and (dmin gt -1) and (dmax gt -1) and (emin gt -1) and (emax gt -1)
   else
     let res_td[k] = tdn
     let res_loser[k] = lp
-    let res_ok[k] = (tdn gt 0) and (tdp eq sent) and (lp gt -1)
+    let res_ok[k] = (tdn gt 0) and (tdp eq sent) and (lp gt -1) and (tck gt 0) and (t10 gt 0) and (xmin gt -1) and (xmax gt -1) and (dmin gt -1) and (dmax gt -1) and (emin gt -1) and (emax gt -1)
   end
   let res_kick[k] = max(abs(xmin - vpv), abs(xmax - vpv))
   let res_dkick[k] = max(abs(dmin), abs(dmax))
+  let res_ekick[k] = max(abs(emin), abs(emax))
   if res_ok[k] eq 0
     echo "error: decision $&k (dv = $&dv) failed or went the wrong way"
     let nfail = nfail + 1
@@ -171,6 +192,7 @@ let loser_peak_1mv_v = max(res_loser[0], res_loser[1])
 let loser_peak_0p1mv_v = max(res_loser[2], res_loser[3])
 let kick_cm_float_mv = 1000*max(res_kick[4], res_kick[5])
 let kick_diff_float_uv = 1e6*max(res_dkick[4], res_dkick[5])
+let kick_diff_after_float_mv = 1000*max(res_ekick[4], res_ekick[5])
 let q_decision_fc = -1e15*qcyc
 let i_avg_1mhz_ua = -1e6*qcyc/1u
 let i_after_decision_na = -1e9*ihold
@@ -182,7 +204,7 @@ if nfail gt 0
   quit 1
 end
 print td_1mv_ns td_m1mv_ns td_0p1mv_ns td_m0p1mv_ns td_1mv_float_ns td_0p1mv_float_ns
-print loser_peak_1mv_v loser_peak_0p1mv_v kick_cm_float_mv kick_diff_float_uv
+print loser_peak_1mv_v loser_peak_0p1mv_v kick_cm_float_mv kick_diff_float_uv kick_diff_after_float_mv
 print q_decision_fc i_avg_1mhz_ua i_after_decision_na i_reset_na cin_compare_ff cin_reset_ff
 .endc
 .end

@@ -1,7 +1,7 @@
 * clockgen: moire-trip's phases PH1E, PH1, PH2 and the comparator clock CMPCLK, from CLK and the
 * StrongARM's outputs (docs/design.md, "Signals" and "One clock cycle").
 *
-*   DONE = OUTP OR OUTN                  (NOR2 + inverter; OUTP and OUTN see identical gates)
+*   DONE = OUTP OR OUTN                  (high-threshold inverters + NAND2; OUTP and OUTN see identical gates)
 *   E  = NOR(CLK, EB), EB = NOR(DONE, E) (cleared while CLK is high, set by the decision)
 *   PH2 is requested while E = 0; PH1E/PH1 while E = 1, through a non-overlapping generator:
 *     N1 = NOR(EB, FB2) -> N1B -> PH1E;   PH1 = OR(PH1E, Y)     (branch 1)
@@ -21,16 +21,27 @@
 *            PMOS) only on the other edge, when that NOR's other input already holds it low.
 * The delay of a stage pair goes as La*Lb (current 1/La, load Lb): to lengthen the PH1-to-PH2
 * gap, raise l of XA2P and XB2P2 together (D2); D1 and D3 likewise (XA1P/XB1P2, XA3P/XB3P2).
+* Their gates are charged once a cycle, so a delay costs charge as La + Lb: the lengths are the
+* shortest that keep each gap at ff_hot (the fastest corner) >= 3 ns against its 2 ns budget, and
+* D2 >= 5 ns there, which is > 4 ns more than the bootstrap needs to pull VGATE down
+* (benches/blocks/clockgen_tb.sp, docs/blocks/clockgen.md). Lengths 7/10/7 gave gaps of 8/15/8 ns
+* at ff_hot and cost 0.11 uA more at tt.
 * Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
 .subckt clockgen VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK
 
-*** DONE = OUTP OR OUTN; each output sees one nfet and one pfet gate of the same size
-XDNA DONEB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: light load on the comparator
-XDNB DONEB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDNA
-XDPA dd1 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDPB
-XDPB DONEB OUTN dd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: same gate as XDPA
-XDIN DONE DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
-XDIP DONE DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
+*** DONE = OUTP OR OUTN, taken through high-threshold inverters (as in srlatch): DONE rises only
+*** once one output is past about 0.55 VDD, that is, once the StrongARM has decided and is
+*** regenerating. The plain NOR2 it replaces switched near 0.35 VDD, inside the common-mode rise of
+*** both outputs near the trip point, and ended PH2 (and so disturbed X) before the decision.
+*** DONE = NAND(DPB, DNB); each output sees one skewed inverter of the same size
+XDAP DPB OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; strong pull-up: raises the threshold
+XDAN DPB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak pull-down (long L): raises the threshold
+XDBP DNB OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; as XDAP: OUTN loaded as OUTP
+XDBN DNB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XDAN
+XDNP1 DONE DPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
+XDNP2 DONE DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: drives one NOR input
+XDNN1 DONE DPB dn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack
+XDNN2 dn1 DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack
 
 *** E latch: E = NOR(CLK, EB), EB = NOR(DONE, E)
 XEN1 E CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: clears E while CLK is high
@@ -53,26 +64,26 @@ XPEN PH1E N1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 XPEP PH1E N1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~30 fF: rise in < 1 ns at tt
 
 *** D1: PH1E falls -> a1 rises slowly -> Y falls
-XA1P a1 PH1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: ~2.5 uA charges a1 (~17 fF) slowly; sets D1 with XB1P2
+XA1P a1 PH1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: charges a1 (~18 fF) slowly; with XB1P2 sets D1 = 3.5 ns at ff_hot (budget >= 2 ns)
 XA1N a1 PH1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a1
 XB1N Y a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of Y as a1 passes the threshold
 XB1P1 b1m N1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (N1B = 1) while a1 rises: no crowbar
-XB1P2 Y a1 b1m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: its gate is a1's load capacitance
+XB1P2 Y a1 b1m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: its gate is a1's load capacitance
 
 *** PH1 = OR(PH1E, Y): P1B = NOR(PH1E, Y), PH1 = NOT P1B
 XP1N1 P1B PH1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
 XP1N2 P1B Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
 XP1P1 p1m PH1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: the stack drives the PH1 driver; off while Y rises slowly
 XP1P2 P1B Y p1m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: as XP1P1
-XPH1N PH1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~50 fF (bootstrap, ctrl, switch, wire, D2, CMPCLK gate)
-XPH1P PH1 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; ~50 fF: edges < 1 ns at tt
+XPH1N PH1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ~40 fF (bootstrap, ctrl, switch, wire, D2, CMPCLK gate)
+XPH1P PH1 P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; ~40 fF: edges < 1 ns at tt
 
 *** D2: PH1 falls -> a2 rises slowly -> FB1 falls (the PH1-to-PH2 gap)
-XA2P a2 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: sets D2 with XB2P2 (>= 5 ns at ff_hot)
+XA2P a2 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: with XB2P2 sets D2 = 5.3 ns at ff_hot (bootstrap's gate down ~0.5 ns after PH1)
 XA2N a2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a2
 XB2N FB1 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of FB1
 XB2P1 b2m P1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (P1B = 1) while a2 rises
-XB2P2 FB1 a2 b2m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a2's load capacitance
+XB2P2 FB1 a2 b2m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a2's load capacitance
 
 *** branch 2: N2 = NOR(E, FB1); PH2 = buffered N2
 XN2N1 N2 E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
@@ -85,11 +96,11 @@ XPH2N PH2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 XPH2P PH2 P2B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; ~40 fF: edges < 1 ns at tt
 
 *** D3: PH2 falls -> a3 rises slowly -> FB2 falls (the PH2-to-PH1E gap)
-XA3P a3 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: sets D3 with XB3P2
+XA3P a3 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: with XB3P2 sets D3 = 3.5 ns at ff_hot (budget >= 2 ns)
 XA3N a3 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a3
 XB3N FB2 a3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of FB2
 XB3P1 b3m P2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (P2B = 1) while a3 rises
-XB3P2 FB2 a3 b3m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a3's load capacitance
+XB3P2 FB2 a3 b3m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: a3's load capacitance
 
 *** CMPCLK = NOR(CLK, PH1), two inverters to the comparator's clock inverter (~10 fF)
 XC0N1 CK0 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum

@@ -25,20 +25,25 @@ XP1BP PH1B PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 XP2BN PH2B PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~10 fF load
 XP2BP PH2B PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x the nfet: even edges
 
-*** FLAG latch: transparent while PH1 = 1, holds while PH1 = 0
-XLTN FLAG PH1 FLM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, nfet half
-XLTP FLAG PH1B FLM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, pfet half
+*** FLAG latch: transparent while PH1 = 1, holds while PH1 = 0. FLAG enters through an inverter
+*** (FLB): FLAG itself sees only gates. With the transmission gate on FLAG, the latch node's
+*** charge was shared onto FLAG each time PH1 rose (a 0.11 V notch on FLAG at tt). FLM holds NOT
+*** FLAG, FLN the latched FLAG.
+XFBN FLB FLAG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: FLAG's only load in ctrl
+XFBP FLB FLAG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XLTN FLB PH1 FLM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, nfet half
+XLTP FLB PH1B FLM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: transmission gate, pfet half
 XLIN FLN FLM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: latch inverter
 XLIP FLN FLM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: latch inverter
 XLKN1 lkn FLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: keeper
-XLKN2 FLM PH1B lkn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeper enabled while PH1 = 0 only: FLAG never fights it
+XLKN2 FLM PH1B lkn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeper enabled while PH1 = 0 only: FLB never fights it
 XLKP1 lkp FLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: keeper
 XLKP2 FLM PH1 lkp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeper enabled while PH1 = 0 only
 
-*** HYS = FLAG_L AND HYST_EN (HYSB a NAND2, HYS its inverse); changes only inside PH1
-XHBN1 HYSB FLM hbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+*** HYS = FLAG_L AND HYST_EN, FLAG_L = FLN (HYSB a NAND2, HYS its inverse); changes only inside PH1
+XHBN1 HYSB FLN hbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
 XHBN2 hbn HYST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
-XHBP1 HYSB FLM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
+XHBP1 HYSB FLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
 XHBP2 HYSB HYST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
 XHN HYS HYSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic
 XHP HYS HYSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: logic

@@ -1,23 +1,38 @@
-* srlatch: output latch of moire-trip. NOR SR latch with a buffer to FLAG.
-* S = OUTP sets FLAG = 1; R = OUTN resets FLAG = 0; with both low (the StrongARM's reset) it
-* holds (design-review finding DR1). FLAG drives 20 fF plus one gate input in ctrl.
-* OUTP and OUTN each see one NOR input of identical size, so the comparator's two outputs
-* are loaded equally. No static current in any state.
+* srlatch: output latch of moire-trip. The StrongARM's outputs through high-threshold inverters
+* into a NAND SR latch, with a buffer to FLAG.
+*   PB = NOT OUTP, NB = NOT OUTN, each a skewed inverter whose threshold is about 0.55 VDD;
+*   Q = NAND(PB, QB), QB = NAND(NB, Q), FLAG = NOT QB (= Q).
+* OUTP sets FLAG = 1, OUTN resets it; while both rest low (the StrongARM's reset) PB = NB = 1 and
+* the NAND latch holds (design-review finding DR1: FLAG changes only at a decision).
+* The skewed inverters keep the latch from seeing the comparator's common-mode rise: near the trip
+* point both outputs rise together (to 0.64 V at ff_hot) before one wins, and a latch with a
+* threshold near 0.35 VDD saw that as a set and a reset at once and could be left either way until
+* the next decision (docs/failures.md, "FLAG left wrong by the comparator's common-mode rise").
+* OUTP and OUTN each see one inverter of identical size, so the comparator's outputs are loaded
+* equally. No static current in any state.
 * Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
 .subckt srlatch VDD VSS OUTP OUTN FLAG
-* NOR1: Q = NOR(OUTN, QB)
-XP1A N1 OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; series pfet on R; 2x the nfet to balance the stack
-XP1B Q QB N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; series pfet on QB
-XN1A Q OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: reset pull-down of Q
-XN1B Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
-* NOR2: QB = NOR(OUTP, Q); the input pins OUTP and OUTN see the same gate sizes in the same stack position
-XP2A N2 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; series pfet on S, as XP1A
-XP2B QB Q N2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; series pfet on Q, as XP1B
-XN2A QB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: set pull-down of QB
-XN2B QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
-* output buffer: FLAG = NOT QB = Q
-XP3 FLAG QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 22 fF load: < 1 ns edge at ss_cold
+* input inverters: strong pfet, weak long nfet, so that the output falls only once the input is
+* past about 0.55 VDD (tt 1.0 V; the common-mode peak is at most 0.64 V, at ff_hot)
+XIPP PB OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; strong pull-up: raises the threshold
+XIPN PB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak pull-down (long L): raises the threshold; still pulls PB (~3 fF) down in < 1 ns once OUTP is high
+XINP NB OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; as XIPP: OUTN loaded as OUTP
+XINN NB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as XIPN
+* NAND1: Q = NAND(PB, QB)
+XQP1 Q PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: set pull-up of Q
+XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+XQN1 Q PB qn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack, balanced against one pfet
+XQN2 qn QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack
+* NAND2: QB = NAND(NB, Q); the same sizes in the same stack positions as NAND1
+XBP1 QB NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: reset pull-up of QB
+XBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: feedback
+XBN1 QB NB bn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack
+XBN2 bn Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: series stack
+* output buffer: FLAG = NOT QB
+XP3 FLAG QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 20 fF plus one gate: < 1 ns edge at ss_cold
 XN3 FLAG QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half the pfet: balanced edges
-CWQ Q VSS 0.5f ; wire estimate: ~10 um of met1 inside the cell
-CWQB QB VSS 0.5f ; wire estimate: ~10 um of met1 inside the cell
+CWPB PB VSS 0.5f ; wire estimate: ~5 um of met1 inside the cell
+CWNB NB VSS 0.5f ; wire estimate: ~5 um of met1 inside the cell
+CWQ Q VSS 1f ; wire estimate: ~10 um of met1 inside the cell
+CWQB QB VSS 1f ; wire estimate: ~10 um of met1 inside the cell
 .ends srlatch

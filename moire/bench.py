@@ -237,8 +237,11 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     say("false_decisions", total)
 
 
-# Input-referred thermal noise at X, rms: the StrongARM's (a .noise estimate) and kT/C of X and Y.
-NOISE_AT_X = 0.4e-3
+# Input-referred thermal noise at X, rms, an ESTIMATE (docs/noise.md, "Noise estimate"): the
+# StrongARM's from .noise over its integration window (benches/blocks/strongarm_noise.sp) and kT/C
+# of X and Y, summed as variances, at ff_hot, the worst of the three corners (225 uV; tt 175 uV,
+# ss_cold 135 uV). The worst corner's figure is used at every corner.
+NOISE_AT_X = 2.25e-4
 
 
 def main(argv):

@@ -18,7 +18,7 @@ What the runner does to a deck (a copy; the deck in benches/blocks/ is never cha
     `.param vdd=1.8` on its own line, not inside a longer .param line.
   - `.include`/`.inc`/`.lib` paths that are relative become absolute, resolved from benches/blocks/.
   - `.option seed=<n>` (a mismatch deck): one run per seed of --seeds, with that seed. --seeds is
-    `1-20` or `3,7,9` (default 1-20). A deck without a seed line takes no --seeds.
+    `1-20` or `3,7,9` (default 1-20). --seeds applies only to decks that have a seed line.
   A deck that lacks the .lib, `.param vdd=` or `.temp` line is an error: it can't be put at a
   corner. Each line is rewritten in place; nothing else in the deck changes.
 

@@ -157,7 +157,7 @@ def local_header(corner="tt"):
         raise SimulationError("PDK_ROOT does not hold sky130A/libs.tech/combined/sky130.lib.spice")
     root = pathlib.Path(__file__).resolve().parent.parent
     lines = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
-             ".option reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+             ".option reltol=1e-4 method=gear trtol=1", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f'.include "{root / "cells" / (cell + ".spice")}"' for cell in LEAVES]
     return "\n".join(lines) + "\n", vdd
 

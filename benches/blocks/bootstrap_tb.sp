@@ -1,42 +1,91 @@
-* bootstrap block bench: gate drive, turn-on and turn-off, VBOT settling, charge per cycle, SOA.
-* Run: cd benches/blocks && ngspice -b bootstrap_tb.sp   (prints each figure as `name = number`)
-* Corner: swap the .lib line's process and the vdd / temp lines below
-* (tt 1.8 V 27 C; ss_cold: ss 1.62 V -20 C; ff_hot: ff 1.98 V 85 C; SOA also at 1.98 V -20 C, tt and ff).
+* bootstrap block bench: gate drive, turn-on and turn-off, the gate's fall against PH2's rise,
+* VBOT settling, charge per cycle, and the SOA of every device over whole cycles, edges included.
+* Run: python3 -m moire.blocks bootstrap_tb --corner C (the runner rewrites the .lib, vdd and
+* temp lines); the SOA rows' other conditions (1.98 V, -20 C at tt and ff) are this deck with
+* vdd = 1.98 and temp = -20. Figures are printed last as `name = number`; a failed measure exits 1.
 *
-* Cycle (1 us, as docs/design.md): hold from k us (CLKS falls) to k + 0.53 us, track (CLKS high)
-* from k + 0.53 us to k + 1.0 us, k = 0..9. PH2 (the bench's VBOT-to-ground switch) is high in hold
-* with 11 ns of non-overlap on each side. VMON (ideal source through 1 kOhm) steps in hold:
-* tracks 0-1 at 0 V, 2-3 at 0.5 V, 4-5 at 1.0 V, 6-9 at 1.5 V. Figures are taken on the second
-* track of each level; the charge over the whole cycle from 8.99 to 9.99 us (VMON 1.5 V, steady);
-* the SOA over every cycle from 1.0 us to the end, edges included.
+* Cycle (1 us, docs/design.md), CLK rising at k us, k = 0..9: CLKS (= PH1) and PH2 (the array's
+* VBOT-to-VREFN switch) switch at the times that cells/clockgen.spice gives after CLK's rising
+* edge: PH1 falls at tp1f, PH2 rises at tp2r, PH2 falls at tp2f, PH1 rises at tp1r (50 %
+* crossings; benches/blocks/clockgen_tb.sp's t_ph1_fall_ns, t_ph2_rise_ns, t_ph2_fall_ns,
+* t_ph1_rise_ns at tt, ss_cold and ff_hot, chosen here by vdd; 1.98 V takes ff_hot's; the runs at
+* 1.98 V, -20 C replace the four .param lines with clockgen_tb's times at that condition). Each phase
+* comes from a 1 ns-edge source through 100 Ohm and two kit inverters, the second of clockgen's
+* output-stage size (n 0.84 / p 1.26), and carries its line's loads in the monitor (below), so its
+* edges have the real shape. The bench prints the gaps it made (ph1_ph2_gap_ns, ph2_ph1_gap_ns)
+* beside the clockgen figures it was given.
+* VMON (ideal staircase through 1 kOhm) steps inside PH2: tracks 0-1 at 0 V, 2-3 at 0.5 V, 4-5
+* at 1.0 V, 6-9 at 1.5 V. Figures are taken on the second track of each level (tracks 1, 3, 5,
+* 7) and the turn-off that ends it; the charge over the whole cycle from 8 to 9 us (VMON 1.5 V,
+* steady); the SOA over every cycle from 1.0 us to the end.
+* gap_off_ph2_ns: from VGATE falling through min(VBOT, VMON) + Vth(MS) (the device's own
+* threshold, body effect included) to PH2's 10 % rise; gap_low_ph2_ns: from VGATE < 0.3 V to the same.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 
+* clockgen's edge times (ns after CLK's rising edge), clockgen_tb at ss_cold / ff_hot / tt, this build
+.param tp1f = {vdd < 1.7 ? 8.30 : (vdd > 1.9 ? 3.70 : 5.20)}
+.param tp2r = {vdd < 1.7 ? 20.17 : (vdd > 1.9 ? 8.98 : 12.46)}
+.param tp2f = {vdd < 1.7 ? 509.78 : (vdd > 1.9 ? 504.80 : 506.36)}
+.param tp1r = {vdd < 1.7 ? 518.03 : (vdd > 1.9 ? 508.51 : 511.50)}
 .param vmax_soa=1.98
 .csparam vddv={vdd}
 .csparam vsoa={vmax_soa}
+.csparam tp1fv={tp1f*1e-9}
+.csparam tp2rv={tp2r*1e-9}
+.csparam tp2fv={tp2f*1e-9}
+.csparam tp1rv={tp1r*1e-9}
 .include ../../cells/bootstrap.spice
 
 * device under test
 Xb vdd 0 vmon clks vbot bootstrap
 
-* supplies: VDD of the block alone (its charge is measured); the bench driver has its own
+* supplies: VDD of the block alone (its charge is measured); the bench's drivers and loads have their own
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 
-* VMON: ideal staircase through 1 kOhm
+* VMON: ideal staircase through 1 kOhm, steps 200 ns after CLK's rise (inside PH2)
 Vmsrc vmsrc 0 PWL(0 0 2.2u 0 2.21u 0.5 4.2u 0.5 4.21u 1.0 6.2u 1.0 6.21u 1.5)
 Rmon vmsrc vmon 1k
 
-* CLKS (= PH1): 1 ns-edge pulse through 100 Ohm into a kit inverter (a clock generator's output
-* stage), plus the PH1 line's wire in the core (8 fF, as cells/core.spice estimates)
-Vin in_src 0 PULSE({vdd} 0 0.53u 1n 1n 469n 1u)
-Rin in_src clkin 100
-XDN clks clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDP clks clkin vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* CLKS (= PH1): source 50 % crossings at k + tp1f (fall) and k + tp1r (rise)
+Vin1 in1_src 0 PULSE({vdd} 0 {tp1f*1n - 0.5n} 1n 1n {(tp1r - tp1f)*1n - 1n} 1u)
+Rin1 in1_src in1 100
+XD1AN d1a in1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD1AP d1a in1 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD1BN clks d1a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD1BP clks d1a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* PH1's other loads: C_R's VREFN switch (w=1), ctrl (PH1B inverter n 0.42 / p 0.84, the FLAG
+* latch's n 0.42 and p 0.42), clockgen (D2's first stage p 0.42 l=5.4 / n 0.42, CMPCLK's NOR
+* n 0.42 / p 0.42), 8 fF of wire (cells/core.spice)
+XL1A 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL1B 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1C vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL1D 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1E vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1F vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1G 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1H 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL1I vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cph1 clks 0 8f
+
+* PH2: source 50 % crossings at k + tp2r (rise) and k + tp2f (fall)
+Vin2 in2_src 0 PULSE(0 {vdd} {tp2r*1n - 0.5n} 1n 1n {(tp2f - tp2r)*1n - 1n} 1u)
+Rin2 in2_src in2 100
+XD2AN d2a in2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD2AP d2a in2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD2BN ph2 d2a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD2BP ph2 d2a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* PH2's other loads: C_R's VREF switch (w=1), ctrl (PH2B inverter n 0.42 / p 0.84), clockgen
+* (D3's first stage p 0.42 l=4.2 / n 0.42), 8 fF of wire; its VBOT switch is below
+XL2A 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XL2B 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2C vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL2D vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XL2E 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Cph2 ph2 0 8f
 
 * VBOT load: ammeter, 30 fF of wire, C_S as 168 separate 1x1 um MIM units to X, X held at
 * 0.6 V through 1 kOhm (the track-phase top-plate switch and VREF's source), and the array's
@@ -73,155 +122,165 @@ XR13 vbl x csrow
 XR14 vbl x csrow
 Vref vref 0 0.6
 Rref vref x 1k
-Vph2 ph2_src 0 PULSE(0 {vdd} 12n 1n 1n 505n 1u)
-Rph2 ph2_src ph2 100
 XSB vbl ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .control
 set num_threads=1
 save v(vdd) v(vmon) v(vmsrc) v(clks) v(vbot) v(ph2) v(xb.vgate) v(xb.cb_top) v(xb.cb_bot)
-+ v(xb.g4) v(xb.n5) v(xb.clksb) i(vdd) i(vmsrc) i(vam) i(vddb)
++ v(xb.g4) v(xb.n5) v(xb.clksb) v(xb.g5) v(xb.g5b) i(vdd) i(vmsrc) i(vam)
++ @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 .option trtol=1
-tran 0.01n 10u 0 0.2n
+tran 0.01n 9.05u 0 0.2n
 
+let sent = -1e30
 let half = vddv/2
+let v10 = 0.1*vddv
 let drv = v(xb.vgate) - v(vmon)
 let aerr = abs(v(vbot) - v(vmsrc))
+let vth = @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
+let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
+let offg = v(xb.vgate) - vlow - vth
 let fails = 0
 
-* ---- drive: least VGATE - VMON over the second track of each VMON level, after VGATE has risen
-let drive_min_v = 1e9
-let dm = 1e9
-meas tran dm min drv from=1.55u to=2.0u
-if dm > 1e8
+* ---- the gaps the bench made (track 7's end): CLKS 10 % fall to PH2 10 % rise, and back
+let ta = sent
+let tb = sent
+let tc = sent
+let td = sent
+meas tran ta when v(clks)=$&v10 fall=1 td=7.9u
+meas tran tb when v(ph2)=$&v10 rise=1 td=7.9u
+meas tran tc when v(ph2)=$&v10 fall=1 td=7.9u
+meas tran td when v(clks)=$&v10 rise=1 td=8.4u
+if (ta eq sent) | (tb eq sent) | (tc eq sent) | (td eq sent) | (tb lt ta) | (tc lt tb) | (td lt tc)
+  echo "error: the bench's CLKS and PH2 edges are missing or out of order"
   let fails = fails + 1
 end
-echo "drive_min_v_vmon0 = $&dm"
-if dm < drive_min_v
-  let drive_min_v = dm
-end
-let dm = 1e9
-meas tran dm min drv from=3.55u to=4.0u
-if dm > 1e8
-  let fails = fails + 1
-end
-echo "drive_min_v_vmon0p5 = $&dm"
-if dm < drive_min_v
-  let drive_min_v = dm
-end
-let dm = 1e9
-meas tran dm min drv from=5.55u to=6.0u
-if dm > 1e8
-  let fails = fails + 1
-end
-echo "drive_min_v_vmon1p0 = $&dm"
-if dm < drive_min_v
-  let drive_min_v = dm
-end
-let dm = 1e9
-meas tran dm min drv from=7.55u to=8.0u
-if dm > 1e8
-  let fails = fails + 1
-end
-echo "drive_min_v_vmon1p5 = $&dm"
-if dm < drive_min_v
-  let drive_min_v = dm
-end
-echo "drive_min_v = $&drive_min_v"
+let ph1_ph2_gap_ns = (tb - ta)*1e9
+let ph2_ph1_gap_ns = (td - tc)*1e9
 
-* ---- turn-on: CLKS rising through VDD/2 to VGATE - VMON > 1.2 V (tracks 1 and 7)
-let ta = -1
-let tb = -1
-meas tran ta when v(clks)=$&half rise=1 td=1.52u
-meas tran tb when drv=1.2 rise=1 td=1.52u
-let t_on_ns_vmon0 = (tb - ta)*1e9
-if (ta < 0) | (tb < 0)
-  let fails = fails + 1
-  let t_on_ns_vmon0 = 1e9
+* ---- per VMON level (second track k = 1, 3, 5, 7): drive, and the turn-off that ends the track
+let drive_min_v = 1e3
+let gap_off_ph2 = 1e3
+let gap_low_ph2 = 1e3
+let kk = vector(4)
+let kk[0] = 1
+let kk[1] = 3
+let kk[2] = 5
+let kk[3] = 7
+let n = 0
+while n lt 4
+  let k = kk[n]
+  let tw0 = k*1u + tp1rv + 50n
+  let tw1 = (k + 1)*1u + tp1fv - 1n
+  let toff = (k + 1)*1u - 20n
+  let dm = sent
+  meas tran dm min drv from=$&tw0 to=$&tw1
+  let tg = sent
+  let tl = sent
+  let tp = sent
+  meas tran tg when offg=0 fall=1 td=$&toff
+  meas tran tl when v(xb.vgate)=0.3 fall=1 td=$&toff
+  meas tran tp when v(ph2)=$&v10 rise=1 td=$&toff
+  if (dm eq sent) | (tg eq sent) | (tl eq sent) | (tp eq sent)
+    echo "error: track $&k: drive or turn-off not measured"
+    let fails = fails + 1
+  else
+    if dm lt drive_min_v
+      let drive_min_v = dm
+    end
+    if tp - tg lt gap_off_ph2
+      let gap_off_ph2 = tp - tg
+    end
+    if tp - tl lt gap_low_ph2
+      let gap_low_ph2 = tp - tl
+    end
+    if n eq 0
+      let drive_min_v_vmon0 = dm
+      let gap_off_ph2_ns_vmon0 = (tp - tg)*1e9
+    end
+    if n eq 1
+      let drive_min_v_vmon0p5 = dm
+      let gap_off_ph2_ns_vmon0p5 = (tp - tg)*1e9
+    end
+    if n eq 2
+      let drive_min_v_vmon1p0 = dm
+      let gap_off_ph2_ns_vmon1p0 = (tp - tg)*1e9
+    end
+    if n eq 3
+      let drive_min_v_vmon1p5 = dm
+      let gap_off_ph2_ns_vmon1p5 = (tp - tg)*1e9
+    end
+  end
+  let n = n + 1
 end
-echo "t_on_ns_vmon0 = $&t_on_ns_vmon0"
-let ta = -1
-let tb = -1
-meas tran ta when v(clks)=$&half rise=1 td=7.52u
-meas tran tb when drv=1.2 rise=1 td=7.52u
-let t_on_ns_vmon1p5 = (tb - ta)*1e9
-if (ta < 0) | (tb < 0)
-  let fails = fails + 1
-  let t_on_ns_vmon1p5 = 1e9
-end
-echo "t_on_ns_vmon1p5 = $&t_on_ns_vmon1p5"
+let gap_off_ph2_ns = gap_off_ph2*1e9
+let gap_low_ph2_ns = gap_low_ph2*1e9
 
-* ---- turn-off: CLKS falling through VDD/2 to VGATE < 0.3 V (ends of tracks 1 and 7)
-let ta = -1
-let tb = -1
-meas tran ta when v(clks)=$&half fall=1 td=1.99u
-meas tran tb when v(xb.vgate)=0.3 fall=1 td=1.99u
-let t_off_ns_vmon0 = (tb - ta)*1e9
-if (ta < 0) | (tb < 0)
-  let fails = fails + 1
-  let t_off_ns_vmon0 = 1e9
+* ---- turn-on: CLKS rising through VDD/2 to VGATE - VMON > 1.2 V (tracks 1 and 7); turn-off:
+* CLKS falling through VDD/2 to VGATE < 0.3 V (the ends of tracks 1 and 7)
+foreach k 1 7
+  let ton0 = $k*1u + 0.4u
+  let toff = ($k + 1)*1u - 20n
+  let ta = sent
+  let tb = sent
+  let tc = sent
+  let td = sent
+  meas tran ta when v(clks)=$&half rise=1 td=$&ton0
+  meas tran tb when drv=1.2 rise=1 td=$&ton0
+  meas tran tc when v(clks)=$&half fall=1 td=$&toff
+  meas tran td when v(xb.vgate)=0.3 fall=1 td=$&toff
+  if (ta eq sent) | (tb eq sent) | (tc eq sent) | (td eq sent)
+    echo "error: track $k: turn-on or turn-off not measured"
+    let fails = fails + 1
+  end
+  if $k eq 1
+    let t_on_ns_vmon0 = (tb - ta)*1e9
+    let t_off_ns_vmon0 = (td - tc)*1e9
+  else
+    let t_on_ns_vmon1p5 = (tb - ta)*1e9
+    let t_off_ns_vmon1p5 = (td - tc)*1e9
+  end
 end
-echo "t_off_ns_vmon0 = $&t_off_ns_vmon0"
-let ta = -1
-let tb = -1
-meas tran ta when v(clks)=$&half fall=1 td=7.99u
-meas tran tb when v(xb.vgate)=0.3 fall=1 td=7.99u
-let t_off_ns_vmon1p5 = (tb - ta)*1e9
-if (ta < 0) | (tb < 0)
-  let fails = fails + 1
-  let t_off_ns_vmon1p5 = 1e9
-end
-echo "t_off_ns_vmon1p5 = $&t_off_ns_vmon1p5"
-* PH2 must rise after VGATE is low: margin from VGATE < 0.3 V to PH2 through VDD/2
-let tc = -1
-meas tran tc when v(ph2)=$&half rise=1 td=7.99u
-let ph2_margin_ns = (tc - tb)*1e9
-if tc < 0
-  let fails = fails + 1
-  let ph2_margin_ns = -1e9
-end
-echo "ph2_margin_ns = $&ph2_margin_ns"
 
-* ---- VBOT settling, track 7 (VMON 1.5 V from VBOT = 0): last time |VBOT - VMON source| = 0.05 mV
-let ta = -1
-let tb = -1
-meas tran ta when v(clks)=$&half rise=1 td=7.52u
-meas tran tb when aerr=5e-5 cross=last from=7.52u to=7.999u
+* ---- VBOT settling, track 7 (VMON 1.5 V from VBOT = 0): last time |VBOT - VMON source| = 0.05 mV,
+* and the error 2 ns before CLK rises (PH1E, which takes the sample, falls just after)
+let ta = sent
+let tb = sent
+let ve = sent
+let tw1 = 8u - 2n
+meas tran ta when v(clks)=$&half rise=1 td=7.4u
+meas tran tb when aerr=5e-5 cross=last from=7.4u to=$&tw1
+meas tran ve find aerr at=$&tw1
+if (ta eq sent) | (tb eq sent) | (ve eq sent)
+  echo "error: VBOT settling not measured"
+  let fails = fails + 1
+end
 let settle_ns_vmon1p5 = (tb - ta)*1e9
-if (ta < 0) | (tb < 0)
-  let fails = fails + 1
-  let settle_ns_vmon1p5 = 1e9
-end
-echo "settle_ns_vmon1p5 = $&settle_ns_vmon1p5"
-let ve = -1
-meas tran ve find aerr at=7.995u
 let vbot_err_uv_vmon1p5 = ve*1e6
-echo "vbot_err_uv_vmon1p5 = $&vbot_err_uv_vmon1p5"
 
-* ---- charge per cycle at VMON 1.5 V (whole cycle from 8.99 to 9.99 us)
-let qa = -1e9
-let qb = -1e9
-let qc = -1e9
-let qd = -1e9
-meas tran qa integ i(vdd) from=8.99u to=9.99u
-meas tran qb integ i(vmsrc) from=8.99u to=9.99u
-meas tran qc integ i(vam) from=8.99u to=9.99u
-meas tran qd integ i(vddb) from=8.99u to=9.99u
-if (qa < -1e8) | (qb < -1e8) | (qc < -1e8) | (qd < -1e8)
+* ---- charge per cycle at VMON 1.5 V (the whole cycle from 8 to 9 us)
+let qa = sent
+let qb = sent
+let qc = sent
+meas tran qa integ i(vdd) from=8u to=9u
+meas tran qb integ i(vmsrc) from=8u to=9u
+meas tran qc integ i(vam) from=8u to=9u
+if (qa eq sent) | (qb eq sent) | (qc eq sent)
+  echo "error: a charge measure failed"
   let fails = fails + 1
 end
+let qz = sent
+meas tran qz integ i(vdd) from=1u to=2u
+if qz eq sent
+  echo "error: a charge measure failed"
+  let fails = fails + 1
+end
+let q_vdd_fc_vmon0 = -qz*1e15
 let q_vdd_fc = -qa*1e15
 let q_vmon_fc = -qb*1e15
 let q_vbot_fc = qc*1e15
 let q_vmon_boot_fc = q_vmon_fc - q_vbot_fc
-let q_clks_driver_fc = -qd*1e15
-let i_boot_ua_1mhz = (q_vdd_fc + q_vmon_boot_fc)*1e-15*1e6*1e6
-echo "q_vdd_fc = $&q_vdd_fc"
-echo "q_vmon_fc = $&q_vmon_fc"
-echo "q_vbot_fc = $&q_vbot_fc"
-echo "q_vmon_boot_fc = $&q_vmon_boot_fc"
-echo "q_clks_driver_fc = $&q_clks_driver_fc"
-echo "i_boot_ua_1mhz = $&i_boot_ua_1mhz"
+let i_boot_ua_1mhz = (q_vdd_fc + q_vmon_boot_fc)*1e-3
 
 * ---- SOA, every bootstrap device, from 1.0 us to the end (all four VMON levels, edges included):
 * |Vgs|, |Vgd|, |Vds| <= vmax_soa; |Vgb| counts only while the channel is off (gate less than
@@ -242,38 +301,79 @@ let ncb = v(xb.cb_bot)
 let ng4 = v(xb.g4)
 let nn5 = v(xb.n5)
 let nckb = v(xb.clksb)
-let soa_worst_margin_v = 1e9
-set soa_worst = none
+let ng5 = v(xb.g5)
+let ng5b = v(xb.g5b)
 let m_min = vsoa - vecmax(st(nckb,nclks,gnd,gnd,onn(nckb,nclks,gnd))*w)
 let m_mip = vsoa - vecmax(st(nckb,nclks,nvdd,nvdd,onp(nckb,nclks,nvdd))*w)
+let m_mgn1 = vsoa - vecmax(st(ng5,nclks,gnd,gnd,onn(ng5,nclks,gnd))*w)
+let m_mgn2 = vsoa - vecmax(st(ng5,ncb,gnd,gnd,onn(ng5,ncb,gnd))*w)
+let m_mgp1 = vsoa - vecmax(st(ng5,nclks,nvdd,nvdd,onp(ng5,nclks,nvdd))*w)
 let m_ms = vsoa - vecmax(st(nvmon,nvg,nvbot,gnd,onn(nvmon,nvg,nvbot))*w)
 let m_m1 = vsoa - vecmax(st(nct,nvg,nvdd,nct,onp(nct,nvg,nvdd))*w)
 let m_m2 = vsoa - vecmax(st(ncb,nckb,gnd,gnd,onn(ncb,nckb,gnd))*w)
-let m_m3 = vsoa - vecmax(st(ncb,nvg,nvmon,gnd,onn(ncb,nvg,nvmon))*w)
+let m_m3 = vsoa - vecmax(st(ncb,nvg,nvbot,gnd,onn(ncb,nvg,nvbot))*w)
 let m_m4 = vsoa - vecmax(st(nvg,ng4,nct,nct,onp(nvg,ng4,nct))*w)
-let m_m4a = vsoa - vecmax(st(ng4,nvg,nvmon,gnd,onn(ng4,nvg,nvmon))*w)
-let m_m4b = vsoa - vecmax(st(ng4,nclks,nvdd,nvdd,onp(ng4,nclks,nvdd))*w)
-let m_m4c = vsoa - vecmax(st(ng4,nclks,ncb,gnd,onn(ng4,nclks,ncb))*w)
-let m_m5 = vsoa - vecmax(st(nn5,nckb,gnd,gnd,onn(nn5,nckb,gnd))*w)
+let m_m4a = vsoa - vecmax(st(ng4,nvg,nvbot,gnd,onn(ng4,nvg,nvbot))*w)
+let m_m4b = vsoa - vecmax(st(ng4,ng5b,nvdd,nvdd,onp(ng4,ng5b,nvdd))*w)
+let m_mhn = vsoa - vecmax(st(ng5b,ng5,gnd,gnd,onn(ng5b,ng5,gnd))*w)
+let m_mhp = vsoa - vecmax(st(ng5b,ng5,nvdd,nvdd,onp(ng5b,ng5,nvdd))*w)
+let m_m4c = vsoa - vecmax(st(ng4,nclks,nvbot,gnd,onn(ng4,nclks,nvbot))*w)
+let m_m5 = vsoa - vecmax(st(nn5,ng5,gnd,gnd,onn(nn5,ng5,gnd))*w)
+let m_m5d = vsoa - vecmax(st(nn5,ng5b,nn5,gnd,onn(nn5,ng5b,nn5))*w)
 let m_m5a = vsoa - vecmax(st(nvg,nvdd,nn5,gnd,onn(nvg,nvdd,nn5))*w)
-foreach dev min mip ms m1 m2 m3 m4 m4a m4b m4c m5 m5a
+let soa_worst_margin_v = 1e3
+set soa_worst = none
+foreach dev min mip mgn1 mgn2 mgp1 mhn mhp ms m1 m2 m3 m4 m4a m4b m4c m5 m5d m5a
   let cur = m_$dev
-  echo "soa_margin_v_$dev = $&cur"
-  if cur < soa_worst_margin_v
+  if cur lt soa_worst_margin_v
     let soa_worst_margin_v = cur
     set soa_worst = $dev
   end
 end
-echo "soa_worst_margin_v = $&soa_worst_margin_v"
-echo "soa_worst_device: $soa_worst"
-* junctions: NMOS bulk is VSS, PMOS bulk is VDD (MIP, M4B) or CB_TOP (M1, M4); the largest
-* forward bias of any source/drain junction, and the largest reverse bias (kit rating 5.5 V)
-let jf_n = vecmax(mx(mx(-nvg,-nvmon),mx(mx(-nvbot,-ncb),mx(-ng4,mx(-nn5,-nckb))))*w)
-let jf_p = vecmax(mx(mx(nvdd-nct,nvg-nct),mx(ng4-nvdd,nckb-nvdd))*w)
+* junctions: NMOS bulk is VSS, PMOS bulk is VDD (MIP, MGP1, MHP, M4B) or CB_TOP (M1, M4); the
+* largest forward bias of any source/drain junction, and the largest reverse bias (kit rating 5.5 V)
+let jf_n = vecmax(mx(mx(-nvg,-nvmon),mx(mx(-nvbot,-ncb),mx(mx(-ng4,mx(-ng5,-ng5b)),mx(-nn5,-nckb))))*w)
+let jf_p = vecmax(mx(mx(nvdd-nct,nvg-nct),mx(mx(ng4-nvdd,nckb-nvdd),mx(ng5-nvdd,ng5b-nvdd)))*w)
 let junction_fwd_max_v = mx(jf_n,jf_p)
 let junction_rev_max_v = vecmax(mx(mx(nvg,nct),nvmon)*w)
-echo "junction_fwd_max_v = $&junction_fwd_max_v"
-echo "junction_rev_max_v = $&junction_rev_max_v"
-echo "measure_failures = $&fails"
+
+if fails gt 0
+  echo "error: $&fails measures failed"
+  quit 1
+end
+echo "RESULTS"
+print ph1_ph2_gap_ns
+print ph2_ph1_gap_ns
+print drive_min_v_vmon0
+print drive_min_v_vmon0p5
+print drive_min_v_vmon1p0
+print drive_min_v_vmon1p5
+print drive_min_v
+print t_on_ns_vmon0
+print t_on_ns_vmon1p5
+print t_off_ns_vmon0
+print t_off_ns_vmon1p5
+print gap_off_ph2_ns_vmon0
+print gap_off_ph2_ns_vmon0p5
+print gap_off_ph2_ns_vmon1p0
+print gap_off_ph2_ns_vmon1p5
+print gap_off_ph2_ns
+print gap_low_ph2_ns
+print settle_ns_vmon1p5
+print vbot_err_uv_vmon1p5
+print q_vdd_fc
+print q_vdd_fc_vmon0
+print q_vmon_fc
+print q_vbot_fc
+print q_vmon_boot_fc
+print i_boot_ua_1mhz
+foreach dev min mip mgn1 mgn2 mgp1 mhn mhp ms m1 m2 m3 m4 m4a m4b m4c m5 m5d m5a
+  let soa_margin_v_$dev = m_$dev
+  print soa_margin_v_$dev
+end
+print soa_worst_margin_v
+echo "soa_worst_device: $soa_worst"
+print junction_fwd_max_v
+print junction_rev_max_v
 .endc
 .end

@@ -1,24 +1,31 @@
-* clockgen + ctrl block bench: phase gaps, CLK-to-CMPCLK delay, charge per cycle of each block,
-* and the least gap between GRk and GNk of one bit.
-* Run: cd benches/blocks && ngspice -b clockgen_tb.sp   (prints each figure as `name = number`)
-* Corner: swap the process on the .lib line and the vdd / temp lines below
-* (tt: tt 1.8 V 27 C; ss_cold: ss 1.62 V -20 C; ff_hot: ff 1.98 V 85 C).
+* clockgen + ctrl block bench: phase gaps and edge times, CLK-to-CMPCLK delay, the settling time
+* before CMPCLK, HYS held through PH2, break-before-make of each GR/GN pair, the bootstrap's gate
+* fall against PH2's rise (the real bootstrap is PH1's load), and each block's charge per cycle.
+* Run: python3 -m moire.blocks clockgen_tb --corner C (the runner rewrites the .lib, vdd and temp
+* lines); figures are printed last as `name = number`; a failed measure or check exits 1.
 *
-* Cycle (1 us): CLK (ideal pulse, 1 ns edges, through 100 Ohm) is high from k to k + 0.5 us. A
-* stand-in comparator made of kit devices raises OUTP (odd cycles) or OUTN (even cycles) a few ns
-* after CMPCLK rises and drops it when CMPCLK falls; a stand-in NOR SR latch turns them into FLAG,
-* which so toggles at every decision: HYS toggles once a cycle (HYST_EN = 1), the worst case of the
-* current budget. TRIM = 63 (all bits on). Loads (docs: brief of the block):
-*   PH1:  bootstrap input inverter (n 0.42 / p 0.84), one NMOS switch gate w=1, 10 fF, and ctrl;
-*   PH1E: two NMOS switch gates w=0.42, 10 fF;
-*   PH2:  NMOS switch gates w=2 and w=1, 10 fF, and ctrl;
-*   CMPCLK: the comparator's clock inverter (n 1 / p 2) inside the stand-in, 5 fF;
-*   each GR/GN: one NMOS switch gate w=1 l=0.15 and 5 fF.
-* Figures: gaps over the two whole cycles from 3 to 5 us (one FLAG rise, one FLAG fall), the
-* least of the two printed; charge per cycle over the same two cycles. Run: 5.6 us, 6 cycles.
-* Gaps "_50" are between 50 % crossings; gaps "_10" are clear gaps: from the falling signal's
-* 10 % crossing to the rising one's 10 % crossing (or, PH1E then PH1 both falling, to PH1's
-* 90 % crossing).
+* Cycle (1 us): CLK (1 ns edges, through 100 Ohm) is high from k to k + 0.5 us. A stand-in
+* comparator of kit devices, clocked through the StrongARM's own two clock inverters, raises OUTP
+* (SEL = 1) or OUTN (SEL = 0) a few ns after CMPCLK rises and drops it when CMPCLK falls; the real
+* srlatch turns them into FLAG (20 fF).
+*   Cycles 0-4, the worst case: SEL alternates, so FLAG and HYS (HYST_EN = 1) toggle every cycle,
+*   TRIM = 63 (every bit pair switches). Gaps, delays and the "_worst" charges over 3-5 us.
+*   From 4.5 us on, the supply row's case: OUTN wins every decision (FLAG, HYS stay 0); at 5.2 us,
+*   in PH2, TRIM4..TRIM0 fall (code 32, a TRIM change mid-PH2 that ctrl must take break-before-
+*   make). The "_code32" charges over 6-8 us.
+* VMON (1 kOhm) is 0 V for the bootstrap's track ending at 3 us and 1.5 V for the one ending at 4 us.
+* Loads, as in cells/core.spice, cells/array.spice and cells/monitor.spice:
+*   PH1:  the bootstrap (real cell, C_S as one MIM on VBOT), C_R's VREFN switch (w=1), ctrl, 8 fF;
+*   PH1E: S_X and S_Y (w=0.42), 8 fF;
+*   PH2:  VBOT's VREFN switch (w=2, on the bootstrap's VBOT), C_R's VREF switch (w=1), ctrl, 8 fF;
+*   CMPCLK: the StrongARM's clock inverters (TG: p 0.84 / n 0.42 l=0.5; RG: p 0.42 l=0.5 / n 0.42), 4 fF;
+*   each GR/GN: its array switch gate and 5 fF of wire.
+* Gaps "_50" are between 50 % crossings; "_10" are clear gaps: from the falling signal's 10 %
+* crossing to the rising one's 10 % crossing (PH1E then PH1, both falling: PH1E's 10 % to PH1's 90 %).
+* t_*_ns: edge times (50 %) after CLK's rising edge (50 %), worst-case cycles, the later of the two;
+* benches/blocks/bootstrap_tb.sp drives its CLKS and PH2 with them.
+* gap_vgate_ph2_ns: from the bootstrap's VGATE falling through min(VBOT, VMON) + Vth(MS) (the
+* device's own threshold, body effect included) to PH2's 10 % rise, least of VMON 0 and 1.5 V.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -26,6 +33,8 @@
 
 .include ../../cells/clockgen.spice
 .include ../../cells/ctrl.spice
+.include ../../cells/bootstrap.spice
+.include ../../cells/srlatch.spice
 
 * ---- devices under test: separate supplies so that each block's charge is measured alone
 Xcg vddcg 0 clk outp outn ph1 ph1e ph2 cmpclk clockgen
@@ -40,24 +49,30 @@ Vrefb vrefb 0 0.6
 Vclk clks 0 PULSE({vdd} 0 0.5u 1n 1n 499n 1u)
 Rclk clks clk 100
 Vtr trs 0 {vdd}
+Vtl trls 0 PWL(0 {vdd} 5.2u {vdd} 5.201u 0)
 Rt5 trs trim5 100
-Rt4 trs trim4 100
-Rt3 trs trim3 100
-Rt2 trs trim2 100
-Rt1 trs trim1 100
-Rt0 trs trim0 100
+Rt4 trls trim4 100
+Rt3 trls trim3 100
+Rt2 trls trim2 100
+Rt1 trls trim1 100
+Rt0 trls trim0 100
 Rhy trs hysten 100
 
-* ---- stand-in comparator (kit devices, bench supply): the StrongARM's clock inverter, a delay
-* of two long inverters, and two NOR3s that raise OUTP (SEL = 1) or OUTN (SEL = 0) once the delayed
-* clock arrives, and drop at once when CMPCLK falls. SEL changes while CLK is high.
-Vsel sels 0 PULSE(0 {vdd} 1.2u 1n 1n 999n 2u)
+* ---- stand-in comparator (kit devices, bench supply): the StrongARM's two clock inverters (TG
+* drives the stand-in, RG is load), a delay of two long inverters, and two NOR3s that raise OUTP
+* (SEL = 1) or OUTN (SEL = 0) once the delayed clock arrives and drop at once when CMPCLK falls.
+* SEL changes while CLK is high: 1 for the decisions at 1.5 and 3.5 us, 0 for all others.
+Vsel sels 0 PWL(0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
 Rsel sels sel 100
-Vselb selbs 0 PULSE({vdd} 0 1.2u 1n 1n 999n 2u)
+Vselb selbs 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd})
 Rselb selbs selb 100
-XSAN ckbs cmpclk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSAP ckbs cmpclk vddx vddx sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-Cwck cmpclk 0 5f
+XSAP ckbs cmpclk vddx vddx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XSAN ckbs cmpclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP rgs cmpclk vddx vddx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN rgs cmpclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Cckbs ckbs 0 4f
+Crgs rgs 0 2f
+Cwck cmpclk 0 4f
 XD1N dl1 ckbs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD1P dl1 ckbs vddx vddx sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD2N dl2 dl1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -78,51 +93,51 @@ XONN3 outn sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 XONP1 on1 sel vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XONP2 on2 dl2 on1 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XONP3 outn ckbs on2 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwop outp 0 3f
-Cwon outn 0 3f
+* the StrongARM's and monitor's wire on each output (2 fF + 3 fF)
+Cwop outp 0 5f
+Cwon outn 0 5f
 
-* ---- stand-in SR latch (kit devices): FLAG = NOR(OUTN, FLAGB), FLAGB = NOR(OUTP, FLAG); 20 fF
-XS1N flag outn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XS2N flag flagb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XS1P s1 outn vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XS2P flag flagb s1 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XS3N flagb outp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XS4N flagb flag 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XS3P s3 outp vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XS4P flagb flag s3 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ---- the real SR latch (cells/srlatch.spice) on the bench supply turns them into FLAG (20 fF)
+XSR vddx 0 outp outn flag srlatch
 Cflag flag 0 20f
-.ic v(flag)=0 v(flagb)={vdd}
+.ic v(xsr.q)=0 v(xsr.qb)={vdd}
 
-* ---- loads on the phases (kit devices as stand-ins, wires as plain capacitors)
-* PH1: the bootstrap's input inverter (driving ~2 fF), one NMOS switch gate, 10 fF of wire
-XL1N clksb ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XL1P clksb ph1 vddx vddx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-Cclksb clksb 0 2f
+* ---- PH1's and PH2's loads: the real bootstrap on its own supply, VMON through 1 kOhm, C_S as
+* one MIM (13 x 13 um, ~0.45 pF) to X (VREF through 1 kOhm), VBOT's wire, and the array's VBOT
+* switch to VREFN (here ground)
+Xb vddx 0 vmon ph1 vbot bootstrap
+Vmsrc vmsrc 0 PWL(0 0 3.2u 0 3.21u 1.5)
+Rmon vmsrc vmon 1k
+XCS x vbot sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+Rx vrefb x 1k
+Cwbot vbot 0 20f
+XL2A vbot ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* PH1: C_R's VREFN switch, 8 fF of wire
 XL1S vrefb ph1 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwph1 ph1 0 10f
-* PH1E: two NMOS switch gates (S_X, S_Y at VREF), 10 fF of wire
+Cwph1 ph1 0 8f
+* PH1E: two NMOS switch gates (S_X, S_Y at VREF), 8 fF of wire
 XLESX vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XLESY vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Cwph1e ph1e 0 10f
-* PH2: NMOS switch gates w=2 (VBOT to VREFN) and w=1 (C_R to VREF), 10 fF of wire
-XL2A 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Cwph1e ph1e 0 8f
+* PH2: C_R's VREF switch, 8 fF of wire
 XL2B vrefb ph2 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwph2 ph2 0 10f
-* GRk: switch to VREF; GNk: switch to VREFN; 5 fF of wire each
+Cwph2 ph2 0 8f
+* GRk: switch to VREF; GNk: switch to VREFN (array sizes: w=1 for bits 5, 4; 0.42 for the rest
+* and for C_H); 5 fF of wire each
 XGR5 vrefb gr5 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XGR4 vrefb gr4 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGR3 vrefb gr3 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGR2 vrefb gr2 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGR1 vrefb gr1 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGR0 vrefb gr0 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGRH vrefb grh vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGR3 vrefb gr3 vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGR2 vrefb gr2 vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGR1 vrefb gr1 vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGR0 vrefb gr0 vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGRH vrefb grh vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XGN5 0 gn5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XGN4 0 gn4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGN3 0 gn3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGN2 0 gn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGN1 0 gn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGN0 0 gn0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XGNH 0 gnh 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGN3 0 gn3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGN2 0 gn2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGN1 0 gn1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGN0 0 gn0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGNH 0 gnh 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cwgr5 gr5 0 5f
 Cwgr4 gr4 0 5f
 Cwgr3 gr3 0 5f
@@ -143,15 +158,16 @@ Cwgnh gnh 0 5f
 .control
 set num_threads=1
 set noaskquit
-save clk ph1e ph1 ph2 cmpclk outp outn flag xcg.e xcg.a1 xcg.a2 xcg.a3 xcg.y xcg.fb1 xcg.fb2
+save clk ph1e ph1 ph2 cmpclk outp outn flag vmon vbot xb.vgate @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 + gr5 gr4 gr3 gr2 gr1 gr0 grh gn5 gn4 gn3 gn2 gn1 gn0 gnh xct.hys i(vcg) i(vct)
-tran 0.05n 5.6u
+tran 0.05n 8.6u
+let sent = -1
 let v50 = vddv/2
 let v10 = 0.1*vddv
 let v90 = 0.9*vddv
 let nfail = 0
 let big = 1
-* ---- phase gaps, cycles starting at 3 us and 4 us
+* ---- phase gaps, edge times, delays: cycles starting at 3 us and 4 us
 let g_e1_50 = big
 let g_e1_10 = big
 let g_12_50 = big
@@ -162,117 +178,294 @@ let g_21_50 = big
 let g_21_10 = big
 let d_cmp = 0
 let d_dec = 0
+let settle = big
+let e_p1f = 0
+let e_p2r = 0
+let e_p2f = 0
+let e_p1r = 0
+let hys_moves = 0
 foreach t0 3u 4u
-  meas tran tpe_f50 when v(ph1e)=v50 fall=1 td=$t0
-  meas tran tpe_f10 when v(ph1e)=v10 fall=1 td=$t0
-  meas tran tp1_f50 when v(ph1)=v50 fall=1 td=$t0
-  meas tran tp1_f90 when v(ph1)=v90 fall=1 td=$t0
-  meas tran tp1_f10 when v(ph1)=v10 fall=1 td=$t0
-  meas tran tp2_r50 when v(ph2)=v50 rise=1 td=$t0
-  meas tran tp2_r10 when v(ph2)=v10 rise=1 td=$t0
-  meas tran tclk_f when v(clk)=v50 fall=1 td=$t0
-  meas tran tcmp_r when v(cmpclk)=v50 rise=1 td=$t0
-  meas tran tp2_f50 when v(ph2)=v50 fall=1 td=$t0
-  meas tran tp2_f10 when v(ph2)=v10 fall=1 td=$t0
-  meas tran tpe_r50 when v(ph1e)=v50 rise=1 td=$t0
-  meas tran tpe_r10 when v(ph1e)=v10 rise=1 td=$t0
-  meas tran tp1_r50 when v(ph1)=v50 rise=1 td=$t0
-  meas tran tp1_r10 when v(ph1)=v10 rise=1 td=$t0
-  * a failed meas keeps its old value: unset-before is impossible, so check the order of events
-  if (tpe_f50 < $t0) | (tp1_f50 < tpe_f50) | (tp2_r50 < tp1_f50) | (tclk_f < tp2_r50)
+  let tq = $t0 - 50n
+  let tclk_r = sent
+  let tpe_f50 = sent
+  let tpe_f10 = sent
+  let tp1_f50 = sent
+  let tp1_f90 = sent
+  let tp1_f10 = sent
+  let tp2_r50 = sent
+  let tp2_r10 = sent
+  let tclk_f = sent
+  let tcmp_r = sent
+  let tp2_f50 = sent
+  let tp2_f10 = sent
+  let tpe_r50 = sent
+  let tpe_r10 = sent
+  let tp1_r50 = sent
+  let tp1_r10 = sent
+  meas tran tclk_r when v(clk)=v50 rise=1 td=$&tq
+  meas tran tpe_f50 when v(ph1e)=v50 fall=1 td=$&tq
+  meas tran tpe_f10 when v(ph1e)=v10 fall=1 td=$&tq
+  meas tran tp1_f50 when v(ph1)=v50 fall=1 td=$&tq
+  meas tran tp1_f90 when v(ph1)=v90 fall=1 td=$&tq
+  meas tran tp1_f10 when v(ph1)=v10 fall=1 td=$&tq
+  meas tran tp2_r50 when v(ph2)=v50 rise=1 td=$&tq
+  meas tran tp2_r10 when v(ph2)=v10 rise=1 td=$&tq
+  meas tran tclk_f when v(clk)=v50 fall=1 td=$&tq
+  meas tran tcmp_r when v(cmpclk)=v50 rise=1 td=$&tq
+  meas tran tp2_f50 when v(ph2)=v50 fall=1 td=$&tq
+  meas tran tp2_f10 when v(ph2)=v10 fall=1 td=$&tq
+  meas tran tpe_r50 when v(ph1e)=v50 rise=1 td=$&tq
+  meas tran tpe_r10 when v(ph1e)=v10 rise=1 td=$&tq
+  meas tran tp1_r50 when v(ph1)=v50 rise=1 td=$&tq
+  meas tran tp1_r10 when v(ph1)=v10 rise=1 td=$&tq
+  * every measure found, in the cycle's order of events
+  if (tclk_r lt 0) | (tpe_f50 lt tclk_r) | (tpe_f10 lt tpe_f50) | (tp1_f90 lt tpe_f10) | (tp1_f50 lt tp1_f90)
+    echo "error: cycle at $t0: CLK rise, PH1E fall, PH1 fall out of order or missing"
     let nfail = nfail + 1
   end
-  if (tcmp_r < tclk_f) | (tp2_f50 < tcmp_r) | (tpe_r50 < tp2_f50) | (tp1_r50 < tpe_r50)
+  if (tp1_f10 lt tp1_f50) | (tp2_r10 lt tp1_f10) | (tp2_r50 lt tp2_r10) | (tclk_f lt tp2_r50) | (tcmp_r lt tclk_f)
+    echo "error: cycle at $t0: PH1 fall, PH2 rise, CLK fall, CMPCLK rise out of order or missing"
     let nfail = nfail + 1
   end
-  if (tp1_r50 > $t0 + 1u) | (tpe_f10 < tpe_f50) | (tp1_f10 < tp1_f50) | (tp2_r50 < tp2_r10)
+  if (tp2_f50 lt tcmp_r) | (tp2_f10 lt tp2_f50) | (tpe_r10 lt tp2_f10) | (tpe_r50 lt tpe_r10) | (tp1_r10 lt tp2_f10) | (tp1_r50 lt tp1_r10) | (tp1_r50 gt tclk_r + 1u)
+    echo "error: cycle at $t0: PH2 fall, PH1E and PH1 rise out of order or missing"
     let nfail = nfail + 1
   end
   let g = tp1_f50 - tpe_f50
-  if g < g_e1_50
+  if g lt g_e1_50
     let g_e1_50 = g
   end
   let g = tp1_f90 - tpe_f10
-  if g < g_e1_10
+  if g lt g_e1_10
     let g_e1_10 = g
   end
   let g = tp2_r50 - tp1_f50
-  if g < g_12_50
+  if g lt g_12_50
     let g_12_50 = g
   end
   let g = tp2_r10 - tp1_f10
-  if g < g_12_10
+  if g lt g_12_10
     let g_12_10 = g
   end
   let g = tpe_r50 - tp2_f50
-  if g < g_2e_50
+  if g lt g_2e_50
     let g_2e_50 = g
   end
   let g = tpe_r10 - tp2_f10
-  if g < g_2e_10
+  if g lt g_2e_10
     let g_2e_10 = g
   end
   let g = tp1_r50 - tp2_f50
-  if g < g_21_50
+  if g lt g_21_50
     let g_21_50 = g
   end
   let g = tp1_r10 - tp2_f10
-  if g < g_21_10
+  if g lt g_21_10
     let g_21_10 = g
   end
   let g = tcmp_r - tclk_f
-  if g > d_cmp
+  if g gt d_cmp
     let d_cmp = g
   end
   let g = tp2_f50 - tclk_f
-  if g > d_dec
+  if g gt d_dec
     let d_dec = g
+  end
+  let g = tcmp_r - tp2_r50
+  if g lt settle
+    let settle = g
+  end
+  let g = tp1_f50 - tclk_r
+  if g gt e_p1f
+    let e_p1f = g
+  end
+  let g = tp2_r50 - tclk_r
+  if g gt e_p2r
+    let e_p2r = g
+  end
+  let g = tp2_f50 - tclk_r
+  if g gt e_p2f
+    let e_p2f = g
+  end
+  let g = tp1_r50 - tclk_r
+  if g gt e_p1r
+    let e_p1r = g
+  end
+  * HYS must hold from PH2's rise to PH2's fall (the decision lies inside)
+  let hmin = sent
+  let hmax = sent
+  meas tran hmin min v(xct.hys) from=$&tp2_r10 to=$&tp2_f10
+  meas tran hmax max v(xct.hys) from=$&tp2_r10 to=$&tp2_f10
+  if (hmin eq sent) | (hmax eq sent)
+    echo "error: cycle at $t0: HYS not measured"
+    let nfail = nfail + 1
+  else
+    if hmax - hmin gt v10
+      let hys_moves = hys_moves + 1
+    end
+  end
+end
+* HYS must have toggled between the two cycles (FLAG toggles every cycle there)
+let h3 = sent
+let h4 = sent
+meas tran h3 find v(xct.hys) at=3.3u
+meas tran h4 find v(xct.hys) at=4.3u
+if (h3 eq sent) | (h4 eq sent) | (abs(h3 - h4) lt v50)
+  echo "error: HYS did not toggle between the cycles at 3 and 4 us"
+  let nfail = nfail + 1
+end
+* ---- the bootstrap's gate fall against PH2's rise: VMON 0 V (3 us) and 1.5 V (4 us)
+let vth = @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
+let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
+let offg = v(xb.vgate) - vlow - vth
+let gap_vgate_ph2 = big
+foreach t0 3u 4u
+  let tq = $t0 - 50n
+  let tg = sent
+  let tp = sent
+  meas tran tg when offg=0 fall=1 td=$&tq
+  meas tran tp when v(ph2)=v10 rise=1 td=$&tq
+  if (tg eq sent) | (tp eq sent) | (tg gt $t0 + 100n)
+    echo "error: cycle at $t0: the bootstrap's gate fall or PH2's rise not found"
+    let nfail = nfail + 1
+  else
+    if tp - tg lt gap_vgate_ph2
+      let gap_vgate_ph2 = tp - tg
+    end
   end
 end
 * ---- least clear gap between GRk and GNk of one bit (both transitions, both cycles)
 let g_grgn = big
 foreach b 5 4 3 2 1 0 h
   foreach t0 3u 4u
+    let tnf = sent
+    let trr = sent
+    let trf = sent
+    let tnr = sent
     meas tran tnf when v(gn$b)=v10 fall=1 td=$t0
     meas tran trr when v(gr$b)=v10 rise=1 td=$t0
     meas tran trf when v(gr$b)=v10 fall=1 td=$t0
     meas tran tnr when v(gn$b)=v10 rise=1 td=$t0
-    if (tnf < $t0) | (trr < tnf) | (trf < trr) | (tnr < trf) | (tnr > $t0 + 1u)
-      * the HYS pair switches only in cycles with HYS = 1; a bit that did not switch is skipped
+    if (tnf lt $t0) | (trr lt tnf) | (trf lt trr) | (tnr lt trf) | (tnr gt $t0 + 1u)
+      * the HYS pair switches only in the cycle with HYS = 1 (one of the two); the others must
       strcmp isnoth $b h
       if $isnoth ne 0
+        echo "error: bit $b at $t0: GR/GN edges missing or out of order"
         let nfail = nfail + 1
       end
     else
       let g = trr - tnf
-      if g < g_grgn
+      if g lt g_grgn
         let g_grgn = g
       end
       let g = tnr - trf
-      if g < g_grgn
+      if g lt g_grgn
         let g_grgn = g
       end
     end
   end
 end
-* ---- charge per cycle from each block's VDD, two whole cycles from 3 us
-meas tran qcg integ i(vcg) from=3u to=5u
-meas tran qct integ i(vct) from=3u to=5u
-let q_clockgen = -qcg/2
-let q_ctrl = -qct/2
-let i_clockgen = q_clockgen*1e6
-let i_ctrl = q_ctrl*1e6
-* ---- FLAG must toggle at each decision (the stand-in alternates OUTP and OUTN)
-meas tran fl3 find v(flag) at=3.9u
-meas tran fl4 find v(flag) at=4.9u
-if abs(fl3 - fl4) < v50
+* the HYS pair must have switched in one of the two cycles
+let tnf = sent
+meas tran tnf when v(gnh)=v10 fall=1 td=3u
+if (tnf eq sent) | (tnf gt 5u)
+  echo "error: the HYS pair never switched"
   let nfail = nfail + 1
 end
+* ---- TRIM4..0 fall at 5.2 us, inside PH2: each GR must fall before its GN rises
+let g_trim = big
+foreach b 4 3 2 1 0
+  let trf = sent
+  let tnr = sent
+  meas tran trf when v(gr$b)=v10 fall=1 td=5.1u
+  meas tran tnr when v(gn$b)=v10 rise=1 td=5.1u
+  if (trf eq sent) | (tnr eq sent) | (trf gt 5.3u) | (tnr lt trf)
+    echo "error: bit $b: the TRIM change at 5.2 us is not break-before-make"
+    let nfail = nfail + 1
+  else
+    if tnr - trf lt g_trim
+      let g_trim = tnr - trf
+    end
+  end
+end
+* ---- FLAG: toggles every cycle to 4.5 us, then stays 0
+let fl3 = sent
+let fl4 = sent
+let fl7 = sent
+meas tran fl3 find v(flag) at=3.9u
+meas tran fl4 find v(flag) at=4.9u
+meas tran fl7 find v(flag) at=7.9u
+if (fl3 eq sent) | (fl4 eq sent) | (fl7 eq sent) | (abs(fl3 - fl4) lt v50) | (fl7 gt v10)
+  echo "error: FLAG did not follow the stand-in comparator"
+  let nfail = nfail + 1
+end
+* ---- charge per cycle from each block's VDD: worst case (3-5 us) and the supply row's (6-8 us)
+let qcg = sent
+let qct = sent
+let qcg32 = sent
+let qct32 = sent
+meas tran qcg integ i(vcg) from=3u to=5u
+meas tran qct integ i(vct) from=3u to=5u
+meas tran qcg32 integ i(vcg) from=6u to=8u
+meas tran qct32 integ i(vct) from=6u to=8u
+if (qcg eq sent) | (qct eq sent) | (qcg32 eq sent) | (qct32 eq sent)
+  echo "error: a charge measure failed"
+  let nfail = nfail + 1
+end
+if nfail gt 0
+  echo "error: $&nfail checks failed"
+  quit 1
+end
+let g_e1_50_ns = g_e1_50*1e9
+let g_e1_10_ns = g_e1_10*1e9
+let g_12_50_ns = g_12_50*1e9
+let g_12_10_ns = g_12_10*1e9
+let g_2e_50_ns = g_2e_50*1e9
+let g_2e_10_ns = g_2e_10*1e9
+let g_21_50_ns = g_21_50*1e9
+let g_21_10_ns = g_21_10*1e9
+let d_cmp_ns = d_cmp*1e9
+let d_dec_ns = d_dec*1e9
+let settle_ns = settle*1e9
+let t_ph1_fall_ns = e_p1f*1e9
+let t_ph2_rise_ns = e_p2r*1e9
+let t_ph2_fall_ns = e_p2f*1e9
+let t_ph1_rise_ns = e_p1r*1e9
+let gap_vgate_ph2_ns = gap_vgate_ph2*1e9
+let g_grgn_ns = g_grgn*1e9
+let g_trim_ns = g_trim*1e9
+let hys_moves_in_ph2 = hys_moves
+let q_clockgen_worst_fc = -qcg/2*1e15
+let q_ctrl_worst_fc = -qct/2*1e15
+let q_clockgen_code32_fc = -qcg32/2*1e15
+let q_ctrl_code32_fc = -qct32/2*1e15
+let i_clockgen_code32_ua = -qcg32/2*1e6
+let i_ctrl_code32_ua = -qct32/2*1e6
 echo "RESULTS"
-print nfail
-print g_e1_50 g_e1_10 g_12_50 g_12_10 g_2e_50 g_2e_10 g_21_50 g_21_10
-print d_cmp d_dec g_grgn
-print q_clockgen q_ctrl i_clockgen i_ctrl
-wrdata clockgen_tb.dat v(clk) v(ph1e) v(ph1) v(ph2) v(cmpclk) v(xcg.e) v(gr5) v(gn5) v(flag) v(xct.hys) v(grh) v(gnh) v(xcg.a2) v(xcg.fb1)
+print g_e1_50_ns
+print g_e1_10_ns
+print g_12_50_ns
+print g_12_10_ns
+print g_2e_50_ns
+print g_2e_10_ns
+print g_21_50_ns
+print g_21_10_ns
+print d_cmp_ns
+print d_dec_ns
+print settle_ns
+print t_ph1_fall_ns
+print t_ph2_rise_ns
+print t_ph2_fall_ns
+print t_ph1_rise_ns
+print gap_vgate_ph2_ns
+print g_grgn_ns
+print g_trim_ns
+print hys_moves_in_ph2
+print q_clockgen_worst_fc
+print q_ctrl_worst_fc
+print q_clockgen_code32_fc
+print q_ctrl_code32_fc
+print i_clockgen_code32_ua
+print i_ctrl_code32_ua
 .endc
 .end

@@ -1,34 +1,51 @@
-* srlatch_tran: the output latch driven by its real source, the StrongARM, at one corner (the
-* Makefile swaps the .lib, vdd and temp lines). CLK (CMPCLK) with 1 ns edges through 100 Ohm:
-* period 500 ns, compare from 20 ns to 120 ns of each period, reset (both latch inputs low) for the
-* other 400 ns. The comparator's inputs come from 0.6 V +/- dv/2 sources through 1 kOhm into
-* 1.5 pF; dv changes in the middle of each reset. FLAG drives 20 fF plus ctrl's gate (2 fF); each
-* latch input also drives a NOR2 input standing for clockgen's DONE detector (kit devices).
-* Eight cycles, dv and the FLAG they must leave:
-*   +1 mV set (1), +1 mV set again (1), -1 mV reset (0), -1 mV reset again (0),
-*   +10 uV set (1), +10 uV again (1), -10 uV reset (0), -10 uV again (0).
-* The 10 uV cycles make the loser rise furthest before it falls (the latch input that must be
-* ignored). Figures: the delay from the winning output crossing VDD/2 to FLAG reaching 90 % (set)
-* or 10 % (reset) of VDD, at +/-1 mV; the lowest FLAG while it must hold 1 and the highest while it
-* must hold 0, over every reset and the repeated decisions; the latch's own supply current.
+* srlatch_tran: the output latch driven by its real source, the StrongARM, at one corner
+* (python3 -m moire.blocks srlatch_tran --corner C rewrites the .lib, vdd and temp lines).
+* CMPCLK with 1 ns edges through 100 Ohm: period 500 ns, compare from 21 ns to 120 ns of each
+* period, reset (both latch inputs low) for the other 400 ns. The comparator's inputs come from
+* 0.6 V +/- dv/2 sources through 1 kOhm into 1.5 pF; dv changes in the middle of each reset.
+* Loads as in cells/monitor.spice: OUTP and OUTN 3 fF of wire each and clockgen's DONE detector
+* (one high-threshold inverter on each output, then a NAND2);
+* FLAG 20 fF (the macro's output load) plus ctrl's input (2 fF).
+* Eight cycles, dv and the state they ask for:
+*   +1 mV set, +1 mV set again, -1 mV reset, -1 mV reset again,
+*   +10 uV set, +10 uV again, -10 uV reset, -10 uV again.
+* At +/-10 uV the comparator decides slowly and its loser rises furthest before it falls: that is
+* the input the latch must ignore. Which output wins there is the comparator's offset, not the
+* latch's business, so each cycle's FLAG is judged against the output that won that cycle; the
+* +/-1 mV cycles must also win as their input says (else the bench itself is broken).
+* Figures (printed last, `name = number`):
+*   t_set_ns, t_reset_ns  the longest delay, over the cycles that change FLAG, from the winning
+*                         output crossing VDD/2 to FLAG crossing 90 % (set) or 10 % (reset)
+*   flag_hold1_min_v, flag_hold0_max_v  the lowest FLAG while it must hold 1, the highest while it
+*                         must hold 0: whole cycles that do not change it (compare and reset),
+*                         and from 150 ns on in the cycles that do
+*   wrong_sign_10uv       the +/-10 uV decisions the comparator took against the input (information)
+*   q_set_fc, q_set_again_fc, q_reset_fc, q_reset_again_fc   the latch's charge from its own
+*                         supply (FLAG's 22 fF included) in a cycle of each kind
+*   i_hold_na             its current while holding, from 1.7 to 2.0 us (reset, FLAG 0, 80 ns
+*                         after the comparator's outputs fell: their coupling has settled)
+* Any failed measure or check ends the run with exit status 1.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .include ../../cells/strongarm.spice
 .include ../../cells/srlatch.spice
 
-* stand-in for clockgen's DONE detector: DONE = NOT NOR(OUTP, OUTN), kit devices, minimum sizes
-.subckt done_nor VDD VSS A B DONE
-XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XPB NB B N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNA NB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNB NB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPI DONE NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNI DONE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends done_nor
+* stand-in for clockgen's DONE detector, the devices of cells/clockgen.spice (XDAP..XDNN2): each
+* output into a high-threshold inverter, DONE = NAND of the two
+.subckt done_det VDD VSS A B DONE
+XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XBP BB B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBN BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XP1 DONE AB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XP2 DONE BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XN1 DONE AB n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XN2 n1 BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends done_det
 
 VDD vdd 0 {vdd}
-* the latch has its own supply, so that its current is seen alone
+* the latch has its own supply, so that its charge is seen alone
 VDDL vddl 0 {vdd}
 VCK ck0 0 pulse(0 {vdd} 20n 1n 1n 99n 500n)
 RCK ck0 clk 100
@@ -43,10 +60,12 @@ RN sn inn 1k
 CP inp 0 1.5p
 CN inn 0 1.5p
 X1 vdd 0 inp inn clk outp outn strongarm
+CWOP outp 0 3f
+CWON outn 0 3f
 XL vddl 0 outp outn flag srlatch
 CFL flag 0 20f
 CCTRL flag 0 2f
-XD vdd 0 outp outn done done_nor
+XD vdd 0 outp outn done done_det
 CDN done 0 2f
 * FLAG starts at 0 (instead of the latch's metastable operating point)
 .ic v(xl.q)=0 v(xl.qb)={vdd}
@@ -60,93 +79,163 @@ let nfail = 0
 let vh = v(vdd)[0]/2
 let v90 = 0.9*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
-* ---- FLAG at the end of each cycle (just before the next compare)
-let expect = vector(8)
-let expect[0] = 1
-let expect[1] = 1
-let expect[2] = 0
-let expect[3] = 0
-let expect[4] = 1
-let expect[5] = 1
-let expect[6] = 0
-let expect[7] = 0
+* the sign of each cycle's input (1: INP > INN, OUTP must win) and whether it is a 1 mV cycle
+let sign = vector(8)
+let sign[0] = 1
+let sign[1] = 1
+let sign[2] = 0
+let sign[3] = 0
+let sign[4] = 1
+let sign[5] = 1
+let sign[6] = 0
+let sign[7] = 0
+let state = 0
+let t_set = 0
+let t_reset = 0
+let hold1 = 1e3
+let hold0 = -1e3
+let wrong10 = 0
 let k = 0
-let tk = 0
-let fk = 0
 while k lt 8
-  let tk = 500n*k + 490n
-  let fk = sent
-  meas tran fk find v(flag) at=tk
-  if fk eq sent
-    echo "error: FLAG not found at the end of cycle $&k"
+  let t0 = 500n*k
+  let tc0 = t0 + 20n
+  let tc1 = t0 + 125n
+  let t1 = t0 + 500n
+  * ---- the winner: the output that crosses VDD/2 in this compare window
+  let mp = sent
+  let mn = sent
+  meas tran mp max v(outp) from=$&tc0 to=$&tc1
+  meas tran mn max v(outn) from=$&tc0 to=$&tc1
+  if (mp eq sent) | (mn eq sent)
+    echo "error: cycle $&k: outputs not measured"
     let nfail = nfail + 1
-  else
-    if (fk gt vh) ne expect[k]
-      echo "error: FLAG wrong at the end of cycle $&k"
+    let k = k + 1
+    continue
+  end
+  let won = -1
+  if (mp gt vh) & (mn lt vh)
+    let won = 1
+  end
+  if (mn gt vh) & (mp lt vh)
+    let won = 0
+  end
+  if won lt 0
+    echo "error: cycle $&k: no clean decision (outp max $&mp, outn max $&mn)"
+    let nfail = nfail + 1
+    let k = k + 1
+    continue
+  end
+  if won ne sign[k]
+    if k lt 4
+      echo "error: cycle $&k: a 1 mV decision against its input"
       let nfail = nfail + 1
+    else
+      let wrong10 = wrong10 + 1
     end
   end
+  * ---- the delay, in a cycle that changes FLAG
+  let ths = t0 + 150n
+  if won ne state
+    let tw = sent
+    let tf = sent
+    if won eq 1
+      meas tran tw when v(outp)=$&vh rise=1 from=$&tc0 to=$&tc1
+      meas tran tf when v(flag)=$&v90 rise=1 from=$&tc0 to=$&t1
+    else
+      meas tran tw when v(outn)=$&vh rise=1 from=$&tc0 to=$&tc1
+      meas tran tf when v(flag)=$&v10 fall=1 from=$&tc0 to=$&t1
+    end
+    if (tw eq sent) | (tf eq sent)
+      echo "error: cycle $&k: FLAG did not follow the decision"
+      let nfail = nfail + 1
+    else
+      let d = tf - tw
+      if won eq 1
+        if d gt t_set
+          let t_set = d
+        end
+      else
+        if d gt t_reset
+          let t_reset = d
+        end
+      end
+    end
+  else
+    * FLAG must not move at all in a cycle that repeats the state: the whole cycle is a hold
+    let ths = t0
+  end
+  * ---- holding: from ths to the end of the cycle FLAG stays at the winner's level
+  let fmin = sent
+  let fmax = sent
+  meas tran fmin min v(flag) from=$&ths to=$&t1
+  meas tran fmax max v(flag) from=$&ths to=$&t1
+  if (fmin eq sent) | (fmax eq sent)
+    echo "error: cycle $&k: FLAG not measured"
+    let nfail = nfail + 1
+  else
+    if won eq 1
+      if fmin lt hold1
+        let hold1 = fmin
+      end
+      if fmin lt v90
+        echo "error: cycle $&k: FLAG fell to $&fmin while it holds 1"
+        let nfail = nfail + 1
+      end
+    else
+      if fmax gt hold0
+        let hold0 = fmax
+      end
+      if fmax gt v10
+        echo "error: cycle $&k: FLAG rose to $&fmax while it holds 0"
+        let nfail = nfail + 1
+      end
+    end
+  end
+  let state = won
   let k = k + 1
 end
-* ---- delays at +/-1 mV
-let tset = sent
-let treset = sent
-meas tran tset trig v(outp) val=vh rise=1 targ v(flag) val=v90 rise=1
-meas tran treset trig v(outn) val=vh rise=2 targ v(flag) val=v10 fall=1
-* ---- holding: FLAG = 1 over [150n, 1021n] and [2150n, 3021n]; 0 over [1150n, 2021n] and [3150n, 4000n]
-let h1a = sent
-let h1b = sent
-let h0a = sent
-let h0b = sent
-meas tran h1a min v(flag) from=150n to=1021n
-meas tran h1b min v(flag) from=2150n to=3021n
-meas tran h0a max v(flag) from=1150n to=2021n
-meas tran h0b max v(flag) from=3150n to=4000n
-* ---- the latch's supply current: average over a whole cycle while it holds (no change), and the
-* charge of one set and one reset
-let ihold = sent
-let qset = sent
-let qrst = sent
-meas tran ihold avg i(VDDL) from=1500n to=2000n
-meas tran qset integ i(VDDL) from=0 to=500n
-meas tran qrst integ i(VDDL) from=1000n to=1500n
-let vals = vector(9)
-let vals[0] = tset
-let vals[1] = treset
-let vals[2] = h1a
-let vals[3] = h1b
-let vals[4] = h0a
-let vals[5] = h0b
-let vals[6] = ihold
-let vals[7] = qset
-let vals[8] = qrst
-let j = 0
-while j lt 9
-  if vals[j] eq sent
-    echo "error: measure $&j failed"
-    let nfail = nfail + 1
-  end
-  let j = j + 1
+if (hold1 gt 1e2) | (hold0 lt -1e2)
+  echo "error: FLAG never held both states"
+  let nfail = nfail + 1
+end
+* ---- the latch's charge in a cycle of each kind, and its current while holding
+let qs = sent
+let qsa = sent
+let qr = sent
+let qra = sent
+let ih = sent
+meas tran qs integ i(VDDL) from=0 to=500n
+meas tran qsa integ i(VDDL) from=500n to=1000n
+meas tran qr integ i(VDDL) from=1000n to=1500n
+meas tran qra integ i(VDDL) from=1500n to=2000n
+meas tran ih avg i(VDDL) from=1700n to=2000n
+if (qs eq sent) | (qsa eq sent) | (qr eq sent) | (qra eq sent) | (ih eq sent)
+  echo "error: a charge measure failed"
+  let nfail = nfail + 1
 end
 if nfail gt 0
   echo "error: $&nfail checks failed"
   quit 1
 end
-let cycles_ok = 1
-let t_set_ns = 1e9*tset
-let t_reset_ns = 1e9*treset
-let flag_hold1_min_v = min(h1a, h1b)
-let flag_hold0_max_v = max(h0a, h0b)
-let i_hold_na = -1e9*ihold
-let q_set_fc = -1e15*qset
-let q_reset_fc = -1e15*qrst
-print cycles_ok
+let t_set_ns = 1e9*t_set
+let t_reset_ns = 1e9*t_reset
+let flag_hold1_min_v = hold1
+let flag_hold0_max_v = hold0
+let wrong_sign_10uv = wrong10
+let q_set_fc = -1e15*qs
+let q_set_again_fc = -1e15*qsa
+let q_reset_fc = -1e15*qr
+let q_reset_again_fc = -1e15*qra
+let i_hold_na = -1e9*ih
 print t_set_ns
 print t_reset_ns
 print flag_hold1_min_v
 print flag_hold0_max_v
-print i_hold_na
+print wrong_sign_10uv
 print q_set_fc
+print q_set_again_fc
 print q_reset_fc
+print q_reset_again_fc
+print i_hold_na
 .endc
 .end

@@ -2,28 +2,33 @@
 * rms noise at X with the sampled top plates' kT/C (an estimate: ngspice has no periodic noise
 * analysis and its devices are silent in a transient). Run at a corner with
 * python3 -m moire.blocks strongarm_noise --corner ss_cold
-* Method: the comparator integrates the pair's current difference on DA and DB for T_int, until the
-* latch takes over. For an integrate-and-dump of length T_int the noise bandwidth is 1/(2*T_int)
-* (the integral of sinc^2 from 0 to infinity, with unit gain at DC). So:
+* Method: the comparator integrates the pair's current difference on DA and DB until the latch
+* takes over. For an integrate-and-dump of length T with a constant gm the input-referred
+* variance is S_v/(2*T): a noise bandwidth of 1/(2*T) (the integral of sinc^2 from 0 to infinity,
+* unit gain at DC). The pair's gm is not constant here: the tail node starts near 1.1 V and takes
+* ~2 ns at tt (more at ss_cold) to rise until the pair conducts, so T is the gm-weighted time
+* T_eff = integral of gm(t) dt / gm_lin (the integral from the CLK pin at VDD/2 to the latch's
+* start, the first output at VDD/10; gm_lin the pair's gm where .noise linearises). With channel
+* noise proportional to gm this gives the variance 8kT*gamma / (2 * integral of gm dt) exactly.
 *   1) a transient (X1, dv = 1 mV, inputs through 1 kOhm into 1.5 pF, CLK through 100 Ohm) gives
-*      T_int = from the tail switch's gate TG falling through VDD/2 (the pair starts to integrate)
-*      to the first output crossing VDD/10 (the latch's start); it also gives vda0, the mean of DA
-*      and DB half-way through T_int;
-*   2) .noise on a second copy X2, linearised in the middle of the integration: CLK high, DA and
-*      DB held at vda0 and OUTP, OUTN at 0 by chokes (1 pH, a short, in the transient; 1 GH for
-*      .noise: > 6 TOhm at 1 kHz, open at every frequency analysed), inputs at 0.6 V through
-*      1 kOhm resistors made silent (noisy=0): the figure is the comparator's alone, referred to
-*      the INP pin; the sampled top plates' kT/C is added in 4);
+*      the integral of gm (the mean of XM1's and XM2's), t_int_ns (TG at VDD/2 to the latch's
+*      start: the wall-clock window, printed for comparison) and vda0, the mean of DA and DB at
+*      the gm-weighted middle of the window;
+*   2) .noise on a second copy X2, linearised there: CLK high, DA and DB held at vda0 and OUTP,
+*      OUTN at 0 by chokes (1 pH, a short, in the transient; 1 GH for .noise: > 6 TOhm at 1 kHz,
+*      open at every frequency analysed), inputs at 0.6 V through 1 kOhm resistors made silent
+*      (noisy=0): the figure is the comparator's alone, referred to the INP pin; the sampled top
+*      plates' kT/C is added in 4);
 *   3) the input-referred density is integrated from 1 kHz (flicker included from there: slower
-*      noise acts as offset over the noise bench's 20 cycles) to 1/(2*T_int); the white part alone
-*      is the density at 1/(2*T_int) times sqrt(1/(2*T_int));
+*      noise acts as offset over the noise bench's 20 cycles) to 1/(2*T_eff); the white part alone
+*      is the density at 1/(2*T_eff) times sqrt(1/(2*T_eff));
 *   4) kT/C of X and of Y (each the array's 168 + 304 + 63 + 8 units of 2.65 fF plus 30 fF of
-*      wire, 1.469 pF; kT at the corner's temperature), added to 2) as a sum of variances.
-* Prints t_int_ns (and t_clk_to_latch_ns, from the CLK pin at VDD/2 instead of TG), vda0_v,
-* nbw_mhz, vn_density_nv (at f_density_mhz, the analysis' point nearest 1 MHz) and vn_density_nbw_nv (at 1/(2*T_int)), in nV/sqrt(Hz),
-* vn_in_uv_rms (the comparator, 1 kHz to 1/(2*T_int)), vn_white_uv_rms, gm_pair_us and
-* id_pair_ua (XM1 at the linearisation point, for a hand check), vn_ktc_uv_rms (X and Y) and
-* vn_x_uv_rms (the total at X: the figure for the noise bench's trrandom source).
+*      wire, 1.469 pF; kT at the corner's temperature), added to 3) as a sum of variances.
+* Prints t_eff_ns, t_int_ns, vda0_v, gm_pair_us and id_pair_ua (XM1 at the linearisation point,
+* for a hand check), nbw_mhz (1/(2*T_eff)), f_density_mhz with vn_density_nv (the analysis'
+* point nearest 1 MHz) and vn_density_nbw_nv (at 1/(2*T_eff)), in nV/sqrt(Hz), vn_in_uv_rms (the
+* comparator, 1 kHz to 1/(2*T_eff)), vn_white_uv_rms, vn_ktc_uv_rms (X and Y) and vn_x_uv_rms
+* (the total at X: the figure for the noise bench's trrandom source).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
@@ -84,38 +89,45 @@ LON 0 outn2 1p
 .control
 set num_threads=1
 save v(vdd) v(clk) v(outp) v(outn) v(x1.tg) v(x1.da) v(x1.db)
+save @m.x1.xm1.msky130_fd_pr__pfet_01v8[gm] @m.x1.xm2.msky130_fd_pr__pfet_01v8[gm]
 let sent = -1e30
-* the figures live in the const plot (declared before the first analysis)
+* the figures and the values carried between plots live in the const plot (declared first)
+let t_eff_ns = sent
 let t_int_ns = sent
-let t_clk_to_latch_ns = sent
 let vda0_v = sent
+let gm_pair_us = sent
+let id_pair_ua = sent
 let nbw_mhz = sent
+let f_density_mhz = sent
 let vn_density_nv = sent
 let vn_density_nbw_nv = sent
 let vn_in_uv_rms = sent
 let vn_white_uv_rms = sent
-let gm_pair_us = sent
-let id_pair_ua = sent
 let vn_ktc_uv_rms = sent
 let vn_x_uv_rms = sent
-let fs = sent
+let gint = sent
+let tck = sent
+let tlatch = sent
 let vmid = sent
-let f_density_mhz = sent
+let fs = sent
 let nd = 0
 let f0 = 0
 let k1m = 0
+* ---- 1) the transient
 tran 0.01n 120n
 let vh = v(vdd)[0]/2
 let vt = v(vdd)[0]/10
 let tg = sent
 let tp = sent
 let tn = sent
-let cp = sent
-let cn = sent
+meas tran tck when v(clk)=vh rise=1
 meas tran tg when v(x1.tg)=vh fall=1
 meas tran tp when v(outp)=vt rise=1
 meas tran tn when v(outn)=vt rise=1
-meas tran cp trig v(clk) val=vh rise=1 targ v(outp) val=vt rise=1
+if tck eq sent
+  echo "error: CLK did not rise"
+  quit 1
+end
 if tg eq sent
   echo "error: TG did not fall"
   quit 1
@@ -124,18 +136,32 @@ if tp eq sent
   echo "error: OUTP did not rise"
   quit 1
 end
-if cp eq sent
-  echo "error: CLK did not rise"
-  quit 1
-end
 let tlatch = tp
 if tn ne sent
   let tlatch = min(tp, tn)
 end
-let tint = tlatch - tg
-let t_int_ns = 1e9*tint
-let t_clk_to_latch_ns = 1e9*cp
-let tmid = tg + tint/2
+let t_int_ns = 1e9*(tlatch - tg)
+let gmp = (@m.x1.xm1.msky130_fd_pr__pfet_01v8[gm] + @m.x1.xm2.msky130_fd_pr__pfet_01v8[gm])/2
+meas tran gint integ gmp from=tck to=tlatch
+if gint eq sent
+  echo "error: the integral of gm failed"
+  quit 1
+end
+* the gm-weighted middle of the window: where the running integral reaches half of it
+let gcum = integ(gmp)
+let g0 = sent
+meas tran g0 find gcum at=tck
+if g0 eq sent
+  echo "error: the running integral of gm failed"
+  quit 1
+end
+let ghalf = g0 + gint/2
+let tmid = sent
+meas tran tmid when gcum=ghalf rise=1
+if tmid eq sent
+  echo "error: the middle of the integration was not found"
+  quit 1
+end
 let vdm = (v(x1.da) + v(x1.db))/2
 meas tran vmid find vdm at=tmid
 if vmid eq sent
@@ -143,15 +169,26 @@ if vmid eq sent
   quit 1
 end
 let vda0_v = vmid
-let fs = 1/(2*tint)
-let nbw_mhz = 1e-6*fs
+* ---- 2) the linearisation point of X2, and gm_lin
 alter vda0 dc = $&vmid
+op
+let gm_pair_us = 1e6*@m.x2.xm1.msky130_fd_pr__pfet_01v8[gm]
+let id_pair_ua = 1e6*abs(@m.x2.xm1.msky130_fd_pr__pfet_01v8[id])
+if gm_pair_us le 0
+  echo "error: the pair's gm at the linearisation point was not read"
+  quit 1
+end
+let teff = gint/(1e-6*gm_pair_us)
+let t_eff_ns = 1e9*teff
+let fs = 1/(2*teff)
+let nbw_mhz = 1e-6*fs
 alter lda = 1e9
 alter ldb = 1e9
 alter lop = 1e9
 alter lon = 1e9
 delete all
-* 50 points a decade, placed so that the last point is 1/(2*T_int) itself (the first just below 1 kHz)
+* ---- 3) 50 points a decade, placed so that the last point is 1/(2*T_eff) itself (the first just
+* below 1 kHz)
 let nd = ceil(50*log10(fs/1e3))
 let f0 = fs/10^(nd/50)
 let k1m = nd - floor(50*log10(fs/1e6) + 0.5)
@@ -159,7 +196,7 @@ noise v(x2.da, x2.db) VIN dec 50 $&f0 $&fs
 * the integrated noise is in the second plot of this analysis, the spectrum in the first
 setplot noise2
 let vn_in_uv_rms = 1e6*inoise_total
-* the densities near 1 MHz (the point within 2.3 %) and at 1/(2*T_int) (the last point)
+* the densities near 1 MHz (the point within 2.3 %) and at 1/(2*T_eff) (the last point)
 setplot noise1
 let nlast = length(frequency) - 1
 let f_density_mhz = 1e-6*frequency[k1m]
@@ -169,34 +206,28 @@ end
 if abs(frequency[nlast]/fs - 1) lt 1e-6
   let vn_density_nbw_nv = 1e9*inoise_spectrum[nlast]
 end
-let vn_white_uv_rms = vn_density_nbw_nv*1e-3*sqrt(fs)
-* the pair's operating point at the linearisation (from the last analysis' operating point)
-let gm_pair_us = 1e6*@m.x2.xm1.msky130_fd_pr__pfet_01v8[gm]
-let id_pair_ua = 1e6*abs(@m.x2.xm1.msky130_fd_pr__pfet_01v8[id])
 setplot const
-* kT/C of X and Y: 543 units of 2.65 fF and 30 fF of wire each; the temperature from a resistor
-let cx = 543*2.65e-15 + 30e-15
-let tkel = @rp2[temp] + 273.15
-let vn_ktc_uv_rms = 1e6*sqrt(2*1.380649e-23*tkel/cx)
-let vn_x_uv_rms = sqrt(vn_in_uv_rms^2 + vn_ktc_uv_rms^2)
 if vn_in_uv_rms eq sent
   echo "error: noise integration failed"
   quit 1
 end
 if vn_density_nv eq sent
-  echo "error: noise density at 1 MHz failed"
+  echo "error: noise density near 1 MHz failed"
   quit 1
 end
 if vn_density_nbw_nv eq sent
-  echo "error: noise density at 1/(2 T_int) failed"
+  echo "error: noise density at 1/(2 T_eff) failed"
   quit 1
 end
-if gm_pair_us eq sent
-  echo "error: the pair's gm was not read"
-  quit 1
-end
-print t_int_ns t_clk_to_latch_ns vda0_v nbw_mhz
-print f_density_mhz vn_density_nv vn_density_nbw_nv vn_in_uv_rms vn_white_uv_rms gm_pair_us id_pair_ua
+let vn_white_uv_rms = vn_density_nbw_nv*1e-3*sqrt(fs)
+* ---- 4) kT/C of X and Y: 543 units of 2.65 fF and 30 fF of wire each; the temperature from a
+* resistor
+let cx = 543*2.65e-15 + 30e-15
+let tkel = @rp2[temp] + 273.15
+let vn_ktc_uv_rms = 1e6*sqrt(2*1.380649e-23*tkel/cx)
+let vn_x_uv_rms = sqrt(vn_in_uv_rms^2 + vn_ktc_uv_rms^2)
+print t_eff_ns t_int_ns vda0_v gm_pair_us id_pair_ua nbw_mhz
+print f_density_mhz vn_density_nv vn_density_nbw_nv vn_in_uv_rms vn_white_uv_rms
 print vn_ktc_uv_rms vn_x_uv_rms
 .endc
 .end

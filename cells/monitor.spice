@@ -15,7 +15,7 @@ Xsr VDD VSS OUTP OUTN FLAG srlatch
 * estimated wire loads between the leaves
 CWOUTP OUTP VSS 3f ; OUTP: comparator to the SR latch and the DONE gate, about 30 um
 CWOUTN OUTN VSS 3f ; OUTN: matched to OUTP
-CWGR GR5 VSS 5f ; ctrl to the array's trim switches: about 50 um each
+CWGR5 GR5 VSS 5f ; ctrl to the array's trim switches: about 50 um each
 CWGR4 GR4 VSS 5f ; as GR5
 CWGR3 GR3 VSS 5f ; as GR5
 CWGR2 GR2 VSS 5f ; as GR5

@@ -107,17 +107,23 @@ def least_in(time, value, windows):
 # (name, kind, drain, gate, source, bulk) as in cells/bootstrap.spice; nodes as written by soa.sp
 BOOT_DEVICES = [
     ("MS", "n", "vmon", "vgate", "vbot", "vss"),
-    ("M1", "p", "vdd", "vgate", "cb_top", "cb_top"),
+    ("M1", "p", "cb_top", "vgate", "vdd", "cb_top"),
     ("M2", "n", "cb_bot", "clksb", "vss", "vss"),
-    ("M3", "n", "vmon", "vgate", "cb_bot", "vss"),
-    ("M4", "p", "cb_top", "g4", "vgate", "cb_top"),
-    ("M4A", "n", "g4", "vgate", "vmon", "vss"),
-    ("M4B", "p", "vdd", "clks", "g4", "vdd"),
-    ("M4C", "n", "g4", "clks", "cb_bot", "vss"),
-    ("M5", "n", "n5", "clksb", "vss", "vss"),
+    ("M3", "n", "cb_bot", "vgate", "vbot", "vss"),
+    ("M4", "p", "vgate", "g4", "cb_top", "cb_top"),
+    ("M4A", "n", "g4", "vgate", "vbot", "vss"),
+    ("M4B", "p", "g4", "g5b", "vdd", "vdd"),
+    ("M4C", "n", "g4", "clks", "vbot", "vss"),
+    ("M5", "n", "n5", "g5", "vss", "vss"),
+    ("M5D", "n", "n5", "g5b", "n5", "vss"),
     ("M5A", "n", "vgate", "vdd", "n5", "vss"),
-    ("INVN", "n", "clksb", "clks", "vss", "vss"),
-    ("INVP", "p", "clksb", "clks", "vdd", "vdd"),
+    ("MIN", "n", "clksb", "clks", "vss", "vss"),
+    ("MIP", "p", "clksb", "clks", "vdd", "vdd"),
+    ("MGN1", "n", "g5", "clks", "vss", "vss"),
+    ("MGN2", "n", "g5", "cb_bot", "vss", "vss"),
+    ("MGP1", "p", "g5", "clks", "vdd", "vdd"),
+    ("MHN", "n", "g5b", "g5", "vss", "vss"),
+    ("MHP", "p", "g5b", "g5", "vdd", "vdd"),
 ]
 OXIDE_LIMIT = 1.98      # V, 1.8 V devices at the top of the supply range
 JUNCTION_LIMIT = 5.5    # V, the kit's 5.5 V diode rating (diode_pw2nd_05v5, diode_pd2nw_05v5)
@@ -197,7 +203,7 @@ def post_boot():
 
 
 def post_soa():
-    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]
+    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]
     waves = read(_folder() / "soa.txt", names)
     margin, device, what = soa({name: waves[name][1] for name in names})
     print(f"worst device: {device}, {what}")

@@ -93,17 +93,10 @@ class Recorder:
         return self.part.step(vmon, code=code, hyst=hyst)
 
 
-def naive_release(step, lo, hi, steps):
-    """A release search that steps straight to each level with HYST_EN = 1, without entering
-    from below: after a release, FLAG = 0 and the active point is T, so levels inside the window
-    read as released too."""
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if step(mid, hyst=1):
-            lo = mid
-        else:
-            hi = mid
-    return (lo + hi) / 2
+# A release search that steps straight to each level with HYST_EN = 1, without entering from
+# below, is the naive bisection above: after a release, FLAG = 0 and the active point is T, so
+# levels inside the window read as released too.
+naive_release = naive_bisection
 
 
 @pytest.mark.parametrize("start_flag", [False, True])

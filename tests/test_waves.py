@@ -90,10 +90,10 @@ def test_track_windows_from_edges():
 
 def test_soa_finds_the_worst_device_and_sign():
     n = 100
-    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]}
+    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]}
     # the track phase: VGATE = CB_TOP = 3.4 V over VMON = CB_BOT = G4 = 1.5 V
     for name, volts in {"vdd": 1.8, "clks": 1.8, "vgate": 3.4, "cb_top": 3.4, "vmon": 1.5, "vbot": 1.5,
-                        "cb_bot": 1.5, "g4": 1.5}.items():
+                        "cb_bot": 1.5, "g4": 1.5, "g5b": 1.8}.items():
         nodes[name][:] = volts
     nodes["n5"][:] = 1.2             # M5A: Vds = 3.4 - 1.2 = 2.2 V, over by 0.22 V
     margin, device, what = waves.soa(nodes)
@@ -106,7 +106,7 @@ def test_soa_finds_the_worst_device_and_sign():
 
 def test_soa_gate_bulk_only_while_off():
     n = 10
-    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]}
+    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]}
     nodes["vdd"][:] = 1.8
     nodes["cb_top"][:] = 1.8
     nodes["g4"][:] = 1.8
@@ -315,9 +315,9 @@ def test_post_ramp_bad_input_fails(tmp_path, monkeypatch, capsys, fault):
 
 
 def test_post_soa_known_answer_and_missing(tmp_path, monkeypatch, capsys):
-    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb"]
+    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]
     volts = {"vdd": 1.8, "vss": 0.0, "vmon": 1.5, "vbot": 1.5, "vgate": 3.4, "cb_top": 3.4, "cb_bot": 1.5,
-             "g4": 1.5, "n5": 1.2, "clks": 1.8, "clksb": 0.0}          # the track phase; M5A Vds = 2.2 V
+             "g4": 1.5, "n5": 1.2, "clks": 1.8, "clksb": 0.0, "g5": 0.0, "g5b": 1.8}  # the track phase; M5A Vds = 2.2 V
     time = np.linspace(0, 1e-6, 20)
     write_table(tmp_path / "soa.txt", [(time, np.full(20, volts[name])) for name in names])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -32,7 +32,30 @@ timing: `docs/design.md`. One clock cycle: `docs/cycle.png`.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | figure | corner | on | run | status |
+|---|---|---|---|---|---|---|
+| function_typical | cycle_ok = 1, codes 0, 32, 63 | 1 at all three codes (trips 1091.7, 1206.0, 1317.7 mV; releases 1120.7, 1236.0, 1346.7 mV) | tt | schematic | ramp, 6d02181 | met |
+| function_corners | cycle_ok = 1 at every corner | 1 at all 9 (trip at code 0: 1086.7 mV ss_cold, 1098.7 mV ff_hot; code 63: 1311.7, 1325.7 mV) | tt, ss_cold, ff_hot | schematic | ramp, 6d02181 | met on the schematic |
+| trip_trimmed | <= 8 mV, 20 seeds | 3.47 mV worst (0.30 to 3.47) | tt | schematic | trim, 6d02181 | met |
+| trip_over_corners | <= 20 mV, same codes | 7.98 mV worst over 139 runs; seed 3 at ss_cold, -20 C gave no figure | 3 corners x -20, 85 C | schematic (extracted core not drawn) | trim, 6d02181 | pending |
+| trip_sigma_untrimmed (stretch) | <= 10 mV | 7.13 mV (mean trip 1206.8 mV at code 32) | tt | schematic | trim, 6d02181 | met |
+| boot_drive | >= 1.20 V | 1.483 V worst (ss_cold, VMON 1.5 V); 1.643 V tt, 1.792 V ff_hot | 3 corners | schematic (extracted core not drawn) | boot, 6d02181 | met on the schematic |
+| noise_rejection | 0 false decisions | 0 in runs A-D with VSS in phase and in antiphase (8 runs of 20 cycles) at each corner | 3 corners | schematic | noise, 713f0ef (before the latch and bootstrap changes) | met at 713f0ef; the CI run repeats it |
+| latency | <= 3 us | 1.551 us worst (ss_cold); 1.265 us tt, 1.260 us ff_hot | 3 corners | schematic | latency, 6d02181 | met |
+| hysteresis | 20-40 mV | 28.67 to 28.98 mV (codes 0, 32, 63) | 3 corners | schematic | hyst, 6d02181 | met |
+| supply_current | <= 5 uA | 1.368 uA (VDD 0.669, VMON 0.699) | tt | schematic | supply, 6d02181 | met |
+| supply_current_stretch (stretch) | <= 2.5 uA | 1.368 uA | tt | schematic | supply, 6d02181 | met |
+| model_agreement | <= 4 mV | not built | | | | pending |
+| logic_bench, logic_route, logic_setup, logic_hold | 0 failures, 0 violations, slack >= 0 | not built | | | | pending |
+| soa_hot (own, DR5) | margin >= 0 to 1.98 V | -0.082 V (M5A, Vgs) | ff_hot | schematic | soa, this commit's soa bench on 6d02181's cells | pending |
+| soa_cold (own, DR5) | margin >= 0 to 1.98 V | -0.135 V tt, -0.118 V ff (M4B, Vgd) | 1.98 V, -20 C | schematic | soa, as above | pending |
+| trim_timing (own, review case 1) | follows = 1 | 1 | 3 corners | schematic | trimstep, 6d02181 | met |
+
+Runs: `signoff sim signoff/monitor.toml BENCH` at each row's corners, one folder a run; 6d02181 is
+the commit of the cells and benches they ran (later commits change no device value). Trip
+offsets before trim are systematic: +6 mV at tt, +1 mV at ss_cold, +14 mV at ff_hot at code 32
+(ramp), taken out by the trim. The whole CI run (`.ci/run`) repeats every row; its figures are in
+its report (`build/signoff/monitor/report.json`) and it prints `signoff/pending`.
 
 ## Commands
 

@@ -12,7 +12,8 @@ built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1
   for its size in a `;` comment beside it.
 - Capacitors are the kit's `sky130_fd_pr__cap_mim_m3_1` (first pin: top plate, capm; second:
   bottom plate, met3). The unit is 1 x 1 um (2.645 fF at nominal), each unit its own instance.
-- Estimated wire loads are plain capacitors named `CW...`, to VSS, with the estimate beside them.
+- Estimated wire loads are plain capacitors named `CW...`, to VSS (the array's bottom-plate
+  straps to VREFN, over their met2 shield), with the estimate beside them.
   They are the only elements that are not kit devices, and they go when a block is drawn.
 
 ## Ports
@@ -43,9 +44,13 @@ built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1
   reset when the next track phase starts, well before the next sample.
 - **OUTP / OUTN**: the StrongARM's outputs; both rest low. OUTP rises when INP (X) > INN (Y), that
   is, when VMON is below the active trip point; OUTN rises otherwise.
-- **DONE** (inside clockgen) = OUTP OR OUTN. A NOR latch E, set by DONE and cleared while CLK is
-  high, ends PH2 after the decision and starts the track phase.
-- **FLAG**: NOR SR latch, set by OUTP, reset by OUTN, holding while both rest low.
+- **DONE** (inside clockgen) = OUTP OR OUTN, each output taken through an inverter whose threshold
+  is about 0.55 VDD, so that DONE rises only once the StrongARM has decided (both outputs first
+  rise together near balance). A NOR latch E, set by DONE and cleared while CLK is high, ends PH2
+  after the decision and starts the track phase.
+- **FLAG**: the outputs through the same high-threshold inverters into a NAND SR latch: set by
+  OUTP, reset by OUTN, holding while both rest low (design-review finding DR1's second fix:
+  equal-loaded inverters on both outputs).
 
 ## One clock cycle (CLK 1 MHz, 50 % duty)
 
@@ -66,3 +71,13 @@ only the final bottom-plate voltages count). FLAG carries that decision within 2
 decision time after the falling edge, so it is valid at the next CLK rising edge. A tester that
 changes TRIM at rising edge n therefore reads the new code's FLAG at rising edge n+1, and never
 the previous code's.
+
+## Departures from the plan's device table
+
+- **Bootstrap, M3, M4A and M4C on VBOT.** The architecture's table puts CB's bottom switch M3 and
+  M4's gate switches M4A/M4C on VMON. Built that way, MS's gate oxide saw VGATE - VBOT = 2.34 V at
+  ff_hot at every start of track (VBOT starts from VREFN, 0 V, while VGATE rose to VMON + VDD),
+  against the 1.98 V of design-review finding DR5. Referred to VBOT, CB holds VGATE at VBOT + VDD
+  while VBOT charges, and the turn-off runs in order (CB's bottom first, then M5 through G5 =
+  NOR(CLKS, CB_BOT)). The cell keeps the classic charge pump, the local inverter, the cascoded
+  pull-down M5/M5A and CB on its own MIM (docs/blocks/bootstrap.md; docs/failures.md).

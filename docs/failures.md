@@ -38,8 +38,19 @@ tool slips are kept too, where they gave a wrong figure or none.
   VGATE. MS then stays within 1.98 V (its worst 1.78 V at l=2), but with VGATE floating at the
   start of track the falling CLKSB and G4 kick it to -0.29 V and VBOT to -0.42 V, and M1/M4 take
   CB_TOP - VGATE = 2.2 to 2.6 V and M5A 2.2 to 2.5 V: the stress moves, it does not go. The
-  soa rows stay pending; a fix needs VGATE held (not floating) until M4 takes it over, and
+  attempt was not adopted; a fix needs VGATE held (not floating) until M4 takes it over, and
   a VBOT that starts nearer VMON.
+  Attempt 2 (adopted, commit 6d02181; docs/blocks/bootstrap.md): the bootstrap referred to VBOT
+  (M3, M4A and M4C on VBOT instead of VMON), so that CB holds VGATE at VBOT + VDD while VBOT
+  charges; M5's gate G5 = NOR(CLKS, CB_BOT), so that the pull-down waits for CB's bottom; M4B
+  driven from G5B; a half-size dummy on N5. On bootstrap_tb MS's worst margin became +0.055 V at
+  ff_hot, and the least margin of any device -0.102 V at ff_hot, -0.105 V at ff, 1.98 V, -20 C
+  (from -0.255 and -0.227 V): what is left are edge kicks of 60 to 105 mV past the rails on
+  G5B, VGATE/N5, CLKSB and G5, and M5A 9 mV over at ss_cold. Even the plain local inverter's
+  output is kicked 20 to 45 mV past its rail by its input edge at 1.98 V, so a rule of 1.98 V at
+  a 1.98 V supply is not met by any gate here as drawn. CB's bottom also dips to about -0.5 V at
+  the start of track (junctions forward-biased by up to 0.57 V for about 0.3 ns); its charge was
+  not estimated. The soa rows stay pending with their figures.
 - **Latches flipped by the integrator, not by the circuit.** Symptom: `ramp` failed at ss_cold
   and ff_hot at codes 0, 32 and 63 (cycle_ok = 0, 713f0ef): FLAG rose for about 12 ns in cycles
   whose decision was OUTN, far from the trip point. Between two time points 1.36 ns apart the SR
@@ -67,3 +78,8 @@ tool slips are kept too, where they gave a wrong figure or none.
   from 1.80 to 1.69 V for about 0.3 ns when the track phase started. Cause: ctrl's latch took FLAG
   through a transmission gate, and its node's charge was shared onto FLAG when the gate opened.
   Fix: ctrl takes FLAG through an inverter; FLAG sees only gates.
+- **clockgen's delays cost charge.** Symptom: clockgen 0.457 uA and ctrl 0.274 uA at tt (block
+  bench, FLAG toggling). Cause: the three delays were 8, 15 and 8 ns at ff_hot, far over their
+  budget, and the long gates of their devices are charged every cycle. Fix: long devices at
+  l=4.2 and 5.4 um (from 7 and 10), giving 3.5, 5.3 and 3.5 ns at ff_hot (budget >= 2 ns, and
+  PH1-to-PH2 more than 4 ns beyond the bootstrap's turn-off) (docs/blocks/clockgen.md).

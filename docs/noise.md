@@ -1,5 +1,7 @@
 # Thermal noise at X: an estimate
 
+The runs were made on cells/strongarm.spice as committed in 477402c and unchanged through 6d02181.
+
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the
 comparator's noise comes from a `.noise` analysis at one linearisation point, weighted by how long
 the comparator integrates. This is an estimate; it sizes the seeded `trrandom` source that the

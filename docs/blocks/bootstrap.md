@@ -1,5 +1,7 @@
 # bootstrap: the bootstrapped sampling switch (cells/bootstrap.spice)
 
+The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
+
 Figures from `benches/blocks/bootstrap_tb.sp`, transistor schematic with estimated wire loads,
 no mismatch, no extracted layout. tt, ss_cold and ff_hot were run through
 `python3 -m moire.blocks bootstrap_tb --corner C`; the two SOA conditions at 1.98 V and -20 C

@@ -1,5 +1,7 @@
 # clockgen and ctrl: the phases and the bottom-plate drives (cells/clockgen.spice, cells/ctrl.spice)
 
+The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
+
 Figures from `benches/blocks/clockgen_tb.sp` through `python3 -m moire.blocks clockgen_tb`
 (tt, ss_cold, ff_hot), transistor schematic with estimated wire loads, no mismatch. The 1.98 V,
 -20 C rows were the same deck run with `ngspice -b`, vdd and temperature set by hand (they give

@@ -1,5 +1,7 @@
 # srlatch: the output latch (cells/srlatch.spice)
 
+The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
+
 Figures from `benches/blocks/srlatch_tran.sp` through `python3 -m moire.blocks srlatch_tran`
 (tt, ss_cold, ff_hot), transistor schematic, no mismatch. The cell is the one now in
 `cells/srlatch.spice`: high-threshold inverters on OUTP and OUTN into a NAND SR latch and a FLAG

@@ -1,5 +1,7 @@
 # strongarm: the comparator, characterised
 
+The runs were made on cells/strongarm.spice as committed in 477402c and unchanged through 6d02181.
+
 `cells/strongarm.spice`: a StrongARM latch with a PMOS input pair (XM1/XM2, 42/0.5 um), PMOS
 (XM3/XM4, 2/0.15) and NMOS (XM5/XM6, 1/0.15) cross-coupled latch, tail switch XMT, four reset
 switches and two skewed inverters that drive the tail (TG) and the reset switches (RG) from CLK.

@@ -39,7 +39,7 @@ class Monitor:
     """The monitor in its fixture, stepped one decision at a time."""
 
     def __init__(self, title, vdd=None, temp=None, tclk=1e-6, code=32, hyst=1, vmon=1.5, body="", cycles=400,
-                 ringing=None, ramp=False, saves=("v(flag)",), session=None):
+                 ringing=None, ramp=False, saves=("v(flag)",), session=None, tmax=None):
         self.vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
         self.tclk, self.k, self.code = tclk, 0, code
         params = {"vdd": self.vdd, "trim_code": code, "hyst_en": hyst, "tclk": f"{tclk:.9e}",
@@ -51,7 +51,7 @@ class Monitor:
             body = f"VVMON vmon_s 0 DC {vmon}\n{body}"
         if temp is not None:
             body += f"\n.temp {temp}"
-        deck = ngspice.deck(title, body, params, TCLK0 + cycles * tclk, step="10n", saves=saves)
+        deck = ngspice.deck(title, body, params, TCLK0 + cycles * tclk, step="10n", saves=saves, tmax=tmax)
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
         if session is None:
             self.sim = ngspice.Session(deck, folder)
@@ -206,14 +206,20 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     c_x, c_couple = 1.6e-12, 1e-15
     step_sigma = sigma_x * c_x / (c_couple * math.sqrt(2))  # X moves by c/C_X times the step of two draws
     tclk = 1e-6 / (1 - 1 / 2000)
+    # Integration: the ringing's 1 ns edges hold the time step under 1 ns for 173 of the 221
+    # cycles, so this bench takes the default trtol (7) in place of the configuration's trtol=1,
+    # and bounds the step at 2 ns, which on its own also kept the latches from flipping in the
+    # quiet cycles (docs/failures.md, "Latches flipped by the integrator"); trtol=1 made a run
+    # take over 30 minutes.
     body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
-            f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n")
+            f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n"
+            f".option trtol=7\n")
     quiet = WARM + (T_STEPS + 2) + 3 * (R_STEPS + 2)   # the cycles that find T and R: a fixed count
     cycles = quiet + 2 * (4 + 4 * runs) + 5
     # The ringing source starts mid-track of the first ringing cycle: before it, its edges would hold
     # the quiet search to sub-ns time steps for nothing.
     mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=32, hyst=0, cycles=cycles, body=body,
-                  ringing=TCLK0 + (quiet - 0.5) * tclk)
+                  ringing=TCLK0 + (quiet - 0.5) * tclk, tmax="2n")
     trip = mon.trip(32)
     release = mon.release(trip)
     if mon.k != quiet:

@@ -44,11 +44,14 @@ def main():
     import matplotlib.pyplot as plt
     fig, axes = plt.subplots(len(results), 1, figsize=(7, 2.2 * len(results)), sharex=True)
     for axis, (code, ok, trip, release, (time, flag, vmon), vdd) in zip(axes, results):
-        axis.plot(time * 1e6, vmon, color="tab:blue", label="VMON")
+        # VMON at each sample (1 ns before CLK's rising edge): the pin itself dips for a few ns
+        # at every start of track, when C_S's 445 fF charges through the 1 kOhm source.
+        edges = waves.TCLK0 + np.arange(int((time[-1] - waves.TCLK0) / waves.TCLK) + 1) * waves.TCLK - 1e-9
+        axis.plot(edges * 1e6, np.interp(edges, time, vmon), color="tab:blue", label="VMON at the sample")
         twin = axis.twinx()
         twin.plot(time * 1e6, flag, color="tab:red", label="FLAG")
         twin.set_ylabel("FLAG (V)")
-        axis.set_ylabel("VMON (V)")
+        axis.set_ylabel("VMON at sample (V)")
         axis.set_title(f"code {code}: trip {trip:.4f} V, release {release:.4f} V", fontsize=9)
     axes[-1].set_xlabel("time (us)")
     fig.suptitle("moire-trip at tt, 1.80 V, 27 C: slow VMON ramp (benches/ramp.sp)", fontsize=10)

@@ -127,7 +127,7 @@ class Session:
         self.log.close()
 
 
-def deck(title, body, params, tstop, step="0.5n", saves=()):
+def deck(title, body, params, tstop, step="0.5n", saves=(), tmax=None):
     """A deck for a command bench: signoff's header and netlist, the fixture, the bench's body."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -137,7 +137,7 @@ def deck(title, body, params, tstop, step="0.5n", saves=()):
              f'.include "{root / "benches" / "fixture.spice"}"', body]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [".save " + " ".join(saves)] if saves else []
-    lines += [f".tran {step} {tstop:.9e}", ".end", ""]
+    lines += [f".tran {step} {tstop:.9e}" + (f" 0 {tmax}" if tmax else ""), ".end", ""]
     return "\n".join(lines)
 
 

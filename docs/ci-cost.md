@@ -18,8 +18,9 @@ a run shares the machine); cycles are simulated clock cycles (1 us each).
 | trimstep | 7 | 21 | 3 | 3 | 63 | signoff sim, 6d02181 |
 
 Total: about 20,000 to 23,500 core-seconds, that is 42 to 49 minutes on 8 cores if the runs pack
-perfectly; the longest single run is a noise run (about 20 to 35 minutes), which the
-configuration starts first so that it overlaps the short ones. The aim is 30 minutes: this build
+perfectly; the longest single run is a noise run (about 20 to 35 minutes). signoff starts
+the runs in the order of the specification's rows, so the noise runs start after the ramps and
+the trims and end the CI run. The aim is 30 minutes: this build
 misses it. The ramps (1 mV a cycle over +/-60 mV, as the architecture reads the row) and the trim
 searches are the bulk; the cycle counts are the least that the rows' readings allow, and Gear
 integration with trtol=1 (docs/failures.md, "Latches flipped by the integrator") costs about 1.4

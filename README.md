@@ -40,7 +40,7 @@ timing: `docs/design.md`. One clock cycle: `docs/cycle.png`.
 | trip_over_corners | <= 20 mV, same codes | 7.98 mV worst over 139 runs; seed 3 at ss_cold, -20 C gave no figure | 3 corners x -20, 85 C | schematic (extracted core not drawn) | trim, 6d02181 | pending |
 | trip_sigma_untrimmed (stretch) | <= 10 mV | 7.13 mV (mean trip 1206.8 mV at code 32) | tt | schematic | trim, 6d02181 | met |
 | boot_drive | >= 1.20 V | 1.483 V worst (ss_cold, VMON 1.5 V); 1.643 V tt, 1.792 V ff_hot | 3 corners | schematic (extracted core not drawn) | boot, 6d02181 | met on the schematic |
-| noise_rejection | 0 false decisions | 0 in runs A-D with VSS in phase and in antiphase (8 runs of 20 cycles) at each corner | 3 corners | schematic | noise, 713f0ef (before the latch and bootstrap changes) | met at 713f0ef; the CI run repeats it |
+| noise_rejection | 0 false decisions | 0 in runs A-D with VSS in phase and in antiphase (8 runs of 20 cycles) at each corner | 3 corners | schematic | noise, 713f0ef; and the CI run of 9f7a340 | met |
 | latency | <= 3 us | 1.551 us worst (ss_cold); 1.265 us tt, 1.260 us ff_hot | 3 corners | schematic | latency, 6d02181 | met |
 | hysteresis | 20-40 mV | 28.67 to 28.98 mV (codes 0, 32, 63) | 3 corners | schematic | hyst, 6d02181 | met |
 | supply_current | <= 5 uA | 1.368 uA (VDD 0.669, VMON 0.699) | tt | schematic | supply, 6d02181 | met |

@@ -26,4 +26,7 @@ searches are the bulk; the cycle counts are the least that the rows' readings al
 integration with trtol=1 (docs/failures.md, "Latches flipped by the integrator") costs about 1.4
 to 2 times the default. The hard stop of 120 minutes is not at risk.
 
-The whole CI run, measured once: CI_WHOLE.
+The whole CI run, measured: on a clean clone of 98f3960 with an empty HOME, `.ci/run` ended
+SIGNOFF FAIL after 3620 s of spec runs (about 61 minutes): the three noise runs reached their
+30-minute time-out (docs/failures.md, "CI: the noise runs timed out"); everything else that failed
+was on the pending list. The run of the next commit, 9f7a340, on a clean clone with an empty HOME: `make check` took 49 minutes (2950 s), verdict `SIGNOFF OPEN monitor (not signed off)`.

@@ -83,3 +83,11 @@ tool slips are kept too, where they gave a wrong figure or none.
   budget, and the long gates of their devices are charged every cycle. Fix: long devices at
   l=4.2 and 5.4 um (from 7 and 10), giving 3.5, 5.3 and 3.5 ns at ff_hot (budget >= 2 ns, and
   PH1-to-PH2 more than 4 ns beyond the bootstrap's turn-off) (docs/blocks/clockgen.md).
+- **CI: the noise runs timed out.** Symptom: the whole `.ci/run` of 98f3960 ended SIGNOFF FAIL
+  after 3620 s of spec runs: noise_rejection had no value at any corner, "had not finished after
+  30 minutes"; every other failure was on the pending list. Cause: with trtol=1 a noise run (221
+  cycles, 173 of them under 100 MHz ringing with 1 ns edges) took over 30 minutes, and signoff
+  starts the noise runs only after the ramps and trims. Fix: the noise bench takes the default
+  trtol with a 2 ns largest time step (the ringing holds the step under 1 ns anyway, and the 2 ns
+  bound alone had kept the latches from flipping in the quiet cycles), and the configuration
+  doubles the tools' time-outs (`patience = 2`).

@@ -8,7 +8,7 @@
 * with C_L the load that CB charges from VSS at each track (VGATE's side: gates of MS, M3, M4A, M1,
 * junctions of M4, M5A and N5, wire) and Cg its part to fixed rails. From this cell's own drive at
 * tt (benches/blocks/bootstrap_tb.sp: 1.713 V at VMON 0, 1.643 V at 1.5 V), C_L ~ 10 fF and
-* Cg ~ 10 fF against CB = 2 fF x (10.15 um)^2 = 206 fF: CB ~ 20x C_L and ~80x Cgg(MS).
+* Cg ~ 10 fF against CB = one 10 x 10 um MIM (about 206 fF with its edge): CB ~ 20x C_L and ~80x Cgg(MS).
 *
 * Every device is kept near |Vgs|, |Vgd|, |Vds| <= VDD over whole cycles, edges included (DR5):
 * - Referenced to VBOT, not VMON (M3, M4A, M4C): VBOT starts each track at VREFN; with CB's bottom

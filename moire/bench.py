@@ -208,9 +208,9 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     tclk = 1e-6 / (1 - 1 / 2000)
     # Integration: the ringing's 1 ns edges hold the time step under 1 ns for 173 of the 221
     # cycles, so this bench takes the default trtol (7) in place of the configuration's trtol=1,
-    # and bounds the step at 2 ns, which on its own also kept the latches from flipping in the
-    # quiet cycles (docs/failures.md, "Latches flipped by the integrator"); trtol=1 made a run
-    # take over 30 minutes.
+    # and bounds the step at 2 ns for the quiet cycles: on the ramp deck at ss_cold a 2 ns bound
+    # alone kept the latches from flipping (docs/failures.md, "Latches flipped by the integrator");
+    # the noise bench itself was not run both ways. With trtol=1 a run took over 30 minutes.
     body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
             f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n"
             f".option trtol=7\n")

@@ -9,7 +9,7 @@ are in README.md.
 
 | finding | test or run | result |
 |---|---|---|
-| DR1: a PMOS-input StrongARM (outputs rest low) into a NAND SR latch forces FLAG at every reset | `srlatch` is a NOR latch (cells/srlatch.spice); `ramp` at tt, codes 0, 32 and 63; the plotted cycle docs/cycle.png (`make plots`) | met: cycle_ok = 1 at codes 0, 32 and 63 at tt, and at ss_cold and ff_hot too (ramp, 6d02181); FLAG steady through every comparator reset in the plotted cycle (docs/cycle.png, 6d02181). The first build met it at tt only; at the corners the NOR latch and DONE switched inside the comparator's common-mode rise, and the plot showed a 0.11 V notch on FLAG when PH1 rose: both fixed (docs/failures.md). The latch is now a NAND latch behind high-threshold inverters, DR1's second fix |
+| DR1: a PMOS-input StrongARM (outputs rest low) into a NAND SR latch forces FLAG at every reset | `srlatch` holds while both outputs rest low (cells/srlatch.spice); `ramp` at tt, codes 0, 32 and 63; the plotted cycle docs/cycle.png (`make plots`) | met: cycle_ok = 1 at codes 0, 32 and 63 at tt, and at ss_cold and ff_hot too (ramp, 6d02181); FLAG steady through every comparator reset in the plotted cycle (docs/cycle.png, 6d02181). The first build met it at tt only; at the corners the NOR latch and DONE switched inside the comparator's common-mode rise, and the plot showed a 0.11 V notch on FLAG when PH1 rose: both fixed (docs/failures.md). The latch is now a NAND latch behind high-threshold inverters, DR1's second fix |
 | DR2: benches carried FLAG's state from step to step | tests/test_search.py (stand-in with known T, R and window; both step orders, both starting states); `latency` and `hyst` at tt print T, compared with `ramp` | met: the search tests pass (`make test`, tests/test_search.py); T at code 32: hyst 1206.64 mV, latency 1206.64 mV, ramp 1206 mV (the ramp's 1 mV step: its trip lies in 1206-1207 mV) at tt; 1201.8 / 1201.8 / 1201 mV at ss_cold; 1214.14 / 1214.14 / 1214 mV at ff_hot (6d02181) |
 | DR3: the array's arithmetic did not close | `python3 -m moire.arraycheck` reads cells/array.spice (tests/test_arraycheck.py); `ramp` at codes 0 and 63 | met: 168 / 304 / 1-32 / 8 units, C_Y 543, trip(0) 1.0857 V, trip(63) 1.3107 V, LSB 3.571 mV, window 28.57 mV (arithmetic); ramp trips at 1091.7 mV (code 0) and 1317.7 mV (code 63) at tt, 1086.7 / 1311.7 mV at ss_cold, 1098.7 / 1325.7 mV at ff_hot (6d02181) |
 | DR4: the bootstrap's drive budget was too small | `boot` at ss_cold with estimated wire loads | met on the schematic: 1.483 V at VMON 1.5 V, ss_cold (budget 1.35 V, row 1.20 V) (boot, 6d02181). The extracted core is not drawn yet (pending: core_layout) |

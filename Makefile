@@ -2,28 +2,51 @@
 #
 #   make demo     the monitor at typical through a slow VMON ramp at codes 0, 32 and 63: trip and
 #                 release points, and build/demo/ramp.png
-#   make check    the tests, then `signoff run` on every configuration in signoff/
+#   make check    the tests, the drawn core, then `signoff run` on every configuration in signoff/
 #   make test     the tests alone (pytest, and the generated array against its generator)
+#   make layout   the drawn core, build/layout/core.gds (layout/core.py, klayout.db)
 #   make blocks   the block benches of benches/blocks at tt, ss_cold and ff_hot
-#   make plots    the PNGs in docs/ (one clock cycle, the ramp)
+#   make plots    the PNGs in docs/ that come from simulation (one clock cycle, the reference cycle)
 #
-# Needs: ngspice (with libngspice), signoff, $PDK_ROOT with sky130A, python3 with numpy, pytest and
-# matplotlib (.ci/run installs the Python packages).
+# Both README commands (demo, check) make their own Python environment first: a venv under
+# build/venv with numpy, pytest and matplotlib, which the benches' scripts also run in (its bin/
+# goes first on PATH, so signoff's `python3` is the venv's). Needs on the machine: ngspice (with
+# libngspice), signoff, $PDK_ROOT with sky130A, python3 with venv, and $PYTHON_EXE (a Python with
+# the klayout module) for the layout.
 
-PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: demo check test signoff blocks plots array
+.PHONY: demo check test signoff blocks plots array layout layout-png venv
 
-demo:
-	$(PYTHON) -m moire.demo
+venv: $(VENV)/.ready
 
-test:
-	$(PYTHON) tools/gen_array.py --check
-	$(PYTHON) -m pytest -q tests
+$(VENV)/.ready:
+	@echo "== making the Python environment $(VENV) (numpy, pytest, matplotlib)"
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q numpy pytest matplotlib
+	touch $@
 
-signoff:
+demo: venv
+	$(PY) -m moire.demo
+
+test: venv
+	$(PY) tools/gen_array.py --check
+	$(PY) -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds --png docs/core-layout.png
+
+signoff: venv layout
+	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).log; \
@@ -31,14 +54,13 @@ signoff:
 	done
 
 check: test
-	mkdir -p build
 	$(MAKE) signoff
 
-array:
-	$(PYTHON) tools/gen_array.py
+array: venv
+	$(PY) tools/gen_array.py
 
-blocks:
-	$(PYTHON) -m moire.blocks
+blocks: venv
+	$(PY) -m moire.blocks
 
-plots:
-	$(PYTHON) -m moire.plots
+plots: venv
+	$(PY) -m moire.plots

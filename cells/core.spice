@@ -5,12 +5,12 @@
 .include array.spice
 .include strongarm.spice
 
-.subckt core VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH
-+ GN5 GN4 GN3 GN2 GN1 GN0 GNH OUTP OUTN
+.subckt core VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR
++ GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR OUTP OUTN
 * the bootstrap tracks VMON onto VBOT while PH1 is high (PH1 is its CLKS)
 Xboot VDD VSS VMON PH1 VBOT bootstrap
 * the array: C_S on VBOT, reference, trim and hysteresis capacitors on X; replica C_Y on Y
-Xarray VSS VREF VREFN VBOT X Y PH1 PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH array
+Xarray VDD VSS VREF VREFN VBOT X Y PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR array
 * the comparator: OUTP rises when X > Y (VMON below the active trip point)
 Xcmp VDD VSS X Y CMPCLK OUTP OUTN strongarm
 * estimated wire loads of the lines that cross the core (removed when the core is drawn)

@@ -8,9 +8,9 @@
 .subckt monitor VDD VSS VREFN VMON VREF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
 Xclk VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK clockgen
 Xctrl VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
-+ GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH ctrl
-Xcore VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH
-+ GN5 GN4 GN3 GN2 GN1 GN0 GNH OUTP OUTN core
++ GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR ctrl
+Xcore VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR
++ GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR OUTP OUTN core
 Xsr VDD VSS OUTP OUTN FLAG srlatch
 * estimated wire loads between the leaves
 CWOUTP OUTP VSS 3f ; OUTP: comparator to the SR latch and the DONE gate, about 30 um
@@ -29,4 +29,6 @@ CWGN2 GN2 VSS 5f ; as GR5
 CWGN1 GN1 VSS 5f ; as GR5
 CWGN0 GN0 VSS 5f ; as GR5
 CWGNH GNH VSS 5f ; as GR5
+CWGRR GRR VSS 5f ; as GR5
+CWGNR GNR VSS 5f ; as GR5
 .ends monitor

@@ -30,7 +30,7 @@ TOPS = ("X", "Y")
 # (printed name, top plate, bottom-plate net), as in tools/gen_array.py
 GROUPS = [("cs", "X", "VBOT"), ("cr", "X", "BR")] + \
          [(f"trim{k}", "X", f"BT{k}") for k in range(6)] + \
-         [("ch", "X", "BH"), ("cy", "Y", "VREFN")]
+         [("ch", "X", "BH"), ("cyr", "Y", "BYR"), ("cyn", "Y", "BYN")]
 BINARY = [1, 2, 4, 8, 16, 32]
 
 DEFAULT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "array.spice"
@@ -173,6 +173,7 @@ def arithmetic(counts):
     c_s, c_r = units["cs"], units["cr"]
     figures = [(f"units_{group}", units[group]) for group, _, _ in GROUPS]
     figures += [("units_x", sum(count for (top, _), count in counts.items() if top == "X")),
+                ("units_y", sum(count for (top, _), count in counts.items() if top == "Y")),
                 ("trip_code0_v", VREF * c_r / c_s),
                 ("trip_code63_v", VREF * (c_r + sum(trim)) / c_s),
                 ("lsb_mv", VREF / c_s * 1e3),

@@ -20,10 +20,20 @@ from . import ngspice, search
 
 TCLK0 = 0.25e-6
 READ_AFTER = 200e-9          # FLAG is read, and VMON changed, this long after a decision
-T_BRACKET = 0.080            # the trip search brackets T_nominal +/- 80 mV ...
-T_STEPS = 10                 # ... and halves it 10 times: 0.16 mV, well inside the 0.2 mV asked
-R_SPAN, R_STEPS = 0.080, 9   # release: T .. T + 80 mV in 9 halvings (0.16 mV)
-WARM = 3                     # cycles from power-up before the first step
+# Searches start from a bracket where the answer is known to lie and fall back on a wider one
+# (moire.search: an end is tried only when the search never left it). Every bracket ends finer
+# than the 0.2 mV the architecture asks of T and R. Known to lie: T within 20 mV of the array's
+# ideal ratio at any code and corner (the schematic's offsets were -0.5 to +0.1 mV at code 32 after
+# review B1's fix, the untrimmed mismatch sigma about 7 mV), R 15 to 45 mV above T (the window's
+# limits are 20 and 40 mV), a trimmed T within 12.8 mV of 1.20 V (one LSB of quantisation and the
+# 12 mV drift budget of "Budgets").
+T_NEAR, T_NEAR_STEPS = 0.02048, 8      # T_nominal +/- 20.48 mV in 8 halvings: 0.16 mV
+T_WIDE = (0.08192, 10)                 # then +/- 81.92 mV in 10 halvings: 0.16 mV
+R_NEAR = (0.015, 0.045, 8)             # release: T + 15 .. 45 mV in 8 halvings: 0.12 mV
+R_WIDE = (0.0, 0.080, 9)               # then T .. T + 80 mV in 9 halvings: 0.16 mV
+TRIMMED_NEAR, TRIMMED_STEPS = 0.0128, 7  # a trimmed part: 1.20 V +/- 12.8 mV in 7 halvings: 0.2 mV
+TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
+WARM = 2                     # cycles from power-up before the first step
 
 
 def trip_nominal(code):
@@ -41,7 +51,7 @@ class Monitor:
     def __init__(self, title, vdd=None, temp=None, tclk=1e-6, code=32, hyst=1, vmon=1.5, body="", cycles=400,
                  ringing=None, ramp=False, saves=("v(flag)",), session=None, tmax=None):
         self.vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-        self.tclk, self.k, self.code = tclk, 0, code
+        self.tclk, self.k, self.code, self.sim_vmon = tclk, 0, code, vmon
         params = {"vdd": self.vdd, "trim_code": code, "hyst_en": hyst, "tclk": f"{tclk:.9e}",
                   "tclk0": f"{TCLK0:.9e}", "ring_td": f"{ringing:.9e}" if ringing else 1}
         if ramp:  # VMON = VVMON + a fall at 1 V/ms from the time VRAMP_T0 holds (1 s: never)
@@ -77,6 +87,7 @@ class Monitor:
         """Change VMON, HYST_EN or other sources now (mid-track)."""
         if vmon is not None:
             self.sim.alter("vvmon", vmon)
+            self.sim_vmon = vmon
         if hyst is not None:
             self.sim.alter("vhyst", self.vdd * hyst)
         for name, value in (source_values or {}).items():
@@ -92,7 +103,9 @@ class Monitor:
             self.code = code
         self.sim.run_until(self.fall(self.k) + READ_AFTER)
         self.k += 1
-        return self.flag()
+        flag = self.flag()
+        self.sim.log.write(f"# step {self.k - 1}: vmon {self.sim_vmon:.6f} V, code {self.code}, flag {int(flag)}\n")
+        return flag
 
     def resync(self):
         """After a free run, stop at the next read point, 200 ns after a decision."""
@@ -111,13 +124,31 @@ class Monitor:
             self.sim.alter(name, value)
         self.code = code
 
-    def trip(self, code):
+    def trip(self, code, centre=None, near=T_NEAR, steps=T_NEAR_STEPS, wide=T_WIDE):
+        """T at this code, searched about `centre` (default: the array's ideal trip point)."""
         self.set_code(code)
-        centre = trip_nominal(code)
-        return search.find_trip(self.step, centre - T_BRACKET, centre + T_BRACKET, T_STEPS)
+        centre = trip_nominal(code) if centre is None else centre
+        return search.find_trip(self.step, centre - near, centre + near, steps,
+                                wider=(centre - wide[0], centre + wide[0], wide[1]))
 
     def release(self, trip):
-        return search.find_release(self.step, trip, R_SPAN, R_STEPS)
+        return search.find_release(self.step, trip, *R_NEAR, wider=R_WIDE)
+
+
+def vref(source_low=1e3, source_high=10e3):
+    """Code 32, HYST_EN = 0: the trip point T with VREF through 1 kOhm, then, in the same run, through
+    10 kOhm (the largest source the port allows, architecture "Ports"); the shift in T (own row
+    vref_source, review B1). The source changes mid-track, two cycles before the second search."""
+    mon = Monitor("vref: trip point through 1 kOhm and 10 kOhm of reference source", code=32, hyst=0,
+                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
+    mon.sim.command(f"alter rvref = {source_low:g}")
+    low = mon.trip(32)
+    mon.sim.command(f"alter rvref = {source_high:g}")
+    mon.hold(low + 0.040, 2, hyst=0)
+    high = mon.trip(32)
+    say("trip_mv_1k", low * 1e3)
+    say("trip_mv_10k", high * 1e3)
+    say("trip_shift_mv", (high - low) * 1e3)
 
 
 def say(name, value):
@@ -130,7 +161,7 @@ def say(name, value):
 
 def hyst():
     """Trip point T and release point R at codes 0, 32 and 63; the window R - T of each."""
-    mon = Monitor("hyst: trip and release points at codes 0, 32, 63", cycles=3 * 60 + WARM + 5)
+    mon = Monitor("hyst: trip and release points at codes 0, 32, 63", cycles=3 * 80 + WARM + 5)
     for code in (0, 32, 63):
         trip = mon.trip(code)
         release = mon.release(trip)
@@ -146,15 +177,15 @@ def trim():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     at_trim = abs(vdd - 1.80) < 1e-9 and abs(temp - 27) < 1e-9
     mon = Monitor("trim: search at 1.80 V, 27 C", vdd=1.80, temp=27, code=32, hyst=0, vmon=1.2,
-                  cycles=WARM + 2 * (T_STEPS + 2) + 6 + 5)
+                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 6 + 5)
     if at_trim:
         say("untrimmed_trip_mv", mon.trip(32) * 1e3)
     code = search.trim_search(mon.step)
     say("trim_code", code)
     if not at_trim:
         mon = Monitor(f"trim: trip point at {vdd:g} V, {temp:g} C, code {code}", code=code, hyst=0, vmon=1.2,
-                      cycles=WARM + T_STEPS + 2 + 5, session=mon.sim)
-    trip = mon.trip(code)
+                      cycles=WARM + TRIMMED_STEPS + TRIMMED_WIDE[1] + 2 + 5, session=mon.sim)
+    trip = mon.trip(code, centre=1.20, near=TRIMMED_NEAR, steps=TRIMMED_STEPS, wide=TRIMMED_WIDE)
     say("trip_mv", trip * 1e3)
     say("trip_error_mv", abs(trip - 1.20) * 1e3)
 
@@ -165,7 +196,7 @@ def latency(phases=4, above=0.010, limit_cycles=4):
     rise. Starting the 1 V/ms fall 10 mV above T (not 50 mV) saves 40 cycles a phase; every decision
     above T + 10 mV reads FLAG = 0 either way."""
     slope = 1e3  # 1 V/ms
-    cycles = WARM + T_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
+    cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
     mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=32, hyst=0, cycles=cycles, ramp=True)
     trip = mon.trip(32)
     say("trip_mv", trip * 1e3)
@@ -214,16 +245,19 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
             f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n"
             f".option trtol=7\n")
-    quiet = WARM + (T_STEPS + 2) + 3 * (R_STEPS + 2)   # the cycles that find T and R: a fixed count
-    cycles = quiet + 2 * (4 + 4 * runs) + 5
+    # the cycles that find T and R when both lie in their near brackets; a wider retry takes more,
+    # and the ringing source (started at this count to spare the quiet search its sub-ns steps,
+    # enabled only at run A) is then running, silenced, through the retry's last cycles
+    quiet = WARM + T_NEAR_STEPS + 3 * R_NEAR[2]
+    cycles = quiet + (T_WIDE[1] + 1) + 3 * (R_WIDE[2] + 1) + 2 * (4 + 4 * runs) + 5
     # The ringing source starts mid-track of the first ringing cycle: before it, its edges would hold
     # the quiet search to sub-ns time steps for nothing.
     mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=32, hyst=0, cycles=cycles, body=body,
                   ringing=TCLK0 + (quiet - 0.5) * tclk, tmax="2n")
     trip = mon.trip(32)
     release = mon.release(trip)
-    if mon.k != quiet:
-        raise search.SearchError(f"the quiet searches took {mon.k} cycles, not {quiet}: the ringing would start late")
+    if mon.k < quiet:
+        raise search.SearchError(f"the quiet searches took {mon.k} cycles, fewer than {quiet}: the ringing would start late")
     say("trip_mv", trip * 1e3)
     say("release_mv", release * 1e3)
     total = 0
@@ -251,7 +285,7 @@ NOISE_AT_X = 2.25e-4
 
 
 def main(argv):
-    benches = {"hyst": hyst, "trim": trim, "latency": latency, "noise": noise}
+    benches = {"hyst": hyst, "trim": trim, "latency": latency, "noise": noise, "vref": vref}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m moire.bench {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

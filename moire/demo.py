@@ -9,6 +9,7 @@ This runs the same deck as the `ramp` bench, outside signoff: it is a demonstrat
 import concurrent.futures
 import pathlib
 import sys
+import time as time_module
 
 import numpy as np
 
@@ -19,6 +20,8 @@ CODES = (0, 32, 63)
 
 
 def run_code(code, corner="tt"):
+    began = time_module.monotonic()
+    print(f"code {code}: ngspice started (about 130 clock cycles of the whole monitor)", flush=True)
     header, vdd = ngspice.local_header(corner)
     deck = (f"* demo: benches/ramp.sp at {corner}, code {code}\n{header}"
             f'.include "{ROOT / "benches" / "ramp.sp"}"\n.param trim_code={code}\n.end\n')
@@ -27,8 +30,11 @@ def run_code(code, corner="tt"):
     data = waves.read(folder / "ramp.txt", ["flag", "vmon"])
     time, flag = data["flag"]
     vmon = data["vmon"][1]
-    start, turn = waves.TCLK0 + 3 * waves.TCLK, waves.TCLK0 + 123 * waves.TCLK
+    fall_cycles = round((waves.RAMP_ABOVE + waves.RAMP_BELOW) / waves.RAMP_SLOPE)
+    start = waves.TCLK0 + waves.RAMP_START * waves.TCLK
+    turn = waves.TCLK0 + (waves.RAMP_START + fall_cycles) * waves.TCLK
     ok, trip, release = waves.ramp_cycle(time, flag, vmon, vdd, start=start, turn=turn)
+    print(f"code {code}: done in {time_module.monotonic() - began:.0f} s", flush=True)
     return code, ok, trip, release, (time, flag, vmon), vdd
 
 

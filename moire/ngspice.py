@@ -146,18 +146,31 @@ CORNERS = {"tt": ("tt", 1.80, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff"
 LEAVES = ("core", "clockgen", "ctrl", "srlatch")
 
 
+def spice_options(config="signoff/monitor.toml"):
+    """The simulator options of the sign-off configuration ([spice] options), so that runs outside
+    signoff integrate as its runs do."""
+    import tomllib
+    path = pathlib.Path(__file__).resolve().parent.parent / config
+    try:
+        options = tomllib.loads(path.read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"no [spice] options in {path}: {error}") from None
+    return options
+
+
 def local_header(corner="tt"):
     """Models and leaf cells for a run outside signoff (make demo, make plots): the kit's combined
     models at the corner's process, its supply and temperature, and the leaves' schematics."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
     process, vdd, temp = CORNERS[corner]
+    options = spice_options()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not pathlib.Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
         raise SimulationError("PDK_ROOT does not hold sky130A/libs.tech/combined/sky130.lib.spice")
     root = pathlib.Path(__file__).resolve().parent.parent
     lines = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
-             ".option reltol=1e-4 method=gear trtol=1", f".temp {temp}", f".param vdd={vdd}"]
+             f".option {options}", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f'.include "{root / "cells" / (cell + ".spice")}"' for cell in LEAVES]
     return "\n".join(lines) + "\n", vdd
 

@@ -17,25 +17,34 @@ class SearchError(RuntimeError):
     """The search could not stand: its bracket does not hold the point, or an entry failed."""
 
 
-def find_trip(step, lo, hi, steps):
+def find_trip(step, lo, hi, steps, wider=None):
     """T, the VMON level at which FLAG rises on a falling VMON, by bisection with HYST_EN = 0.
 
-    lo must read FLAG = 1 and hi FLAG = 0; both are tried first, so a bracket that misses T fails.
+    The bracket lo .. hi is where T is known to lie; its ends are not tried first. An end is tried
+    only when the search never left it (every decision went one way), and must then read as a
+    bracket's end must (lo: FLAG = 1, hi: FLAG = 0). If it does not, T lies outside: the search
+    is made again over `wider`, a tuple (lo, hi, steps), or fails when there is none.
     Returns the middle of the last bracket: its width is (hi - lo) / 2**steps.
     """
-    if not lo < hi:
-        raise SearchError(f"empty bracket {lo!r} .. {hi!r}")
-    if not step(lo, hyst=0):
-        raise SearchError(f"VMON = {lo:.5f} V reads FLAG = 0: the trip point is below the bracket")
-    if step(hi, hyst=0):
-        raise SearchError(f"VMON = {hi:.5f} V reads FLAG = 1: the trip point is above the bracket")
+    if not lo < hi or steps < 1:
+        raise SearchError(f"empty bracket {lo!r} .. {hi!r} or no steps ({steps!r})")
+    a, b = lo, hi
     for _ in range(steps):
-        mid = (lo + hi) / 2
+        mid = (a + b) / 2
         if step(mid, hyst=0):
-            lo = mid
+            a = mid
         else:
-            hi = mid
-    return (lo + hi) / 2
+            b = mid
+    missed = None
+    if a == lo and not step(lo, hyst=0):
+        missed = f"VMON = {lo:.5f} V reads FLAG = 0: the trip point is below the bracket"
+    elif b == hi and step(hi, hyst=0):
+        missed = f"VMON = {hi:.5f} V reads FLAG = 1: the trip point is above the bracket"
+    if missed:
+        if wider is None:
+            raise SearchError(missed)
+        return find_trip(step, *wider)
+    return (a + b) / 2
 
 
 def released(step, level, trip, below=0.060, entry=2):
@@ -49,23 +58,34 @@ def released(step, level, trip, below=0.060, entry=2):
     return not step(level, hyst=1)
 
 
-def find_release(step, trip, span, steps, below=0.060, entry=2):
+def find_release(step, trip, low, high, steps, below=0.060, entry=2, wider=None):
     """R, the VMON level at which FLAG falls on a rising VMON, with HYST_EN = 1.
 
-    The bracket is trip .. trip + span: trip must hold FLAG and trip + span must release it.
+    The bracket is trip + low .. trip + high (low >= 0), where R is known to lie; as in find_trip
+    an end is tried only when the search never left it (low must hold FLAG, high release it), and
+    a miss repeats the search over `wider`, a tuple (low, high, steps), or fails. A release at the
+    trip point itself is a failure: no hysteresis.
     """
-    lo, hi = trip, trip + span
-    if released(step, lo, trip, below, entry):
-        raise SearchError(f"FLAG released at the trip point {lo:.5f} V: no hysteresis")
-    if not released(step, hi, trip, below, entry):
-        raise SearchError(f"FLAG held at {hi:.5f} V: the release point is above the bracket")
+    if not 0 <= low < high or steps < 1:
+        raise SearchError(f"empty release bracket {low!r} .. {high!r} or no steps ({steps!r})")
+    a, b = trip + low, trip + high
     for _ in range(steps):
-        mid = (lo + hi) / 2
+        mid = (a + b) / 2
         if released(step, mid, trip, below, entry):
-            hi = mid
+            b = mid
         else:
-            lo = mid
-    return (lo + hi) / 2
+            a = mid
+    missed = None
+    if a == trip + low and released(step, a, trip, below, entry):
+        missed = (f"FLAG released at the trip point {a:.5f} V: no hysteresis" if low == 0 else
+                  f"FLAG released at {a:.5f} V: the release point is below the bracket")
+    elif b == trip + high and not released(step, b, trip, below, entry):
+        missed = f"FLAG held at {b:.5f} V: the release point is above the bracket"
+    if missed:
+        if wider is None or low == 0:
+            raise SearchError(missed)
+        return find_release(step, trip, *wider, below=below, entry=entry)
+    return (a + b) / 2
 
 
 def trim_search(step, vmon=1.20, bits=6):

@@ -14,6 +14,9 @@ import sys
 import numpy as np
 
 TCLK0, TCLK = 0.25e-6, 1e-6   # the fixture's clock: first rising edge, period
+# benches/ramp.sp: VMON from T_nominal + RAMP_ABOVE (held RAMP_START cycles) down to
+# T_nominal - RAMP_BELOW and back, 1 mV a cycle (tests/test_waves.py reads the deck against these)
+RAMP_ABOVE, RAMP_BELOW, RAMP_START, RAMP_SLOPE = 0.050, 0.012, 3, 0.001
 
 
 class WaveError(RuntimeError):
@@ -176,8 +179,9 @@ def post_ramp():
     time, flag = waves["flag"]
     vmon = waves["vmon"][1]
     nominal = 0.6 * (304 + code) / 168
-    turn = TCLK0 + (3 + 120) * TCLK          # the ramp's lowest point (benches/ramp.sp)
-    ok, trip, release = ramp_cycle(time, flag, vmon, vdd, start=TCLK0 + 3 * TCLK, turn=turn)
+    fall_cycles = round((RAMP_ABOVE + RAMP_BELOW) / RAMP_SLOPE)
+    turn = TCLK0 + (RAMP_START + fall_cycles) * TCLK          # the ramp's lowest point (benches/ramp.sp)
+    ok, trip, release = ramp_cycle(time, flag, vmon, vdd, start=TCLK0 + RAMP_START * TCLK, turn=turn)
     print(f"cycle_ok = {ok}")
     if np.isfinite(trip):
         _say("trip_mv", trip * 1e3)

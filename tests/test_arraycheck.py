@@ -37,7 +37,8 @@ def plan(c_s, c_r, trim, c_h):
 def test_real_array_known_answer():
     code, figures, err = run(ROOT / "cells" / "array.spice")
     assert code == 0, err
-    counts = {"units_cs": 168, "units_cr": 304, "units_ch": 8, "units_cy": 543, "units_x": 543,
+    counts = {"units_cs": 168, "units_cr": 304, "units_ch": 8, "units_cyr": 336, "units_cyn": 207,
+              "units_x": 543, "units_y": 543,
               **{f"units_trim{k}": 2 ** k for k in range(6)}}
     assert {name: figures[name] for name in counts} == counts
     assert figures["binary_trim"] == 1
@@ -62,7 +63,8 @@ def test_small_array_with_continuations_and_comments():
     assert code == 0, err
     trim = [1, 2, 4, 8, 16, 32]
     assert [figures[f"units_trim{k}"] for k in range(6)] == trim
-    assert (figures["units_cs"], figures["units_cr"], figures["units_ch"], figures["units_cy"]) == (6, 10, 2, 5)
+    assert (figures["units_cs"], figures["units_cr"], figures["units_ch"], figures["units_cyr"],
+            figures["units_cyn"], figures["units_y"]) == (6, 10, 2, 1, 4, 5)
     assert figures["units_x"] == 6 + 10 + 63 + 2
     for name, value in plan(6, 10, trim, 2).items():
         assert figures[name] == pytest.approx(value, rel=1e-5), name

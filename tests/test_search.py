@@ -26,7 +26,7 @@ def test_trip_found_in_both_step_orders(start_flag, offset):
     part = StandIn(linear_trip(offset), window=0.030, code=32, flag=start_flag)
     found = find_trip(part.step, 1.12, 1.28, 10)
     assert abs(found - (T32 + offset)) <= 0.16 / 2 ** 10
-    assert part.steps == 12  # two bracket ends and ten steps: one decision each
+    assert part.steps == 10  # ten steps, one decision each: the ends are not tried when T is inside
 
 
 def test_hysteresis_fools_the_naive_search_but_not_ours():
@@ -45,7 +45,7 @@ def test_hysteresis_fools_the_naive_search_but_not_ours():
 def test_release_found_in_both_step_orders(start_flag, window):
     part = StandIn(linear_trip(0.004), window=window, code=32, flag=start_flag)
     trip = find_trip(part.step, 1.12, 1.28, 10)
-    release = find_release(part.step, trip, 0.080, 10)
+    release = find_release(part.step, trip, 0.0, 0.080, 10)
     assert abs((release - trip) - window) < 0.0004
     assert release > trip  # a swapped sign would put R below T
 
@@ -61,7 +61,7 @@ def test_trip_bracket_that_misses_fails():
 def test_release_without_hysteresis_fails():
     part = StandIn(linear_trip(0.0), window=0.0, code=32)
     with pytest.raises(SearchError):
-        find_release(part.step, 1.2001, 0.08, 8)
+        find_release(part.step, 1.2001, 0.0, 0.08, 8)
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.0040, -0.0093, 0.0611, -0.0950])
@@ -105,7 +105,7 @@ def test_release_known_answer_in_both_step_orders(start_flag, window):
     offset = -0.0037
     part = StandIn(linear_trip(offset), window=window, code=32, flag=start_flag)
     trip = find_trip(part.step, 1.12, 1.28, 10)
-    release = find_release(part.step, trip, 0.060, 10)
+    release = find_release(part.step, trip, 0.0, 0.060, 10)
     assert abs(trip - (T32 + offset)) <= 0.16 / 2 ** 10
     assert abs(release - (T32 + offset + window)) <= 0.16 / 2 ** 10 + 0.060 / 2 ** 10
     # a factor of 2 in the window, or R measured from the bracket's end, is far outside this
@@ -115,16 +115,16 @@ def test_release_search_steps_in_order():
     part = StandIn(linear_trip(0.0021), window=0.0286, code=32)
     rec = Recorder(part)
     trip = find_trip(rec.step, 1.12, 1.28, 10)
-    assert len(rec.calls) == 12 and all(hyst == 0 for _, hyst in rec.calls)
-    assert rec.calls[0][0] == 1.12 and rec.calls[1][0] == 1.28     # the bracket's ends, then the halvings
+    assert len(rec.calls) == 10 and all(hyst == 0 for _, hyst in rec.calls)
+    assert rec.calls[0][0] == pytest.approx(1.20)     # the halvings from the bracket's middle
     rec.calls.clear()
-    find_release(rec.step, trip, 0.060, 8)      # the defaults: two entry cycles, 60 mV below T
-    assert len(rec.calls) == (2 + 8) * 3
+    find_release(rec.step, trip, 0.0, 0.060, 8)      # the defaults: two entry cycles, 60 mV below T
+    assert len(rec.calls) == 8 * 3
     assert all(hyst == 1 for _, hyst in rec.calls)
     for n in range(0, len(rec.calls), 3):          # each level entered from two cycles 60 mV below T
         assert rec.calls[n][0] == rec.calls[n + 1][0] == pytest.approx(trip - 0.060)
         assert rec.calls[n + 2][0] > trip - 1e-12
-    assert rec.calls[2][0] == trip and rec.calls[5][0] == pytest.approx(trip + 0.060)
+    assert rec.calls[2][0] == pytest.approx(trip + 0.030)   # the first level: the bracket's middle
 
 
 def test_hysteresis_fools_the_naive_release_search_but_not_ours():
@@ -133,7 +133,7 @@ def test_hysteresis_fools_the_naive_release_search_but_not_ours():
         part = StandIn(linear_trip(0.0), window=window, code=32)
         worst_naive = max(worst_naive, abs(naive_release(part.step, T32, T32 + 0.060, 10) - (T32 + window)))
         part = StandIn(linear_trip(0.0), window=window, code=32)
-        worst_ours = max(worst_ours, abs(find_release(part.step, T32, 0.060, 10) - (T32 + window)))
+        worst_ours = max(worst_ours, abs(find_release(part.step, T32, 0.0, 0.060, 10) - (T32 + window)))
     assert worst_naive > 0.015     # the DR2 failure: the naive search finds T, not R
     assert worst_ours < 0.0001
 
@@ -150,13 +150,13 @@ def test_release_entry_that_does_not_set_flag_fails():
     # a trip point passed 70 mV too high: its entry level, 60 mV below it, is still above T
     part = StandIn(linear_trip(0.0), window=0.03, code=32)
     with pytest.raises(SearchError):
-        find_release(part.step, T32 + 0.070, 0.060, 8)
+        find_release(part.step, T32 + 0.070, 0.0, 0.060, 8)
 
 
 def test_release_bracket_that_misses_fails():
     part = StandIn(linear_trip(0.0), window=0.0362, code=32)
     with pytest.raises(SearchError):
-        find_release(part.step, T32, 0.030, 8)      # R = T + 36.2 mV lies above T + 30 mV
+        find_release(part.step, T32, 0.0, 0.030, 8)      # R = T + 36.2 mV lies above T + 30 mV
 
 
 def test_trip_empty_bracket_fails():
@@ -207,3 +207,41 @@ def test_latest_fails_on_no_delay_or_a_negative_one():
 def test_release_entry_below_one_cycle_fails():
     with pytest.raises(search.SearchError):
         search.released(lambda vmon, code=None, hyst=None: True, 1.21, 1.2, entry=0)
+
+
+@pytest.mark.parametrize("offset", [-0.0350, 0.0290])   # T below the narrow bracket, and above it
+def test_trip_outside_narrow_bracket_is_found_by_the_wider_retry(offset):
+    part = StandIn(linear_trip(offset), window=0.03, code=32)
+    found = find_trip(part.step, 1.18, 1.22, 7, wider=(1.12, 1.28, 10))
+    assert abs(found - (T32 + offset)) <= 0.16 / 2 ** 10
+    assert part.steps == 7 + 1 + 10   # the narrow search, the end that reads wrong, the wider search
+
+
+@pytest.mark.parametrize("offset", [-0.0199, 0.0199])   # T inside the narrow bracket, next to either end
+def test_trip_next_to_an_end_tries_that_end_once(offset):
+    part = StandIn(linear_trip(offset), window=0.03, code=32)
+    found = find_trip(part.step, 1.18, 1.22, 7, wider=(1.12, 1.28, 10))
+    assert abs(found - (T32 + offset)) <= 0.04 / 2 ** 7
+    assert part.steps == 7 + 1
+
+
+def test_trip_wider_retry_that_misses_too_fails():
+    part = StandIn(linear_trip(0.120), window=0.03, code=32)
+    with pytest.raises(SearchError):
+        find_trip(part.step, 1.18, 1.22, 7, wider=(1.12, 1.28, 10))
+
+
+@pytest.mark.parametrize("window", [0.0120, 0.0530])   # R below the narrow bracket, and above it
+def test_release_outside_narrow_bracket_is_found_by_the_wider_retry(window):
+    part = StandIn(linear_trip(0.0), window=window, code=32)
+    found = find_release(part.step, T32, 0.015, 0.045, 8, wider=(0.0, 0.080, 9))
+    assert abs(found - (T32 + window)) <= 0.080 / 2 ** 9
+    assert found > T32   # a swapped sign would put R below T
+
+
+def test_release_narrow_bracket_needs_no_end_when_inside():
+    part = StandIn(linear_trip(0.0), window=0.0286, code=32)
+    rec = Recorder(part)
+    found = find_release(rec.step, T32, 0.015, 0.045, 8, wider=(0.0, 0.080, 9))
+    assert abs(found - (T32 + 0.0286)) <= 0.030 / 2 ** 8
+    assert len(rec.calls) == 8 * 3

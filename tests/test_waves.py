@@ -1,5 +1,7 @@
 """Waveform measures against signals with a known answer; garbled and missing inputs fail."""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -327,3 +329,16 @@ def test_post_soa_known_answer_and_missing(tmp_path, monkeypatch, capsys):
     (tmp_path / "soa.txt").unlink()
     assert waves.main(["soa"]) == 1
     assert waves.main(["nothing"]) == 2
+
+
+def test_ramp_deck_matches_the_post_scripts_numbers():
+    # the deck's PWL and the post script's turn point come from the same numbers: a deck edited
+    # alone would judge the wrong cycles
+    import re
+    deck = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "ramp.sp").read_text()
+    above = float(re.search(r"ramp_above=([0-9.]+)", deck).group(1))
+    below = float(re.search(r"ramp_below=([0-9.]+)", deck).group(1))
+    assert (above, below) == (waves.RAMP_ABOVE, waves.RAMP_BELOW)
+    fall = round((above + below) / waves.RAMP_SLOPE)
+    times = [int(n) for n in re.findall(r"tclk0 \+ (\d+) \* tclk\}", deck)]
+    assert times[:3] == [waves.RAMP_START, waves.RAMP_START + fall, waves.RAMP_START + 2 * fall]

@@ -18,6 +18,12 @@ C_S = 168        # samples VMON on its bottom plates (VBOT)
 C_R = 304        # reference part: VREFN in track, VREF in redistribution
 TRIM = [1, 2, 4, 8, 16, 32]   # binary trim bits 0..5, each switched like C_R when its bit is set
 C_H = 8          # hysteresis: 8 units = 8 x 3.57 mV = 28.6 mV, the middle of the 20-40 mV window
+C_Y = C_S + C_R + sum(TRIM) + C_H   # Y's replica of X's array load: 543 units
+C_YR = C_R + 32  # of C_Y, the units whose bottom plates sit on VREF at all times: X's units on VREF
+                 # during a decision at code 32 (C_R and trim bit 5), so that the comparator's
+                 # kickback meets the same impedance (VREF's source) on both inputs (review B1)
+C_YN = C_Y - C_YR  # the rest of C_Y, bottom plates on VREFN
+S_XY_W = 1.5     # width of the top-plate switches S_X and S_Y (um)
 UNIT = "w=1 l=1" # 1 x 1 um cap_mim_m3_1: 2.645 fF at nominal (2 fF/um2 on 1.15 x 1.15 um)
 
 HEADER = """\
@@ -27,8 +33,13 @@ HEADER = """\
 * Top plate X carries C_S (168 units, bottom plate VBOT: VMON in track through the bootstrap,
 * VREFN in redistribution), C_R (304 units, bottom BR), trim bits 0..5 (1, 2, 4, 8, 16, 32
 * units, bottoms BT0..BT5) and C_H (8 units, bottom BH). Y carries C_Y, a replica of X's
-* array load (543 units, bottoms on VREFN), so that S_Y's charge injection and the comparator's
-* kickback land on an equal capacitance on both inputs.
+* array load (543 units), so that S_Y's charge injection and the comparator's kickback land on an
+* equal capacitance on both inputs; 336 of its units have their bottom plates on VREF at all
+* times (BYR), as many as X has on VREF during a decision at code 32, the other 207 on VREFN
+* (BYN), each group through an always-on copy of X's switch, so that both inputs see the same
+* bottom-plate impedance and VREF's source alike (review B1).
+* C_R's plates are switched by ctrl's GRR/GNR: VREFN in track and for the first ns of PH2, while
+* C_S's plates fall to VREFN, then VREF until PH2 ends (review B1: X stays above VSS).
 *   X - Y = (C_on * VREF - C_S * VMON) / C_tot,   C_on = C_R + enabled trim bits + C_H if HYS
 *   trip = 0.6 V x (304 + code) / 168 = 1.0857 V (code 0) .. 1.3107 V (code 63), LSB 3.57 mV
 * Every unit is its own instance, so each draws its own mismatch. MIM: first pin capm (top),
@@ -46,22 +57,36 @@ def units(prefix, top, bottom, count):
     return [f"XC{prefix}{n} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 {UNIT}" for n in range(count)]
 
 
-def netlist():
+def netlist(wires=True):
+    """The array's subcircuit; with wires=False, without the estimated wire loads (the drawn core's
+    extraction carries its own)."""
     gr = " ".join(f"GR{k}" for k in reversed(range(6)))
     gn = " ".join(f"GN{k}" for k in reversed(range(6)))
-    lines = [HEADER, f".subckt array VSS VREF VREFN VBOT X Y PH1 PH1E PH2 {gr} GRH {gn} GNH", ""]
+    lines = [HEADER, f".subckt array VDD VSS VREF VREFN VBOT X Y PH1E PH2 {gr} GRH GRR {gn} GNH GNR", ""]
     lines += ["* top-plate switches, matched: X and Y to VREF while PH1E is high",
-              nmos("SX", "X", "PH1E", "VREF", 0.42,
-                   "minimum: X (1.5 pF) settles from a redistributed level to VREF in ~10 ns of a 470 ns track; least injection"),
-              nmos("SY", "Y", "PH1E", "VREF", 0.42, "matched to SX, so the pedestal is common-mode"),
+              nmos("SX", "X", "PH1E", "VREF", S_XY_W,
+                   "X (1.45 pF) from as far as 0.4 V off to VREF within 0.05 mV in the ~470 ns track at ss_cold, -20 C, "
+                   "with the source at 0.6 V (Vgs 1.02 V, body effect) and a high-threshold mismatch draw (review B4)"),
+              nmos("SY", "Y", "PH1E", "VREF", S_XY_W, "matched to SX, so the pedestal is common-mode"),
               "",
-              "* C_S bottom plate: VREFN in redistribution (in track the bootstrap's MS drives VBOT to VMON)",
+              "* C_S bottom plate: VREFN in redistribution (in track the bootstrap's MS drives VBOT to VMON).",
+              "* It falls at PH2's rise while C_R's plates are still held on VREFN (GNR): X steps down on a",
+              "* stiff reference and stays above VSS; only then does GRR move C_R onto VREF (review B1)",
               nmos("SB", "VBOT", "PH2", "VREFN", 2,
-                   "C_S (445 fF) from VMON to VREFN: Ron ~300 Ohm keeps the step fast against the 500 ns redistribution"),
+                   "C_S (445 fF) from VMON to VREFN: Ron ~300 Ohm settles VBOT in ~2 ns, inside the ~6 ns before GRR rises"),
               "",
-              "* C_R bottom plate: VREF in redistribution, VREFN in track",
-              nmos("RR", "BR", "PH2", "VREF", 1, "C_R (804 fF) to VREF; passes 0.6 V with Vgs >= 1.02 V at 1.62 V: settles in ~10 ns"),
-              nmos("RN", "BR", "PH1", "VREFN", 1, "C_R to VREFN in track; same size as RR"),
+              "* C_R bottom plate: VREFN in track and until GRR (PH2 delayed, from ctrl), then VREF; floating after PH2",
+              nmos("RR", "BR", "GRR", "VREF", 1, "C_R (804 fF) to VREF; passes 0.6 V with Vgs >= 1.02 V at 1.62 V: settles in ~10 ns"),
+              nmos("RN", "BR", "GNR", "VREFN", 2, "C_R to VREFN, held while VBOT falls at PH2's rise: Ron ~0.5 kOhm x 0.8 pF keeps BR's dip short"),
+              ""]
+    lines += ["* Y's bottom plates reach VREF and VREFN through always-on copies of X's switches, scaled to",
+              "* their unit counts, so that during a decision X and Y meet the same bottom-plate impedance:",
+              "* with Y's plates tied straight to the pins the comparator's kickback moved X 2 mV more than Y",
+              "* through X's switch resistance (review B1)",
+              nmos("YR", "BYR", "VDD", "VREF", round(1 * C_YR / C_R, 2),
+                   f"as RR (w=1 for C_R's {C_R} units) scaled to C_YR's {C_YR}: the same R x C as X's reference plates"),
+              nmos("YN", "BYN", "VDD", "VREFN", round(2 * C_YN / C_S, 2),
+                   f"as SB (w=2 for C_S's {C_S} units) scaled to C_YN's {C_YN}: the same R x C as X's plates on VREFN"),
               ""]
     for k, count in enumerate(TRIM):
         width = 1 if count >= 16 else 0.42
@@ -72,24 +97,28 @@ def netlist():
     lines += ["* hysteresis capacitor C_H",
               nmos("HR", "BH", "GRH", "VREF", 0.42, "21 fF to VREF; minimum width"),
               nmos("HN", "BH", "GNH", "VREFN", 0.42, "to VREFN; minimum width"),
-              "",
-              "* estimated wire loads (removed when the core is drawn). The array sits on a met2 shield tied to",
-              "* VREFN, so the met3 bottom plates and straps load VREFN, not the ringing substrate; X and Y",
-              "* (met4) load VSS through their routes, equally.",
-              "CWX X VSS 30f ; X: met4 route over the array and to the comparator, about 300 um",
-              "CWY Y VSS 30f ; Y: routed as X's matched twin",
-              "CWVBOT VBOT VREFN 20f ; VBOT: 168 bottom plates strapped in met3 over the shield (~15 fF), plus the route to MS",
-              "CWBR BR VREFN 30f ; BR: 304 bottom plates strapped in met3 over the shield (~520 um2 of met3)",
-              *[f"CWBT{k} BT{k} VREFN {2 + 2 * k}f ; BT{k}: {TRIM[k]} bottom plate(s) and the strap" for k in range(6)],
-              "CWBH BH VREFN 3f ; BH: 8 bottom plates and the strap",
-              "",
-              f"* C_S: {C_S} units", *units("S", "X", "VBOT", C_S), "",
+              ""]
+    if wires:
+        lines += ["* estimated wire loads (removed when the core is drawn). The array sits on a met2 shield tied to",
+                  "* VREFN, so the met3 bottom plates and straps load VREFN, not the ringing substrate; X and Y",
+                  "* (met4) load VSS through their routes, equally.",
+                  "CWX X VSS 30f ; X: met4 route over the array and to the comparator, about 300 um",
+                  "CWY Y VSS 30f ; Y: routed as X's matched twin",
+                  "CWVBOT VBOT VREFN 20f ; VBOT: 168 bottom plates strapped in met3 over the shield (~15 fF), plus the route to MS",
+                  "CWBR BR VREFN 30f ; BR: 304 bottom plates strapped in met3 over the shield (~520 um2 of met3)",
+                  *[f"CWBT{k} BT{k} VREFN {2 + 2 * k}f ; BT{k}: {TRIM[k]} bottom plate(s) and the strap" for k in range(6)],
+                  "CWBH BH VREFN 3f ; BH: 8 bottom plates and the strap",
+                  "CWBYR BYR VREFN 30f ; BYR: 336 bottom plates strapped in met3 over the shield, as BR",
+                  "CWBYN BYN VREFN 20f ; BYN: 207 bottom plates strapped in met3 over the shield, as VBOT",
+                  ""]
+    lines += [f"* C_S: {C_S} units", *units("S", "X", "VBOT", C_S), "",
               f"* C_R: {C_R} units", *units("R", "X", "BR", C_R), ""]
     for k, count in enumerate(TRIM):
         lines += [f"* trim bit {k}: {count} unit(s)", *units(f"T{k}_", "X", f"BT{k}", count), ""]
     lines += [f"* C_H: {C_H} units", *units("H", "X", "BH", C_H), ""]
-    total = C_S + C_R + sum(TRIM) + C_H
-    lines += [f"* C_Y: {total} units, the replica of X's array load", *units("Y", "Y", "VREFN", total), "",
+    lines += [f"* C_Y: {C_Y} units, the replica of X's array load: {C_YR} with their bottom plates on VREF (as",
+              f"* X's C_R and bit 5 during a decision at code 32), {C_YN} on VREFN",
+              *units("YR", "Y", "BYR", C_YR), *units("YN", "Y", "BYN", C_YN), "",
               ".ends array", ""]
     return "\n".join(lines)
 
@@ -97,9 +126,10 @@ def netlist():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--check", action="store_true", help="compare instead of writing")
+    parser.add_argument("--no-wires", action="store_true", help="leave out the estimated wire loads")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).resolve().parent.parent / "cells" / "array.spice"))
     args = parser.parse_args()
-    text, out = netlist(), pathlib.Path(args.out)
+    text, out = netlist(not args.no_wires), pathlib.Path(args.out)
     if args.check:
         if not out.is_file() or out.read_text() != text:
             print(f"{out} differs from what tools/gen_array.py writes", file=sys.stderr)

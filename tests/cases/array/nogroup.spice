@@ -101,9 +101,9 @@ XCT5_29 X BT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCT5_30 X BT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCT5_31 X BT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * C_Y: 5 units
-XCY0 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY1 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY2 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY3 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY4 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY0 Y BYR sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY1 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY2 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY3 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY4 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends array

@@ -1,6 +1,6 @@
 * A small array for the arithmetic check (moire/arraycheck.py): the structure of cells/array.spice
 * with few units. C_S 6 (bottom VBOT), C_R 10 (BR), trim bits 1, 2, 4, 8, 16, 32 (BT0..BT5),
-* C_H 2 (BH) on top plate X; C_Y 5 on Y (bottoms on VREFN).
+* C_H 2 (BH) on top plate X; C_Y 5 on Y (1 unit's bottom on BYR, 4 on BYN).
 * Known answer: trip(0) = 0.6 x 10 / 6 = 1.0 V, trip(63) = 0.6 x 73 / 6 = 7.3 V, LSB 100 mV,
 * window 200 mV, binary_trim = 1. One unit is written over three lines with a comment between
 * (ngspice joins `+` lines to the last line that is not a comment).
@@ -109,9 +109,9 @@ XCT5_31 X BT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCH0 X BH sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCH1 X BH sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * C_Y: 5 units
-XCY0 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY1 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY2 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY3 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCY4 Y VREFN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY0 Y BYR sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY1 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY2 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY3 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCY4 Y BYN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends array

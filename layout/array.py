@@ -1,0 +1,530 @@
+"""The charge-redistribution array of moire-trip (cell `array`), drawn from layers with klayout.db.
+
+    from layout.array import draw_array
+    cell = draw_array(layout)          # a klayout.db.Layout with dbu 0.001; returns the cell `array`
+
+    python3 layout/array.py [--out build/layout-array/array.gds] [--png FILE.png]
+
+One source for both views: the unit counts are tools/gen_array.py's (C_S, C_R, TRIM, C_H, C_YR,
+C_YN); the groups' nets (by the instance names that script gives: XCS*, XCR*, XCT<k>_*, XCH*,
+XCYR*, XCYN*) and the switches (names, nets, w, l) are read from cells/array.spice, which that
+script writes. The drawing refuses a cells/array.spice whose units disagree with the counts. A
+patch to the counts (trim bit 4 at 8 units) moves the placement: the positions left over become
+shorted dummies on the ring of the trim bits.
+
+Floor plan (x grows to the right, y upwards):
+
+    met3   gate  VSS   switches  VREFN  bottom-plate   met2 shield (VREFN) under array and trunks
+    lines  pins  rail  (NMOS)    strip  buses (met2)   +-------------------------------------+
+    (PH1E, VDD)        S_X  --------------------------------- X trunk (met4) --------------+ |
+      |     |     |    ...                           | ring of dummy units (plates VREFN) | |
+      |     |     |    ...      <- met3 links ->     | 34 rows x 32 columns of 1 x 1 um   | |
+      |     |     |    ...      <- met1 tracks ----  | units, X and Y columns alternating | |
+      |     |     |    S_Y  --------------------------------- Y trunk (met4) --------------+ |
+
+The grid: 34 rows by 32 columns of units at a pitch of 2.5 um (x) by 2.8 um (y), in a ring of
+dummy units at the same pitch. Columns alternate X, Y, X, Y ... from the left edge to the middle
+and mirror from there (... Y, X, Y, X at the right edge), so that X's and Y's columns both have the
+centre of the array as their centroid. Each unit has its own met3 bottom plate (1.2 um from the
+next) with a tab under the capm that carries the unit's one via2 (or via3), and two via3s on its
+capm to the column's met4 line. Every group is point-symmetric about the array's centre (a unit
+at row r, column c has its twin at R-1-r, C-1-c in the same group), so every group's centroid is
+the centre; an odd group (trim bit 0, one unit; C_Y's 207 on VREFN) puts one unit beside the
+centre and a dummy at its twin. Trim bits and C_H lie on a ring whose radius is the rms radius of
+all X positions (so that they see the mean quadratic gradient of C_S and C_R), each bit spread
+evenly in angle, largest first; C_S and C_R fill the rest of X's positions, interleaved in the
+ratio of their counts by error diffusion; C_Y's two groups fill Y's positions alike.
+
+Top plates: each column's met4 line runs over its units' capm; X's lines leave the array upwards
+(jogging into the gap beside a ring dummy) to the X trunk above the ring, Y's downwards to the Y
+trunk below it: X and Y are each other's mirror image, each crosses only its own units' plates,
+the ring's gap and the shield, and no clock line crosses either. Between every two columns a
+met4 line on VREFN (tied to a ring dummy's pad at its free end) stands between X's and Y's lines,
+so that they couple to VREFN and not to each other. The trunks end on the drains of S_X (top)
+and S_Y (bottom), mirror images too.
+
+Bottom plates: under each row, met1 tracks (0.14 um wide, 0.34 um apart, at most seven: C_S, C_R,
+C_Y's two groups, and at most three trim bits or C_H, which the placement respects) run to the
+left under the met2 shield on VREFN; each unit reaches its group's track with via2, a met2 island
+in a hole of the shield, and via1. The ring's dummies sit on the shield itself (via2). Slots
+between the columns keep every part of the shield under 3 um wide. The tracks end on vertical met2
+buses in a window of the shield, left of the array; met3 links carry the switches' sources and
+drains across to the buses. The shield reaches the switches as a met2 strip left of the buses,
+and under both trunks. Each switch has its own p+ tap beside it, on a met1 VSS rail.
+
+Dummies: the ring's units have both plates on VREFN (via2 to the shield; via3 from the tab to the
+unit's own met4 pad); positions of the grid left over by the counts are units with both plates on
+their column's top net (a via3 from the tab to the line). LVS drops both kinds as shorted devices.
+
+The planted fault "a C_S unit without its via3" is a one-line patch of unit()'s via3 line, e.g.
+`for cy in (() if name == "S0" else TOP_VIA3): ...`.
+"""
+
+import argparse
+import math
+import re
+import pathlib
+import sys
+from collections import Counter
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "tools"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import gen_array                                   # noqa: E402  (tools/gen_array.py)
+from layout import devices as dv                   # noqa: E402
+from layout import mim as mm                       # noqa: E402
+from layout.netlist import read_subckt             # noqa: E402
+from layout.tech import LABEL, PIN                 # noqa: E402
+
+SCHEMATIC = ROOT / "cells" / "array.spice"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# --- the grid ---
+ROWS, COLS = 34, 32          # active positions; X and Y get ROWS * COLS / 2 each (544 >= 543)
+PX, PY = 2.5, 2.8            # unit pitch: plates 1.28 x 1.595 um, 1.22 and 1.205 um apart (capm.2b: 1.2)
+TAB = 0.455                  # plate below the capm: holds the via cut 0.14 from capm, 0.09 inside
+VIA_Y = -0.265               # centre of the tab's via2 / via3, from the capm's lower edge
+LINE = (0.3, 0.7)            # the column's met4 line over the capm (x from the capm's left edge)
+TOP_VIA3 = (0.3, 0.7)        # y centres of the unit's two via3s on its capm
+TRACK_W, TRACK_PITCH = 0.14, 0.34   # met1; a via1 lands on a 0.26 x 0.32 pad of its track
+PAD_W, PAD_L = 0.26, 0.32
+MAX_TRACKS = 7               # tracks a row holds (0.34 um apart, the last 2.04 um below the via2):
+                             # islands of adjacent rows stay 0.4 um apart
+HOLE = 0.2                   # shield to island (met2 spacing 0.14; the slotted shield has no wide metal)
+SLIT = 0.3                   # the shield's slots between columns: no part of it is 3 um wide
+BUS_W, BUS_PITCH = 0.5, 0.8
+TRUNK_W = 1.0
+
+# The groups, by the instance names that tools/gen_array.py gives them (XC<prefix><n>), with the
+# count that it declares for each; their plates' nets are read from cells/array.spice.
+COUNTS = {"S": gen_array.C_S, "R": gen_array.C_R, **{f"T{k}_": n for k, n in enumerate(gen_array.TRIM)},
+          "H": gen_array.C_H, "YR": gen_array.C_YR, "YN": gen_array.C_YN}
+BULK = {"X": ("S", "R"), "Y": ("YR", "YN")}   # interleaved over the grid; X's other groups on the ring
+FIXED_TRACKS = ("S", "R", "YR", "YN")          # tracks 0..3 of every row; ring groups take 4..6
+SPARE = {"X": "XD", "Y": "YD"}   # left-over positions: units shorted onto their column's top net
+
+
+class Groups(dict):
+    """{group: (top net, bottom net, count)} of the schematic's MIM units."""
+
+    def top(self, g):
+        return self[g][0]
+
+    def bottom(self, g):
+        return self[g][1]
+
+    def count(self, g):
+        return self[g][2]
+
+
+# ----------------------------------------------------------------------------------------------
+# the schematic (one source)
+
+def schematic():
+    """The array's subcircuit (cells/array.spice) and its MIM groups, checked against the counts of
+    tools/gen_array.py."""
+    sub = read_subckt(str(SCHEMATIC), "array")
+    found = {}
+    for d in sub.devices:
+        if d.model != MIM_MODEL:
+            continue
+        if (d.params.get("w"), d.params.get("l")) != (1.0, 1.0):
+            raise SystemExit(f"{d.name}: the drawing has 1 x 1 um units only")
+        g = re.fullmatch(r"XC(.+?)\d+", d.name.upper())[1]
+        nets = (d.nets[0], d.nets[1])
+        if found.setdefault(g, [nets, 0])[0] != nets:
+            raise SystemExit(f"{d.name}: the units of group {g} do not share their nets")
+        found[g][1] += 1
+    groups = Groups({g: (*nets, n) for g, (nets, n) in found.items()})
+    if {g: groups.count(g) for g in groups} != COUNTS:
+        raise SystemExit(f"{SCHEMATIC} holds other units than tools/gen_array.py's counts: "
+                         "run `python3 tools/gen_array.py` first")
+    if {groups.top(g) for g in groups} != {"X", "Y"}:
+        raise SystemExit("the units' top plates are not X and Y")
+    return sub, groups
+
+
+# ----------------------------------------------------------------------------------------------
+# placement
+
+def column_top(c):
+    """X or Y: alternating from each edge, mirrored about the middle."""
+    k = c if c < COLS // 2 else COLS - 1 - c
+    return "X" if k % 2 == 0 else "Y"
+
+
+def twin(p):
+    return (ROWS - 1 - p[0], COLS - 1 - p[1])
+
+
+def _polar(p):
+    dx, dy = (p[1] - (COLS - 1) / 2) * PX, (p[0] - (ROWS - 1) / 2) * PY
+    return math.hypot(dx, dy), math.atan2(dy, dx) % (2 * math.pi)
+
+
+def _spread(positions, counts, grid):
+    """Fills positions (one half of the twins, raster order) with the groups of counts, interleaved
+    by error diffusion; each twin gets the same group."""
+    total = sum(counts.values())
+    assert total <= len(positions)
+    done = Counter()
+    for i, p in enumerate(positions[:total]):
+        # the group furthest behind its share of the first i + 1 positions
+        g = max(counts, key=lambda g: (counts[g] * (i + 1) / total - done[g], counts[g]))
+        done[g] += 1
+        grid[p] = grid[twin(p)] = g
+    return positions[total:]
+
+
+def plan(groups):
+    """{(row, column): group} for the ROWS x COLS grid (the schematic's groups, or XD / YD spares)."""
+    assert COLS % 4 == 0 and ROWS % 2 == 0, "X and Y columns must mirror onto their own kind"
+    grid = {}
+    for top in ("X", "Y"):
+        half = [(r, c) for r in range(ROWS // 2) for c in range(COLS) if column_top(c) == top]
+        counts = {g: groups.count(g) for g in groups if groups.top(g) == top}
+        if sum(counts.values()) > 2 * len(half):
+            raise SystemExit(f"{sum(counts.values())} units on {top} do not fit {2 * len(half)} positions")
+        free = sorted(half, key=lambda p: _polar(p)[0])
+        odd = [g for g in counts if counts[g] % 2]
+        if len(odd) > 1:
+            raise SystemExit(f"groups {odd} have odd counts: one odd group fits beside the centre")
+        pairs = {g: n // 2 for g, n in counts.items()}
+        if odd:                                           # beside the centre; its twin a dummy
+            p = free.pop(0)
+            grid[p], grid[twin(p)] = odd[0], SPARE[top]
+        free.sort()
+        bulk = {g: n for g, n in pairs.items() if g in BULK[top]}
+        ring = {g: n for g, n in pairs.items() if g not in bulk}
+        spare = len(free) - sum(pairs.values())
+        if spare:
+            ring[SPARE[top]] = spare
+        free = _ring(free, ring, grid)
+        _spread(free, bulk, grid)
+    return grid
+
+
+def _ring(free, pairs, grid):
+    """Places the trim bits and C_H (and the spare positions) on the ring whose radius is the rms
+    radius of all X positions: each group evenly in angle, largest first, at most
+    MAX_TRACKS - len(FIXED_TRACKS) ring groups in a row (their tracks). Returns the positions left, in raster order."""
+    every = [(r, c) for r in range(ROWS) for c in range(COLS) if column_top(c) == "X"]
+    rms = math.sqrt(sum(_polar(p)[0] ** 2 for p in every) / len(every))
+    slots = sorted(free, key=lambda p: (abs(_polar(p)[0] - rms), p))[:2 * sum(pairs.values()) + 8]
+    in_row = {}
+    for g in sorted(pairs, key=lambda g: (g in SPARE.values(), -pairs[g], g)):
+        for k in range(pairs[g]):
+            want = math.pi + (k + 0.5) * math.pi / pairs[g]     # the lower half; twins the upper
+            ok = [p for p in slots if g in SPARE.values() or len(in_row.get(p[0], set()) | {g}) <= MAX_TRACKS - len(FIXED_TRACKS)]
+            if not ok:
+                raise SystemExit(f"no ring position left for {g} within {MAX_TRACKS} tracks a row")
+            # nearest in angle; among near ones (within 0.1 rad) the one nearest the radius
+            best = min(abs((_polar(p)[1] - want + math.pi) % (2 * math.pi) - math.pi) for p in ok)
+            near = [p for p in ok if abs((_polar(p)[1] - want + math.pi) % (2 * math.pi) - math.pi) <= best + 0.1]
+            p = min(near, key=lambda p: (abs(_polar(p)[0] - rms), p))
+            slots.remove(p)
+            grid[p] = grid[twin(p)] = g
+            in_row.setdefault(p[0], set()).add(g)
+    return [p for p in free if p not in grid]
+
+
+def tracks_of(grid, row):
+    """{group: track index} of a row: 0 (at the via2) to 3 for the bulk groups, 4.. for the rest."""
+    there = sorted({grid[(row, c)] for c in range(COLS)} - set(SPARE.values()))
+    index = {g: k for k, g in enumerate(FIXED_TRACKS)}
+    rest = iter(range(len(FIXED_TRACKS), MAX_TRACKS))
+    return {g: index[g] if g in index else next(rest) for g in there}
+
+
+# ----------------------------------------------------------------------------------------------
+# drawing helpers
+
+def label(cell, layer, box, text):
+    """A port's text on the metal's label and pin purposes over a drawn box (x1, y1, x2, y2)."""
+    ly = cell.layout()
+    b = db.DBox(*box)
+    cell.shapes(ly.layer(*PIN[layer])).insert(b)
+    for purpose in (LABEL, PIN):
+        cell.shapes(ly.layer(*purpose[layer])).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
+
+
+def unit(cell, x, y, name):
+    """One 1 x 1 um unit with its capm's lower-left corner at (x, y): capm, met3 plate with the
+    tab, and the two via3s of its top plate. Its bottom contact is drawn by the caller."""
+    mm.mim(cell, x, y, 1.0, 1.0, via3=False)
+    mm.box(cell, "met3", x - mm.CAPM_MET3, y - TAB, x + 1.0 + mm.CAPM_MET3, y)
+    for cy in TOP_VIA3: mm.square(cell, "via3", x + 0.5, y + cy, 0.2)     # the top plate's via3s
+
+
+def region(*boxes):
+    r = db.Region()
+    for b in boxes:
+        r.insert(db.Box(*(round(v * 1000) for v in b)))
+    return r
+
+
+# ----------------------------------------------------------------------------------------------
+# the cell
+
+def draw_array(layout):
+    """Draws the cell `array` into layout (dbu 0.001) and returns it."""
+    sub, groups = schematic()
+    grid = plan(groups)
+    cell = layout.create_cell("array")
+    switches = {d.name[2:]: d for d in sub.mos()}         # "XMSX" -> "SX"
+    strip_net = "VREFN"                                   # the shield's net: dummies, sources
+    sources = sorted({d.s for d in switches.values()} - {strip_net})
+    bottoms = [groups.bottom(g) for g in sorted(groups, key=lambda g: (groups.top(g) == "X", -groups.count(g), g))]
+    bus_nets = sources + [n for n in bottoms if n not in sources]
+
+    # x: gate pins | VSS rail | switches | stacks | VREFN strip | window with buses | array
+    x_dev = 0.0
+    x_stack = x_dev + 1.2
+    x_strip = (x_stack + 0.55, x_stack + 1.55)
+    xw1 = x_strip[1]
+    bus_x = {n: xw1 + 0.4 + BUS_W / 2 + i * BUS_PITCH for i, n in enumerate(bus_nets)}
+    xw2 = xw1 + 0.8 + len(bus_nets) * BUS_PITCH - (BUS_PITCH - BUS_W)
+    XA = xw2 + 1.6                                        # capm of the ring's left column
+    YA = 0.0                                              # capm of the ring's lowest row
+    cap_x = lambda gc: XA + gc * PX                       # noqa: E731  grid column (0: ring)
+    cap_y = lambda gr: YA + gr * PY                       # noqa: E731  grid row (0: ring)
+    top_capm = cap_y(ROWS + 1) + 1.0
+    xt = (top_capm + 0.9, top_capm + 0.9 + TRUNK_W)       # X trunk: 0.9 above the ring's capm
+    yt = (YA - 0.9 - TRUNK_W, YA - 0.9)                   # Y trunk: 0.9 below the ring's capm
+
+    # --- units ---
+    islands, counter = [], Counter()
+    track_ends = {}                                       # (grid row, group) -> rightmost via1
+    for gr in range(ROWS + 2):
+        for gc in range(COLS + 2):
+            x, y = cap_x(gc), cap_y(gr)
+            ring = gr in (0, ROWS + 1) or gc in (0, COLS + 1)
+            g = "D" if ring else grid[(gr - 1, gc - 1)]
+            counter[g] += 1
+            unit(cell, x, y, f"{g}{counter[g] - 1}")
+            vx, vy = x + 0.5, y + VIA_Y
+            if ring:                                      # both plates on the shield's net
+                mm.square(cell, "via2", vx, vy, 0.2)
+                mm.square(cell, "via3", vx, vy, 0.2)
+                mm.box(cell, "met4", x + LINE[0], vy - 0.165, x + LINE[1], y + TOP_VIA3[1] + 0.165)
+            elif g in SPARE.values():                     # both plates on the column's top net
+                mm.square(cell, "via3", vx, vy, 0.2)
+            else:                                         # via2, island in the shield, via1 to its track
+                ty = vy - tracks_of(grid, gr - 1)[g] * TRACK_PITCH
+                mm.square(cell, "via2", vx, vy, 0.2)
+                mm.square(cell, "via", vx, ty, 0.15)
+                mm.box(cell, "met1", vx - PAD_L / 2, ty - PAD_W / 2, vx + PAD_L / 2, ty + PAD_W / 2)
+                island = (vx - 0.14, min(ty - 0.16, vy - 0.185), vx + 0.14, max(ty + 0.16, vy + 0.185))
+                mm.box(cell, "met2", *island)
+                islands.append(island)
+                track_ends[(gr, g)] = max(track_ends.get((gr, g), -math.inf), vx)
+
+    # --- met4: column lines, jogs through the ring, trunks ---
+    for gc in range(1, COLS + 1):
+        x = cap_x(gc)
+        jog_x = x + PX - 0.75                              # the gap to the right, between ring units
+        lo, hi = cap_y(1) - TAB + 0.025, cap_y(ROWS) + TOP_VIA3[1] + 0.165
+        if column_top(gc - 1) == "X":
+            jy = cap_y(ROWS) + 1.6
+            mm.box(cell, "met4", x + LINE[0], lo, x + LINE[1], jy + 0.2)
+            mm.box(cell, "met4", x + LINE[0], jy - 0.2, jog_x + 0.2, jy + 0.2)
+            mm.box(cell, "met4", jog_x - 0.2, jy - 0.2, jog_x + 0.2, xt[1])
+        else:
+            jy = cap_y(1) - 1.015
+            mm.box(cell, "met4", x + LINE[0], jy - 0.2, x + LINE[1], hi)
+            mm.box(cell, "met4", x + LINE[0], jy - 0.2, jog_x + 0.2, jy + 0.2)
+            mm.box(cell, "met4", jog_x - 0.2, yt[0], jog_x + 0.2, jy + 0.2)
+    # met4 lines on the shield's net in every gap between columns: X's and Y's lines couple to them
+    # and not to each other. Each leaves the array at the end that no jog blocks, through the ring
+    # row, and joins the pad of the ring unit on its left there.
+    for gc in range(0, COLS + 1):
+        x = cap_x(gc) + PX - 0.75
+        top_free = gc == 0 or column_top(gc - 1) != "X"
+        bottom_free = gc == 0 or column_top(gc - 1) != "Y"
+        lo = cap_y(0) if bottom_free else cap_y(1) - 1.015 + 0.2 + 0.3
+        hi = cap_y(ROWS + 1) + 0.4 if top_free else cap_y(ROWS) + 1.6 - 0.2 - 0.3
+        mm.box(cell, "met4", x - 0.2, lo, x + 0.2, hi)
+        for free, gr in ((bottom_free, 0), (top_free, ROWS + 1)):
+            if free:
+                mm.box(cell, "met4", cap_x(gc) + LINE[0], cap_y(gr), x + 0.2, cap_y(gr) + 0.4)
+    last_jog = cap_x(COLS) + PX - 0.75 + 0.2
+    xtrunk = mm.box(cell, "met4", x_stack - 0.25, xt[0], last_jog, xt[1])
+    ytrunk = mm.box(cell, "met4", x_stack - 0.25, yt[0], last_jog, yt[1])
+    label(cell, "met4", (xtrunk[2] - 2.0, xt[0], xtrunk[2], xt[1]), "X")
+    label(cell, "met4", (ytrunk[2] - 2.0, yt[0], ytrunk[2], yt[1]), "Y")
+
+    # --- switches, between the trunks ---
+    links = _draw_switches(cell, switches, x_dev, x_stack, xt, yt)
+
+    # --- met1 tracks to the buses ---
+    span = {n: [math.inf, -math.inf] for n in bus_nets}
+    for (gr, g), x_end in sorted(track_ends.items()):
+        net = groups.bottom(g)
+        ty = cap_y(gr) + VIA_Y - tracks_of(grid, gr - 1)[g] * TRACK_PITCH
+        mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - TRACK_W / 2, x_end, ty + TRACK_W / 2)
+        mm.square(cell, "via", bus_x[net], ty, 0.15)    # on the bus; its met1 pad as at the units
+        mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - PAD_W / 2, bus_x[net] + PAD_L / 2, ty + PAD_W / 2)
+        span[net] = [min(span[net][0], ty), max(span[net][1], ty)]
+    # --- met3 links from the switches to the buses (or to the strip) ---
+    strip_x = (x_strip[0] + x_strip[1]) / 2
+    for net, y, x_from in links:
+        x_to = strip_x if net == strip_net else bus_x[net]
+        mm.box(cell, "met3", x_from - 0.25, y - 0.2, x_to + 0.25, y + 0.2)
+        mm.via(cell, 2, x_to, y)
+        if net != strip_net:
+            span[net] = [min(span[net][0], y), max(span[net][1], y)]
+    buses = {}
+    for net in bus_nets:
+        lo, hi = span[net]
+        buses[net] = mm.box(cell, "met2", bus_x[net] - BUS_W / 2, lo - 0.3, bus_x[net] + BUS_W / 2, hi + 0.3)
+        if net in sub.ports:
+            b = buses[net]
+            label(cell, "met2", (b[0], (b[1] + b[3]) / 2 - 0.5, b[2], (b[1] + b[3]) / 2 + 0.5), net)
+
+    # --- the shield: under the array and both trunks, the strip, a window for the buses ---
+    yw = (min(b[1] for b in buses.values()) - 0.4, max(b[3] for b in buses.values()) + 0.4)
+    assert yw[1] < xt[0] and yw[0] > yt[1], "the bus window reaches under a trunk"
+    # Slots between the columns keep every part of the shield under 3 um wide, so that no wide-metal
+    # rule applies (Magic's met2.3a halo rule flags the holes of a wide perforated plate).
+    outline = (x_strip[0], yt[0] - 0.5, cap_x(COLS + 1) + 2.0, xt[1] + 0.5)
+    shield = region(outline) - region((xw1, yw[0], xw2, yw[1]))
+    shield -= region(*_holes(islands))
+    shield -= region(*[(cap_x(gc) - 0.75 - SLIT / 2, outline[1] + 0.5, cap_x(gc) - 0.75 + SLIT / 2, outline[3] - 0.5)
+                       for gc in range(COLS + 2)])
+    shield.break_(64, 0.0)                                # GDS polygons of at most 64 points
+    cell.shapes(layout.layer(*mm.DRAW["met2"])).insert(shield)
+    label(cell, "met2", (x_strip[0], yw[0], x_strip[1], yw[0] + 1.0), strip_net)
+    missing = set(sub.ports) - set(_labels(cell))
+    assert not missing, f"ports without a label: {sorted(missing)}"
+    return cell
+
+
+def _labels(cell):
+    ly = cell.layout()
+    return {s.text.string for layer in LABEL.values() for s in cell.shapes(ly.layer(*layer)).each() if s.is_text()}
+
+
+def _holes(islands):
+    """The shield's holes: each island grown by HOLE; holes of one column closer than 0.3 um
+    merged, so that no sliver of shield is left between them."""
+    merged = []
+    for b in sorted(((b[0] - HOLE, b[1] - HOLE, b[2] + HOLE, b[3] + HOLE) for b in islands), key=lambda b: (b[0], b[1])):
+        if merged and merged[-1][0] == b[0] and b[1] - merged[-1][3] < 0.3:
+            merged[-1] = (b[0], merged[-1][1], b[2], max(merged[-1][3], b[3]))
+        else:
+            merged.append(b)
+    return merged
+
+
+def _draw_switches(cell, switches, x_dev, x_stack, xt, yt):
+    """The NMOS switches in a column, top to bottom S_X, the others in the schematic's order, S_Y:
+    S_X with its drain on the X trunk, S_Y its mirror image with its drain on the Y trunk, the
+    others evenly between. Each has a p+ tap 0.4 um left of its diffusion (the VSS rail in met1
+    runs over the taps), its gate on met2 to a pin on the left (a gate net shared by several
+    switches, as PH1E, joined by a met3 line of its own further left), its source and drain raised
+    to met3 at x_stack. Returns the met3 links to draw: (net, y, x)."""
+    links = []
+    pin_x = x_dev - 2.2
+    rail = [math.inf, -math.inf]
+    gates = []
+
+    def one(name, y, mirrored):
+        d = switches[name]
+        m = dv.mos(cell, "n", x_dev, y, d.w, d.l, my=mirrored)
+        y1, y2 = (y - d.w, y) if mirrored else (y, y + d.w)
+        if y2 - y1 < 0.42:
+            y1, y2 = (y1 + y2) / 2 - 0.21, (y1 + y2) / 2 + 0.21
+        tap = dv.tap(cell, "ptap", x_dev - 0.74, y1, x_dev - 0.40, y2)
+        rail[0], rail[1] = min(rail[0], tap.bottom), max(rail[1], tap.top)
+        ends = {}
+        for net, strap in ((d.s, m.S), (d.d, m.D)):
+            dv.rect(cell, "met1", strap.left, strap.bottom, x_stack + 0.16, strap.top)
+            ends[net] = strap.center().y
+            mm.stack(cell, x_stack, ends[net], 1, 3)
+        g = m.G
+        dv.rect(cell, "met1", g.left - 0.13, g.bottom, g.right, g.top)
+        gx, gy = g.left - 0.13 + 0.18, g.center().y
+        mm.via(cell, 1, gx, gy)
+        gates.append((d.g, gy, gx))
+        return d, ends
+
+    names = ["SX", *[n for n in switches if n not in ("SX", "SY")], "SY"]
+    # S_X: drain strap centred on the X trunk; S_Y mirrored, its drain centred on the Y trunk
+    sx, sx_ends = one("SX", (xt[0] + xt[1]) / 2 - switches["SX"].w - 0.38, False)
+    sy, sy_ends = one("SY", (yt[0] + yt[1]) / 2 + switches["SY"].w + 0.38, True)
+    for d, ends in ((sx, sx_ends), (sy, sy_ends)):
+        mm.stack(cell, x_stack, ends[d.d], 3, 4)
+        links.append((d.s, ends[d.s], x_stack))
+    top = sx_ends[sx.s] - 0.25 - 0.5
+    bottom = sy_ends[sy.s] + 0.25 + 0.5
+    middle = names[1:-1]
+    heights = [switches[n].w + 1.26 for n in middle]      # S link bottom to D link top
+    gap = (top - bottom - sum(heights)) / max(1, len(middle) - 1)
+    assert gap >= 0.3, f"the switches need {sum(heights) + 0.3 * len(middle):.1f} um, {top - bottom:.1f} um are there"
+    y = top
+    for n, h in zip(middle, heights):
+        y -= h
+        d, ends = one(n, y + 0.63, False)
+        links += [(net, ends[net], x_stack) for net in (d.s, d.d)]
+        y -= gap
+    vss = dv.rect(cell, "met1", x_dev - 0.72, rail[0], x_dev - 0.42, rail[1])
+    label(cell, "met1", (vss.left, vss.bottom, vss.right, vss.bottom + 1.0), "VSS")
+    # gate pins on met2; a net on several gates gets a met3 line of its own at the far left
+    shared = [n for n, k in Counter(net for net, _, _ in gates).items() if k > 1]
+    line_x = {n: pin_x - 0.7 - 0.8 * i for i, n in enumerate(shared)}
+    for net, gy, gx in gates:
+        if net in line_x:
+            mm.box(cell, "met2", line_x[net] - 0.2, gy - 0.15, gx, gy + 0.15)
+            mm.via(cell, 2, line_x[net], gy)
+        else:
+            mm.box(cell, "met2", pin_x, gy - 0.15, gx, gy + 0.15)
+            label(cell, "met2", (pin_x, gy - 0.15, pin_x + 0.5, gy + 0.15), net)
+    for net, x in line_x.items():
+        ys = [gy for n, gy, _ in gates if n == net]
+        line = mm.box(cell, "met3", x - 0.25, min(ys), x + 0.25, max(ys))
+        mid = (line[1] + line[3]) / 2
+        label(cell, "met3", (line[0], mid - 0.5, line[2], mid + 0.5), net)
+    return links
+
+
+def write_png(layout, cell, path, width=1200):
+    """A picture of the cell (klayout's LayoutView), for docs."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    index = view.create_layout(False)
+    view.active_cellview().layout().assign(layout)
+    view.active_cellview().cell_name = cell.name
+    lyp = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    box = cell.dbbox()
+    view.save_image(str(path), width, int(width * box.height() / box.width()))
+    del index
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draws the array")
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout-array" / "array.gds"))
+    parser.add_argument("--png", help="also a picture of the layout")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_array(layout)
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    print(f"wrote {out}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    if args.png:
+        write_png(layout, cell, args.png)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,254 @@
+"""The bootstrapped sampling switch of cells/bootstrap.spice, drawn from layers (layout/devices.py,
+layout/mim.py).
+
+    from layout.bootstrap import draw_bootstrap
+    cell = draw_bootstrap(layout)          # the cell `bootstrap`
+
+Every device, its size and every terminal's net come from the schematic (layout/netlist.py): the
+drawing places the devices (the order below) and wires each terminal to the channel track of its
+net. In particular the bulk of XM1 and XM4 is read from the schematic: their n-well's tap is
+joined by one met1 jumper either to the VDD rail above it or to the CB_TOP strap below it, so that
+a fault that ties the wells to VDD in cells/bootstrap.spice changes both views.
+
+Floorplan (y up):
+
+    VDD   n-tap rail (met1), in the VDD well; its met1 runs on over the CB_TOP well
+    row P flipped pfets, sources up:  XMIP XMGP1 XMHP XM4B (VDD well), each over its row-N
+          partner (XMIN XMGN1 XMHN XM4C); past the end of row N: well tap WT, XM1, XM4 (their
+          own n-well; XM1's source on the VDD rail, XM4's source back down on its right side)
+    channel  one met2 track a net (CB_TOP at the top ... VDD at the bottom), met1 drops, via1
+    row N nfets, sources down: VSS sources onto the p-tap rail, the others (VBOT, N5) back up on
+          met1 at the device's left
+    VSS   p-tap rail (met1)
+    CB (cap_mim_m3_1, w x l of capm) right of the rows: capm (met4 over via3) on CB_TOP, met3 on
+          CB_BOT, each reached from its track's right end.
+
+Ports: VDD (top rail, met1), VSS (bottom rail, met1), VMON, VBOT, CLKS (met2 tracks at the left
+edge); VGATE labelled on its track.
+"""
+
+import klayout.db as db
+
+from layout import devices as dv
+from layout import mim as mm
+from layout.netlist import read_subckt
+
+SCHEMATIC = "cells/bootstrap.spice"
+
+# channel tracks, top to bottom (met2, centre y)
+TRACKS = ["CB_TOP", "VGATE", "G4", "G5B", "G5", "CLKSB", "CLKS", "CB_BOT", "N5", "VBOT", "VMON", "VDD"]
+TRACK_TOP, TRACK_PITCH, TRACK_W = 7.5, 0.5, 0.28
+DROP_W = 0.26
+Y_N = 0.0            # bottom of row N's diffusion
+Y_P = 9.4            # top of row P's diffusion (devices whose source is on the VDD rail)
+X_LEFT = -1.3        # the cell's left edge (ports)
+ROW_N = ["XMIN", "XMGN1", "XMHN", "XM4C", "XMGN2", "XM2", "XM5", "XM5D", "XM5A", "XMS", "XM3", "XM4A"]
+# each VDD-well pfet sits over a row-N partner with the same gate or drain net, so that their
+# drops share x (and merge where the net is one)
+ROW_P_VDD = {"XMIP": "XMIN", "XMGP1": "XMGN1", "XMHP": "XMHN", "XM4B": "XM4C"}
+NF = {"XM4": 3}      # fingers (the schematic's w split evenly)
+
+
+class Channel:
+    """Straight met1 drops from device terminals onto one met2 track a net; checks that drops of
+    different nets keep their spacing."""
+
+    def __init__(self, cell, tracks):
+        self.cell = cell
+        self.y = {n: TRACK_TOP - i * TRACK_PITCH for i, n in enumerate(tracks)}
+        self.drops = []
+        self.span = {}
+
+    def pin(self, net, x, y_from):
+        if net not in self.y:
+            raise ValueError(f"no channel track for net {net}")
+        y = self.y[net]
+        ext = 0.16 if y < y_from else -0.16
+        y1, y2 = sorted((y_from, y - ext))
+        self.drops.append((x, y1, y2, net))
+        lo, hi = self.span.get(net, (x, x))
+        self.span[net] = (min(lo, x), max(hi, x))
+
+    def reach(self, net, x):
+        """Extend a track to x (a port at the edge, a via up to the MIM)."""
+        lo, hi = self.span.get(net, (x, x))
+        self.span[net] = (min(lo, x), max(hi, x))
+
+    def draw(self):
+        for i, (x, y1, y2, net) in enumerate(self.drops):
+            for x_, a, b, n in self.drops[i + 1:]:
+                if n != net and abs(x - x_) < DROP_W + 0.14 - 1e-9 and a < y2 + 0.14 and y1 < b + 0.14:
+                    raise ValueError(f"drops of {net} (x={x:.3f}) and {n} (x={x_:.3f}) collide")
+        for i, (x, y1, y2, net) in enumerate(self.drops):
+            dv.rect(self.cell, "met1", x - DROP_W / 2, y1, x + DROP_W / 2, y2)
+            dv.stack(self.cell, x, self.y[net], "met1", "met2")
+            for x_, _, _, n in self.drops[i + 1:]:     # one net's near drops: pads joined
+                if n == net and 1e-6 < abs(x - x_) < DROP_W + 0.14:
+                    y = self.y[net]
+                    for layer in ("met1", "met2"):
+                        dv.rect(self.cell, layer, min(x, x_) - 0.13, y - 0.16, max(x, x_) + 0.13, y + 0.16)
+        self.box = {}
+        for net, (lo, hi) in self.span.items():
+            y = self.y[net]
+            self.box[net] = dv.rect(self.cell, "met2", lo - 0.13, y - TRACK_W / 2, hi + 0.13, y + TRACK_W / 2)
+
+
+def draw_bootstrap(layout, schematic=SCHEMATIC):
+    sub = read_subckt(schematic, "bootstrap")
+    c = layout.create_cell("bootstrap")
+    ch = Channel(c, TRACKS)
+    vdd, vss = "VDD", "VSS"
+    mos = {d.name: d for d in sub.mos()}
+    placed = set(ROW_N) | set(ROW_P_VDD) | {"XM1", "XM4"}
+    if set(mos) != placed:
+        raise ValueError(f"{schematic}: devices not placed {sorted(set(mos) - placed)}, "
+                         f"placed but absent {sorted(placed - set(mos))}")
+    well = mos["XM1"].b
+    if mos["XM4"].b != well:
+        raise ValueError(f"{schematic}: XM1 and XM4 share one n-well, but their bulks are {well} and {mos['XM4'].b}")
+    if well not in ("CB_TOP", vdd):
+        raise ValueError(f"{schematic}: the M1/M4 well can be tied to CB_TOP or VDD, not {well}")
+
+    def draw(name, x, y, mx=False, my=False):
+        d = mos[name]
+        nf = NF.get(name, 1)
+        return dv.mos(c, d.kind, x, y, d.w / nf, d.l, nf=nf, mx=mx, my=my, nwell=False)
+
+    # --- row N: nfets, sources down ---
+    vss_rail = (Y_N - 1.1, Y_N - 0.69)
+    x = 0.0
+    n_left, n_right = None, None
+    placed_n = {}
+    for name in ROW_N:
+        d = mos[name]
+        if d.kind != "n" or d.b != vss:
+            raise ValueError(f"{name}: row N holds nfets on VSS")
+        wrap = d.s != vss
+        if wrap:
+            x += 0.55
+        m = draw(name, x, Y_N)
+        placed_n[name] = m
+        n_left = m.diff.left if n_left is None else n_left
+        n_right = m.diff.right
+        ch.pin(d.g, m.G.center().x, m.G.top)
+        ch.pin(d.d, m.D.center().x, m.D.top)
+        if wrap:      # source back up at the device's left
+            xw = m.diff.left - 0.27
+            dv.rect(c, "met1", xw - DROP_W / 2, m.S.bottom, m.S.right, m.S.top)
+            ch.pin(d.s, xw, m.S.bottom)
+        else:
+            dv.rect(c, "met1", m.S.left, vss_rail[1] - 0.1, m.S.right, m.S.bottom)
+        x = m.diff.right + 0.35
+    dv.implant(c, "n", n_left - 0.125, Y_N - 0.125, n_right + 0.125, Y_N + max(mos[n].w for n in ROW_N) + 0.125)
+
+    # --- row P: VDD well ---
+    rail = (Y_P + 0.4, Y_P + 0.81)
+    p_left, p_right = None, None
+    for name, partner in ROW_P_VDD.items():
+        d = mos[name]
+        if d.kind != "p" or d.b != vdd or d.s != vdd:
+            raise ValueError(f"{name}: the VDD well's row holds pfets with source and bulk on VDD")
+        m = draw(name, placed_n[partner].diff.left, Y_P, my=True)
+        p_left = m.diff.left if p_left is None else p_left
+        p_right = m.diff.right
+        dv.rect(c, "met1", m.S.left, m.S.bottom, m.S.right, rail[0] + 0.1)
+        ch.pin(d.g, m.G.center().x, m.G.bottom)
+        ch.pin(d.d, m.D.center().x, m.D.bottom)
+    w_p = max(mos[name].w for name in ROW_P_VDD)        # the widest of the row: implant and well reach it
+    dv.implant(c, "p", p_left - 0.125, Y_P - w_p - 0.125, p_right + 0.125, Y_P + 0.125)
+    vdd_well = (p_left - 0.3, Y_P - w_p - 0.18, p_right + 0.3, rail[1] + 0.18)
+    dv.tap(c, "ntap", vdd_well[0] + 0.2, rail[0], vdd_well[2] - 0.2, rail[1], nwell=False)
+    dv.rect(c, "nwell", *vdd_well)
+
+    # --- row P: the M1/M4 well (own n-well, 1.27 um from the VDD well) ---
+    m1d, m4d = mos["XM1"], mos["XM4"]
+    if m1d.s != vdd or m4d.s != m1d.d:
+        raise ValueError("XM1's source on VDD and XM4's source on XM1's drain (CB_TOP) are drawn")
+    # past the end of row N (its drops then meet none of row N's), 1.27 um or more from the VDD well
+    xw = max(vdd_well[2] + 1.27 + 0.18, n_right + 0.6)   # the well tap's left edge
+    wt = (xw, Y_P - 0.45, xw + 0.41, Y_P + 0.15)
+    x1 = xw + 0.41 + 0.35                     # XM1 (mirrored: gate pad on its right)
+    m1 = draw("XM1", x1 + 0.58 + m1d.l, Y_P, mx=True, my=True)
+    dv.rect(c, "met1", m1.S.left, m1.S.bottom, m1.S.right, rail[0] + 0.1)
+    ch.pin(m1d.g, m1.G.center().x, m1.G.bottom)
+    ch.pin(m1d.d, m1.D.center().x, m1.D.bottom)
+    # XM1's drain (CB_TOP) strap runs left under the well tap
+    stub = dv.rect(c, "met1", xw, m1.D.bottom, m1.D.right, m1.D.top)
+    x4 = m1.diff.right + 0.5
+    m4 = draw("XM4", x4, Y_P - 0.5, my=True)
+    ch.pin(m4d.g, m4.G.center().x, m4.G.bottom)
+    ch.pin(m4d.d, m4.D.center().x, m4.D.bottom)
+    xs4 = m4.diff.right + 0.24                # XM4's source (CB_TOP) back down at its right
+    dv.rect(c, "met1", m4.S.left, m4.S.bottom, xs4 + DROP_W / 2, m4.S.top)
+    ch.pin(m4d.s, xs4, m4.S.top)
+    dv.implant(c, "p", m1.diff.left - 0.125, m4.diff.bottom - 0.125, m4.diff.right + 0.125, Y_P + 0.125)
+    dv.tap(c, "ntap", *wt, nwell=False)
+    dv.rect(c, "met1", *wt)
+    cb_well = (xw - 0.18, m4.diff.bottom - 0.18, m4.diff.right + 0.18, wt[3] + 0.18)
+    dv.rect(c, "nwell", *cb_well)
+    # the VDD rail's met1 runs on over XM1's source
+    vdd_rail = dv.rect(c, "met1", X_LEFT, rail[0], m1.S.right, rail[1])
+    # the jumper that the schematic chooses: the well tap up to VDD, or down to CB_TOP
+    if well == vdd:
+        dv.rect(c, "met1", wt[0], wt[3] - 0.1, wt[2], rail[0] + 0.1)
+    else:
+        dv.rect(c, "met1", wt[0], stub.top - 0.1, wt[2], wt[1] + 0.1)
+
+    # --- VDD down to its track (XM5A's gate), VSS rail ---
+    x_vdd = X_LEFT + 0.45
+    dv.rect(c, "met1", x_vdd - DROP_W / 2, ch.y[vdd] - 0.16, x_vdd + DROP_W / 2, rail[0] + 0.1)
+    ch.drops.append((x_vdd, ch.y[vdd] - 0.16, rail[0], vdd))
+    dv.stack(c, x_vdd, ch.y[vdd], "met1", "met2")
+    ch.reach(vdd, x_vdd)
+    # ports on the left edge
+    for net in ("VMON", "VBOT", "CLKS"):
+        ch.reach(net, X_LEFT + 0.13)
+
+    # --- CB: the MIM right of the rows ---
+    cb = sub["XCB"]
+    if cb.model != "sky130_fd_pr__cap_mim_m3_1":
+        raise ValueError("XCB is drawn as a cap_mim_m3_1")
+    top_net, bot_net = cb.nets
+    # capm 1.6 um right of the top plate's via stack (other met3 keeps 1.34 um from capm), the
+    # stack 0.6 um right of the last drop (XM4's source) and of row N
+    x_cap = max(n_right, xs4) + 0.6 + 1.6
+    y_cap = Y_N - 0.5
+    cap = mm.mim(c, x_cap, y_cap, cb.params["w"], cb.params["l"])
+    capm = db.DBox(*cap["capm"])
+    # top plate: its track's right end up to met4, 1.6 um left of capm, met4 across to the plate's
+    x_t = capm.left - 1.6
+    ch.reach(top_net, x_t)
+    y_t = ch.y[top_net]
+    st = dv.stack(c, x_t, y_t, "met2", "met4")
+    m4box = db.DBox(*cap["met4"])
+    dv.rect(c, "met4", st["met4"].left, y_t - 0.25, m4box.left + 0.5, y_t + 0.25)
+    # bottom plate: a met3 tab from the plate over its track's right end, via2 there
+    x_b = capm.left - 1.0
+    ch.reach(bot_net, x_b + 0.1)
+    y_b = ch.y[bot_net]
+    plate = db.DBox(*cap["met3"])
+    dv.rect(c, "met3", x_b - 0.25, y_b - 0.25, plate.left + 0.1, y_b + 0.25)
+    dv.cuts(c, "via2", db.DBox(x_b - 0.2, y_b - 0.14, x_b + 0.2, y_b + 0.14), margin=0.04)
+
+    ch.draw()
+    # VSS rail, under row N, out to the left edge
+    vss_box = dv.rect(c, "met1", X_LEFT, vss_rail[0], n_right + 0.2, vss_rail[1])
+    dv.tap(c, "ptap", n_left - 0.3, vss_rail[0], n_right + 0.2, vss_rail[1])
+
+    # --- ports ---
+    dv.label(c, "met1", db.DBox(X_LEFT, vdd_rail.bottom, X_LEFT + 0.4, vdd_rail.top), vdd)
+    dv.label(c, "met1", db.DBox(X_LEFT, vss_box.bottom, X_LEFT + 0.4, vss_box.top), vss)
+    for net in ("VMON", "VBOT", "CLKS"):
+        b = ch.box[net]
+        dv.label(c, "met2", db.DBox(b.left, b.bottom, b.left + 0.3, b.top), net)
+    b = ch.box["VGATE"]
+    dv.label(c, "met2", db.DBox(b.center().x - 0.15, b.bottom, b.center().x + 0.15, b.top), "VGATE")
+    return c
+
+
+if __name__ == "__main__":
+    import sys
+    ly = db.Layout()
+    ly.dbu = 0.001
+    draw_bootstrap(ly)
+    ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout-sab/bootstrap.gds")

@@ -4,9 +4,9 @@
 .include fixture.spice
 VVMON vmon_s 0 PWL(0 0 {tclk0 + 4 * tclk} 0 {tclk0 + 4 * tclk + 10n} 0.5 {tclk0 + 8 * tclk} 0.5
 + {tclk0 + 8 * tclk + 10n} 1.0 {tclk0 + 12 * tclk} 1.0 {tclk0 + 12 * tclk + 10n} 1.5)
-.save v(xdut.xcore.xboot.vgate) v(vmon) v(xdut.ph1) v(xdut.ph1e)
+.save v(xdut.xcore.vgate) v(vmon) v(xdut.ph1) v(xdut.ph1e)
 .tran 10n {tclk0 + 16 * tclk}
 .control
 run
-wrdata boot.txt v(xdut.xcore.xboot.vgate) v(vmon) v(xdut.ph1) v(xdut.ph1e)
+wrdata boot.txt v(xdut.xcore.vgate) v(vmon) v(xdut.ph1) v(xdut.ph1e)
 .endc

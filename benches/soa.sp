@@ -2,13 +2,16 @@
 * (the project's own row; design-review finding DR5). The post script (moire.waves soa) holds
 * |Vgs|, |Vgd|, |Vds| to 1.98 V always, |Vgb| while the channel is off, and the junctions to the
 * kit's 5.5 V diode rating, and prints the worst device and its margin.
+* The bootstrap's inner nets are probed by the names of the drawn core's extraction (Xboot's cb_top
+* is xboot_cb_top in the flat netlist that LVS names after the schematic); VGATE and VBOT are
+* nets of the core itself.
 .include fixture.spice
 VVMON vmon_s 0 DC 1.5
-.save v(vdd) v(vss) v(vmon) v(xdut.xcore.vbot) v(xdut.xcore.xboot.vgate) v(xdut.xcore.xboot.cb_top)
-+ v(xdut.xcore.xboot.cb_bot) v(xdut.xcore.xboot.g4) v(xdut.xcore.xboot.n5) v(xdut.ph1) v(xdut.xcore.xboot.clksb)
-+ v(xdut.xcore.xboot.g5) v(xdut.xcore.xboot.g5b)
+.save v(vdd) v(vss) v(vmon) v(xdut.xcore.vbot) v(xdut.xcore.vgate) v(xdut.xcore.xboot_cb_top)
++ v(xdut.xcore.xboot_cb_bot) v(xdut.xcore.xboot_g4) v(xdut.xcore.xboot_n5) v(xdut.ph1) v(xdut.xcore.xboot_clksb)
++ v(xdut.xcore.xboot_g5) v(xdut.xcore.xboot_g5b)
 .tran 0.2n {tclk0 + 6 * tclk}
 .control
 run
-wrdata soa.txt v(vdd) v(vss) v(vmon) v(xdut.xcore.vbot) v(xdut.xcore.xboot.vgate) v(xdut.xcore.xboot.cb_top) v(xdut.xcore.xboot.cb_bot) v(xdut.xcore.xboot.g4) v(xdut.xcore.xboot.n5) v(xdut.ph1) v(xdut.xcore.xboot.clksb) v(xdut.xcore.xboot.g5) v(xdut.xcore.xboot.g5b)
+wrdata soa.txt v(vdd) v(vss) v(vmon) v(xdut.xcore.vbot) v(xdut.xcore.vgate) v(xdut.xcore.xboot_cb_top) v(xdut.xcore.xboot_cb_bot) v(xdut.xcore.xboot_g4) v(xdut.xcore.xboot_n5) v(xdut.ph1) v(xdut.xcore.xboot_clksb) v(xdut.xcore.xboot_g5) v(xdut.xcore.xboot_g5b)
 .endc

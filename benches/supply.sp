@@ -34,9 +34,9 @@ VI_CORE vdd_m vdd_core DC 0
 VI_SR vdd_m vdd_sr DC 0
 Xclk2 vdd_clk vss clk2 outp2 outn2 ph1_2 ph1e_2 ph2_2 cmpclk2 clockgen
 Xctrl2 vdd_ctrl vss ph1_2 ph2_2 t5 t4 t3 t2 t1 t0 h2 flag2
-+ gr5 gr4 gr3 gr2 gr1 gr0 grh gn5 gn4 gn3 gn2 gn1 gn0 gnh ctrl
-Xcore2 vdd_core vss vrefn vmon2 vref2 ph1_2 ph1e_2 ph2_2 cmpclk2 gr5 gr4 gr3 gr2 gr1 gr0 grh
-+ gn5 gn4 gn3 gn2 gn1 gn0 gnh outp2 outn2 core
++ gr5 gr4 gr3 gr2 gr1 gr0 grh grr gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr ctrl
+Xcore2 vdd_core vss vrefn vmon2 vref2 ph1_2 ph1e_2 ph2_2 cmpclk2 gr5 gr4 gr3 gr2 gr1 gr0 grh grr
++ gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr outp2 outn2 core
 Xsr2 vdd_sr vss outp2 outn2 flag2 srlatch
 CFLAG2 flag2 vss 20f
 * the wire loads that cells/monitor.spice puts between the leaves
@@ -56,6 +56,8 @@ CW2G11 gn2 vss 5f
 CW2G12 gn1 vss 5f
 CW2G13 gn0 vss 5f
 CW2G14 gnh vss 5f
+CW2G15 grr vss 5f
+CW2G16 gnr vss 5f
 
 .save i(vidd) i(vvmon) i(vi_clk) i(vi_ctrl) i(vi_core) i(vi_sr) i(vvmon2) v(flag) v(flag2)
 .tran 10n {tclk0 + 31 * tclk}

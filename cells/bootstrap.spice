@@ -25,13 +25,16 @@
 * - M4 turns on slowly at the start of track (M4C long), so VGATE draws CB's charge gently.
 * - XM5D, half of M5's channel, gated by G5B, takes back the channel charge M5 leaves on N5 and
 *   VGATE as it turns off.
-* Left over (benches/blocks/bootstrap_tb.sp, docs/blocks/bootstrap.md): edge coupling of 60-100 mV
-* beyond the rails on G5B, G4 and VGATE at 1.98 V, and CB_BOT down to about -0.5 V (its junctions
-* forward-biased for ~0.3 ns) at the start of track, before M3 conducts.
+* Left over (benches/soa.sp, benches/blocks/bootstrap_tb.sp, docs/failures.md "Bootstrap SOA"):
+* edge coupling of 30-65 mV beyond the rails at 1.98 V (VGATE and N5 as M5 turns off, G5 and CLKSB
+* as PH1 rises, G5B as G5 rises, VBOT and G4 as VGATE draws its charge through CB from C_S), and
+* CB_BOT down to about -0.5 V (its junctions forward-biased for ~0.3 ns) at the start of track,
+* before M3 conducts.
 * Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29) for one finger of width W (um).
-* Internal nodes (benches probe them): VGATE, CB_TOP, CB_BOT, G4, N5, CLKSB, G5, G5B.
+* VGATE is a port so that benches probe it by one name on the schematic and on the drawn core's
+* extraction (v(...xcore.vgate)); internal nodes: CB_TOP, CB_BOT, G4, N5, CLKSB, G5, G5B.
 
-.subckt bootstrap VDD VSS VMON CLKS VBOT
+.subckt bootstrap VDD VSS VMON CLKS VBOT VGATE
 
 * local inverter: CLKSB drives M2 only (~2 fF)
 XMIN CLKSB CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: 2 fF load, < 0.2 ns edges
@@ -40,12 +43,12 @@ XMIP CLKSB CLKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 * G5 = NOR(CLKS, CB_BOT), ratioed: in hold the pull-up loses to XMGN2 while CB_BOT > ~0.6 V (the
 * ~0.3 ns of the level shift); no pfet takes CB_BOT on its gate, which dips below VSS at the start
 * of track. No static current: CB_BOT is at VSS through the rest of hold, CLKS is high in track.
-XMGN1 G5 CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: M5 off, M4B off at once as track starts
+XMGN1 G5 CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; l=0.5: G5 falls slower, so G5B lifts M5D while M5 still conducts: VGATE's dip at track start 76 -> 51 mV at ff_hot (failures.md, attempt 3)
 XMGN2 G5 CB_BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~2.5x XMGP1, so G5 stays low until CB_BOT is below ~0.6 V
 XMGP1 G5 CLKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: the weak side of the ratio; G5 (~3 fF) up in ~0.2 ns once CB_BOT is low
 * G5B = NOT G5: M4B's gate and the dummy's
 XMHN G5B G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: ~2 fF load
-XMHP G5B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+XMHP G5B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2x: holds G5B at VDD while N5 rises under M5D's gate as track starts (G5B 2.036 -> ~2.02 V at ff_hot)
 
 * the sampling switch
 XMS VMON VGATE VBOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; Ron ~2 kOhm at ss_cold, VMON 1.5 V: tau (1k + Ron) x 475 fF ~ 1.5 ns, 0.05 mV in ~20 ns of 470 ns; Cgg ~2.5 fF sets CB's floor
@@ -69,9 +72,4 @@ XM5A VGATE VDD N5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 * the bootstrap capacitor: capm (first pin) on CB_TOP, met3 (second pin) on CB_BOT
 XCB CB_TOP CB_BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF ~ 20x C_L: drive 1.47 V at ss_cold, VMON 1.5 V (budget >= 1.35 V)
 
-* estimated parasitic loads (removed when the core is drawn and extracted)
-CWG VGATE VSS 3f ; VGATE: ~25 um of met1/met2 to MS, M3, M4A, M1 gates and M5A's drain at ~0.12 fF/um
-CWTOP CB_TOP VSS 2f ; CB_TOP: ~15 um of met1 from CB's capm via to M1 and M4
-CWNW CB_TOP VSS 4f ; M1/M4 shared n-well on CB_TOP (~3 x 2 um, 10 um of edge) to the substrate, reverse-biased 1.8-3.3 V
-CWBOT CB_BOT VSS 6f ; CB's met3 bottom plate (~11 x 11 um) to the substrate, plus ~10 um of met1 to M2, M3 and XMGN2
 .ends bootstrap

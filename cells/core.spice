@@ -1,5 +1,6 @@
 * moire-trip core (cell `core`): the drawn leaf. Bootstrapped switch, charge-redistribution
-* array and StrongARM latch, with the clock and bottom-plate lines that run over them.
+* array and StrongARM latch, with the clock and bottom-plate lines that run over them. Drawn by
+* layout/core.py; every simulation of the monitor uses its extraction (the wiring is there, not here).
 * Ports and timing: docs/design.md.
 .include bootstrap.spice
 .include array.spice
@@ -8,14 +9,9 @@
 .subckt core VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR
 + GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR OUTP OUTN
 * the bootstrap tracks VMON onto VBOT while PH1 is high (PH1 is its CLKS)
-Xboot VDD VSS VMON PH1 VBOT bootstrap
+Xboot VDD VSS VMON PH1 VBOT VGATE bootstrap
 * the array: C_S on VBOT, reference, trim and hysteresis capacitors on X; replica C_Y on Y
 Xarray VDD VSS VREF VREFN VBOT X Y PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR array
 * the comparator: OUTP rises when X > Y (VMON below the active trip point)
 Xcmp VDD VSS X Y CMPCLK OUTP OUTN strongarm
-* estimated wire loads of the lines that cross the core (removed when the core is drawn)
-CWPH1 PH1 VSS 8f ; PH1: to the bootstrap and C_R's VREFN switch, about 80 um of met1/met2
-CWPH1E PH1E VSS 8f ; PH1E: to S_X and S_Y beside the comparator, about 80 um
-CWPH2 PH2 VSS 8f ; PH2: to VBOT's and C_R's switches, about 80 um
-CWCMP CMPCLK VSS 4f ; CMPCLK: clock generator to the comparator, about 40 um
 .ends core

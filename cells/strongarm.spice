@@ -32,12 +32,4 @@ XMR1 DA RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 XMR2 DB RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; matched to XMR1
 XMR3 OUTN RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: empties OUTN (~10 fF)
 XMR4 OUTP RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; matched to XMR3
-* estimated wire loads (they go when the core is drawn)
-CWDA DA VSS 2f ; ~20 um of met1 from XM1's drain to XM3 and XMR1
-CWDB DB VSS 2f ; mirror of CWDA
-CWT TAIL VSS 1f ; ~10 um of met1 joining the pair's sources
-CWTG TG VSS 0.5f ; ~5 um of met1
-CWRG RG VSS 1f ; ~10 um of met1 to the four reset gates
-CWOP OUTP VSS 2f ; ~20 um of wire from the core to srlatch and clockgen
-CWON OUTN VSS 2f ; mirror of CWOP
 .ends strongarm

@@ -33,7 +33,8 @@ R_NEAR = (0.015, 0.045, 8)             # release: T + 15 .. 45 mV in 8 halvings:
 R_WIDE = (0.0, 0.080, 9)               # then T .. T + 80 mV in 9 halvings: 0.16 mV
 TRIMMED_NEAR, TRIMMED_STEPS = 0.0128, 7  # a trimmed part: 1.20 V +/- 12.8 mV in 7 halvings: 0.2 mV
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
-WARM = 2                     # cycles from power-up before the first step
+WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
+                             # gave the same T with 1 as with 2 (within one 0.16 mV search step)
 
 
 def trip_nominal(code):
@@ -190,11 +191,11 @@ def trim():
     say("trip_error_mv", abs(trip - 1.20) * 1e3)
 
 
-def latency(phases=4, above=0.010, limit_cycles=4):
+def latency(phases=4, above=0.004, limit_cycles=4):
     """Code 32, HYST_EN = 1. T first; then, at four phases of the clock, VMON two cycles at T + 50 mV
-    (FLAG = 0), then from T + 10 mV falling at 1 V/ms through T; the delay from VMON = T to FLAG's
-    rise. Starting the 1 V/ms fall 10 mV above T (not 50 mV) saves 40 cycles a phase; every decision
-    above T + 10 mV reads FLAG = 0 either way."""
+    (FLAG = 0), then from T + 4 mV falling at 1 V/ms through T; the delay from VMON = T to FLAG's
+    rise. Starting the 1 V/ms fall 4 mV above T (not 50 mV) saves 46 cycles a phase: every decision
+    above T reads FLAG = 0 either way, and the last four samples before T see the fall itself."""
     slope = 1e3  # 1 V/ms
     cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
     mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=32, hyst=0, cycles=cycles, ramp=True)

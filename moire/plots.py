@@ -15,7 +15,7 @@ import numpy as np
 from . import ngspice, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-NODES = ["clk", "xdut.ph1", "xdut.ph1e", "xdut.ph2", "xdut.cmpclk", "xdut.xcore.xboot.vgate", "vmon",
+NODES = ["clk", "xdut.ph1", "xdut.ph1e", "xdut.ph2", "xdut.cmpclk", "xdut.xcore.vgate", "vmon",
          "xdut.xcore.x", "xdut.xcore.y", "xdut.outp", "xdut.outn", "flag"]
 CYCLE = 4          # the plotted cycle: VMON is 40 mV above T_nominal before it, 20 mV below from it
 
@@ -52,7 +52,7 @@ def plot_cycle():
             axis.plot(t, v[node], label=name)
         axis.set_ylabel(label, fontsize=8)
         axis.legend(fontsize=7, loc="right")
-    axes[4].plot(t, v["xdut.xcore.xboot.vgate"] - v["vmon"], color="tab:purple")
+    axes[4].plot(t, v["xdut.xcore.vgate"] - v["vmon"], color="tab:purple")
     axes[4].set_ylabel("VGATE-VMON", fontsize=8)
     axes[5].plot(t, (v["xdut.xcore.x"] - v["xdut.xcore.y"]) * 1e3, color="tab:green")
     axes[5].set_ylabel("X-Y (mV)", fontsize=8)

@@ -12,14 +12,17 @@ TCLK0, TCLK = waves.TCLK0, waves.TCLK
 
 
 def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False, answer=None):
-    """A ramp of VMON at 1 mV a cycle down from trip + 60 mV and back, with FLAG as an ideal
-    sampled monitor would give it (decision 0.5 us after each sample, 1 ns edges). When `answer`
-    is a list, VMON at each sample whose decision moved FLAG is appended to it."""
-    start = TCLK0 + 3 * TCLK
-    turn = start + 120 * TCLK
-    time = np.arange(0, turn + 123 * TCLK, 1e-9)
-    vmon = np.where(time < start, trip + 0.06,
-                    np.where(time < turn, trip + 0.06 - (time - start) * 1e3, trip - 0.06 + (time - turn) * 1e3))
+    """The ramp of benches/ramp.sp about `trip` (VMON from trip + RAMP_ABOVE down to trip - RAMP_BELOW
+    at 1 mV a cycle, and back), with FLAG as an ideal sampled monitor would give it (decision
+    0.5 us after each sample, 1 ns edges). When `answer` is a list, VMON at each sample whose
+    decision moved FLAG is appended to it."""
+    above, below = waves.RAMP_ABOVE, waves.RAMP_BELOW
+    cycles = round((above + below) / waves.RAMP_SLOPE)
+    start = TCLK0 + waves.RAMP_START * TCLK
+    turn = start + cycles * TCLK
+    time = np.arange(0, turn + (cycles + 3) * TCLK, 1e-9)
+    vmon = np.where(time < start, trip + above,
+                    np.where(time < turn, trip + above - (time - start) * 1e3, trip - below + (time - turn) * 1e3))
     flag = np.zeros_like(time)
     state, k = 0, 0
     while TCLK0 + k * TCLK < time[-1]:
@@ -35,8 +38,8 @@ def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False, answer=
     if glitch_at is not None:
         flag[(time > glitch_at) & (time < glitch_at + 3e-9)] = 0.5 * VDD if flag[time > glitch_at][0] == 0 else 0.3 * VDD
     if extra_edge:
-        late = time > turn + 100 * TCLK
-        flag[late & (time < turn + 101 * TCLK)] = VDD
+        late = time > turn + 52 * TCLK          # after the release: FLAG is 0 there
+        flag[late & (time < turn + 53 * TCLK)] = VDD
     return time, flag, vmon, start, turn
 
 

@@ -57,9 +57,9 @@ def units(prefix, top, bottom, count):
     return [f"XC{prefix}{n} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 {UNIT}" for n in range(count)]
 
 
-def netlist(wires=True):
-    """The array's subcircuit; with wires=False, without the estimated wire loads (the drawn core's
-    extraction carries its own)."""
+def netlist():
+    """The array's subcircuit. It carries no wire loads: the array is drawn (layout/array.py), and
+    every simulation of the core uses the drawn core's extraction, which carries its own."""
     gr = " ".join(f"GR{k}" for k in reversed(range(6)))
     gn = " ".join(f"GN{k}" for k in reversed(range(6)))
     lines = [HEADER, f".subckt array VDD VSS VREF VREFN VBOT X Y PH1E PH2 {gr} GRH GRR {gn} GNH GNR", ""]
@@ -98,19 +98,6 @@ def netlist(wires=True):
               nmos("HR", "BH", "GRH", "VREF", 0.42, "21 fF to VREF; minimum width"),
               nmos("HN", "BH", "GNH", "VREFN", 0.42, "to VREFN; minimum width"),
               ""]
-    if wires:
-        lines += ["* estimated wire loads (removed when the core is drawn). The array sits on a met2 shield tied to",
-                  "* VREFN, so the met3 bottom plates and straps load VREFN, not the ringing substrate; X and Y",
-                  "* (met4) load VSS through their routes, equally.",
-                  "CWX X VSS 30f ; X: met4 route over the array and to the comparator, about 300 um",
-                  "CWY Y VSS 30f ; Y: routed as X's matched twin",
-                  "CWVBOT VBOT VREFN 20f ; VBOT: 168 bottom plates strapped in met3 over the shield (~15 fF), plus the route to MS",
-                  "CWBR BR VREFN 30f ; BR: 304 bottom plates strapped in met3 over the shield (~520 um2 of met3)",
-                  *[f"CWBT{k} BT{k} VREFN {2 + 2 * k}f ; BT{k}: {TRIM[k]} bottom plate(s) and the strap" for k in range(6)],
-                  "CWBH BH VREFN 3f ; BH: 8 bottom plates and the strap",
-                  "CWBYR BYR VREFN 30f ; BYR: 336 bottom plates strapped in met3 over the shield, as BR",
-                  "CWBYN BYN VREFN 20f ; BYN: 207 bottom plates strapped in met3 over the shield, as VBOT",
-                  ""]
     lines += [f"* C_S: {C_S} units", *units("S", "X", "VBOT", C_S), "",
               f"* C_R: {C_R} units", *units("R", "X", "BR", C_R), ""]
     for k, count in enumerate(TRIM):
@@ -126,10 +113,9 @@ def netlist(wires=True):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--check", action="store_true", help="compare instead of writing")
-    parser.add_argument("--no-wires", action="store_true", help="leave out the estimated wire loads")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).resolve().parent.parent / "cells" / "array.spice"))
     args = parser.parse_args()
-    text, out = netlist(not args.no_wires), pathlib.Path(args.out)
+    text, out = netlist(), pathlib.Path(args.out)
     if args.check:
         if not out.is_file() or out.read_text() != text:
             print(f"{out} differs from what tools/gen_array.py writes", file=sys.stderr)

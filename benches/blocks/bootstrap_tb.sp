@@ -1,15 +1,17 @@
 * bootstrap block bench: gate drive, turn-on and turn-off, the gate's fall against PH2's rise,
 * VBOT settling, charge per cycle, and the SOA of every device over whole cycles, edges included.
-* Run: python3 -m moire.blocks bootstrap_tb --corner C (the runner rewrites the .lib, vdd and
-* temp lines); the SOA rows' other conditions (1.98 V, -20 C at tt and ff) are this deck with
-* vdd = 1.98 and temp = -20. Figures are printed last as `name = number`; a failed measure exits 1.
+* Run: python3 -m moire.blocks bootstrap_tb --corner C --param tp1f=.. --param tp2r=..
+* --param tp2f=.. --param tp1r=.. (the runner rewrites the .lib, vdd and temp lines and the four
+* edge times, which come from clockgen_tb at the same corner: docs/corners.md); without --param
+* the deck takes the locked corners' times below, chosen by vdd. Figures are printed last as
+* `name = number`; a failed measure exits 1.
 *
 * Cycle (1 us, docs/design.md), CLK rising at k us, k = 0..9: CLKS (= PH1) and PH2 (the array's
 * VBOT-to-VREFN switch) switch at the times that cells/clockgen.spice gives after CLK's rising
 * edge: PH1 falls at tp1f, PH2 rises at tp2r, PH2 falls at tp2f, PH1 rises at tp1r (50 %
 * crossings; benches/blocks/clockgen_tb.sp's t_ph1_fall_ns, t_ph2_rise_ns, t_ph2_fall_ns,
-* t_ph1_rise_ns at tt, ss_cold and ff_hot, chosen here by vdd; 1.98 V takes ff_hot's; the runs at
-* 1.98 V, -20 C replace the four .param lines with clockgen_tb's times at that condition). Each phase
+* t_ph1_rise_ns at the run's corner, given with --param; by default those of tt, ss_cold and
+* ff_hot, chosen by vdd, 1.98 V taking ff_hot's). Each phase
 * comes from a 1 ns-edge source through 100 Ohm and two kit inverters, the second of clockgen's
 * output-stage size (n 0.84 / p 1.26), and carries its line's loads in the monitor (below), so its
 * edges have the real shape. The bench prints the gaps it made (ph1_ph2_gap_ns, ph2_ph1_gap_ns)
@@ -25,11 +27,12 @@
 .param vdd=1.8
 .temp 27
 
-* clockgen's edge times (ns after CLK's rising edge), clockgen_tb at ss_cold / ff_hot / tt, this build
-.param tp1f = {vdd < 1.7 ? 8.30 : (vdd > 1.9 ? 3.70 : 5.20)}
-.param tp2r = {vdd < 1.7 ? 20.17 : (vdd > 1.9 ? 8.98 : 12.46)}
-.param tp2f = {vdd < 1.7 ? 509.78 : (vdd > 1.9 ? 504.80 : 506.36)}
-.param tp1r = {vdd < 1.7 ? 518.03 : (vdd > 1.9 ? 508.51 : 511.50)}
+* clockgen's edge times (ns after CLK's rising edge): clockgen_tb at ss_cold / ff_hot / tt on the
+* working tree of 2026-12-25 (build/h3/blocks); --param replaces each line at a crossing
+.param tp1f = {vdd < 1.7 ? 8.32 : (vdd > 1.9 ? 3.71 : 5.21)}
+.param tp2r = {vdd < 1.7 ? 20.21 : (vdd > 1.9 ? 9.00 : 12.48)}
+.param tp2f = {vdd < 1.7 ? 509.78 : (vdd > 1.9 ? 504.79 : 506.36)}
+.param tp1r = {vdd < 1.7 ? 518.07 : (vdd > 1.9 ? 508.52 : 511.52)}
 .param vmax_soa=1.98
 .csparam vddv={vdd}
 .csparam vsoa={vmax_soa}
@@ -40,7 +43,11 @@
 .include ../../cells/bootstrap.spice
 
 * device under test
-Xb vdd 0 vmon clks vbot bootstrap
+Xb vdd 0 vmon clks vbot vgate bootstrap
+* VGATE's wire (the cell's own estimate of ~25 um of met1/met2, which left cells/bootstrap.spice
+* when the core was drawn; CB_TOP's and CB_BOT's estimates, internal nets, are not restored here,
+* so the drive reads a few tens of mV high against the drawn core: benches/core_boot.sp has that)
+Cwg vgate 0 3f
 
 * supplies: VDD of the block alone (its charge is measured); the bench's drivers and loads have their own
 Vdd vdd 0 {vdd}
@@ -57,10 +64,11 @@ XD1AN d1a in1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 XD1AP d1a in1 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD1BN clks d1a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD1BP clks d1a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-* PH1's other loads: C_R's VREFN switch (w=1), ctrl (PH1B inverter n 0.42 / p 0.84, the FLAG
-* latch's n 0.42 and p 0.42), clockgen (D2's first stage p 0.42 l=5.4 / n 0.42, CMPCLK's NOR
-* n 0.42 / p 0.42), 8 fF of wire (cells/core.spice)
-XL1A 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PH1's other loads: ctrl (PH1B inverter n 0.42 / p 0.84, the FLAG latch's n 0.42 and p 0.42,
+* the PHN latch's n 0.84 and p 1.26), clockgen (D2's first stage p 0.42 l=5.4 / n 0.42, CMPCLK's
+* NOR n 0.42 / p 0.42), 8 fF of wire (cells/core.spice). C_R's VREFN switch is on ctrl's GNR now.
+XL1A 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XL1J vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XL1B 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL1C vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XL1D 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -78,9 +86,10 @@ XD2AN d2a in2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 XD2AP d2a in2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD2BN ph2 d2a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD2BP ph2 d2a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-* PH2's other loads: C_R's VREF switch (w=1), ctrl (PH2B inverter n 0.42 / p 0.84), clockgen
-* (D3's first stage p 0.42 l=4.2 / n 0.42), 8 fF of wire; its VBOT switch is below
-XL2A 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PH2's other loads: ctrl (PH2B inverter n 0.42 / p 0.84, D4's pfet XB4P1 p 0.42), clockgen
+* (D3's first stage p 0.42 l=4.2 / n 0.42), 8 fF of wire; its VBOT switch is below. C_R's VREF
+* switch is on ctrl's GRR now.
+XL2A vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL2B 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL2C vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XL2D vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -126,7 +135,7 @@ XSB vbl ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.
 
 .control
 set num_threads=1
-save v(vdd) v(vmon) v(vmsrc) v(clks) v(vbot) v(ph2) v(xb.vgate) v(xb.cb_top) v(xb.cb_bot)
+save v(vdd) v(vmon) v(vmsrc) v(clks) v(vbot) v(ph2) v(vgate) v(xb.cb_top) v(xb.cb_bot)
 + v(xb.g4) v(xb.n5) v(xb.clksb) v(xb.g5) v(xb.g5b) i(vdd) i(vmsrc) i(vam)
 + @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 .option trtol=1
@@ -135,11 +144,11 @@ tran 0.01n 9.05u 0 0.2n
 let sent = -1e30
 let half = vddv/2
 let v10 = 0.1*vddv
-let drv = v(xb.vgate) - v(vmon)
+let drv = v(vgate) - v(vmon)
 let aerr = abs(v(vbot) - v(vmsrc))
 let vth = @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
-let offg = v(xb.vgate) - vlow - vth
+let offg = v(vgate) - vlow - vth
 let fails = 0
 
 * ---- the gaps the bench made (track 7's end): CLKS 10 % fall to PH2 10 % rise, and back
@@ -179,7 +188,7 @@ while n lt 4
   let tl = sent
   let tp = sent
   meas tran tg when offg=0 fall=1 td=$&toff
-  meas tran tl when v(xb.vgate)=0.3 fall=1 td=$&toff
+  meas tran tl when v(vgate)=0.3 fall=1 td=$&toff
   meas tran tp when v(ph2)=$&v10 rise=1 td=$&toff
   if (dm eq sent) | (tg eq sent) | (tl eq sent) | (tp eq sent)
     echo "error: track $&k: drive or turn-off not measured"
@@ -228,7 +237,7 @@ foreach k 1 7
   meas tran ta when v(clks)=$&half rise=1 td=$&ton0
   meas tran tb when drv=1.2 rise=1 td=$&ton0
   meas tran tc when v(clks)=$&half fall=1 td=$&toff
-  meas tran td when v(xb.vgate)=0.3 fall=1 td=$&toff
+  meas tran td when v(vgate)=0.3 fall=1 td=$&toff
   if (ta eq sent) | (tb eq sent) | (tc eq sent) | (td eq sent)
     echo "error: track $k: turn-on or turn-off not measured"
     let fails = fails + 1
@@ -295,7 +304,7 @@ let nvdd = v(vdd)
 let nvmon = v(vmon)
 let nclks = v(clks)
 let nvbot = v(vbot)
-let nvg = v(xb.vgate)
+let nvg = v(vgate)
 let nct = v(xb.cb_top)
 let ncb = v(xb.cb_bot)
 let ng4 = v(xb.g4)

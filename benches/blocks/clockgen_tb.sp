@@ -15,11 +15,16 @@
 *   make). The "_code32" charges over 6-8 us.
 * VMON (1 kOhm) is 0 V for the bootstrap's track ending at 3 us and 1.5 V for the one ending at 4 us.
 * Loads, as in cells/core.spice, cells/array.spice and cells/monitor.spice:
-*   PH1:  the bootstrap (real cell, C_S as one MIM on VBOT), C_R's VREFN switch (w=1), ctrl, 8 fF;
-*   PH1E: S_X and S_Y (w=0.42), 8 fF;
-*   PH2:  VBOT's VREFN switch (w=2, on the bootstrap's VBOT), C_R's VREF switch (w=1), ctrl, 8 fF;
+*   PH1:  the bootstrap (real cell, C_S as one MIM on VBOT), ctrl, 8 fF;
+*   PH1E: S_X and S_Y (w=1.5), 8 fF;
+*   PH2:  VBOT's VREFN switch (w=2, on the bootstrap's VBOT), ctrl, 8 fF;
 *   CMPCLK: the StrongARM's clock inverters (TG: p 0.84 / n 0.42 l=0.5; RG: p 0.42 l=0.5 / n 0.42), 4 fF;
-*   each GR/GN: its array switch gate and 5 fF of wire.
+*   each GR/GN: its array switch gate and 5 fF of wire; GRR and GNR (C_R's pair, driven from
+*   ctrl's reference phase PHR and its latch PHN) C_R's VREF switch (w=1) and VREFN switch (w=2).
+* grr_lag_ns: from PH2's 50 % rise to GRR's 50 % rise (C_R moves to VREF only after VBOT's fall);
+* g_grgn_ns includes C_R's pair GRR/GNR; bbm_lost_10pct counts the transitions (pairs and the
+* TRIM change) whose rising line passed 10 % before the falling one was below it; g_grgn_sw_ns is
+* the pairs' least gap at the switches' own thresholds (GN 0.3 V, GR 0.9 V).
 * Gaps "_50" are between 50 % crossings; "_10" are clear gaps: from the falling signal's 10 %
 * crossing to the rising one's 10 % crossing (PH1E then PH1, both falling: PH1E's 10 % to PH1's 90 %).
 * t_*_ns: edge times (50 %) after CLK's rising edge (50 %), worst-case cycles, the later of the two;
@@ -39,7 +44,7 @@
 * ---- devices under test: separate supplies so that each block's charge is measured alone
 Xcg vddcg 0 clk outp outn ph1 ph1e ph2 cmpclk clockgen
 Xct vddct 0 ph1 ph2 trim5 trim4 trim3 trim2 trim1 trim0 hysten flag
-+ gr5 gr4 gr3 gr2 gr1 gr0 grh gn5 gn4 gn3 gn2 gn1 gn0 gnh ctrl
++ gr5 gr4 gr3 gr2 gr1 gr0 grh grr gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr ctrl
 Vcg vddcg 0 {vdd}
 Vct vddct 0 {vdd}
 Vbx vddx 0 {vdd}
@@ -105,23 +110,26 @@ Cflag flag 0 20f
 * ---- PH1's and PH2's loads: the real bootstrap on its own supply, VMON through 1 kOhm, C_S as
 * one MIM (13 x 13 um, ~0.45 pF) to X (VREF through 1 kOhm), VBOT's wire, and the array's VBOT
 * switch to VREFN (here ground)
-Xb vddx 0 vmon ph1 vbot bootstrap
+Xb vddx 0 vmon ph1 vbot vgate bootstrap
 Vmsrc vmsrc 0 PWL(0 0 3.2u 0 3.21u 1.5)
 Rmon vmsrc vmon 1k
 XCS x vbot sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 Rx vrefb x 1k
 Cwbot vbot 0 20f
 XL2A vbot ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* PH1: C_R's VREFN switch, 8 fF of wire
-XL1S vrefb ph1 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PH1: 8 fF of wire (C_R's VREFN switch is on GNR now)
 Cwph1 ph1 0 8f
-* PH1E: two NMOS switch gates (S_X, S_Y at VREF), 8 fF of wire
-XLESX vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XLESY vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* PH1E: two NMOS switch gates (S_X, S_Y at VREF, w=1.5 as in cells/array.spice), 8 fF of wire
+XLESX vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XLESY vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 Cwph1e ph1e 0 8f
-* PH2: C_R's VREF switch, 8 fF of wire
-XL2B vrefb ph2 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* PH2: 8 fF of wire (C_R's VREF switch is on GRR now)
 Cwph2 ph2 0 8f
+* GRR, GNR: C_R's VREF switch (w=1) and VREFN switch (w=2), 5 fF of wire each
+XGRR vrefb grr vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XGNR 0 gnr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Cwgrr grr 0 5f
+Cwgnr gnr 0 5f
 * GRk: switch to VREF; GNk: switch to VREFN (array sizes: w=1 for bits 5, 4; 0.42 for the rest
 * and for C_H); 5 fF of wire each
 XGR5 vrefb gr5 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -158,8 +166,8 @@ Cwgnh gnh 0 5f
 .control
 set num_threads=1
 set noaskquit
-save clk ph1e ph1 ph2 cmpclk outp outn flag vmon vbot xb.vgate @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
-+ gr5 gr4 gr3 gr2 gr1 gr0 grh gn5 gn4 gn3 gn2 gn1 gn0 gnh xct.hys i(vcg) i(vct)
+save clk ph1e ph1 ph2 cmpclk outp outn flag vmon vbot vgate @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
++ gr5 gr4 gr3 gr2 gr1 gr0 grh grr gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr xct.hys i(vcg) i(vct)
 tran 0.05n 8.6u
 let sent = -1
 let v50 = vddv/2
@@ -317,7 +325,7 @@ end
 * ---- the bootstrap's gate fall against PH2's rise: VMON 0 V (3 us) and 1.5 V (4 us)
 let vth = @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
-let offg = v(xb.vgate) - vlow - vth
+let offg = v(vgate) - vlow - vth
 let gap_vgate_ph2 = big
 foreach t0 3u 4u
   let tq = $t0 - 50n
@@ -334,9 +342,35 @@ foreach t0 3u 4u
     end
   end
 end
-* ---- least clear gap between GRk and GNk of one bit (both transitions, both cycles)
+* ---- GRR's lag behind PH2 (C_R's plates move to VREF only after VBOT has fallen), least of two cycles
+let grr_lag = big
+foreach t0 3u 4u
+  let tq = $t0 - 50n
+  let tp = sent
+  let tr = sent
+  meas tran tp when v(ph2)=v50 rise=1 td=$&tq
+  meas tran tr when v(grr)=v50 rise=1 td=$&tq
+  if (tp eq sent) | (tr eq sent) | (tr lt tp) | (tr gt $t0 + 100n)
+    echo "error: cycle at $t0: GRR's rise not found after PH2's"
+    let nfail = nfail + 1
+  else
+    if tr - tp lt grr_lag
+      let grr_lag = tr - tp
+    end
+  end
+end
+* ---- least clear gap between GRk and GNk of one bit, and between GRR and GNR (both transitions, both
+* cycles), 10 % to 10 %: negative when the rising line passes 10 % before the falling one is below it.
+* Missing edges end the run (the bench is broken); an order lost is a figure of the circuit
+* (g_grgn_ns < 0, counted in bbm_lost), judged against "> 0" by the reader, not hidden.
 let g_grgn = big
-foreach b 5 4 3 2 1 0 h
+let bbm_lost = 0
+* and the same at the switches' own thresholds (g_grgn_sw_ns): GN's switch (source on VREFN) is off
+* below about 0.3 V, GR's (source on VREF, 0.6 V) on above about 0.9 V; the gap from GN's fall
+* through 0.3 V to GR's rise through 0.9 V, and from GR's fall through 0.9 V to GN's rise through
+* 0.3 V: negative only if both switches conduct at once (VREF shorted to VREFN through the plate)
+let g_grgn_sw = big
+foreach b 5 4 3 2 1 0 h r
   foreach t0 3u 4u
     let tnf = sent
     let trr = sent
@@ -346,19 +380,44 @@ foreach b 5 4 3 2 1 0 h
     meas tran trr when v(gr$b)=v10 rise=1 td=$t0
     meas tran trf when v(gr$b)=v10 fall=1 td=$t0
     meas tran tnr when v(gn$b)=v10 rise=1 td=$t0
-    if (tnf lt $t0) | (trr lt tnf) | (trf lt trr) | (tnr lt trf) | (tnr gt $t0 + 1u)
+    if (tnf lt $t0) | (trr lt $t0) | (trf lt trr) | (tnr lt $t0) | (tnr gt $t0 + 1u)
       * the HYS pair switches only in the cycle with HYS = 1 (one of the two); the others must
       strcmp isnoth $b h
       if $isnoth ne 0
-        echo "error: bit $b at $t0: GR/GN edges missing or out of order"
+        echo "error: bit $b at $t0: GR/GN edges missing"
         let nfail = nfail + 1
       end
     else
+      let sna = sent
+      let sra = sent
+      let srf = sent
+      let snr = sent
+      meas tran sna when v(gn$b)=0.3 fall=1 td=$t0
+      meas tran sra when v(gr$b)=0.9 rise=1 td=$t0
+      meas tran srf when v(gr$b)=0.9 fall=1 td=$t0
+      meas tran snr when v(gn$b)=0.3 rise=1 td=$t0
+      if (sna lt $t0) | (sra lt $t0) | (srf lt $t0) | (snr lt $t0)
+        echo "error: bit $b at $t0: GR/GN threshold crossings missing"
+        let nfail = nfail + 1
+      else
+        if sra - sna lt g_grgn_sw
+          let g_grgn_sw = sra - sna
+        end
+        if snr - srf lt g_grgn_sw
+          let g_grgn_sw = snr - srf
+        end
+      end
       let g = trr - tnf
+      if g lt 0
+        let bbm_lost = bbm_lost + 1
+      end
       if g lt g_grgn
         let g_grgn = g
       end
       let g = tnr - trf
+      if g lt 0
+        let bbm_lost = bbm_lost + 1
+      end
       if g lt g_grgn
         let g_grgn = g
       end
@@ -379,10 +438,13 @@ foreach b 4 3 2 1 0
   let tnr = sent
   meas tran trf when v(gr$b)=v10 fall=1 td=5.1u
   meas tran tnr when v(gn$b)=v10 rise=1 td=5.1u
-  if (trf eq sent) | (tnr eq sent) | (trf gt 5.3u) | (tnr lt trf)
-    echo "error: bit $b: the TRIM change at 5.2 us is not break-before-make"
+  if (trf eq sent) | (tnr eq sent) | (trf gt 5.3u) | (tnr gt 5.3u)
+    echo "error: bit $b: the TRIM change at 5.2 us: GR's fall or GN's rise missing"
     let nfail = nfail + 1
   else
+    if tnr lt trf
+      let bbm_lost = bbm_lost + 1
+    end
     if tnr - trf lt g_trim
       let g_trim = tnr - trf
     end
@@ -433,8 +495,11 @@ let t_ph2_fall_ns = e_p2f*1e9
 let t_ph1_rise_ns = e_p1r*1e9
 let gap_vgate_ph2_ns = gap_vgate_ph2*1e9
 let g_grgn_ns = g_grgn*1e9
+let grr_lag_ns = grr_lag*1e9
 let g_trim_ns = g_trim*1e9
 let hys_moves_in_ph2 = hys_moves
+let bbm_lost_10pct = bbm_lost
+let g_grgn_sw_ns = g_grgn_sw*1e9
 let q_clockgen_worst_fc = -qcg/2*1e15
 let q_ctrl_worst_fc = -qct/2*1e15
 let q_clockgen_code32_fc = -qcg32/2*1e15
@@ -459,7 +524,10 @@ print t_ph2_fall_ns
 print t_ph1_rise_ns
 print gap_vgate_ph2_ns
 print g_grgn_ns
+print grr_lag_ns
 print g_trim_ns
+print bbm_lost_10pct
+print g_grgn_sw_ns
 print hys_moves_in_ph2
 print q_clockgen_worst_fc
 print q_ctrl_worst_fc

@@ -5,6 +5,18 @@ tool slips are kept too, where they gave a wrong figure or none.
 
 ## Benches
 
+- **Simulator tolerances that moved the answer.** Symptom: at ss_cold the vref bench gave T =
+  1194.9 mV through 1 kOhm and 1181.8 mV through 10 kOhm with reltol=1e-3, and 1186.8 / 1148.7 mV
+  with trtol=7, where reltol=1e-4 with trtol=1 or 3 gave 1199.9 / 1199.9 mV; a steady-state deck
+  at VMON 1.188 V read FLAG = 1 with 3.5 mV to spare at X in both cases. Cause: at ss_cold the
+  comparator takes about 40 ns to decide a few mV, and a looser local-error bound lets the
+  integrator take steps through that slow regeneration that change its outcome. Fix: the
+  configuration keeps reltol=1e-4 and Gear, with trtol=3 (checked against trtol=1: vref at tt and
+  ss_cold, trim at ss_cold -20 C over four seeds, the same trip points within one 0.16 mV search
+  step) and KLU. Timing of 10 cycles at tt: trtol=1 24.4 s, trtol=1 with KLU 19.9 s, trtol=3
+  with KLU 15.6 s, trtol=7 with KLU 13.9 s; the 1086 MIM instances cost about 1 s of the 24
+  (the same deck with each capacitor group lumped).
+
 - **supply: VDD counted twice.** Symptom: `supply` at tt gave 1.577 uA from VDD while the four
   blocks of the bench's second copy summed to 0.79 uA. Cause: the second copy (one ammeter a
   block, design-review finding DR6) drew from the node behind VIDD, so VIDD measured both copies.
@@ -25,6 +37,39 @@ tool slips are kept too, where they gave a wrong figure or none.
   folder each.
 
 ## Circuits
+
+- **The trip point followed the reference's source impedance (review B1).** Symptom: at tt the
+  hyst bench's T moved from 1091.9, 1206.6, 1317.8 mV (VREF through 1 kOhm) to 1104.2, 1223.2,
+  1339.7 mV (10 kOhm), codes 0, 32, 63 (the review's run of the first build). Causes, seen on
+  one plotted cycle each (scratch decks at tt and ss_cold, VREF through 1 and 10 kOhm):
+  (1) at PH2's rise C_S's plates fell to VREFN while C_R's rose towards a soft VREF, so X and VREF
+  dipped below VSS and the off switches S_X and S_Y conducted; (2) during the decision the
+  comparator's kickback (about 10 mV on both inputs) met different impedances: X's reference
+  plates on VREF through a switch, Y's plates straight on VREFN. Fixes, one at a time:
+  - C_R switched by ctrl (GRR/GNR) instead of PH1/PH2, and a reference phase PHR, PH2 with its
+    rise delayed about 3 ns: C_S's plates fall first on a stiff VREFN, C_R and the trim bits move
+    to VREF at PHR. X now steps to about 0.22 V and never below VSS; VREF dips to 0.33 V at
+    10 kOhm and recovers in about 30 ns, 450 ns before the decision.
+  - First cut of that fix: the plates went back to VREFN at PH2's end (GN = NOT PHR). With VBOT
+    then floating, X's 0.34 V step pulled VBOT to -0.45 V for 4 ns, junctions forward-biased.
+    Second cut: GN = PH1 OR (PH2 AND NOT PHR) let the plates float in the PH1-to-PH2 gap, and
+    BR dipped to -0.55 V when VBOT fell. Adopted: a NOR latch PHN, set by PH1 and reset by PHR,
+    holds the plates on VREFN without a break from the track phase to PHR; after PH2 they float
+    until PH1, as in the first build. C_R's VREFN switch widened to w=2 (BR's dip at PH2's rise
+    -0.18 V, from -0.3 V).
+  - Y's 543 replica units split: 336 with their plates on VREF (X's count on VREF during a
+    decision at code 32), 207 on VREFN. Alone this left -2.3 mV of shift at tt (T 1204.5 to
+    1202.1 mV); the waveforms showed X - Y before the decision equal at 1 and 10 kOhm (-0.887 and
+    -0.894 mV) and the kickback moving X 2 mV more than Y at 1 kOhm: X's plates reach VREF and
+    VREFN through switches, Y's were tied straight. Fix: Y's two groups reach VREF and VREFN
+    through always-on copies of X's switches scaled to their unit counts (w=1.11 and 2.46).
+    vref bench after all three: shift 0, 0 and +0.16 mV at tt, ss_cold and ff_hot; T at code 32
+    1199.8, 1199.9 and 1199.5 mV (the first build's +6 mV systematic offset went with it).
+- **S_X and S_Y too weak at ss_cold, -20 C (review B4).** Symptom: seed 3 gave no trip figure in
+  trip_over_corners at ss_cold, -20 C: X 10 mV short of VREF at the sample. Cause: w=0.42 with the
+  source at 0.6 V (Vgs 1.02 V, body effect) and a high-threshold draw. Fix: w=1.5 for both (matched).
+  The trim bench at ss_cold, -20 C, seeds 1-4 then trimmed to codes 30-32 with trip errors of
+  1.8 to 3.0 mV (seed 3: code 30, 1197.0 mV).
 
 - **Bootstrap SOA: MS's gate oxide at 2.34 V at the start of track (open).** Symptom: `soa` at
   ff_hot, VMON 1.5 V: worst margin -0.356 V, device MS, Vgs (VGATE - VBOT = 2.34 V for about
@@ -51,6 +96,73 @@ tool slips are kept too, where they gave a wrong figure or none.
   a 1.98 V supply is not met by any gate here as drawn. CB's bottom also dips to about -0.5 V at
   the start of track (junctions forward-biased by up to 0.57 V for about 0.3 ns); its charge was
   not estimated. The soa rows stay pending with their figures.
+  Attempt 3 (design-review B5; sizes only, no device or net added; cells/bootstrap.spice).
+  Changed: XMGN1 l=0.15 -> 0.5 (G5 falls over ~0.2 ns instead of ~0.1, so G5B lifts the dummy M5D
+  while M5 still conducts and drains its channel charge) and XMHP w=0.42 -> 0.84 (holds G5B at VDD
+  while N5 rises under M5D's gate). What they act on: as track starts, PH1's edge (~0.1 ns, from
+  clockgen) falls on three gates at once; G5 fell so fast that M5 left half its channel charge on
+  N5 and VGATE, both floating until M4 turns on, and M1 (gate VGATE) and M5A (source N5) saw VDD
+  + 76-90 mV; G5B, pushed by N5 rising under M5D, reached VDD + 56 mV.
+  Runs: `signoff sim signoff/monitor.toml soa`, VMON 1.5 V, on the uncommitted working tree of
+  today. Two views, because the core became drawn during this work: (a) the schematic with the
+  cell's estimated wire loads, before the drawn core replaced them: before build/h3/soa_ff_hot_base
+  and soa_base_tt (the cell as committed), after build/h3/soa_final; (b) the drawn core's
+  extraction, which the rows now simulate: before build/h3/soa_extr_base (layout/core.py drawn
+  from the committed sizes), after build/h3/soa_extr_after (build/layout/core.gds, drawn from the
+  new sizes). Least margin, V (soa_hot at ff_hot; soa_cold at 1.98 V, -20 C, tt and ff process):
+  | view | ff_hot | tt 1.98 V -20 C | ff 1.98 V -20 C |
+  |---|---|---|---|
+  | (a) schematic, before | -0.0785 (M5A Vgs) | -0.0893 (M5A Vgs) | -0.0842 (M5A Vgs) |
+  | (a) schematic, after | -0.0525 (M5A Vgs) | -0.0683 (M1 Vgs) | -0.0628 (M5A Vgs) |
+  | (b) extraction, before | -0.1305 (M2 Vgs) | -0.1585 (M2 Vgs) | -0.1396 (M2 Vgs) |
+  | (b) extraction, after | -0.1317 (M2 Vgs) | -0.1596 (M2 Vgs) | -0.1401 (M2 Vgs) |
+  On the extraction the devices the change acts on gained as on the schematic: M1/M5A (VGATE and
+  N5 below VSS) -0.098/-0.125/-0.113 -> -0.070/-0.107/-0.095 V, G5B's devices (MHN, MHP, M5D,
+  M4B) -0.066/-0.112/-0.074 -> -0.068/-0.078/-0.070 V, G5's unchanged within 2 mV. The row figure
+  did not move, because a new worst case came with the drawn core: CLKSB (the local inverter's
+  output, M2's gate) is kicked to 2.11-2.14 V as PH1 rises and to -0.07/-0.12 V as it falls
+  (MIN, M2, MIP). In the extraction 1.94 fF of CLKSB's 4.8 fF of wire capacitance is to PH1 (and
+  1.04 fF to G5): on the schematic the same kick was 30-38 mV. That is the layout's to mend
+  (CLKSB routed away from PH1 and G5, or shielded by VSS); it is not a size of this cell.
+  Figures on the earlier tree (before ctrl's PHR): -0.082 V (M5A) and -0.135 V (M4B), the two
+  attempts above. Tried on the schematic and not kept (build/h3/soa_B, C, D, F, G; ff_hot / ff
+  1.98 V -20 C): XMIN l=0.5 as well (M2 turned off more gently): the weaker pull-down let PH1's
+  falling edge kick CLKSB to -0.073/-0.079 V; XMGN1 l=1 with XMGP1 l=0.3: G5 left floating under
+  PH1's edge, 2.09 V, -0.112/-0.116 V; XMGP1 and XMGN2 w=0.84 (ratio kept, G5 held harder) with
+  XMGN1 l=0.5 or 1: -0.070/-0.060 and -0.063/-0.057 V (G5's faster rise kicks G5B at the start of
+  hold; at l=1 VBOT and G4 dip to -0.075 V); XM4B w=0.84 on top of the kept change: no gain.
+  On bootstrap_tb (docs/blocks/bootstrap.md, tt / ss_cold / ff_hot) the drive and the turn-off
+  before PH2 are unchanged within 0.1 % and 0.04 ns; the current rises 1.5 % at tt and ss_cold
+  (0.071 -> 0.072 uA, budget 0.2 uA at tt) and 16 % at ff_hot (0.116 -> 0.135 uA): the slower
+  G5 edge through G5B's now wider inverter conducts longer (short-circuit charge, not split
+  further). The rows stay pending with the extraction's figures.
+  Why a size change cannot close it, at a 1.98 V supply against a 1.98 V rule:
+  - An edge's overshoot. A node held at a rail by a turning-off device takes an input edge's
+    charge through the gate-drain overlap of its own gate and through every wire coupled to the
+    edge: about Cc x dVin/dt x R_hold for a slow edge, Cc/(Cc + C_node) x VDD for a fast one. At
+    VDD = 1.98 V any overshoot puts that gate's off device past 1.98 V. The size levers are the
+    holder's strength and the input edge's speed, and within one node they trade: a weaker
+    pull-down on G5 (slower edge) cut the VGATE dip by 26 mV but raised G5's own overshoot from 6
+    to 20 mV; longer inverter devices raised CLKSB's from 30 to 73 mV. Left on the schematic: 30-65
+    mV on VGATE/N5, G5B, G5, CLKSB, and VBOT/G4 (VGATE's ~40 fC drawn through CB from C_S as track
+    starts); on the extraction CLKSB's wire coupling to PH1 adds 100-120 mV.
+  - PH1 itself overshoots VDD by 13-17 mV at the start of its falling edge (schematic runs):
+    MIP, MGP1 and M4C, whose gates are PH1, read -0.013 to -0.017 V whatever the bootstrap's sizes.
+  - The check's gate-to-bulk rule while off. The check calls a channel off once the gate is less
+    than 0.6 V beyond source and drain. MS's drain is VMON (1.5 V), so as VGATE falls at each start
+    of hold it passes VMON + 0.6 V = 2.05-2.1 V just when the check starts counting its Vgb: MS and
+    M4A read -0.06 to -0.10 V at any size, at every corner, 1.8 V included. The printed figure
+    hides this by chance, as it depends on whether a time point lands in that ~20 ps window (tt,
+    1.8 V, schematic: -0.064 V before, +0.001 V after); with the waveforms interpolated ten times
+    it is -0.062 to -0.081 V in every schematic run above and -0.089 to -0.096 V on the
+    extraction. Whether the rule is right there (with 1.45 V of source-bulk bias the channel forms
+    near Vgs 0.8 V, and a depleted channel carries part of Vgb) is the lead's to judge; the check
+    was not changed.
+  Next step (not made here): in the layout, CLKSB away from PH1 and G5; then a topology or device
+  choice for what sizes cannot reach: the devices that see VMON + VDD or PH1's edge as the kit's
+  5 V devices (g5v0d10v5), M2 kept on until M3 conducts (removes CB_BOT's -0.5 V and VBOT's dip),
+  the CLKS-side gates driven from a slower local copy of PH1; each needs new devices or nets. Or a
+  rule with headroom over the supply for edges, which is the lead's.
 - **Latches flipped by the integrator, not by the circuit.** Symptom: `ramp` failed at ss_cold
   and ff_hot at codes 0, 32 and 63 (cycle_ok = 0, 713f0ef): FLAG rose for about 12 ns in cycles
   whose decision was OUTN, far from the trip point. Between two time points 1.36 ns apart the SR

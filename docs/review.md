@@ -2,7 +2,7 @@
 
 The project's own table of review findings: each finding of the plan's design review
 ("moire-trip: design review of the plan", DR1-DR8) and of the second review of the plan (the
-person's cases of issue 4), with the test or run that shows it and its result. Runs are
+cases of the second review of the plan), with the test or run that shows it and its result. Runs are
 `signoff sim signoff/monitor.toml BENCH --corner C` on the schematic (the four leaves as
 transistors, estimated wire loads), at the commit named in each line; the whole CI run's figures
 are in README.md.

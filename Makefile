@@ -5,8 +5,10 @@
 #   make check    the tests, the drawn core, then `signoff run` on every configuration in signoff/
 #   make test     the tests alone (pytest, and the generated array against its generator)
 #   make layout   the drawn core, build/layout/core.gds (layout/core.py, klayout.db)
+#   make extract  its extraction by signoff (LVS-matched), build/extracted/core.spice
 #   make blocks   the block benches of benches/blocks at tt, ss_cold and ff_hot
 #   make plots    the PNGs in docs/ that come from simulation (one clock cycle, the reference cycle)
+#   make layout-png  docs/core-layout.png, a picture of the drawn core
 #
 # Both README commands (demo, check) make their own Python environment first: a venv under
 # build/venv with numpy, pytest and matplotlib, which the benches' scripts also run in (its bin/
@@ -19,9 +21,12 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# signoff's parallel runs: the machine's cores, at most 6. At 8 parallel runs on this 8-core
+# machine a trim run took 1.3 times as long as at 4 (docs/ci-cost.md), and CI's budget counts the
+# sum of the runs' seconds.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: demo check test signoff blocks plots array layout layout-png venv
+.PHONY: demo check test signoff blocks plots array layout layout-png extract venv
 
 venv: $(VENV)/.ready
 
@@ -32,7 +37,7 @@ $(VENV)/.ready:
 	$(PY) -m pip install -q numpy pytest matplotlib
 	touch $@
 
-demo: venv
+demo: venv extract
 	$(PY) -m moire.demo
 
 test: venv
@@ -41,6 +46,9 @@ test: venv
 
 layout:
 	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds
+
+extract: layout
+	signoff extract signoff/monitor.toml core
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds --png docs/core-layout.png
@@ -62,5 +70,5 @@ array: venv
 blocks: venv
 	$(PY) -m moire.blocks
 
-plots: venv
+plots: venv extract
 	$(PY) -m moire.plots

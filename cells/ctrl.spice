@@ -1,8 +1,8 @@
 * ctrl: bottom-plate switch drives of moire-trip's array (docs/design.md, "Signals").
-*   PHR = PH2 with its rise delayed (D4, about 3 ns at ff_hot) and its fall not: the reference
-*         phase. C_S's plates fall to VREFN at PH2's rise; the reference plates move to VREF only
-*         at PHR's, so X steps down on a stiff VREFN first and never dips below VSS, whatever
-*         VREF's source impedance (review B1).
+*   PHR = PH2 with its rise delayed (D4: GRR rises 3.9 ns after PH2 at ff_hot, 8.8 ns at
+*         ss_cold) and its fall not: the reference phase. C_S's plates fall to VREFN at PH2's
+*         rise; the reference plates move to VREF only at PHR's, so X steps down on a stiff VREFN
+*         first and never dips below VSS, whatever VREF's source impedance (review B1).
 *   PHN = set by PH1, reset by PHR (a latch): the phase in which enabled plates are held on VREFN,
 *         from the track phase through PH2's first ns. After PH2 ends the plates float where they
 *         are until PH1: moved to VREFN at PH2's end they pulled X, and the then floating VBOT
@@ -37,7 +37,7 @@ XP2BP PH2B PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 *** PH2B rises -> PHR falls at once. Two stages as clockgen's delays, no static current: a4 is an
 *** inverter with a long pfet; PHRB's pull-up is a pfet gated by PH2 (off while a4 rises slowly)
 *** in series with a long pfet gated by a4 (a4's load).
-XA4P a4 PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: with XB4P2 sets D4 (as clockgen's D1: ~3.5 ns at ff_hot), over the ~1 ns that VBOT takes to reach VREFN
+XA4P a4 PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long: with XB4P2 sets D4 (GRR 3.9 ns after PH2 at ff_hot, measured in the monitor), over the ~1 ns that VBOT takes to reach VREFN
 XA4N a4 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: fast reset of a4
 XB4N PHRB a4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wide: sharp fall of PHRB
 XB4P1 b4m PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum: off (PH2 = 1) while a4 rises: no crowbar

@@ -15,6 +15,7 @@ import math
 import os
 import pathlib
 import sys
+import time
 
 from . import ngspice, search
 
@@ -24,12 +25,12 @@ READ_AFTER = 200e-9          # FLAG is read, and VMON changed, this long after a
 # (moire.search: an end is tried only when the search never left it). Every bracket ends finer
 # than the 0.2 mV the architecture asks of T and R. Known to lie: T within 20 mV of the array's
 # ideal ratio at any code and corner (the schematic's offsets were -0.5 to +0.1 mV at code 32 after
-# review B1's fix, the untrimmed mismatch sigma about 7 mV), R 15 to 45 mV above T (the window's
+# review B1's fix, the untrimmed mismatch sigma about 7 mV), R 15 to 41 mV above T (the window's
 # limits are 20 and 40 mV), a trimmed T within 12.8 mV of 1.20 V (one LSB of quantisation and the
 # 12 mV drift budget of "Budgets").
 T_NEAR, T_NEAR_STEPS = 0.02048, 8      # T_nominal +/- 20.48 mV in 8 halvings: 0.16 mV
 T_WIDE = (0.08192, 10)                 # then +/- 81.92 mV in 10 halvings: 0.16 mV
-R_NEAR = (0.015, 0.045, 8)             # release: T + 15 .. 45 mV in 8 halvings: 0.12 mV
+R_NEAR = (0.0152, 0.0408, 7)           # release: T + 15.2 .. 40.8 mV in 7 halvings: 0.2 mV
 R_WIDE = (0.0, 0.080, 9)               # then T .. T + 80 mV in 9 halvings: 0.16 mV
 TRIMMED_NEAR, TRIMMED_STEPS = 0.0128, 7  # a trimmed part: 1.20 V +/- 12.8 mV in 7 halvings: 0.2 mV
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
@@ -53,6 +54,7 @@ class Monitor:
                  ringing=None, ramp=False, saves=("v(flag)",), session=None, tmax=None):
         self.vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
         self.tclk, self.k, self.code, self.sim_vmon = tclk, 0, code, vmon
+        self.began = time.monotonic()
         params = {"vdd": self.vdd, "trim_code": code, "hyst_en": hyst, "tclk": f"{tclk:.9e}",
                   "tclk0": f"{TCLK0:.9e}", "ring_td": f"{ringing:.9e}" if ringing else 1}
         if ramp:  # VMON = VVMON + a fall at 1 V/ms from the time VRAMP_T0 holds (1 s: never)
@@ -105,7 +107,8 @@ class Monitor:
         self.sim.run_until(self.fall(self.k) + READ_AFTER)
         self.k += 1
         flag = self.flag()
-        self.sim.log.write(f"# step {self.k - 1}: vmon {self.sim_vmon:.6f} V, code {self.code}, flag {int(flag)}\n")
+        self.sim.log.write(f"# step {self.k - 1}: vmon {self.sim_vmon:.6f} V, code {self.code}, flag {int(flag)}, "
+                           f"{time.monotonic() - self.began:.1f} s\n")
         return flag
 
     def resync(self):

@@ -19,11 +19,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (0, 32, 63)
 
 
-def run_code(code, corner="tt"):
+def run_code(code):
     began = time_module.monotonic()
     print(f"code {code}: ngspice started (about 130 clock cycles of the whole monitor)", flush=True)
-    header, vdd = ngspice.local_header(corner)
-    deck = (f"* demo: benches/ramp.sp at {corner}, code {code}\n{header}"
+    header, vdd = ngspice.local_header()
+    deck = (f"* demo: benches/ramp.sp at tt, code {code}\n{header}"
             f'.include "{ROOT / "benches" / "ramp.sp"}"\n.param trim_code={code}\n.end\n')
     folder = ROOT / "build" / "demo" / f"code{code}"
     ngspice.run_batch(deck, folder, "ramp")
@@ -41,7 +41,7 @@ def run_code(code, corner="tt"):
 def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CODES)) as pool:
         results = list(pool.map(run_code, CODES))
-    print("code  nominal_v  trip_v   release_v  window_mv  cycle_ok   (tt, 1.80 V, 27 C, schematic)")
+    print("code  nominal_v  trip_v   release_v  window_mv  cycle_ok   (tt, 1.80 V, 27 C, extracted core)")
     for code, ok, trip, release, _, _ in results:
         nominal = 0.6 * (304 + code) / 168
         print(f"{code:4d}  {nominal:.4f}     {trip:.4f}   {release:.4f}     {(release - trip) * 1e3:6.1f}     {ok}")

@@ -141,9 +141,11 @@ def deck(title, body, params, tstop, step="0.5n", saves=(), tmax=None):
     return "\n".join(lines)
 
 
-# The specification's corners (the locked limits hold the same three): process, supply, temperature.
-CORNERS = {"tt": ("tt", 1.80, 27), "ss_cold": ("ss", 1.62, -20), "ff_hot": ("ff", 1.98, 85)}
-LEAVES = ("core", "clockgen", "ctrl", "srlatch")
+# Runs outside signoff (make demo, make plots) are at typical only: signoff's own header adds the
+# passive corners (res/cap high at ss_cold, low at ff_hot), which these runs do not reproduce.
+TYPICAL = ("tt", 1.80, 27)
+LEAVES = ("clockgen", "ctrl", "srlatch")
+EXTRACTED_CORE = "build/extracted/core.spice"   # `make extract`: signoff's extraction of the drawn core
 
 
 def spice_options(config="signoff/monitor.toml"):
@@ -158,19 +160,21 @@ def spice_options(config="signoff/monitor.toml"):
     return options
 
 
-def local_header(corner="tt"):
-    """Models and leaf cells for a run outside signoff (make demo, make plots): the kit's combined
-    models at the corner's process, its supply and temperature, and the leaves' schematics."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
-    process, vdd, temp = CORNERS[corner]
+def local_header():
+    """Models and leaves for a run outside signoff at typical (tt, 1.80 V, 27 C): the kit's combined
+    models, the sign-off configuration's simulator options, the drawn core's extraction (as every
+    sign-off row simulates it) and the schematics of the other three leaves."""
+    process, vdd, temp = TYPICAL
     options = spice_options()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not pathlib.Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
         raise SimulationError("PDK_ROOT does not hold sky130A/libs.tech/combined/sky130.lib.spice")
     root = pathlib.Path(__file__).resolve().parent.parent
+    core = root / EXTRACTED_CORE
+    if not core.is_file():
+        raise SimulationError(f"{EXTRACTED_CORE} is missing: `make extract` draws and extracts the core")
     lines = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
-             f".option {options}", f".temp {temp}", f".param vdd={vdd}"]
+             f".option {options}", f".temp {temp}", f".param vdd={vdd}", f'.include "{core}"']
     lines += [f'.include "{root / "cells" / (cell + ".spice")}"' for cell in LEAVES]
     return "\n".join(lines) + "\n", vdd
 

@@ -38,8 +38,8 @@ def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False, answer=
     if glitch_at is not None:
         flag[(time > glitch_at) & (time < glitch_at + 3e-9)] = 0.5 * VDD if flag[time > glitch_at][0] == 0 else 0.3 * VDD
     if extra_edge:
-        late = time > turn + 52 * TCLK          # after the release: FLAG is 0 there
-        flag[late & (time < turn + 53 * TCLK)] = VDD
+        late = time > turn + 48 * TCLK          # after the release: FLAG is 0 there
+        flag[late & (time < turn + 49 * TCLK)] = VDD
     return time, flag, vmon, start, turn
 
 
@@ -175,7 +175,8 @@ def test_ramp_flag_never_released_fails():
 def test_ramp_full_swing_glitch_fails():
     # a 3 ns pulse to VDD, 20 cycles before the trip: two more edges
     time, flag, vmon, start, turn = ramp_signal()
-    glitch = (time > TCLK0 + 40.6 * TCLK) & (time < TCLK0 + 40.6 * TCLK + 3e-9)
+    at = TCLK0 + (waves.RAMP_START + round(waves.RAMP_ABOVE / waves.RAMP_SLOPE) - 20 + 0.6) * TCLK
+    glitch = (time > at) & (time < at + 3e-9)
     flag = np.where(glitch, VDD, flag)
     assert waves.ramp_cycle(time, flag, vmon, VDD, start, turn)[0] == 0
 

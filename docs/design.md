@@ -12,34 +12,48 @@ built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1
   for its size in a `;` comment beside it.
 - Capacitors are the kit's `sky130_fd_pr__cap_mim_m3_1` (first pin: top plate, capm; second:
   bottom plate, met3). The unit is 1 x 1 um (2.645 fF at nominal), each unit its own instance.
-- Estimated wire loads are plain capacitors named `CW...`, to VSS (the array's bottom-plate
-  straps to VREFN, over their met2 shield), with the estimate beside them.
-  They are the only elements that are not kit devices, and they go when a block is drawn.
+- Estimated wire loads are plain capacitors named `CW...`, to VSS, with the estimate beside them.
+  They are the only elements that are not kit devices. The core (bootstrap, array, StrongARM) is
+  drawn (`layout/core.py`) and has none: every simulation of the monitor uses its extraction.
+  clockgen, ctrl, srlatch and the wires between the leaves (`cells/monitor.spice`) keep theirs.
 
 ## Ports
 
 | subcircuit | ports, in order |
 |---|---|
 | `monitor` | VDD VSS VREFN VMON VREF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG |
-| `core` | VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH OUTP OUTN |
-| `bootstrap` | VDD VSS VMON CLKS VBOT |
-| `array` | VSS VREF VREFN VBOT X Y PH1 PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH |
+| `core` | VDD VSS VREFN VMON VREF PH1 PH1E PH2 CMPCLK GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR OUTP OUTN |
+| `bootstrap` | VDD VSS VMON CLKS VBOT VGATE |
+| `array` | VDD VSS VREF VREFN VBOT X Y PH1E PH2 GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR |
 | `strongarm` | VDD VSS INP INN CLK OUTP OUTN |
 | `clockgen` | VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK |
-| `ctrl` | VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG GR5 GR4 GR3 GR2 GR1 GR0 GRH GN5 GN4 GN3 GN2 GN1 GN0 GNH |
+| `ctrl` | VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR |
 | `srlatch` | VDD VSS OUTP OUTN FLAG |
 
 ## Signals
 
-- **PH1** (track, high = on): MS tracks VMON onto C_S's bottom plates (VBOT); C_R's bottom plates
-  sit at VREFN; it is the bootstrap's CLKS.
+- **PH1** (track, high = on): MS tracks VMON onto C_S's bottom plates (VBOT); it is the
+  bootstrap's CLKS.
 - **PH1E**: the top-plate switches S_X and S_Y (X, Y to VREF). It falls at least 2 ns before PH1
   (bottom-plate sampling: X is isolated before MS opens) and rises no later than PH1.
-- **PH2** (redistribute): VBOT to VREFN; C_R's bottom plates to VREF. PH1 and PH2 never overlap
-  (gaps >= 2 ns at ff_hot, and PH2 rises only after the bootstrap has pulled VGATE down).
-- **GRk / GNk** (from ctrl): the bottom plate of trim bit k to VREF (GRk = PH2 AND TRIMk) or to
-  VREFN (GNk = PH1 OR NOT TRIMk). A bit that is off stays at VREFN in both phases. GRH / GNH do the
+- **PH2** (redistribute): VBOT to VREFN. PH1 and PH2 never overlap (gaps >= 2 ns at ff_hot, and
+  PH2 rises only after the bootstrap has pulled VGATE down).
+- **PHR** (inside ctrl, the reference phase): PH2 with its rise delayed (GRR rises 3.9, 5.5 and
+  8.8 ns after PH2 at ff_hot, tt and ss_cold: benches/core_boot.sp's edge table, measured on the
+  monitor with the extracted core) and its fall not. C_S's plates fall to VREFN at PH2's rise while
+  the reference plates are still held on VREFN; only at PHR do they move to VREF, so X steps
+  down on a stiff return and never dips below VSS whatever VREF's source (review B1).
+- **PHN** (inside ctrl): a NOR latch set while PH1 is high and reset when PHR rises: the plates
+  of C_R and of the enabled trim bits are held on VREFN from the track phase, without a break,
+  until PHR. After PH2 they float where they are until PH1.
+- **GRR / GNR** (from ctrl): C_R's bottom plates to VREF (GRR = PHR) or to VREFN (GNR = PHN),
+  break-before-make.
+- **GRk / GNk** (from ctrl): the bottom plate of trim bit k to VREF (GRk = PHR AND TRIMk) or to
+  VREFN (GNk = PHN OR NOT TRIMk). A bit that is off stays at VREFN in both phases. GRH / GNH do the
   same for C_H with HYS = FLAG AND HYST_EN.
+- **Y's plates**: C_Y's 336 units of BYR sit on VREF and its 207 units of BYN on VREFN at all
+  times, each group through an always-on copy of X's switch scaled to its units, so that X and Y
+  meet the same bottom-plate impedance during the decision (review B1).
 - **CMPCLK** (high = compare) = NOR(CLK, PH1): the StrongARM decides at CLK's falling edge and is
   reset when the next track phase starts, well before the next sample.
 - **OUTP / OUTN**: the StrongARM's outputs; both rest low. OUTP rises when INP (X) > INN (Y), that
@@ -56,7 +70,7 @@ built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1
 
 | when | event |
 |---|---|
-| CLK rises (t = 0) | E clears; PH1E falls (sample taken on X), PH1 falls, VGATE falls, then PH2 rises |
+| CLK rises (t = 0) | E clears; PH1E falls (sample taken on X), PH1 falls, VGATE falls, then PH2 rises (VBOT to VREFN), then PHR (C_R and the enabled bits to VREF) |
 | 0 to 500 ns | redistribution settles for about 500 ns |
 | CLK falls (t = 500 ns) | CMPCLK rises; the StrongARM decides; FLAG is set or reset |
 | decision + a few ns | DONE sets E; PH2 falls; PH1E and PH1 rise; CMPCLK falls (comparator reset) |

@@ -1,19 +1,39 @@
 """Runner for the block benches in benches/blocks/.
 
-    python3 -m moire.blocks [BENCH ...] [--corner tt|ss_cold|ff_hot ...] [--seeds LIST] [-j 1|2]
+    python3 -m moire.blocks [BENCH ...] [--corner C ...] [--crossings] [--param NAME=VALUE ...]
+                            [--seeds LIST] [-j 1|2]
 
 BENCH is a deck's file name without `.sp` (strongarm_tran, clockgen_tb, ...); none given: every
-deck in benches/blocks/. --corner may be repeated; none given: tt, ss_cold and ff_hot.
+deck in benches/blocks/. --corner may be repeated; --crossings adds every crossing of
+docs/corners.md (architecture.md, "Corner closing") after them; neither given: tt, ss_cold and
+ff_hot (the locked corners).
 
-    corner    .lib section   .param vdd=   .temp
-    tt        tt             1.8           27
-    ss_cold   ss             1.62          -20
-    ff_hot    ff             1.98          85
+    corner           process   res/cap   vdd    temp
+    tt               tt        nominal   1.8    27
+    ss_cold          ss        nominal   1.62   -20
+    ff_hot           ff        nominal   1.98   85
+  the crossings, named PROCESS_VDD_TEMP (1v62 = 1.62 V, m20c = -20 C):
+    ss_1v62_85c      ss        nominal   1.62   85
+    ff_1v62_85c      ff        nominal   1.62   85
+    ff_1v98_m20c     ff        nominal   1.98   -20
+    sf_1v62_m20c, sf_1v62_85c, sf_1v98_m20c, sf_1v98_85c    (and the same four for fs)
+    ss_cold_rclow    ss        low       1.62   -20   passives against transistors: slow devices
+    ff_hot_rchigh    ff        high      1.98   85    with low R and C, fast ones with high
+  (ss 1.62 V -20 C is ss_cold itself.)
 
 What the runner does to a deck (a copy; the deck in benches/blocks/ is never changed):
   - `.lib <anything>sky130.lib.spice <section>`: the path becomes $PDK_ROOT's absolute path and
     the section the corner's process; a deck whose section ends in `_mm` (mismatch) keeps the
-    suffix (tt_mm at tt, ss_mm at ss_cold, ff_mm at ff_hot).
+    suffix (tt_mm at tt, ss_mm at ss_cold, ff_mm at ff_hot). The kit's library has no section
+    that joins a device corner to a res/cap corner (its ll/hh sections keep tt devices), so at a
+    res/cap crossing the line becomes the kit's model files included one by one, as the .lib
+    sections (and signoff's run headers) do: the process's fet parameters, the res/cap
+    parameters, the models, the process's legacy corner files and the rescap corner files. A
+    mismatch deck can't be put at a res/cap crossing (an error).
+  - `.param NAME=<value>` for each --param NAME=VALUE: the value given (the line must stand
+    alone, as vdd's, its value one word or one {expression}; a deck without it is an error). benches/blocks/bootstrap_tb.sp takes
+    clockgen's four edge times this way (tp1f, tp2r, tp2f, tp1r: clockgen_tb's t_ph1_fall_ns,
+    t_ph2_rise_ns, t_ph2_fall_ns, t_ph1_rise_ns at the same corner).
   - `.param vdd=<value>` and `.temp <value>`: the corner's values. The line must stand alone:
     `.param vdd=1.8` on its own line, not inside a longer .param line.
   - `.include`/`.inc`/`.lib` paths that are relative become absolute, resolved from benches/blocks/.
@@ -22,9 +42,10 @@ What the runner does to a deck (a copy; the deck in benches/blocks/ is never cha
   A deck that lacks the .lib, `.param vdd=` or `.temp` line is an error: it can't be put at a
   corner. Each line is rewritten in place; nothing else in the deck changes.
 
-Each run is `ngspice -b deck.sp` in its own folder build/blocks/<bench>/<corner>[_seed<n>]/
-(deck.sp, out.log with stdout and stderr, figures.txt), with at most 2 ngspice processes at a
-time (-j 1 or 2; the deck sets `set num_threads=1` itself). No run has a time limit.
+Each run is `ngspice -b deck.sp` in its own folder build/blocks/<bench>/<corner>[_seed<n>]/ (or
+DIR/<bench>/... with --out DIR: one folder a worker), holding deck.sp, out.log (stdout and
+stderr) and figures.txt, with at most 2 ngspice processes at a time (-j 1 or 2; the deck sets
+`set num_threads=1` itself). No run has a time limit.
 
 Figures: every line of the output that is `name = number` (ngspice's `print` of a scalar), and
 ngspice's own measure lines `name = number key= number ...` (their first number is the figure).
@@ -39,9 +60,10 @@ deck also `<bench> <corner> <name>_mean = ...`, `<name>_sigma = ...` (sample sig
 `<name>_n = ...` over the seeds that ran. Failures go to stderr as `FAIL <bench> <run>: <reason>`.
 Exit status: 0 when every run passed, 1 when any failed, 2 on a usage error.
 
-Library use (other benches and tests): rewrite(text, corner, seed=None, base=BENCHES) -> str,
-parse_figures(text) -> dict (raises FigureError on a garbled line), run(bench, corner, seed=None)
--> Result(bench, run, figures, ok, reason, folder).
+Library use (other benches and tests): rewrite(text, corner, seed=None, base=BENCHES, params=None)
+-> str, parse_figures(text) -> dict (raises FigureError on a garbled line), run(bench, corner,
+seed=None, params=None, build=None) -> Result(bench, run, figures, ok, reason, folder), param_list(items) ->
+dict (raises argparse.ArgumentTypeError on a garbled NAME=VALUE).
 """
 
 import argparse
@@ -64,8 +86,39 @@ BUILD = ROOT / "build" / "blocks"
 KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 MAX_JOBS = 2                      # the machine's cores are shared: never more ngspice runs of ours
 
-# corner: (.lib process, vdd, temperature)
-CORNERS = {"tt": ("tt", "1.8", "27"), "ss_cold": ("ss", "1.62", "-20"), "ff_hot": ("ff", "1.98", "85")}
+# corner: (process, vdd, temperature, res/cap corner: None for the kit's nominal)
+LOCKED = {"tt": ("tt", "1.8", "27", None), "ss_cold": ("ss", "1.62", "-20", None),
+          "ff_hot": ("ff", "1.98", "85", None)}
+# the crossings of architecture.md's "Corner closing" (ss 1.62 V -20 C is ss_cold itself)
+CROSSINGS = {"ss_1v62_85c": ("ss", "1.62", "85", None), "ff_1v62_85c": ("ff", "1.62", "85", None),
+             "ff_1v98_m20c": ("ff", "1.98", "-20", None)}
+for _process in ("sf", "fs"):
+    for _vdd in ("1.62", "1.98"):
+        for _temp in ("-20", "85"):
+            CROSSINGS[f"{_process}_{_vdd.replace('.', 'v')}_{_temp.replace('-', 'm')}c"] = (_process, _vdd, _temp, None)
+CROSSINGS["ss_cold_rclow"] = ("ss", "1.62", "-20", "low")
+CROSSINGS["ff_hot_rchigh"] = ("ff", "1.98", "85", "high")
+CORNERS = {**LOCKED, **CROSSINGS}
+
+# a device corner joined to a res/cap corner: the kit's model files, as its .lib sections list them
+RESCAP_HEADER = """.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {d}/continuous/parameters_fet_{process}.spice
+.include {d}/continuous/parameters_res_{rc}.spice
+.include {d}/continuous/parameters_cap_{rc}.spice
+.include {d}/continuous/models_global.spice
+.include {d}/continuous/models_fet.spice
+.include {d}/continuous/models_bjt.spice
+.include {d}/continuous/models_diodes.spice
+.include {d}/continuous/models_resistors.spice
+.include {d}/continuous/models_capacitors.spice
+.include {d}/corners/{process}.spice
+.include {d}/corners/{process}/specialized_cells.spice
+.include {d}/rescap/res_{rc}__cap_{rc}.spice
+.include {d}/rescap/res_{rc}__cap_{rc}__lin.spice"""
 
 SENTINEL = 1e29                   # |value| at or above it is a failed measure's sentinel (-1e30)
 
@@ -73,6 +126,8 @@ RE_KIT = re.compile(r"^(\s*\.lib\s+)(\S*sky130\.lib\.spice)(\s+)(\S+)(\s*)$", re
 RE_VDD = re.compile(r"^(\s*\.param\s+vdd\s*=\s*)(\S+)(\s*)$", re.I)
 RE_TEMP = re.compile(r"^(\s*\.temp\s+)(\S+)(\s*)$", re.I)
 RE_SEED = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\S+)(\s*)$", re.I)
+RE_PARAM = re.compile(r"^(\s*\.param\s+)([A-Za-z_]\w*)(\s*=\s*)(\{[^{}]*\}|\S+)(\s*)$", re.I)
+RE_NAME = re.compile(r"[A-Za-z_]\w*")
 RE_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)(['\"]?)(.*)$", re.I)
 RE_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -107,19 +162,34 @@ def kit_lib():
     return str(path)
 
 
-def rewrite(text, corner, seed=None, base=BENCHES, lib=None):
-    """The deck `text` put at `corner` (and `seed`), relative includes made absolute from `base`."""
+def rewrite(text, corner, seed=None, base=BENCHES, lib=None, params=None):
+    """The deck `text` put at `corner` (and `seed`, and each .param of `params`), relative
+    includes made absolute from `base`."""
     if corner not in CORNERS:
         raise DeckError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
-    process, vdd, temp = CORNERS[corner]
+    process, vdd, temp, rescap = CORNERS[corner]
+    params = dict(params or {})
+    for name in params:
+        if not RE_NAME.fullmatch(name) or name.lower() in ("vdd", "temp", "seed"):
+            raise DeckError(f"--param can't set {name!r}")
     lib = lib or kit_lib()
     counts = {"lib": 0, "vdd": 0, "temp": 0, "seed": 0}
+    counts.update({f"param {name}": 0 for name in params})
     out = []
     for line in text.splitlines():
         if m := RE_KIT.match(line):
-            section = process + ("_mm" if m[4].lower().endswith("_mm") else "")
-            line = f"{m[1]}{lib}{m[3]}{section}{m[5]}"
+            mismatch = m[4].lower().endswith("_mm")
+            if rescap is None:
+                line = f"{m[1]}{lib}{m[3]}{process + ('_mm' if mismatch else '')}{m[5]}"
+            elif mismatch:
+                raise DeckError(f"a mismatch deck can't be put at the res/cap crossing {corner}")
+            else:
+                line = f"* {corner}: {process} devices, res/cap {rescap}\n" + RESCAP_HEADER.format(
+                    d=pathlib.PurePosixPath(lib).parent, process=process, rc=rescap)
             counts["lib"] += 1
+        elif (m := RE_PARAM.match(line)) and m[2] in params:
+            line = f"{m[1]}{m[2]}{m[3]}{params[m[2]]}{m[5]}"
+            counts[f"param {m[2]}"] += 1
         elif m := RE_VDD.match(line):
             line = f"{m[1]}{vdd}{m[3]}"
             counts["vdd"] += 1
@@ -134,7 +204,7 @@ def rewrite(text, corner, seed=None, base=BENCHES, lib=None):
         elif (m := RE_INCLUDE.match(line)) and not m[3].startswith(("/", "$", "~")):
             line = f"{m[1]}{m[2]}{(pathlib.Path(base) / m[3]).resolve()}{m[4]}{m[5]}"
         out.append(line)
-    for key in ("lib", "vdd", "temp"):
+    for key in ("lib", "vdd", "temp", *(f"param {name}" for name in params)):
         if counts[key] != 1:
             raise DeckError(f"the deck has {counts[key]} {key} lines, one is needed")
     if seed is not None and counts["seed"] != 1:
@@ -173,12 +243,13 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line) and not RE_MEASURE_NOTE.search(line)]
 
 
-def run(bench, corner, seed=None):
-    """One ngspice run of benches/blocks/<bench>.sp at `corner` (and `seed`) in its own folder."""
+def run(bench, corner, seed=None, params=None, build=None):
+    """One ngspice run of benches/blocks/<bench>.sp at `corner` (and `seed`, and `params`) in its
+    own folder under `build` (default build/blocks)."""
     name = f"{corner}_seed{seed}" if seed is not None else corner
-    folder = BUILD / bench / name
+    folder = pathlib.Path(build or BUILD) / bench / name
     try:
-        deck = rewrite((BENCHES / f"{bench}.sp").read_text(), corner, seed)
+        deck = rewrite((BENCHES / f"{bench}.sp").read_text(), corner, seed, params=params)
     except (OSError, DeckError) as error:
         return Result(bench, name, {}, False, str(error), folder)
     if folder.exists():
@@ -224,6 +295,19 @@ def seed_list(text):
     return seeds
 
 
+def param_list(items):
+    """{name: value} from --param's NAME=VALUE strings; the value a plain number."""
+    params = {}
+    for item in items:
+        name, eq, value = item.partition("=")
+        if not eq or not RE_NAME.fullmatch(name) or not re.fullmatch(NUMBER, value):
+            raise argparse.ArgumentTypeError(f"bad --param {item!r}: NAME=NUMBER")
+        if name in params:
+            raise argparse.ArgumentTypeError(f"--param {name} given twice")
+        params[name] = value
+    return params
+
+
 def summary(results):
     """Mean, sample sigma and count of each figure over the seeds of one bench and corner."""
     lines = []
@@ -246,11 +330,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moire.blocks", description="Run block benches at corners.")
     parser.add_argument("benches", nargs="*", metavar="BENCH")
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--crossings", action="store_true", help="the crossings of docs/corners.md, after any --corner")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="set a deck's standalone `.param NAME=` line")
+    parser.add_argument("--out", type=pathlib.Path, default=None, help="folder of the runs (default build/blocks)")
     parser.add_argument("--seeds", type=seed_list, default=list(range(1, 21)))
     parser.add_argument("-j", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     args = parser.parse_args(argv)
+    try:
+        params = param_list(args.param)
+    except argparse.ArgumentTypeError as error:
+        parser.error(str(error))
     benches = args.benches or sorted(p.stem for p in BENCHES.glob("*.sp"))
-    corners = args.corner or list(CORNERS)
+    corners = list(args.corner or ([] if args.crossings else LOCKED))
+    corners += [c for c in (CROSSINGS if args.crossings else []) if c not in corners]
     jobs = []
     for bench in benches:
         path = BENCHES / f"{bench}.sp"
@@ -259,7 +352,7 @@ def main(argv=None):
         seeds = args.seeds if has_seed(path.read_text()) else [None]
         jobs += [(bench, corner, seed) for corner in corners for seed in seeds]
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, params=params, build=args.out), jobs))
     for r in results:
         for name, value in r.figures.items():
             print(f"{r.bench} {r.run} {name} = {value:.6g}")

@@ -35,6 +35,59 @@ def test_rewrite_corners(corner, section, vdd, temp):
                                                                    f".temp {temp}"]
 
 
+@pytest.mark.parametrize("corner, section, vdd, temp", [
+    ("ss_1v62_85c", "ss", "1.62", "85"), ("ff_1v62_85c", "ff", "1.62", "85"), ("ff_1v98_m20c", "ff", "1.98", "-20"),
+    ("sf_1v62_m20c", "sf", "1.62", "-20"), ("sf_1v98_85c", "sf", "1.98", "85"), ("fs_1v62_85c", "fs", "1.62", "85"),
+    ("fs_1v98_m20c", "fs", "1.98", "-20")])
+def test_rewrite_crossings(corner, section, vdd, temp):
+    deck = f".lib $PDK_ROOT/{blocks.KIT_LIB} tt\n.param vdd=1.8\n.temp 27\n"
+    assert blocks.rewrite(deck, corner, lib=LIB).splitlines() == [f".lib {LIB} {section}", f".param vdd={vdd}",
+                                                                   f".temp {temp}"]
+
+
+def test_crossings_listed():
+    # architecture.md's "Corner closing": 3 named + 8 skews + 2 res/cap crossings (ss 1.62 V -20 C is ss_cold)
+    assert len(blocks.CROSSINGS) == 13 and not set(blocks.CROSSINGS) & set(blocks.LOCKED)
+    assert {c[0] for c in blocks.CROSSINGS.values()} == {"ss", "ff", "sf", "fs"}
+    assert blocks.CORNERS["ss_cold_rclow"] == ("ss", "1.62", "-20", "low")
+    assert blocks.CORNERS["ff_hot_rchigh"] == ("ff", "1.98", "85", "high")
+
+
+def test_rewrite_rescap_known_answer(tmp_path):
+    base = base_dir(tmp_path)
+    got = blocks.rewrite((CASES / "plain.sp").read_text(), "ss_cold_rclow", base=base, lib=LIB,
+                         params={"tp1f": "8.1", "tp2r": "19.5"})
+    want = (CASES / "plain_at_ss_cold_rclow.sp").read_text()
+    want = want.replace("KITDIR", str(pathlib.PurePosixPath(LIB).parent)).replace("BASE", str(tmp_path.resolve()))
+    assert got == want
+
+
+@pytest.mark.parametrize("corner", ["sf_1v98_m20", "ss_1v62_-20c", "fs_1.62_85c", "ss_cold_rcLOW", "tt_rchigh",
+                                    "sf_1v80_27c", "ff hot", ""])
+def test_garbled_crossing_refused(corner):
+    with pytest.raises(blocks.DeckError):
+        blocks.rewrite(f".lib {LIB} tt\n.param vdd=1.8\n.temp 27\n", corner, lib=LIB)
+
+
+def test_mismatch_at_rescap_refused():
+    with pytest.raises(blocks.DeckError):
+        blocks.rewrite(f".lib {LIB} tt_mm\n.param vdd=1.8\n.temp 27\n.option seed=1\n", "ff_hot_rchigh", seed=1,
+                       lib=LIB)
+
+
+@pytest.mark.parametrize("params", [{"tp9": "1"}, {"vdd": "1.8"}, {"temp": "27"}, {"tp1f": "1", "bad name": "2"}])
+def test_param_refused(params):
+    with pytest.raises(blocks.DeckError):
+        blocks.rewrite((CASES / "plain.sp").read_text(), "tt", lib=LIB, params=params)
+
+
+def test_param_list():
+    assert blocks.param_list(["tp1f=3.30", "tp2r=7.98e0"]) == {"tp1f": "3.30", "tp2r": "7.98e0"}
+    for bad in (["tp1f"], ["tp1f="], ["tp1f=abc"], ["1x=3"], ["tp1f=1;tp2r=2"], ["tp1f=1", "tp1f=2"]):
+        with pytest.raises(Exception):
+            blocks.param_list(bad)
+
+
 def test_mismatch_suffix_kept():
     deck = f".lib {LIB} tt_mm\n.param vdd=1.8\n.temp 27\n.option seed=3\n"
     assert blocks.rewrite(deck, "ff_hot", seed=11, lib=LIB).splitlines() == [
@@ -121,6 +174,20 @@ def test_run_fails_unless_figures(fake_kit, monkeypatch, out, rc, ok):
     deck = (fake_kit / "build" / "one" / "tt" / "deck.sp").read_text()
     assert f".lib {fake_kit / 'pdk' / blocks.KIT_LIB} tt" in deck
     assert blocks.main(["one", "--corner", "tt"]) == (0 if ok else 1)
+
+
+def test_main_crossings(fake_kit, monkeypatch):
+    monkeypatch.setenv("FAKE_OUT", "x = 1.0\\n")
+    assert blocks.main(["one", "--crossings"]) == 0
+    assert sorted(p.name for p in (fake_kit / "build" / "one").iterdir()) == sorted(blocks.CROSSINGS)
+    deck = (fake_kit / "build" / "one" / "ff_hot_rchigh" / "deck.sp").read_text()
+    assert "rescap/res_high__cap_high.spice" in deck and "parameters_fet_ff.spice" in deck
+
+
+def test_main_garbled_param_is_a_usage_error(fake_kit):
+    with pytest.raises(SystemExit) as stop:
+        blocks.main(["one", "--param", "tp1f=fast"])
+    assert stop.value.code == 2
 
 
 def test_missing_kit_fails(fake_kit, monkeypatch):

@@ -1,6 +1,44 @@
 # bootstrap: the bootstrapped sampling switch (cells/bootstrap.spice)
 
-The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
+## This build: the third SOA attempt (design-review B5)
+
+Changed: XMGN1 l=0.15 -> 0.5 and XMHP w=0.42 -> 0.84 (why, and the soa rows' figures on the
+schematic and on the drawn core's extraction: docs/failures.md, "Bootstrap SOA", attempt 3).
+Ports: VGATE became a port today (so that benches probe one name on the schematic and on the
+extraction), and the cell's estimated wire loads left it when the core was drawn.
+
+Figures from `benches/blocks/bootstrap_tb.sp` on the uncommitted working tree of 2026-12-25,
+schematic, no mismatch, before / after the change (build/h3/bt/base2_* and after_*: the same
+bench, the same cells but for the two sizes). The bench as now: PH1's and PH2's loads are
+today's ctrl and array (C_R's switches moved to ctrl's GRR/GNR), VGATE carries its 3 fF wire
+estimate in the bench, and clockgen's edges are clockgen_tb's at the same corner on the same tree
+(tt 5.21 / 12.48 / 506.36 / 511.52, ss_cold 8.32 / 20.21 / 509.78 / 518.07, ff_hot 3.71 / 9.00 /
+504.79 / 508.52 ns). CB_TOP's and CB_BOT's wire estimates (6 fF each, internal nets) are not in
+the schematic any more, so against the table of 6d02181 below the drive reads about 55 mV higher and
+M3's SOA at ff_hot much lower (CB_BOT falls faster in the level shift than VGATE follows):
+judge the SOA on the extraction (benches/soa.sp), and the drive on it too (benches/core_boot.sp).
+
+| figure | tt | ss_cold | ff_hot | budget | met |
+|---|---|---|---|---|---|
+| drive, least over VMON 0-1.5 V (V) | 1.698 / 1.699 | 1.525 / **1.525** | 1.867 / 1.868 | >= 1.35 at ss_cold, VMON 1.5 V | yes |
+| drive at VMON 0 V (V) | 1.729 / 1.730 | 1.556 / 1.557 | 1.904 / 1.905 | | |
+| VGATE below min(VBOT, VMON) + Vth(MS) to PH2's 10 % rise (ns) | 6.84 / 6.81 | 11.32 / 11.28 | 4.91 / **4.89** | > 0: turn-off finished before PH2 | yes |
+| turn-off, CLKS 50 % to VGATE < 0.3 V, VMON 1.5 V (ns) | 0.49 / 0.50 | 0.66 / 0.69 | 0.40 / 0.41 | | |
+| turn-on, CLKS 50 % to drive > 1.2 V, VMON 1.5 V (ns) | 1.38 / 1.40 | 3.09 / 3.12 | 0.72 / 0.74 | | |
+| VBOT within 0.05 mV of VMON after CLKS rises, VMON 1.5 V (ns) | 15.1 / 15.1 | 17.3 / 17.3 | 14.2 / 14.2 | well inside the ~480 ns track | yes |
+| charge a cycle from VDD, VMON 1.5 V (fC) | 43.7 / 46.3 | 39.0 / 40.5 | 89.9 / 110.8 | | |
+| current at 1 MHz, VDD + VMON beyond C_S, VMON 1.5 V (uA) | 0.0711 / **0.0722** | 0.0685 / 0.0695 | 0.1164 / 0.1349 | 0.2 at tt | yes |
+| SOA on this bench, least margin to 1.98 V (V) | +0.009 / +0.009 (M3) | -0.064 / -0.064 (M5A) | -0.142 / -0.143 (M3) | >= 0 (DR5) | no |
+| largest forward bias of a junction (V) | 0.55 / 0.55 | 0.45 / 0.45 | 0.62 / 0.62 | | |
+
+The charge at ff_hot grew by 21 fC a cycle: the slower G5 edge through G5B's wider inverter
+conducts longer. At ss_cold M5A's 64 mV is not an edge: through the start of track VGATE sits at
+VMON + drive = 3.02 V while N5 is held near VDD - Vt(M5A) = 0.98 V (Vds = VMON + Vt, 2.04 V at
+-20 C), the same case as the 9 mV of the table below, larger with the higher drive. The crossings
+of architecture.md's "Corner closing": docs/corners.md.
+
+
+The runs below were made on the cells as committed in 6d02181 (the block benches as in that commit).
 
 Figures from `benches/blocks/bootstrap_tb.sp`, transistor schematic with estimated wire loads,
 no mismatch, no extracted layout. tt, ss_cold and ff_hot were run through
@@ -100,8 +138,8 @@ on CLKSB) and miss the new devices: their figure is no longer this cell's.
   pushed beyond a rail by a fast edge: G5B to 2.04-2.06 V as G5 rises (M4B, MHN, M5D), VGATE and
   N5 to -0.08 V as M5 turns off (M1, M5A), CLKSB and G5 20-45 mV beyond the rails. With the limit
   equal to the supply at these conditions, any CMOS gate whose output is kicked past its rail by
-  its input's edge fails the rule; that is a question for the rule (the lead's), not one more
-  resize here.
+  its input's edge fails the rule; that is a question for the rule itself (the project's own row),
+  not one more resize here.
 - ss_cold: M5A 9 mV over as track starts (VGATE at 2.96 V over N5 at 1.0 V, N5 not yet risen).
 - CB_BOT falls to about -0.5 V for ~0.3 ns as track starts (M2 off, M3 not yet conducting): the
   junctions of M2, M3 and XMGN2 are forward-biased by 0.43-0.57 V (the first cut: 0.31 V). No

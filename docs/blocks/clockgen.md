@@ -1,5 +1,14 @@
 # clockgen and ctrl: the phases and the bottom-plate drives (cells/clockgen.spice, cells/ctrl.spice)
 
+**On the working tree of 2026-12-25** ctrl has the reference phase PHR and drives C_R's switches
+(GRR, GNR), and the array's PH1E switches are w=1.5. clockgen_tb takes ctrl's new ports and those
+loads, checks GRR's lag behind PH2 (grr_lag_ns: 5.40 ns at tt, 8.65 at ss_cold) and measures the
+GR/GN break-before-make at the switches' thresholds (g_grgn_sw_ns) beside the 10 % points
+(g_grgn_ns, now only gate delays wide: 0.019 ns at tt, -0.011 ns at ff_hot); an order lost at
+10 % is a figure (bbm_lost_10pct), no longer an aborted run. With the new ctrl its charge at tt,
+code 32, is 203 fC a cycle (73 fC below) and clockgen's 356 fC, 0.57 uA with srlatch against the
+0.5 uA line. Figures at every crossing: docs/corners.md. The sections below are 6d02181's.
+
 The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
 
 Figures from `benches/blocks/clockgen_tb.sp` through `python3 -m moire.blocks clockgen_tb`

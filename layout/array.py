@@ -46,7 +46,11 @@ and S_Y (bottom), mirror images too.
 Bottom plates: under each row, met1 tracks (0.14 um wide, 0.34 um apart, at most seven: C_S, C_R,
 C_Y's two groups, and at most three trim bits or C_H, which the placement respects) run to the
 left under the met2 shield on VREFN; each unit reaches its group's track with via2, a met2 island
-in a hole of the shield, and via1. The ring's dummies sit on the shield itself (via2). Slots
+in a hole of the shield, and via1. C_S's track (VBOT, charged from VMON every cycle) is not the
+one at the via2 but raised above it (track_dy: up to 0.5 um, as far as the islands of the row
+above allow), about 0.7 um or more from the other tracks, and its bus is the one nearest the
+array, so that its tracks cross no other bus: VBOT's wiring 798 -> 712 fF, X and Y as before.
+The ring's dummies sit on the shield itself (via2). Slots
 between the columns keep every part of the shield under 3 um wide. The tracks end on vertical met2
 buses in a window of the shield, left of the array; met3 links carry the switches' sources and
 drains across to the buses. The shield reaches the switches as a met2 strip left of the buses,
@@ -106,6 +110,9 @@ COUNTS = {"S": gen_array.C_S, "R": gen_array.C_R, **{f"T{k}_": n for k, n in enu
 BULK = {"X": ("S", "R"), "Y": ("YR", "YN")}   # interleaved over the grid; X's other groups on the ring
 FIXED_TRACKS = ("S", "R", "YR", "YN")          # tracks 0..3 of every row; ring groups take 4..6
 SPARE = {"X": "XD", "Y": "YD"}   # left-over positions: units shorted onto their column's top net
+SAMPLE = "S"                     # C_S: its bottom plates (VBOT) swing from VMON every cycle
+VBOT_RISE = 0.5                  # C_S's track above its via2: ~1 um from the next tracks
+VBOT_CLEAR = 0.7                 # its island to the islands of the row above (shield between)
 
 
 class Groups(dict):
@@ -232,6 +239,20 @@ def _ring(free, pairs, grid):
     return [p for p in free if p not in grid]
 
 
+def track_dy(grid, row, g):
+    """A unit's track, in um from its via2 (negative: below). C_S's track (VBOT) is raised
+    VBOT_RISE above the via2, away from the other tracks of its row, as far as the islands of the
+    row above allow: its island stays VBOT_CLEAR from theirs, so that the shield keeps a strip
+    between them (holes closer than 0.3 um merge). Slot 0 below the via2 stays empty."""
+    if g != SAMPLE:
+        return -tracks_of(grid, row)[g] * TRACK_PITCH
+    if row + 1 >= ROWS:                                   # the ring above has no islands
+        return VBOT_RISE
+    deepest = max(tracks_of(grid, row + 1).values(), default=0) * TRACK_PITCH
+    room = PY - deepest - PAD_L - VBOT_CLEAR             # from the via2 to the top of its island
+    return max(0.0, min(VBOT_RISE, mm.snap(room)))
+
+
 def tracks_of(grid, row):
     """{group: track index} of a row: 0 (at the via2) to 3 for the bulk groups, 4.. for the rest."""
     there = sorted({grid[(row, c)] for c in range(COLS)} - set(SPARE.values()))
@@ -279,7 +300,9 @@ def draw_array(layout):
     strip_net = "VREFN"                                   # the shield's net: dummies, sources
     sources = sorted({d.s for d in switches.values()} - {strip_net})
     bottoms = [groups.bottom(g) for g in sorted(groups, key=lambda g: (groups.top(g) == "X", -groups.count(g), g))]
-    bus_nets = sources + [n for n in bottoms if n not in sources]
+    # C_S's bus (VBOT) last, nearest the array: its tracks cross no other bus
+    vbot = groups.bottom(SAMPLE)
+    bus_nets = sources + [n for n in bottoms if n not in sources and n != vbot] + [vbot]
 
     # x: gate pins | VSS rail | switches | stacks | VREFN strip | window with buses | array
     x_dev = 0.0
@@ -314,7 +337,7 @@ def draw_array(layout):
             elif g in SPARE.values():                     # both plates on the column's top net
                 mm.square(cell, "via3", vx, vy, 0.2)
             else:                                         # via2, island in the shield, via1 to its track
-                ty = vy - tracks_of(grid, gr - 1)[g] * TRACK_PITCH
+                ty = vy + track_dy(grid, gr - 1, g)
                 mm.square(cell, "via2", vx, vy, 0.2)
                 mm.square(cell, "via", vx, ty, 0.15)
                 mm.box(cell, "met1", vx - PAD_L / 2, ty - PAD_W / 2, vx + PAD_L / 2, ty + PAD_W / 2)
@@ -364,7 +387,7 @@ def draw_array(layout):
     span = {n: [math.inf, -math.inf] for n in bus_nets}
     for (gr, g), x_end in sorted(track_ends.items()):
         net = groups.bottom(g)
-        ty = cap_y(gr) + VIA_Y - tracks_of(grid, gr - 1)[g] * TRACK_PITCH
+        ty = cap_y(gr) + VIA_Y + track_dy(grid, gr - 1, g)
         mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - TRACK_W / 2, x_end, ty + TRACK_W / 2)
         mm.square(cell, "via", bus_x[net], ty, 0.15)    # on the bus; its met1 pad as at the units
         mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - PAD_W / 2, bus_x[net] + PAD_L / 2, ty + PAD_W / 2)

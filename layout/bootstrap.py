@@ -16,7 +16,8 @@ Floorplan (y up):
     row P flipped pfets, sources up:  XMIP XMGP1 XMHP XM4B (VDD well), each over its row-N
           partner (XMIN XMGN1 XMHN XM4C); past the end of row N: well tap WT, XM1, XM4 (their
           own n-well; XM1's source on the VDD rail, XM4's source back down on its right side)
-    channel  one met2 track a net (CB_TOP at the top ... VDD at the bottom), met1 drops, via1
+    channel  one met2 track a net (CB_TOP at the top ... VMON at the bottom; VDD between CLKSB
+             and CLKS), met1 drops, via1; VDD shields either side of CLKSB's drops (GATE_JOG)
     row N nfets, sources down: VSS sources onto the p-tap rail, the others (VBOT, N5) back up on
           met1 at the device's left
     VSS   p-tap rail (met1)
@@ -36,7 +37,7 @@ from layout.netlist import read_subckt
 SCHEMATIC = "cells/bootstrap.spice"
 
 # channel tracks, top to bottom (met2, centre y)
-TRACKS = ["CB_TOP", "VGATE", "G4", "G5B", "G5", "CLKSB", "CLKS", "CB_BOT", "N5", "VBOT", "VMON", "VDD"]
+TRACKS = ["CB_TOP", "VGATE", "G4", "G5B", "G5", "CLKSB", "VDD", "CLKS", "CB_BOT", "N5", "VBOT", "VMON"]
 TRACK_TOP, TRACK_PITCH, TRACK_W = 7.5, 0.5, 0.28
 DROP_W = 0.26
 Y_N = 0.0            # bottom of row N's diffusion
@@ -47,6 +48,14 @@ ROW_N = ["XMIN", "XMGN1", "XMHN", "XM4C", "XMGN2", "XM2", "XM5", "XM5D", "XM5A",
 # drops share x (and merge where the net is one)
 ROW_P_VDD = {"XMIP": "XMIN", "XMGP1": "XMGN1", "XMHP": "XMHN", "XM4B": "XM4C"}
 NF = {"XM4": 3}      # fingers (the schematic's w split evenly)
+# CLKS (the core's PH1) kept off CLKSB and G5: straight gate drops of XMIN/XMIP and XMGN1/XMGP1
+# ran the channel's height 0.18 to 0.4 um beside the drain drops of CLKSB and G5 and, with the
+# tracks side by side, coupled 1.9 fF of CLKS into CLKSB (it overshot VDD by 0.13 V at ff_hot).
+# Their gates reach CLKS by a met1 jog from the pad to a drop this far left of their diffusion,
+# in the gap that GAP_AFTER opens after the inverter (or left of the row), with a VDD shield
+# between that drop and CLKSB's (below): 0.29 fF left, and 0.72 um from MGP1's drain drop (G5).
+GATE_JOG = {"XMIN": 0.4, "XMIP": 0.4, "XMGN1": 0.385, "XMGP1": 0.385}
+GAP_AFTER = {"XMIN": 0.7}
 
 
 class Channel:
@@ -114,6 +123,16 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         nf = NF.get(name, 1)
         return dv.mos(c, d.kind, x, y, d.w / nf, d.l, nf=nf, mx=mx, my=my, nwell=False)
 
+    def gate_pin(name, net, m, y_from):
+        """The gate's drop onto its track: straight up or down from the pad, or (GATE_JOG) a jog
+        to the left and the drop there."""
+        if name not in GATE_JOG:
+            ch.pin(net, m.G.center().x, y_from)
+            return
+        x_drop = m.diff.left - GATE_JOG[name]
+        dv.rect(c, "met1", x_drop - DROP_W / 2, m.G.bottom, m.G.right, m.G.top)
+        ch.pin(net, x_drop, m.G.bottom if y_from == m.G.top else m.G.top)
+
     # --- row N: nfets, sources down ---
     vss_rail = (Y_N - 1.1, Y_N - 0.69)
     x = 0.0
@@ -130,7 +149,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         placed_n[name] = m
         n_left = m.diff.left if n_left is None else n_left
         n_right = m.diff.right
-        ch.pin(d.g, m.G.center().x, m.G.top)
+        gate_pin(name, d.g, m, m.G.top)
         ch.pin(d.d, m.D.center().x, m.D.top)
         if wrap:      # source back up at the device's left
             xw = m.diff.left - 0.27
@@ -138,12 +157,13 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
             ch.pin(d.s, xw, m.S.bottom)
         else:
             dv.rect(c, "met1", m.S.left, vss_rail[1] - 0.1, m.S.right, m.S.bottom)
-        x = m.diff.right + 0.35
+        x = m.diff.right + 0.35 + GAP_AFTER.get(name, 0.0)
     dv.implant(c, "n", n_left - 0.125, Y_N - 0.125, n_right + 0.125, Y_N + max(mos[n].w for n in ROW_N) + 0.125)
 
     # --- row P: VDD well ---
     rail = (Y_P + 0.4, Y_P + 0.81)
     p_left, p_right = None, None
+    placed_p = {}
     for name, partner in ROW_P_VDD.items():
         d = mos[name]
         if d.kind != "p" or d.b != vdd or d.s != vdd:
@@ -152,8 +172,19 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         p_left = m.diff.left if p_left is None else p_left
         p_right = m.diff.right
         dv.rect(c, "met1", m.S.left, m.S.bottom, m.S.right, rail[0] + 0.1)
-        ch.pin(d.g, m.G.center().x, m.G.bottom)
+        gate_pin(name, d.g, m, m.G.bottom)
         ch.pin(d.d, m.D.center().x, m.D.bottom)
+        placed_p[name] = m
+    # VDD shields either side of CLKSB's drops (XMIN/XMIP's drains), midway to the drops of CLKS
+    # (GATE_JOG), between the rows' gate pads: each a drop onto the VDD track from below and one
+    # from above. With the jogs alone CLKSB still saw 1.1 fF of CLKS at 0.45 and 0.7 um.
+    inv_n, inv_p = placed_n["XMIN"], placed_p["XMIP"]
+    x_out = inv_n.D.center().x
+    for name in ("XMIN", "XMGN1"):
+        x_in = placed_n[name].diff.left - GATE_JOG[name]
+        x_shield = mm.snap((x_in + x_out) / 2)
+        ch.pin(vdd, x_shield, inv_n.G.top + 0.14)
+        ch.pin(vdd, x_shield, inv_p.G.bottom - 0.14)
     w_p = max(mos[name].w for name in ROW_P_VDD)        # the widest of the row: implant and well reach it
     dv.implant(c, "p", p_left - 0.125, Y_P - w_p - 0.125, p_right + 0.125, Y_P + 0.125)
     vdd_well = (p_left - 0.3, Y_P - w_p - 0.18, p_right + 0.3, rail[1] + 0.18)
@@ -244,11 +275,3 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     b = ch.box["VGATE"]
     dv.label(c, "met2", db.DBox(b.center().x - 0.15, b.bottom, b.center().x + 0.15, b.top), "VGATE")
     return c
-
-
-if __name__ == "__main__":
-    import sys
-    ly = db.Layout()
-    ly.dbu = 0.001
-    draw_bootstrap(ly)
-    ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout-sab/bootstrap.gds")

@@ -309,11 +309,3 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     dv.label(c, "met2", db.DBox(x_on - 0.2, lo[outn].bottom, x_on + 0.2, lo[outn].top), outn)
     dv.label(c, "met2", db.DBox(-x_on - 0.2, lo[outp].bottom, -x_on + 0.2, lo[outp].top), outp)
     return c
-
-
-if __name__ == "__main__":
-    import sys
-    ly = db.Layout()
-    ly.dbu = 0.001
-    draw_strongarm(ly)
-    ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout-sab/strongarm.gds")

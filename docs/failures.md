@@ -36,6 +36,68 @@ tool slips are kept too, where they gave a wrong figure or none.
   empties first. Fix: one `signoff sim` with a sweep (`--at trim_code=0,63 -j 2`) or `--out` a
   folder each.
 
+- **core_boot's phases came out 2 to 3 times too slow.** Symptom: with 1 ns source edges the
+  core alone saw PH1E fall in 0.27 ns against the monitor's 0.10 ns at tt, and drive_min_v at
+  ss_cold read 4.4 mV low. Cause: the sources' own edges, through kit copies of clockgen's output
+  inverters, set the pins' edges. Fix: each source copies the slope of its driver's input as
+  measured in the monitor (P1B, N1B, P2B, CKB, PHRN, PHNB); the pins' edges then agree within
+  0.03 ns (benches/core_boot.sp).
+- **Edge times read through the demo's header missed the passive corners.** Symptom: the
+  decision edges of a local run at ss_cold differed by up to 180 ps from signoff's. Cause:
+  moire.ngspice's local header loaded the plain ss/ff sections with nominal R and C, signoff's
+  header loads caps high at ss_cold and low at ff_hot. Fix: the edges were measured through
+  `signoff sim`; the local header now serves typical only (make demo, make plots).
+- **Probes that could not reach the drawn core.** Symptom: on the extraction the boot bench
+  failed with "no such vector xdut.xcore.xboot.vgate". Cause: the extraction is flat and LVS
+  names its nets after the schematic (xboot_vgate); signoff rewrites a probe only for instances
+  written in the deck, not inside the monitor. Fix: VGATE made a port of the bootstrap and so a
+  net of the core (v(xdut.xcore.vgate) on both views, and the name that the top cell's label
+  gives it under a wiring fault); the soa bench probes the bootstrap's inner nets by the
+  extraction's names (xboot_cb_top, ...).
+
+## Layout
+
+- **A wider pfet outgrew its well.** Symptom: the bootstrap alone failed DRC and LVS and the
+  core's VDD was shorted to VSS once XMHP became w=0.84. Cause: the VDD n-well and p-implant of
+  that row were sized for 0.42 um devices. Fix: the well and implant follow the widest device in
+  the row (layout/bootstrap.py).
+- **The array's early cuts.** Magic's met2 wide-metal rule flagged every hole corner of a
+  perforated VREFN shield: the shield is slotted between columns. An off-grid via1 centre grew
+  the cut to 0.155 um: centres are snapped first. Shield slivers under 0.14 um were left between
+  holes of adjacent rows: holes closer than 0.3 um are merged. 0.32 um via1 pads broke met1
+  spacing at the 0.34 um track pitch: they are 0.32 x 0.26 um.
+- **X and Y coupled by 99 fF.** Symptom: the array's extraction gave 99 fF between X's and Y's
+  met4 column lines. Fix: a met4 line on VREFN between every two columns (0.07 fF left).
+- **StrongARM outputs and inputs unequal.** OUTP's track ran beside the full-width RG track and
+  OUTN's beside short DA/DB segments (9 % apart): RG has two tracks, one on each side of the
+  output pair. INP's poly bar spanned fingers 1-16 and INN's 3-14 (4 % apart): INN's bar spans
+  the same fingers. Extracted after: DA/DB 12.76/12.83 fF, OUTP/OUTN 7.30/7.30 fF, INP/INN
+  10.34/10.38 fF.
+- **Dummy fingers failed LVS.** Dummies with source = drain but the gate on VDD were not dropped
+  by netgen: every dummy has gate, source and drain on one net.
+- **CLKSB kicked above VDD by PH1.** Symptom: the extraction coupled 1.94 fF of CLKSB's 4.8 fF
+  of wiring to PH1 (the bootstrap's CLKS); at ff_hot CLKSB reached 2.11 V at a 1.98 V supply and
+  M2 (Vgs) and MIN (Vds) were the worst devices of the soa rows (-0.132 V). Cause: the gate drops
+  of XMIN/XMIP and XMGN1/XMGP1 ran the channel's height 0.18 to 0.4 um beside the drain drops of
+  CLKSB, and the CLKS and CLKSB tracks were neighbours. Moving the tracks apart alone took it only
+  to 1.54 fF, and jogging the gate drops 0.45 to 0.7 um away to 1.08 fF (Magic counts met1
+  coupling well past 0.7 um). Fix (layout/bootstrap.py): the VDD track between CLKSB's and
+  CLKS's, the four gates jogged to drops left of their diffusion (a 0.7 um gap after the
+  inverter), and a VDD drop midway either side of CLKSB's drops: 0.29 fF to PH1, CLKSB's top 2.02
+  V at ff_hot; PH1 to G5 0.79 -> 0.51 fF.
+- **A wider gap in the bootstrap hit the array's VDD jumper.** Symptom: `make layout` stopped with
+  "the array's VDD jumper meets the bootstrap's met2" once the gap after the inverter was 1.0 um.
+  Cause: the rotated bootstrap grows towards that jumper, which passes 0.3 um past the end of
+  its CB_BOT track. Fix: a 0.7 um gap (met2 ends at 24.98 um of the 25.05 that the jumper allows).
+- **VBOT's wiring at 800 fF.** Symptom: the extraction gave 798 fF on VBOT, charged from VMON every
+  cycle (about 1.2 uA of the 3.0 uA supply at tt). Cause: each row's VBOT track sat at the via2,
+  0.2 um from C_R's track, under the VREFN shield over the array's width, and crossed seven
+  other buses to reach its own. Fix (layout/array.py): VBOT's track raised up to 0.5 um above
+  the via2 (as far as the row above's islands allow, 0.7 um clear), slot 0 left empty, and VBOT's
+  bus nearest the array: 712 fF (to C_R 297 -> 167 fF). Most of what is left is the track under
+  the shield (VREFN 304 fF, VSS 71 fF); raising it further traded C_R's coupling for the row
+  above's and the islands' (745 to 755 fF at 0.34 to 1.0 um without the bus move).
+
 ## Circuits
 
 - **The trip point followed the reference's source impedance (review B1).** Symptom: at tt the

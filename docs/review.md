@@ -1,11 +1,13 @@
 # Review table
 
-The project's own table of review findings: each finding of the plan's design review
-("moire-trip: design review of the plan", DR1-DR8) and of the second review of the plan (the
-cases of the second review of the plan), with the test or run that shows it and its result. Runs are
-`signoff sim signoff/monitor.toml BENCH --corner C` on the schematic (the four leaves as
-transistors, estimated wire loads), at the commit named in each line; the whole CI run's figures
-are in README.md.
+The project's own table of review findings, each with the test or run that shows it and its
+result: the plan's design review ("moire-trip: design review of the plan", DR1-DR8), the second
+review of the plan (review cases 1 and 2), the review of the first build (B1-B6) and the review of
+the plans for the drawn core (P1, P3, P5; P2 and P4 belong to the model and the trim-search
+logic, not built yet). Runs are `signoff sim signoff/monitor.toml BENCH --corner C` at the commit
+named in each line: up to 6d02181 on the schematic (four leaves as transistors, estimated wire
+loads), from 44d4caf on the drawn core's extraction with the other three leaves' schematics; the
+whole CI run's figures are in README.md ("Results").
 
 | finding | test or run | result |
 |---|---|---|

@@ -21,7 +21,8 @@ CODES = (0, 32, 63)
 
 def run_code(code):
     began = time_module.monotonic()
-    print(f"code {code}: ngspice started (about 130 clock cycles of the whole monitor)", flush=True)
+    cycles = waves.RAMP_START + 2 * round((waves.RAMP_ABOVE + waves.RAMP_BELOW) / waves.RAMP_SLOPE) + 2
+    print(f"code {code}: ngspice started ({cycles} clock cycles of the whole monitor)", flush=True)
     header, vdd = ngspice.local_header()
     deck = (f"* demo: benches/ramp.sp at tt, code {code}\n{header}"
             f'.include "{ROOT / "benches" / "ramp.sp"}"\n.param trim_code={code}\n.end\n')

@@ -2,8 +2,9 @@
 
 architecture.md ("Corner closing") asks for each block's shortest bench once, outside CI, at the
 crossings that the supply and temperature ranges allow, before the three locked corners count as
-closed. This is that table. Every run was made on the uncommitted working tree of 2026-12-25, on
-each block's schematic, with no mismatch: cells/bootstrap.spice with the third SOA attempt's
+closed. This is that table. Every run was made on 2026-12-25 on each block's schematic, with no
+mismatch, on the cells that commit 44d4caf holds (the rows' "working tree of 2026-12-25"; later
+commits change no device or net of these blocks): cells/bootstrap.spice with the third SOA attempt's
 sizes (docs/failures.md, "Bootstrap SOA"), cells/ctrl.spice and cells/array.spice with the
 reference phase PHR and C_R's switches on GRR/GNR. The bootstrap's and the StrongARM's estimated
 wire loads left their schematics today when the core was drawn (its extraction carries them), so

@@ -226,6 +226,15 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     def arr_clear(layer, b, space, what):
         clear(array, layer, b, space, what)
 
+    def onto_bus(x, y, net):
+        """A via2 + via3 stack and its met3 landing at (x, y) on the array's met2 bus of `net`."""
+        land = db.DBox(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        arr_clear("met3", land, 0.3, f"{net}'s via stack on its bus")
+        mm.square(core, "via2", x, y, 0.2)
+        mm.square(core, "via3", x, y, 0.2)
+        box(core, "met3", land.left, land.bottom, land.right, land.top)
+        return land
+
     # ------------------------------------------------------------------------------------------
     # X and Y: trunk end -> common column -> jog -> via stack on INP / INN
     inp, inn = sp["INP"][1], sp["INN"][1]
@@ -305,11 +314,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     mm.square(core, "met4", x_vb, VBOT_Y, 0.5)
     bus = ap["VBOT"][1]
     x_bus = bus.center().x
-    land = db.DBox(x_bus - 0.25, VBOT_Y - 0.25, x_bus + 0.25, VBOT_Y + 0.25)
-    arr_clear("met3", land, 0.3, "VBOT's via stack on its bus")
-    mm.square(core, "via2", x_bus, VBOT_Y, 0.2)
-    mm.square(core, "via3", x_bus, VBOT_Y, 0.2)
-    box(core, "met3", land.left, land.bottom, land.right, land.top)
+    land = onto_bus(x_bus, VBOT_Y, "VBOT")
     box(core, "met4", x_vb - 0.25, VBOT_Y - 0.25, x_bus + 0.25, VBOT_Y + 0.25)
     name(core, "met4", (x_vb + x_bus) / 2, VBOT_Y, "VBOT")
 
@@ -364,11 +369,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     # VREF: met4 from the left edge, via3 and via2 onto its bus between the links
     metal, vr = ap["VREF"]
     x_vr = vr.center().x
-    land = db.DBox(x_vr - 0.25, VREF_Y - 0.25, x_vr + 0.25, VREF_Y + 0.25)
-    arr_clear("met3", land, 0.3, "VREF's via stack on its bus")
-    mm.square(core, "via2", x_vr, VREF_Y, 0.2)
-    mm.square(core, "via3", x_vr, VREF_Y, 0.2)
-    box(core, "met3", land.left, land.bottom, land.right, land.top)
+    land = onto_bus(x_vr, VREF_Y, "VREF")
     pt = box(core, "met4", EDGE_L, VREF_Y - 0.25, x_vr + 0.25, VREF_Y + 0.25)
     port(core, "met4", db.DBox(EDGE_L, pt.bottom, EDGE_L + 0.5, pt.top), "VREF")
 

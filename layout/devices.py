@@ -145,6 +145,15 @@ def rect(cell, layer, x1, y1, x2, y2):
     return b
 
 
+def _cut_array(cell, layer, xs, ys):
+    """Square cuts of `layer` at every (x, y) of the lower-left corners given; returns the array's
+    outline (x1, y1, x2, y2)."""
+    for cx in xs:
+        for cy in ys:
+            rect(cell, layer, cx, cy, cx + CUT, cy + CUT)
+    return xs[0], ys[0], xs[-1] + CUT, ys[-1] + CUT
+
+
 def _grid_positions(lo, hi, size, space, margin):
     """Lower edges of as many cuts as fit in [lo + margin, hi - margin], centred on the grid."""
     avail = (hi - margin) - (lo + margin)
@@ -433,22 +442,14 @@ def tap(cell, kind, x1, y1, x2, y2, nwell=True):
         ys = _grid_positions(y1, y2, CUT, LICON_SP, 0.12)
     if not xs or not ys:
         raise ValueError("tap too short for a contact")
-    for cx in xs:
-        for cy in ys:
-            rect(cell, "licon1", cx, cy, cx + CUT, cy + CUT)
-    cx1, cx2 = xs[0], xs[-1] + CUT
-    cy1, cy2 = ys[0], ys[-1] + CUT
+    cx1, cy1, cx2, cy2 = _cut_array(cell, "licon1", xs, ys)
     if horiz:
         li = rect(cell, "li1", cx1 - LI_ENC, cy1, cx2 + LI_ENC, cy2)
     else:
         li = rect(cell, "li1", cx1, cy1 - LI_ENC, cx2, cy2 + LI_ENC)
     mxs = _grid_positions(li.left, li.right, CUT, MCON_SP, 0.0)
     mys = _grid_positions(li.bottom, li.top, CUT, MCON_SP, 0.0)
-    for cx in mxs:
-        for cy in mys:
-            rect(cell, "mcon", cx, cy, cx + CUT, cy + CUT)
-    mx1, mx2 = mxs[0], mxs[-1] + CUT
-    my1, my2 = mys[0], mys[-1] + CUT
+    mx1, my1, mx2, my2 = _cut_array(cell, "mcon", mxs, mys)
     if horiz:
         a, b = mx1 - M1_ENC2, mx2 + M1_ENC2
         if b - a < 0.37:

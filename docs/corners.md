@@ -124,7 +124,7 @@ bench, the crossing and the tree.
 | srlatch | ss_cold_rclow: ss, 1.62 V, -20 C, R/C low | set 1.33 ns, reset 1.17 ns; FLAG holds 1.620 / 0.0005 V; 0 of 4 decisions at 10 uV against the input | yes | srlatch_tran, ss_cold_rclow, working tree of 2026-12-25, schematic |
 | srlatch | ff_hot_rchigh: ff, 1.98 V, 85 C, R/C high | set 0.64 ns, reset 0.58 ns; FLAG holds 1.980 / 0.0007 V; 0 of 4 decisions at 10 uV against the input | yes | srlatch_tran, ff_hot_rchigh, working tree of 2026-12-25, schematic |
 
-## Open (the lead keeps each as a row or puts it on the pending list)
+## Open (each is kept as a row of the project's own configuration or listed in signoff/pending)
 
 1. **bootstrap, SOA at 1.98 V (ff_hot, ff_1v98_m20c, sf/fs at 1.98 V, ff_hot_rchigh).** Not a new
    failure: the pending soa rows (design-review B5), after the third attempt; their figures on

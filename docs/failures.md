@@ -218,13 +218,14 @@ tool slips are kept too, where they gave a wrong figure or none.
     1.8 V, schematic: -0.064 V before, +0.001 V after); with the waveforms interpolated ten times
     it is -0.062 to -0.081 V in every schematic run above and -0.089 to -0.096 V on the
     extraction. Whether the rule is right there (with 1.45 V of source-bulk bias the channel forms
-    near Vgs 0.8 V, and a depleted channel carries part of Vgb) is the lead's to judge; the check
-    was not changed.
-  Next step (not made here): in the layout, CLKSB away from PH1 and G5; then a topology or device
-  choice for what sizes cannot reach: the devices that see VMON + VDD or PH1's edge as the kit's
-  5 V devices (g5v0d10v5), M2 kept on until M3 conducts (removes CB_BOT's -0.5 V and VBOT's dip),
-  the CLKS-side gates driven from a slower local copy of PH1; each needs new devices or nets. Or a
-  rule with headroom over the supply for edges, which is the lead's.
+    near Vgs 0.8 V, and a depleted channel carries part of Vgb) is a question for the project's own
+    row's definition; the check was not changed.
+  Next steps: in the layout, CLKSB away from PH1 and G5 (made afterwards: CLKSB shielded, 0.29 fF
+  to PH1 from 1.94 fF; soa_hot -0.0717 V, soa_cold -0.112 / -0.099 V in the CI run of 1519f14,
+  M1 the worst device); then a topology or device choice for what sizes cannot reach: the
+  devices that see VMON + VDD or PH1's edge as the kit's 5 V devices (g5v0d10v5), M2 kept on
+  until M3 conducts (removes CB_BOT's -0.5 V and VBOT's dip), the CLKS-side gates driven from a
+  slower local copy of PH1; each needs new devices or nets. The rows stay pending.
 - **Latches flipped by the integrator, not by the circuit.** Symptom: `ramp` failed at ss_cold
   and ff_hot at codes 0, 32 and 63 (cycle_ok = 0, 713f0ef): FLAG rose for about 12 ns in cycles
   whose decision was OUTN, far from the trip point. Between two time points 1.36 ns apart the SR

@@ -24,8 +24,8 @@ READ_AFTER = 200e-9          # FLAG is read, and VMON changed, this long after a
 # Searches start from a bracket where the answer is known to lie and fall back on a wider one
 # (moire.search: an end is tried only when the search never left it). Every bracket ends finer
 # than the 0.2 mV the architecture asks of T and R. Known to lie: T within 20 mV of the array's
-# ideal ratio at any code and corner (the schematic's offsets were -0.5 to +0.1 mV at code 32 after
-# review B1's fix, the untrimmed mismatch sigma about 7 mV), R 15 to 41 mV above T (the window's
+# ideal ratio at any code and corner (on the drawn core's extraction -6 to -3 mV at codes 0, 32 and
+# 63 in the CI run of 1519f14, the untrimmed mismatch sigma 6 mV), R 15 to 41 mV above T (the window's
 # limits are 20 and 40 mV), a trimmed T within 12.8 mV of 1.20 V (one LSB of quantisation and the
 # 12 mV drift budget of "Budgets").
 T_NEAR, T_NEAR_STEPS = 0.02048, 8      # T_nominal +/- 20.48 mV in 8 halvings: 0.16 mV

@@ -27,8 +27,8 @@ bottom-plate drive logic, SR latch) are schematics with estimated wire loads. No
 stand in `signoff/pending`): the real-number model, the tester's trim-search logic and its flow,
 the power-up row, the trim procedure and the datasheet.
 
-The drawn core: 137.5 x 111.0 um, 15,267 um2 (`core.area_um2`, signoff's figure; area does not
-bind). Picture: `docs/core-layout.png` (`make layout-png`).
+The drawn core: 137.5 x 111.0 um, 15,267 um2 (`core.area_um2`, signoff's figure in the CI run of
+1519f14; area does not bind). Picture: `docs/core-layout.png` (`make layout-png`).
 
 ## Block diagram
 

@@ -8,6 +8,7 @@
 #   make extract  its extraction by signoff (LVS-matched), build/extracted/core.spice
 #   make blocks   the block benches of benches/blocks at tt, ss_cold and ff_hot
 #   make plots    the PNGs in docs/ that come from simulation (one clock cycle, the reference cycle)
+#   make transfer the trip point at every code from the model, 3 corners x -20/85 C (docs/transfer.*)
 #   make layout-png  docs/core-layout.png, a picture of the drawn core
 #
 # Both README commands (demo, check) make their own Python environment first: a venv under
@@ -26,7 +27,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # sum of the runs' seconds.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: demo check test signoff blocks plots array layout layout-png extract venv
+.PHONY: demo check test signoff blocks plots array layout layout-png extract venv views transfer
 
 venv: $(VENV)/.ready
 
@@ -46,6 +47,13 @@ test: venv
 
 layout:
 	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds
+
+# both views of the array from its one source of unit counts: cells/array.spice from
+# tools/gen_array.py (standard library only, so no venv), then the drawn core (the trim4_half fault's
+# build in signoff/monitor.toml)
+views:
+	python3 tools/gen_array.py
+	$(MAKE) layout
 
 extract: layout
 	signoff extract signoff/monitor.toml core
@@ -69,6 +77,11 @@ array: venv
 
 blocks: venv
 	$(PY) -m moire.blocks
+
+# the datasheet's transfer curve: the model bench at 3 corners x -20/85 C, the model's trip point at
+# every code (docs/transfer.csv, docs/transfer.png); about 2 minutes on 6 cores
+transfer: venv layout
+	$(PY) -m moire.transfer
 
 plots: venv extract
 	$(PY) -m moire.plots

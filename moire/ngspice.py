@@ -127,14 +127,15 @@ class Session:
         self.log.close()
 
 
-def deck(title, body, params, tstop, step="0.5n", saves=(), tmax=None):
-    """A deck for a command bench: signoff's header and netlist, the fixture, the bench's body."""
+def deck(title, body, params, tstop, step="0.5n", saves=(), tmax=None, fixture="fixture.spice"):
+    """A deck for a command bench: signoff's header and netlist, the fixture (a file in benches/:
+    the monitor's, or the core's), the bench's body."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run this bench through signoff")
     root = pathlib.Path(__file__).resolve().parent.parent
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{root / "benches" / "fixture.spice"}"', body]
+             f'.include "{root / "benches" / fixture}"', body]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [".save " + " ".join(saves)] if saves else []
     lines += [f".tran {step} {tstop:.9e}" + (f" 0 {tmax}" if tmax else ""), ".end", ""]

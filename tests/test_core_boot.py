@@ -1,4 +1,4 @@
-"""benches/core_boot.sp's edge tables, read as ngspice reads them at each corner's supply: each corner
+"""benches/core_fixture.spice's edge tables (included by core_boot.sp and the model bench), read as ngspice reads them at each corner's supply: each corner
 gets its own column, the phases keep the monitor's order and gaps, and every source pulse has a
 positive width. A table with a swapped column or a typo fails here before any simulation."""
 
@@ -9,7 +9,7 @@ import tomllib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "core_boot.sp"
+DECK = ROOT / "benches" / "core_fixture.spice"   # the tables: core_boot.sp and the model bench include it
 LIMITS = ROOT / "signoff" / "core.limits.toml"
 TABLE = re.compile(r"^\.param ([tdr])_(\w+) = \{\(?vdd < ([\d.]+) \? ([\d.]+) : \(vdd < ([\d.]+) \? ([\d.]+) : ([\d.]+)\)\)?"
                    r"(?: / ([\d.]+))?\}$")

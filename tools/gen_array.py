@@ -89,7 +89,7 @@ def netlist():
                    f"as SB (w=2 for C_S's {C_S} units) scaled to C_YN's {C_YN}: the same R x C as X's plates on VREFN"),
               ""]
     for k, count in enumerate(TRIM):
-        width = 1 if count >= 16 else 0.42
+        width = 1 if k >= 4 else 0.42    # by the bit: bits 4 and 5 are the two large ones
         lines += [f"* trim bit {k}: {count} unit(s)",
                   nmos(f"T{k}R", f"BT{k}", f"GR{k}", "VREF", width,
                        f"{count * 2.645:.0f} fF to VREF; {'w=1 for the two large bits' if width == 1 else 'minimum width settles it in < 2 ns'}"),

@@ -39,7 +39,7 @@ built in `cells/`. Every block is one hand-written SPICE subcircuit on sky130A 1
 - **PH2** (redistribute): VBOT to VREFN. PH1 and PH2 never overlap (gaps >= 2 ns at ff_hot, and
   PH2 rises only after the bootstrap has pulled VGATE down).
 - **PHR** (inside ctrl, the reference phase): PH2 with its rise delayed (GRR rises 3.9, 5.5 and
-  8.8 ns after PH2 at ff_hot, tt and ss_cold: benches/core_boot.sp's edge table, measured on the
+  8.8 ns after PH2 at ff_hot, tt and ss_cold: benches/core_fixture.spice's edge table, measured on the
   monitor with the extracted core) and its fall not. C_S's plates fall to VREFN at PH2's rise while
   the reference plates are still held on VREFN; only at PHR do they move to VREF, so X steps
   down on a stiff return and never dips below VSS whatever VREF's source (review B1).

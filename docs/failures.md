@@ -41,7 +41,7 @@ tool slips are kept too, where they gave a wrong figure or none.
   ss_cold read 4.4 mV low. Cause: the sources' own edges, through kit copies of clockgen's output
   inverters, set the pins' edges. Fix: each source copies the slope of its driver's input as
   measured in the monitor (P1B, N1B, P2B, CKB, PHRN, PHNB); the pins' edges then agree within
-  0.03 ns (benches/core_boot.sp).
+  0.03 ns (benches/core_fixture.spice, then in core_boot.sp).
 - **Edge times read through the demo's header missed the passive corners.** Symptom: the
   decision edges of a local run at ss_cold differed by up to 180 ps from signoff's. Cause:
   moire.ngspice's local header loaded the plain ss/ff sections with nominal R and C, signoff's
@@ -54,6 +54,23 @@ tool slips are kept too, where they gave a wrong figure or none.
   net of the core (v(xdut.xcore.vgate) on both views, and the name that the top cell's label
   gives it under a wiring fault); the soa bench probes the bootstrap's inner nets by the
   extraction's names (xboot_cb_top, ...).
+
+- **model: the core in place had not decided at ss_cold.** Symptom: the first model bench at
+  ss_cold read every one of the core's 28 cycles as undecided (OUTP and OUTN both near 0.1 V 1 ns
+  before CMPCLK fell) and put the model 1.6 to 2.0 mV below the whole monitor's trip points
+  (trip_agreement_mv 2.04; tt 0.90, ff_hot 0.07). Cause: the core fixture drives CMPCLK's fall,
+  and the track phase, at the times the whole monitor gives them for a large input (the
+  bootstrap bench's timing), 27 ns after the decision starts at ss_cold; in the monitor they wait
+  for DONE, and near the threshold the comparator takes longer. The bisection then followed the
+  comparator's lean, not its decision. Fix: the fixture's edges after the decision move later by
+  a parameter (t_late, 0 for core_boot, whose figures did not change: 1.471 V at ss_cold, 1.632 V
+  at tt); the model bench sets 100 ns and reads the decision 1 ns before the later CMPCLK fall.
+  At ss_cold every cycle then decided and the model agreed within 0.17 mV.
+- **An Icarus quirk in the model's unknown-input test.** Symptom: the model's FLAG stayed X
+  though TRIM and HYST_EN were known. Cause: Icarus 13's $isunknown on a concatenation
+  ({trim, hyst_en}) in that `if` returned 1; the same call elsewhere returned 0. Fix: the model
+  tests the reduction XOR of the inputs against 1'bx, which is 1'bx exactly when an input bit is
+  X or Z.
 
 ## Layout
 

@@ -35,3 +35,31 @@ def test_short_row_fails():
 def test_missing_table_fails():
     with pytest.raises(results.ResultsError):
         results.table_rows(CASES / "absent.md")
+
+
+def model_logs(root, drop=None):
+    for corner in results.CORNERS:
+        folder = root / "build" / "signoff" / "monitor" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{figure} = {n + 0.5}" for n, (figure, _, _) in enumerate(results.MODEL_FIGURES)
+                 if not (corner == "ff_hot" and figure == drop)]
+        (folder / "command.log").write_text("\n".join(["a banner line"] + lines) + "\n")
+
+
+def test_model_table_has_a_row_a_figure_and_a_column_a_corner(tmp_path, monkeypatch):
+    model_logs(tmp_path)
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    text = results.model_table("run X")
+    rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| figure")]
+    assert len(rows) == len(results.MODEL_FIGURES)
+    assert rows[0] == "| W_S, C_S / C_tot | 0.50000 | 0.50000 | 0.50000 |"
+
+
+def test_model_table_fails_on_a_missing_figure_or_corner(tmp_path, monkeypatch):
+    model_logs(tmp_path, drop="trim_dnl_lsb")
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.model_table("run X")
+    monkeypatch.setattr(results, "ROOT", tmp_path / "nothing")
+    with pytest.raises(results.ResultsError):
+        results.model_table("run X")

@@ -1,0 +1,29 @@
+"""Tests of moire/transfer.py's reading of the model bench's transfer.csv (inputs in
+tests/cases/transfer/, written for these tests)."""
+
+import pathlib
+
+import pytest
+
+from moire import transfer
+
+CASES = pathlib.Path(__file__).parent / "cases" / "transfer"
+
+
+def test_reads_every_code_in_order():
+    trips = transfer.read_transfer(CASES / "good.csv")
+    assert len(trips) == 64
+    assert trips[0] == pytest.approx(0.6 * 304 / 168, abs=1e-7)
+    assert trips[63] == pytest.approx(0.6 * 367 / 168, abs=1e-7)
+
+
+@pytest.mark.parametrize("name", ["short.csv", "no_header.csv", "garbled.csv"])
+def test_a_short_headless_or_garbled_file_fails(name):
+    with pytest.raises(ValueError):
+        transfer.read_transfer(CASES / name)
+
+
+def test_figures_are_read_from_name_equals_value_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim_dnl_lsb = 0.0164\nnoise line\nlsb_mv = 3.58\nbad = x\n")
+    assert transfer.read_figures(log) == {"trim_dnl_lsb": 0.0164, "lsb_mv": 3.58}

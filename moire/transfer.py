@@ -19,6 +19,8 @@ import pathlib
 import subprocess
 import sys
 
+from . import figures
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPS = (-20, 85)
@@ -40,7 +42,7 @@ def run_one(corner, temp, out, config="signoff/monitor.toml"):
     found = sorted(folder.rglob("transfer.csv"))
     if len(found) != 1:
         raise RuntimeError(f"{len(found)} transfer.csv files under {folder}: expected one")
-    return read_transfer(found[0]), read_figures(found[0].parent / "command.log")
+    return read_transfer(found[0]), figures.read(found[0].parent / "command.log")
 
 
 def read_transfer(path):
@@ -57,19 +59,6 @@ def read_transfer(path):
     if len(trips) != 64:
         raise ValueError(f"{path}: {len(trips)} codes, not 64")
     return trips
-
-
-def read_figures(path):
-    figures = {}
-    if path.is_file():
-        for line in path.read_text().splitlines():
-            name, sep, value = line.partition(" = ")
-            if sep:
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    pass
-    return figures
 
 
 def commit():

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from moire import transfer
+from moire import figures, transfer
 
 CASES = pathlib.Path(__file__).parent / "cases" / "transfer"
 
@@ -25,5 +25,15 @@ def test_a_short_headless_or_garbled_file_fails(name):
 
 def test_figures_are_read_from_name_equals_value_lines(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("trim_dnl_lsb = 0.0164\nnoise line\nlsb_mv = 3.58\nbad = x\n")
-    assert transfer.read_figures(log) == {"trim_dnl_lsb": 0.0164, "lsb_mv": 3.58}
+    log.write_text("trim_dnl_lsb = 0.0164\nnoise line\nlsb_mv = 3.58\n")
+    assert figures.read(log) == {"trim_dnl_lsb": 0.0164, "lsb_mv": 3.58}
+
+
+@pytest.mark.parametrize("text", ["bad = x\n", "trip_mv = nan\n"])
+def test_a_garbled_figure_or_a_missing_log_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text("lsb_mv = 3.58\n" + text)
+    with pytest.raises(ValueError):
+        figures.read(log)
+    with pytest.raises(ValueError):
+        figures.read(tmp_path / "absent.log")

@@ -26,13 +26,14 @@ READ_AFTER = 200e-9          # FLAG is read, and VMON changed, this long after a
 # than the 0.2 mV the architecture asks of T and R. Known to lie: T within 20 mV of the array's
 # ideal ratio at any code and corner (on the drawn core's extraction -6 to -3 mV at codes 0, 32 and
 # 63 in the CI run of 1519f14, the untrimmed mismatch sigma 6 mV), R 15 to 41 mV above T (the window's
-# limits are 20 and 40 mV), a trimmed T within 12.8 mV of 1.20 V (one LSB of quantisation and the
-# 12 mV drift budget of "Budgets").
+# limits are 20 and 40 mV), a trimmed T within 6.4 mV of 1.20 V (at most 5.5 mV off over all 140
+# trim runs on the drawn core's extraction, the CI runs of 1519f14 and 0459f7c; the wide retry below
+# covers the 12 mV drift budget of "Budgets" and one LSB of quantisation).
 T_NEAR, T_NEAR_STEPS = 0.02048, 8      # T_nominal +/- 20.48 mV in 8 halvings: 0.16 mV
 T_WIDE = (0.08192, 10)                 # then +/- 81.92 mV in 10 halvings: 0.16 mV
 R_NEAR = (0.0152, 0.0408, 7)           # release: T + 15.2 .. 40.8 mV in 7 halvings: 0.2 mV
 R_WIDE = (0.0, 0.080, 9)               # then T .. T + 80 mV in 9 halvings: 0.16 mV
-TRIMMED_NEAR, TRIMMED_STEPS = 0.0128, 7  # a trimmed part: 1.20 V +/- 12.8 mV in 7 halvings: 0.2 mV
+TRIMMED_NEAR, TRIMMED_STEPS = 0.0064, 6  # a trimmed part: 1.20 V +/- 6.4 mV in 6 halvings: 0.2 mV
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
 WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
                              # gave the same T with 1 as with 2 (within one 0.16 mV search step)

@@ -10,7 +10,7 @@ three figures of its routed result, read from the flow's own metrics:
     python3 -m moire.flow       (signoff's bench logic_flow; SIGNOFF_DIR=build/h2/run1 to run by hand)
 
 The flow works in $SIGNOFF_DIR/orfs (build/flow/orfs when SIGNOFF_DIR is unset), emptied first so
-that nothing of an earlier run is read, on at most 2 cores. A missing tool, a failed step, a
+that nothing of an earlier run is read, on one core. A missing tool, a failed step, a
 missing metric or one that is not a number exits non-zero; its log is $WORK/make.log.
 """
 
@@ -27,7 +27,9 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN, PLATFORM = "trim_search", "sky130hd"
-MAX_CORES = 2
+# One core: signoff counts this bench as one of its parallel runs (Makefile, JOBS), and CI's budget
+# counts core-seconds; on 2 cores the flow took 143 s of CPU for 97 s of wall time.
+MAX_CORES = 1
 
 # The flow's metrics (logs/PLATFORM/DESIGN/base/*.json). Detailed route writes its DRC count after
 # its last pass (the passes after antenna repair included) and check_antennas' count at its end.

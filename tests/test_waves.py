@@ -38,8 +38,8 @@ def ramp_signal(trip=1.2, window=0.03, glitch_at=None, extra_edge=False, answer=
     if glitch_at is not None:
         flag[(time > glitch_at) & (time < glitch_at + 3e-9)] = 0.5 * VDD if flag[time > glitch_at][0] == 0 else 0.3 * VDD
     if extra_edge:
-        late = time > turn + 48 * TCLK          # after the release: FLAG is 0 there
-        flag[late & (time < turn + 49 * TCLK)] = VDD
+        late = time > turn + (cycles + 1) * TCLK    # after the release, at the ramp's top: FLAG is 0 there
+        flag[late & (time < turn + (cycles + 2) * TCLK)] = VDD
     return time, flag, vmon, start, turn
 
 

@@ -93,11 +93,12 @@ This is own row powerup, at each corner's process and temperature, from a transi
 with every node at 0 V. The bench brings VREF up with VDD, and VMON first.
 
 Below about 1.5 V of VDD the monitor decides with a bias toward FLAG = 1. At low supply the NMOS
-top-plate switch S_X does not return X to VREF within the track phase: X sat 138 mV high at VDD
-1.17 V and 54 mV high at tt, and less than 1 mV high from 1.5 V, at every corner (powerup bench,
-with X probed, at the cells of c818e33). During the ramp the first decisions read FLAG = 1
-whatever VMON is, at VDD 0.93 V (ff_hot), 1.09 V (tt) and 1.26 V (ss_cold). That is the safe
-direction for a brown-out monitor, and it lies below the 1.62 V floor of the supply range.
+top-plate switch S_X does not return X to VREF within the track phase. At VDD 1.17 V, X sat 138 mV
+high at ss_cold and 54 mV high at tt; from VDD 1.5 V it sat less than 1 mV high at every corner.
+These figures come from a copy of the powerup bench that also writes X, run at tt, ss_cold and
+ff_hot on the cells of 4281a8a, which no later commit changes. During the ramp the first decisions
+read FLAG = 1 whatever VMON is, at VDD 0.93 V (ff_hot), 1.09 V (tt) and 1.26 V (ss_cold). That is
+the safe direction for a brown-out monitor, and it lies below the 1.62 V floor of the supply range.
 
 ## Trim
 

@@ -53,6 +53,17 @@ so a good part passes both checks with margin; a part is rejected only when its 
 point lies outside what the 6 bits reach (about 1.086 to 1.311 V at code 0 and 63 on the ideal
 ratio; the drawn core trips 3 to 4 mV lower, model bench).
 
+## The tester's side
+
+- LEVEL_READY is a one-cycle pulse answering one LEVEL_REQ. The tester raises it once VMON has
+  settled at the level asked, and no earlier than the cycle after it sees LEVEL_REQ. The FSM takes
+  any LEVEL_READY that comes while it waits, so the tester's logic is reset with the FSM (RST_N),
+  and a pulse left over from before a reset can't answer the next search's request.
+- A search starts on START's rising edge. A START held high starts one search, and CODE and REJECT
+  then hold the result until START rises again.
+- RST_N is asynchronous and active low. Reset gives CODE 0, HYST_EN 1 and every other output 0,
+  whatever the FSM was doing.
+
 ## Test time
 
 One search takes 6 cycles for the bits, 1 for the first check, 2 for the two settling cycles, 1 for

@@ -29,7 +29,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ["model/monitor.sv", "rtl/trim_search.sv", "tb/trim_search_tb.sv", "tb/trim_search_reset_tb.sv"]
 TOP = "trim_search_tb"
 FIGURES = ("parts", "checks", "failures")   # the bench's figures, in the order printed
-TIMEOUT_S = 600                               # the bench takes about a second
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 
@@ -68,7 +67,7 @@ def parameter_options(params):
 
 def run_bench(folder, params=None):
     """Compile and run the bench in `folder`; returns parse()'s figures."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()   # vvp runs in it: the compiled file by its full path
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -80,11 +79,9 @@ def run_bench(folder, params=None):
     (folder / "iverilog.log").write_text(" ".join(command) + "\n" + build.stdout + build.stderr)
     if build.returncode != 0:
         raise LogicError(f"iverilog failed (exit {build.returncode}): {build.stderr.strip() or build.stdout.strip()}")
-    try:
-        run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder,
-                             timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"vvp ran over {TIMEOUT_S} s") from None
+    # no wall-clock limit: the bench bounds itself by count (cycles to DONE, and $fatal past 5 ms of
+    # simulated time)
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder)
     (folder / "logic_bench.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])

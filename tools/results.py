@@ -46,20 +46,24 @@ CONFIGS = {"monitor": "signoff/monitor.toml", "core": "signoff/core.toml"}
 # leaves as schematics; the core alone, extracted. signoff's own table says "schematic" for a run
 # in which any leaf is a schematic.
 VIEWS = {"monitor": "extracted core; clockgen, ctrl, srlatch schematic", "core": "extracted core"}
+# rows whose bench simulates no circuit: the view is what the bench runs
+BENCH_VIEWS = {"logic_bench": "the trim search's RTL around the model, in Icarus",
+               "logic_flow": "the trim search routed by the stock OpenROAD flow (sky130hd)"}
 
 
 class ResultsError(RuntimeError):
     pass
 
 
-def specs(config):
-    """{about: name} of every [[spec]] of a configuration and the files it includes."""
+def specs(config, figures=False):
+    """{about: name} of every [[spec]] of a configuration and the files it includes ({about: (name,
+    figure)} with figures=True)."""
     found, todo = {}, [ROOT / config]
     while todo:
         path = todo.pop()
         data = tomllib.loads(path.read_text())
         for entry in data.get("spec", []):
-            found[entry["about"].strip()] = entry["name"]
+            found[entry["about"].strip()] = (entry["name"], entry["figure"]) if figures else entry["name"]
         if "include" in data:
             todo.append(ROOT / data["include"])
     return found
@@ -86,17 +90,19 @@ def table(run):
     lines = [f"Figures of {run}, from signoff's own tables (build/signoff/NAME/spec/table.md), written by "
              "tools/results.py. The view is what was simulated: the monitor's rows run on the drawn core's "
              "extraction with the other three leaves as schematics (signoff's status says \"schematic\" for "
-             "such a run); the core's row on its extraction alone.", "",
+             "such a run); the core's row on its extraction alone; the logic's rows on the RTL and its routed netlist.", "",
              "| configuration | row | limit | worst | unit | where | least | greatest | status | view |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for name, config in CONFIGS.items():
-        names = specs(config)
+        names = specs(config, figures=True)
         for about, limit, worst, unit, where, least, greatest, status in \
                 table_rows(ROOT / "build" / "signoff" / name / "spec" / "table.md"):
             if about not in names:
                 raise ResultsError(f"{name}: no [[spec]] entry is about {about[:60]!r}")
-            lines.append(f"| {name} | {names[about]} | {limit} | {worst} | {unit} | {where} | {least} | "
-                         f"{greatest} | {status} | {VIEWS[name]} |")
+            row, figure = names[about]
+            view = BENCH_VIEWS.get(figure.split(".")[0], VIEWS[name])
+            lines.append(f"| {name} | {row} | {limit} | {worst} | {unit} | {where} | {least} | "
+                         f"{greatest} | {status} | {view} |")
     return "\n".join(lines)
 
 

@@ -3,8 +3,9 @@
 CI's whole work must stay at or under 12,000 core-seconds: the sum of every run's seconds, which
 is 25 minutes on 8 cores and 100 on 2, under the 120-minute stop, with the drawn core's
 extraction in (architecture, "CI cost"). CI runs `make check`: the tests, the drawn core
-(`make layout`), then `signoff run` on `signoff/core.toml` and `signoff/monitor.toml`, at most 6
-runs at once (`JOBS`, the machine's cores capped at 6), one ngspice thread a run.
+(`make layout`), then `signoff run` on `signoff/core.toml` and `signoff/monitor.toml`, at most 4
+runs at once (`JOBS`, the machine's cores capped at 4), one ngspice thread a run, the OpenROAD flow
+on one core.
 
 ## How the seconds are counted
 
@@ -54,33 +55,64 @@ Ten cycles of the whole monitor at tt, VMON 1.21 V, code 32, one ngspice run alo
 
 ## The runs of one CI, measured
 
-The whole `.ci/run` of commit 1519f14, on a clean clone with an empty HOME, on this 8-core
-machine, 2026-12-25: `make check` took 2137 s (35.6 minutes; the 30-minute aim is missed by 6
-minutes, the 120-minute stop is far), with `signoff run -j 6`; verdicts SIGNOFF PASS core,
-SIGNOFF OPEN monitor. The shell's own count for the whole run: 10,040 s of user time and 203 s of
-system time (`time`), that is 10,240 core-seconds of CPU. The runs' seconds, read off their
-folders as above:
+The whole `.ci/run` of commit 3bb7ac8, the first with the model, the trim search's bench and flow,
+the power-up row and the two new faults, on a clean clone with an empty HOME, on this 8-core
+machine, 2026-12-25. `make check` took 2915 s (48.6 minutes; the 30-minute aim is missed, the
+120-minute stop is far), with `signoff run -j 4`; the verdicts were SIGNOFF PASS core and SIGNOFF
+OPEN monitor. The shell's own count for the whole run was 10,762 s of user time and 205 s of
+system time (`time`): 10,966 core-seconds of CPU, within the 12,000. The runs' seconds, read off
+their folders as above:
 
 | configuration | bench | cycles a run (about) | runs | core-seconds | mean a run |
 |---|---|---|---|---|---|
-| monitor | trim | 22 at tt (1 warm, 8 untrimmed T, 6 search, 7 T after trim); 15 elsewhere, with a second load | 140 | 3616 | 25.8 |
-| monitor | noise | 198: 30 quiet (1 warm, T in 8, R in 7 x 3), 168 under ringing (2 x (4 entry + 4 x 20)) | 3 | 3659 | 1220 |
-| monitor | ramp | 105 | 9 | 1502 | 167 |
-| monitor | latency | about 53 (T in 8, then 4 phases of about 11) | 3 | 452 | 151 |
-| monitor | hyst | 88 (3 codes: T in 8, R in 7 x 3) | 3 | 400 | 133 |
-| monitor | supply | 31, two copies of the monitor | 1 | 170 | 170 |
-| monitor | soa | 6 (0.2 ns steps) | 3 | 125 | 42 |
-| monitor | boot | 16 | 3 | 83 | 28 |
-| monitor | vref | 19 | 3 | 81 | 27 |
-| monitor | trimstep | 7 | 3 | 35 | 12 |
-| core | core_boot | 16, the core alone | 3 | 39 | 13 |
-| core | faults (two: a rebuild of the layout, LVS, and core_boot at three corners for the wells fault) | | 2 | 18 (signoff's check time) | |
-| core | DRC (Magic and KLayout), LVS, extraction | | | 5 (signoff's check times) | |
+| monitor | trim | 21 at tt (1 warm, 8 untrimmed T, 6 search, 6 T after trim); 14 elsewhere, with a second load | 140 | 3712 | 26.5 |
+| monitor | noise | 198: 30 quiet (1 warm, T in 8, R in 7 x 3), 168 under ringing (2 x (4 entry + 4 x 20)) | 3 | 3573 | 1191 |
+| monitor | ramp | 87 | 9 | 1598 | 178 |
+| monitor | latency | about 53 (T in 8, then 4 phases of about 11) | 3 | 465 | 155 |
+| monitor | hyst | 88 (3 codes: T in 8, R in 7 x 3) | 3 | 363 | 121 |
+| monitor | model | 31 of the core in place (2 warm, 13 weights, 2 x 8 threshold), 25 of the whole monitor (1 warm, T at 3 codes), Icarus | 3 | 179 | 60 |
+| monitor | powerup | 15 of two monitors, from 0 V | 3 | 182 | 61 |
+| monitor | supply | 31, two copies of the monitor | 1 | 126 | 126 |
+| monitor | soa | 6 (0.2 ns steps) | 3 | 105 | 35 |
+| monitor | vref | 19 | 3 | 84 | 28 |
+| monitor | boot | 16 | 3 | 78 | 26 |
+| monitor | logic_flow | the stock OpenROAD flow, one core | 1 | 77 | 77 |
+| monitor | trimstep | 7 | 3 | 40 | 13 |
+| monitor | logic_bench | Icarus, 82 parts | 1 | 2 | 2 |
+| monitor | faults: trim4_half (`make views`, the extraction, the model bench at three corners), search_keeps_on_flag1 (logic_bench) | | 4 | 247 | |
+| core | core_boot | 16, the core alone | 3 | 52 | 17 |
+| core | faults (wells_to_vdd: core_boot at three corners; missing_via3: LVS) | | 3 | 40 | |
+| core | DRC (Magic and KLayout), LVS, extraction | | | about 10 (signoff's check times) | |
 
-In all about 10,190 core-seconds of runs, within the 12,000 asked and the 10,240 of CPU that the
-shell counted (pytest's 1 s and the two layout builds' few seconds are the rest). The first
-build's CI took about 20,000 to 23,500 core-seconds (2950 s on 8 cores). The longest single run
-was a noise run, about 20 minutes, under the 30-minute ceiling of one run. signoff starts the
-runs in the order of the specification's rows, so the noise runs start after the trims and ramps
-and set the end of the run; with the runs packed perfectly the same work would take 28 minutes
-at 6 at once.
+In all about 10,930 core-seconds of runs, within the 10,966 of CPU that the shell counted (pytest's
+3 s and the layout builds are the rest). The longest single run was a noise run, about 20 minutes,
+under the 30-minute ceiling of one run.
+
+The CI before it, of 0459f7c (the same benches with at most 6 runs at once, the flow on 2 cores,
+a trimmed part's T bracket of +/-12.8 mV in 7 halvings and a ramp of 105 cycles), passed but
+counted 13,201 core-seconds of CPU (user 12,939 s, system 262 s; `make check` 2680 s), over the
+budget. The old benches' runs took longer than in the CI of 1519f14, which ran them at 6 at once
+too (trim 31.0 s a run against 25.8 s, noise 1474 s against 1220 s, ramp 192 s against 167 s,
+supply 375 s against 170 s), with the new benches and the flow's second core beside them. The runs of a
+bench slow each other on this machine: trim runs at tt took 31.4 s each at 4 at once and 38.9 s
+at 8 (`signoff sim ... trim --samples N -j N`, this session). The cuts, each a count of cycles or
+a number of parallel runs (no row, sample, corner or condition):
+
+| change | cycles (or time) before | after |
+|---|---|---|
+| at most 4 signoff runs at once (Makefile `JOBS`) | 6 | 4 |
+| the OpenROAD flow on one core (its wall time stayed about the same: 90 s against 97 s on 2) | 2 cores, 143 s of CPU | 1 core, 77 s |
+| a trimmed part's T from +/-6.4 mV in 6 halvings (0.2 mV; at most 5.5 mV off over all 140 runs), the wide retry kept | 7 decisions | 6 |
+| the ramp from T_nominal + 31 mV to T_nominal - 10 mV (4 mV past the highest R and the lowest T seen on the extraction) | 105 cycles | 87 |
+
+On 2 cores the same work would take about 92 minutes (10,966 / 2 / 60), under the 120-minute
+stop, if the runs' seconds there are no longer than here.
+
+### The CI of 1519f14 (before the model and the logic)
+
+The whole `.ci/run` of commit 1519f14 took 2137 s in `make check` with `signoff run -j 6`: SIGNOFF
+PASS core, SIGNOFF OPEN monitor, 10,240 core-seconds of CPU (user 10,040 s, system 203 s). By
+bench: trim 140 runs, 3616 s; noise 3, 3659 s; ramp 9, 1502 s (105 cycles); latency 3, 452 s;
+hyst 3, 400 s; supply 1, 170 s; soa 3, 125 s; boot 3, 83 s; vref 3, 81 s; trimstep 3, 35 s;
+core_boot 3, 39 s; the core's faults 18 s; about 10,190 core-seconds of runs. The first build's CI
+took about 20,000 to 23,500 core-seconds (2950 s on 8 cores).

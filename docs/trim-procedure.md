@@ -51,7 +51,7 @@ The 1.192 V check catches the first, and the 1.200 V check the second. The
 search's own result is one LSB (3.57 mV) or less below 1.200 V for any part inside the trim range,
 so a good part passes both checks with margin; a part is rejected only when its untrimmed trip
 point lies outside what the 6 bits reach (about 1.086 to 1.311 V at code 0 and 63 on the ideal
-ratio; the drawn core trips 3 to 4 mV lower, model bench).
+ratio; the drawn core trips 3 to 6 mV lower: ramp, the CI run of 3bb7ac8).
 
 ## The tester's side
 
@@ -80,13 +80,15 @@ the second check, and the tester's two level changes: about 12 us plus the teste
 - The logic's bench `logic_bench` (tb/, Icarus) runs `rtl/trim_search.sv` against the model over
   parts whose offset spans the trim range and beyond both ends. It takes the expected code and
   reject flag from the definition above, by probing every code of the part's model, not from the
-  RTL. A reset test fails on any unknown output. Row logic_bench: 0 failures.
+  RTL. A reset test fails on any unknown output. Row logic_bench: 0 failures in 95,763 checks over
+  82 parts (the CI run of 3bb7ac8).
 - The planted fault `search_keeps_on_flag1` (tests/faults/search_keeps_on_flag1.patch), a search
-  that keeps a bit when FLAG = 1, must fail logic_bench.
+  that keeps a bit when FLAG = 1, must fail logic_bench; it gave 1517 failures (the CI run of
+  3bb7ac8).
 - The flow bench `logic_flow` (flow/, moire/flow.py) takes the FSM through the kit's stock
   OpenROAD flow on sky130hd. Its rows: no routing, DRC or antenna violation (logic_route), and no
   negative setup or hold slack at the slow and fast corners with a 5 % derate (logic_setup,
-  logic_hold).
+  logic_hold). In the CI run of 3bb7ac8: 0 violations, setup slack 377.99 ns, hold slack 0.2045 ns.
 - moire.search.trim_search, the transistor benches' search, has no reject flag. For a part outside
-  the range only its trip_error_mv shows the miss (signoff/pending, trim_search_untrimmable). The
+  the range only its trip_error_mv shows the miss. The
   RTL's checks are the production procedure.

@@ -13,7 +13,7 @@ ratios). run_bench(folder, params) also takes a {NAME: value} of them, passed to
 `-P trim_search_tb.NAME=value` overrides, for a parameter file later; the command passes none.
 
 Exits non-zero, with a message on stderr and no figure, when a tool is missing, iverilog fails,
-vvp exits non-zero (the bench's own $fatal when it does not finish) or runs too long, or the
+vvp exits non-zero (the bench's own $fatal when it does not finish), or the
 output lacks a well-formed `parts`, `checks` or `failures` line, or its `FAIL` lines do not number
 its failures.
 """

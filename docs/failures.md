@@ -72,6 +72,15 @@ tool slips are kept too, where they gave a wrong figure or none.
   tests the reduction XOR of the inputs against 1'bx, which is 1'bx exactly when an input bit is
   X or Z.
 
+- **CI over its core-seconds with the model and the logic.** Symptom: the whole `.ci/run` of
+  0459f7c passed, but the shell counted 13,201 core-seconds of CPU against the budget of 12,000.
+  Cause: the new benches added about 1,000 core-seconds (model, power-up, the flow, the trim4_half
+  fault's three model runs), and every old bench's runs took longer than in the CI of 1519f14 at
+  the same 6 runs at once (trim 31.0 s a run against 25.8 s): on this machine a run's seconds grow
+  with the runs beside it (trim at tt: 31.4 s at 4 at once, 38.9 s at 8). Fix: at most 4 runs at
+  once, the flow on one core, a trimmed part's T bracketed at +/-6.4 mV, the ramp's margins cut to
+  4 mV; the CI of 3bb7ac8 counted 10,966 core-seconds (docs/ci-cost.md).
+
 ## Layout
 
 - **A wider pfet outgrew its well.** Symptom: the bootstrap alone failed DRC and LVS and the

@@ -7,9 +7,9 @@
 #   make layout   the drawn core, build/layout/core.gds (layout/core.py, klayout.db)
 #   make extract  its extraction by signoff (LVS-matched), build/extracted/core.spice
 #   make blocks   the block benches of benches/blocks at tt, ss_cold and ff_hot
-#   make plots    the PNGs in docs/ that come from simulation (one clock cycle, the reference cycle)
-#   make transfer the trip point at every code from the model, 3 corners x -20/85 C (docs/transfer.*)
-#   make layout-png  docs/core-layout.png, a picture of the drawn core
+#   make plots    the PNGs in doc/ that come from simulation (one clock cycle, the reference cycle)
+#   make transfer the trip point at every code from the model, 3 corners x -20/85 C (doc/transfer.*)
+#   make layout-png  doc/core-layout.png, a picture of the drawn core
 #
 # Both README commands (demo, check) make their own Python environment first: a venv under
 # build/venv with numpy, pytest and matplotlib, which the benches' scripts also run in (its bin/
@@ -24,11 +24,11 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's parallel runs: the machine's cores, at most 4. CI's budget counts the sum of the runs'
 # seconds, and each run's seconds grow with the runs beside it: trim runs at tt took 31.4 s each at
-# 4 at once and 38.9 s at 8 (this machine, 8 cores; docs/ci-cost.md). At 6 at once the whole CI of
+# 4 at once and 38.9 s at 8 (this machine, 8 cores; doc/ci-cost.md). At 6 at once the whole CI of
 # 0459f7c counted 13,200 core-seconds of CPU, over the 12,000 of the budget.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: demo check test signoff blocks plots array layout layout-png extract venv views transfer
+.PHONY: demo check test signoff blocks plots array layout layout-png extract venv views transfer datasheet
 
 venv: $(VENV)/.ready
 
@@ -60,7 +60,7 @@ extract: layout
 	signoff extract signoff/monitor.toml core
 
 layout-png:
-	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds --png docs/core-layout.png
+	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds --png doc/core-layout.png
 
 signoff: venv layout
 	@mkdir -p build
@@ -80,9 +80,17 @@ blocks: venv
 	$(PY) -m moire.blocks
 
 # the datasheet's transfer curve: the model bench at 3 corners x -20/85 C, the model's trip point at
-# every code (docs/transfer.csv, docs/transfer.png); about 2 minutes on 6 cores
+# every code (doc/transfer.csv, doc/transfer.png); about 2 minutes on 6 cores
 transfer: venv layout
 	$(PY) -m moire.transfer
 
 plots: venv extract
 	$(PY) -m moire.plots
+
+# the datasheet's figures at the ports (benches ports, firstflag, clkstop): FLAG's delay after CLK,
+# the charge drawn from VMON and VREF, the first valid decision, CLK standing still
+datasheet: venv extract
+	signoff sim signoff/monitor.toml ports --corner tt,ss_cold,ff_hot --out build/datasheet/ports -j $(JOBS)
+	signoff sim signoff/monitor.toml ports --corner tt --at vmon_cdec=1e-11,1e-10 --out build/datasheet/decoupled -j $(JOBS)
+	signoff sim signoff/monitor.toml firstflag --corner tt,ss_cold,ff_hot --at vmon_level=0,1.0,1.5 --out build/datasheet/firstflag -j $(JOBS)
+	signoff sim signoff/monitor.toml clkstop --corner tt,ss_cold,ff_hot --out build/datasheet/clkstop -j $(JOBS)

@@ -1,5 +1,5 @@
 * trimstep: which code a FLAG belongs to when TRIM changes (review case: "no timing is defined from
-* a TRIM change to its FLAG"). docs/design.md states the contract: a tester that sets TRIM at CLK's
+* a TRIM change to its FLAG"). doc/design.md states the contract: a tester that sets TRIM at CLK's
 * rising edge n reads the new code's FLAG at rising edge n+1. VMON is held at 1.20 V with
 * HYST_EN = 0 (as in the trim search). Code 0 (trip about 1.09 V) reads FLAG = 0, code 63 (about
 * 1.31 V) reads FLAG = 1. The tester's inputs change at rising edges through the fixture's 100 Ohm

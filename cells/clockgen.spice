@@ -1,5 +1,5 @@
 * clockgen: moire-trip's phases PH1E, PH1, PH2 and the comparator clock CMPCLK, from CLK and the
-* StrongARM's outputs (docs/design.md, "Signals" and "One clock cycle").
+* StrongARM's outputs (doc/design.md, "Signals" and "One clock cycle").
 *
 *   DONE = OUTP OR OUTN                  (high-threshold inverters + NAND2; OUTP and OUTN see identical gates)
 *   E  = NOR(CLK, EB), EB = NOR(DONE, E) (cleared while CLK is high, set by the decision)
@@ -24,7 +24,7 @@
 * Their gates are charged once a cycle, so a delay costs charge as La + Lb: the lengths are the
 * shortest that keep each gap at ff_hot (the fastest corner) >= 3 ns against its 2 ns budget, and
 * D2 >= 5 ns there, which is > 4 ns more than the bootstrap needs to pull VGATE down
-* (benches/blocks/clockgen_tb.sp, docs/blocks/clockgen.md). Lengths 7/10/7 gave gaps of 8/15/8 ns
+* (benches/blocks/clockgen_tb.sp, doc/blocks/clockgen.md). Lengths 7/10/7 gave gaps of 8/15/8 ns
 * at ff_hot and cost 0.11 uA more at tt.
 * Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
 .subckt clockgen VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK

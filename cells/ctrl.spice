@@ -1,4 +1,4 @@
-* ctrl: bottom-plate switch drives of moire-trip's array (docs/design.md, "Signals").
+* ctrl: bottom-plate switch drives of moire-trip's array (doc/design.md, "Signals").
 *   PHR = PH2 with its rise delayed (D4: GRR rises 3.9 ns after PH2 at ff_hot, 8.8 ns at
 *         ss_cold) and its fall not: the reference phase. C_S's plates fall to VREFN at PH2's
 *         rise; the reference plates move to VREF only at PHR's, so X steps down on a stiff VREFN
@@ -15,7 +15,7 @@
 * FLAG changes at a decision near the end of PH2, and without the latch GRH would pulse for the
 * few ns left of PH2 after the decision. HYS therefore changes only inside PH1, where GRH = 0 and
 * GNH = 1 whatever HYS is, and it is steady from PH2's rise to the decision. TRIM and HYST_EN act
-* at once (a change during PH2 is used by that cycle's decision, docs/design.md).
+* at once (a change during PH2 is used by that cycle's decision, doc/design.md).
 * Break-before-make inside each bit: GR is a NOR3 that includes GN, GN an AOI21 that includes GR,
 * so one of the pair rises only once the other is below the gate threshold, for any order of
 * input edges (PH1/PH2 or a TRIM/HYST_EN change during PH2).

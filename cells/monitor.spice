@@ -1,7 +1,7 @@
 * moire-trip brown-out monitor, top level (`monitor`). It wires the leaves core, clockgen, ctrl and
 * srlatch; it is never listed as a cell. Benches .include this file and signoff supplies the leaves
 * (cells/core.spice, cells/clockgen.spice, cells/ctrl.spice, cells/srlatch.spice).
-* Ports (docs/design.md): VDD VSS supply, shared with the chip's logic; VREFN the quiet return of
+* Ports (doc/design.md): VDD VSS supply, shared with the chip's logic; VREFN the quiet return of
 * VREF and VMON; VMON the monitored rail; VREF 0.6 V; CLK 1 MHz; TRIM5..TRIM0 the trim code, MSB
 * first; HYST_EN 1 in use; FLAG = 1 when VMON is below the active trip point.
 

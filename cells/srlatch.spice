@@ -7,7 +7,7 @@
 * The skewed inverters keep the latch from seeing the comparator's common-mode rise: near the trip
 * point both outputs rise together (to 0.64 V at ff_hot) before one wins, and a latch with a
 * threshold near 0.35 VDD saw that as a set and a reset at once and could be left either way until
-* the next decision (docs/failures.md, "FLAG left wrong by the comparator's common-mode rise").
+* the next decision (doc/failures.md, "FLAG left wrong by the comparator's common-mode rise").
 * OUTP and OUTN each see one inverter of identical size, so the comparator's outputs are loaded
 * equally. No static current in any state.
 * Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).

@@ -1,4 +1,4 @@
-# moire-trip: the trim-search logic's constraints (docs/design.md, "Trim and FLAG timing at the
+# moire-trip: the trim-search logic's constraints (doc/design.md, "Trim and FLAG timing at the
 # ports"). Times in ns, capacitances in pF (the sky130hd Liberty's units).
 
 current_design trim_search

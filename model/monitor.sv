@@ -1,7 +1,7 @@
 // moire-trip: real-number model of the monitor (the macro `monitor`), for logic benches and for
 // records too long for the transistors (the trip point at all 64 codes at each corner).
 //
-// It reads as the array's charge equation (docs/design.md, "Signals"; architecture, "Blocks"):
+// It reads as the array's charge equation (doc/design.md, "Signals"; architecture, "Blocks"):
 //   track (CLK high to its rising edge): X = Y = VREF, C_S's bottom plates at VMON, all others at
 //   VREFN. At CLK's rising edge the sample is taken: vs = VMON.
 //   redistribution (PH2, from the rising edge to the decision): C_S's plates to VREFN; C_R's, each
@@ -14,7 +14,7 @@
 //   acts in place (kickback included: design-review P2), offset = VOS_0 + VOS_C * code.
 //   FLAG changes T_FLAG after the falling edge and holds until the next decision.
 //
-// TRIM and HYST_EN act as the transistors take them (docs/design.md, "Trim and FLAG timing at the
+// TRIM and HYST_EN act as the transistors take them (doc/design.md, "Trim and FLAG timing at the
 // ports"): their bottom plates are re-driven in every PH2, so the values at the decision count,
 // provided they settled T_SETUP before CLK's falling edge. A change inside that time gives an
 // unknown FLAG (the transistors' answer is then not defined). The weights, pedestal and offset

@@ -5,7 +5,7 @@
 
 BENCH is a deck's file name without `.sp` (strongarm_tran, clockgen_tb, ...); none given: every
 deck in benches/blocks/. --corner may be repeated; --crossings adds every crossing of
-docs/corners.md (architecture.md, "Corner closing") after them; neither given: tt, ss_cold and
+doc/corners.md (architecture.md, "Corner closing") after them; neither given: tt, ss_cold and
 ff_hot (the locked corners).
 
     corner           process   res/cap   vdd    temp
@@ -330,7 +330,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moire.blocks", description="Run block benches at corners.")
     parser.add_argument("benches", nargs="*", metavar="BENCH")
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
-    parser.add_argument("--crossings", action="store_true", help="the crossings of docs/corners.md, after any --corner")
+    parser.add_argument("--crossings", action="store_true", help="the crossings of doc/corners.md, after any --corner")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="set a deck's standalone `.param NAME=` line")
     parser.add_argument("--out", type=pathlib.Path, default=None, help="folder of the runs (default build/blocks)")

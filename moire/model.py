@@ -52,7 +52,7 @@ READ_XY = 495e-9                 # X - Y read this long after CLK's rise (CMPCLK
 # this much later (benches/core_fixture.spice, t_late): in the monitor they wait for the decision
 # (DONE), which near the threshold takes longer than at the fixture's large-input timing. With them
 # at the monitor's large-input times, the comparator at ss_cold had not decided near its threshold
-# when CMPCLK fell (outputs at 0.1 V; the model bench at ss_cold before this, docs/failures.md).
+# when CMPCLK fell (outputs at 0.1 V; the model bench at ss_cold before this, doc/failures.md).
 T_LATE = 100e-9
 ALTER_AT = 700e-9                # sources changed this long after CLK's rise (mid-track)
 # CMPCLK's fall after CLK's rise in the monitor, ns (benches/core_fixture.spice, t_cmp_f): the

@@ -180,19 +180,27 @@ def local_header():
     return "\n".join(lines) + "\n", vdd
 
 
-def run_batch(deck_text, folder, name="run"):
-    """Write a deck into its own folder and run `ngspice -b` there; raise on any error line."""
+def run_batch(deck_text, folder, name="run", on_line=None):
+    """Write a deck into its own folder and run `ngspice -b` there; raise on any error line.
+    on_line, if given, sees each line of ngspice's output as it comes."""
     import subprocess
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        lines = []
+        for line in process.stdout:
+            lines.append(line)
+            if on_line:
+                on_line(line.strip())
+        returncode = process.wait()
+    log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode}): "
+    if returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder} (exit {returncode}): "
                               f"{errors[0] if errors else 'see ' + name + '.log'}")
     return log

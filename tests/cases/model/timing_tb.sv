@@ -1,4 +1,4 @@
-// Test bench for model/monitor.sv (tests/test_model.py): the port timing that docs/design.md gives
+// Test bench for model/monitor.sv (tests/test_model.py): the port timing that doc/design.md gives
 // ("Trim and FLAG timing at the ports") and the hysteresis, on the model's default (ideal) weights.
 // Prints `check NAME PASS|FAIL` lines.
 `timescale 1ns / 1ps

@@ -94,4 +94,4 @@ the previous code's.
   against the 1.98 V of design-review finding DR5. Referred to VBOT, CB holds VGATE at VBOT + VDD
   while VBOT charges, and the turn-off runs in order (CB's bottom first, then M5 through G5 =
   NOR(CLKS, CB_BOT)). The cell keeps the classic charge pump, the local inverter, the cascoded
-  pull-down M5/M5A and CB on its own MIM (docs/blocks/bootstrap.md; docs/failures.md).
+  pull-down M5/M5A and CB on its own MIM (doc/blocks/bootstrap.md; doc/failures.md).

@@ -3,7 +3,7 @@
 ## This build: the third SOA attempt (design-review B5)
 
 Changed: XMGN1 l=0.15 -> 0.5 and XMHP w=0.42 -> 0.84 (why, and the soa rows' figures on the
-schematic and on the drawn core's extraction: docs/failures.md, "Bootstrap SOA", attempt 3).
+schematic and on the drawn core's extraction: doc/failures.md, "Bootstrap SOA", attempt 3).
 Ports: VGATE became a port today (so that benches probe one name on the schematic and on the
 extraction), and the cell's estimated wire loads left it when the core was drawn.
 
@@ -35,7 +35,7 @@ The charge at ff_hot grew by 21 fC a cycle: the slower G5 edge through G5B's wid
 conducts longer. At ss_cold M5A's 64 mV is not an edge: through the start of track VGATE sits at
 VMON + drive = 3.02 V while N5 is held near VDD - Vt(M5A) = 0.98 V (Vds = VMON + Vt, 2.04 V at
 -20 C), the same case as the 9 mV of the table below, larger with the higher drive. The crossings
-of architecture.md's "Corner closing": docs/corners.md.
+of architecture.md's "Corner closing": doc/corners.md.
 
 
 The runs below were made on the cells as committed in 6d02181 (the block benches as in that commit).

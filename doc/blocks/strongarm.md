@@ -15,7 +15,7 @@ run under `build/blocks/`):
 |---|---|---|
 | `strongarm_offset` | one mismatch sample (`.option seed`, `tt_mm`): bisection of VINP - VINN to 0.6 uV, floating and driven inputs; prints the six latch devices' delvto draws | 27 s |
 | `strongarm_tran` | decision times, loser peak, kickback, charge a decision, idle currents, input capacitance | 41-46 s |
-| `strongarm_noise` | input-referred noise estimate and the total at X (`docs/noise.md`) | 7 s |
+| `strongarm_noise` | input-referred noise estimate and the total at X (`doc/noise.md`) | 7 s |
 
 Every bench drives CLK with 1 ns edges through 100 Ohm and the inputs from 0.6 V +/- dv/2 through
 1 kOhm into 1.5 pF (X and Y); "floating" runs raise the 1 kOhm to 1 TOhm, so that X and Y hold
@@ -85,7 +85,7 @@ Reading the waveforms (strongarm_tran and strongarm_noise, tt, node values every
   share of its charge while the pair's current is still small (0.5 nA at 21.0 ns, 2.2 uA at
   22.0 ns, 7.2 uA from 23.5 ns). XMR1's drain junction is forward biased by 0.15 V at most (its
   current stays below 1 pA). The integration starts only when the drains turn back up; the noise
-  bench accounts for it (T_eff, `docs/noise.md`). OUTP and OUTN dip to -0.03 V as RG falls.
+  bench accounts for it (T_eff, `doc/noise.md`). OUTP and OUTN dip to -0.03 V as RG falls.
 - The loser rises to 0.64 V (ff_hot, 0.1 mV) before the latch pulls it back: the srlatch's NOR
   inputs and the DONE detector see this; it is for their benches to show it harmless.
 - After a decision at ff_hot 134 nA flow while CLK stays high (this bench holds it 200 ns): 96 nA

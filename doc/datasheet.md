@@ -21,7 +21,7 @@ name. The transfer curve is written by `make transfer`, at the commit it names.
   63 over the three corners (ramp, the CI run of 3bb7ac8): that is the comparator's threshold in
   place (see "Model" below).
 - The trim is binary, MSB-first searchable and monotonic (own row trim_dnl). The procedure is in
-  docs/trim-procedure.md, and the tester's logic in rtl/trim_search.sv.
+  doc/trim-procedure.md, and the tester's logic in rtl/trim_search.sv.
 - The hysteresis is one capacitor C_H of 8 units, added only while FLAG = 1 and HYST_EN = 1.
 - Latency is one clock plus settling and a decision: at most 1.51 us against the 3 us limit
   (latency, the CI run of 3bb7ac8).
@@ -90,7 +90,7 @@ Figures of the CI run of 3bb7ac8, from signoff's own tables (build/signoff/NAME/
 
 ![transfer](transfer.png)
 
-`docs/transfer.png` and `docs/transfer.csv` are written by `make transfer`. The curve is the model's
+`doc/transfer.png` and `doc/transfer.csv` are written by `make transfer`. The curve is the model's
 trip point at every code, at each corner with the temperature at -20 C and at 85 C: six runs of the
 model bench (`signoff sim signoff/monitor.toml model --corner C --at temp=T`). Each run takes its
 model's weights, pedestal and threshold from its own block simulations of the drawn core's
@@ -101,7 +101,7 @@ corner).
 
 ## Timing
 
-- One cycle (docs/design.md, "One clock cycle"; plotted in docs/cycle.png):
+- One cycle (doc/design.md, "One clock cycle"; plotted in doc/cycle.png):
   - at CLK's rising edge the sample is taken and redistribution starts;
   - at CLK's falling edge the StrongARM decides;
   - FLAG carries the decision within 20 ns plus the decision time, and holds it to the next
@@ -131,7 +131,7 @@ the safe direction for a brown-out monitor, and it lies below the 1.62 V floor o
 
 ## Trim
 
-docs/trim-procedure.md has the conditions (1.80 V, 27 C, HYST_EN 0, VMON forced at 1.200 V), the
+doc/trim-procedure.md has the conditions (1.80 V, 27 C, HYST_EN 0, VMON forced at 1.200 V), the
 MSB-first search, and the two checks of the final code at 1.200 V and 1.192 V that reject a part
 outside the trim range. The figures after trim are rows trip_trimmed and trip_over_corners in the
 table above: each is the worst over 20 fixed-seed mismatch samples, on the extracted core.
@@ -175,15 +175,15 @@ The model bench's figures in the CI run of 3bb7ac8 (model/monitor.sv's parameter
 
 The drawn core (bootstrapped switch, CB, trim array, StrongARM latch) measures 137.5 x 111.0 um
 (15,267 um2: core.area_um2, the CI run of 3bb7ac8). The clock generator, the bottom-plate logic and the SR latch are schematics. The
-picture is docs/core-layout.png.
+picture is doc/core-layout.png.
 
 ## Known limits
 
 These are the open items of signoff/pending, each with its figure there:
 - The bootstrap's SOA rows (own rows soa_hot and soa_cold) are unmet after three recorded
-  attempts: edge kicks of 30 to 65 mV past 1.98 V at a 1.98 V supply (docs/failures.md,
+  attempts: edge kicks of 30 to 65 mV past 1.98 V at a 1.98 V supply (doc/failures.md,
   "Bootstrap SOA").
 - The cascode M5A holds Vds above 1.98 V in the first 100 to 150 ns of each track phase at 1.62 V
-  and -20 C (docs/corners.md).
+  and -20 C (doc/corners.md).
 - The stretch current row (2.5 uA) is missed: VBOT's extracted wiring is charged from VMON every
   cycle.

@@ -46,7 +46,7 @@ Ten cycles of the whole monitor at tt, VMON 1.21 V, code 32, one ngspice run alo
 
 | change | where | cycles (or time) before | after |
 |---|---|---|---|
-| Gear with trtol=3 (from 1), KLU, bypass=1; reltol stays 1e-4 (1e-3 and trtol=7 moved the trip point at ss_cold: docs/failures.md, "Simulator tolerances") | every bench | 1 | about 0.5 of the time a cycle |
+| Gear with trtol=3 (from 1), KLU, bypass=1; reltol stays 1e-4 (1e-3 and trtol=7 moved the trip point at ss_cold: doc/failures.md, "Simulator tolerances") | every bench | 1 | about 0.5 of the time a cycle |
 | trip searches start from a bracket where T is known to lie, with a wider retry; the ends are tried only when the search hugs one (moire/search.py, tests/test_search.py) | trim, hyst, latency, noise, vref | 12 decisions for T (0.16 mV), 11 x 3 cycles for R | 8 (0.16 mV) for T, 7 (0.2 mV) after trim, 7 x 3 (0.2 mV) for R |
 | one warm-up cycle (vref at ss_cold and ff_hot gave the same T with one as with two) | every command bench | 3 | 1 |
 | the ramp spans T_nominal - 15 mV to T_nominal + 35 mV (the window and a margin of 8 mV past the lowest T and the highest R seen on the extraction) | ramp | 245 | 105 |

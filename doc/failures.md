@@ -79,7 +79,7 @@ tool slips are kept too, where they gave a wrong figure or none.
   the same 6 runs at once (trim 31.0 s a run against 25.8 s): on this machine a run's seconds grow
   with the runs beside it (trim at tt: 31.4 s at 4 at once, 38.9 s at 8). Fix: at most 4 runs at
   once, the flow on one core, a trimmed part's T bracketed at +/-6.4 mV, the ramp's margins cut to
-  4 mV; the CI of 3bb7ac8 counted 10,966 core-seconds (docs/ci-cost.md).
+  4 mV; the CI of 3bb7ac8 counted 10,966 core-seconds (doc/ci-cost.md).
 
 ## Layout
 
@@ -173,7 +173,7 @@ tool slips are kept too, where they gave a wrong figure or none.
   CB_TOP - VGATE = 2.2 to 2.6 V and M5A 2.2 to 2.5 V: the stress moves, it does not go. The
   attempt was not adopted; a fix needs VGATE held (not floating) until M4 takes it over, and
   a VBOT that starts nearer VMON.
-  Attempt 2 (adopted, commit 6d02181; docs/blocks/bootstrap.md): the bootstrap referred to VBOT
+  Attempt 2 (adopted, commit 6d02181; doc/blocks/bootstrap.md): the bootstrap referred to VBOT
   (M3, M4A and M4C on VBOT instead of VMON), so that CB holds VGATE at VBOT + VDD while VBOT
   charges; M5's gate G5 = NOR(CLKS, CB_BOT), so that the pull-down waits for CB's bottom; M4B
   driven from G5B; a half-size dummy on N5. On bootstrap_tb MS's worst margin became +0.055 V at
@@ -219,7 +219,7 @@ tool slips are kept too, where they gave a wrong figure or none.
   PH1's edge, 2.09 V, -0.112/-0.116 V; XMGP1 and XMGN2 w=0.84 (ratio kept, G5 held harder) with
   XMGN1 l=0.5 or 1: -0.070/-0.060 and -0.063/-0.057 V (G5's faster rise kicks G5B at the start of
   hold; at l=1 VBOT and G4 dip to -0.075 V); XM4B w=0.84 on top of the kept change: no gain.
-  On bootstrap_tb (docs/blocks/bootstrap.md, tt / ss_cold / ff_hot) the drive and the turn-off
+  On bootstrap_tb (doc/blocks/bootstrap.md, tt / ss_cold / ff_hot) the drive and the turn-off
   before PH2 are unchanged within 0.1 % and 0.04 ns; the current rises 1.5 % at tt and ss_cold
   (0.071 -> 0.072 uA, budget 0.2 uA at tt) and 16 % at ff_hot (0.116 -> 0.135 uA): the slower
   G5 edge through G5B's now wider inverter conducts longer (short-circuit charge, not split
@@ -283,7 +283,7 @@ tool slips are kept too, where they gave a wrong figure or none.
   bench, FLAG toggling). Cause: the three delays were 8, 15 and 8 ns at ff_hot, far over their
   budget, and the long gates of their devices are charged every cycle. Fix: long devices at
   l=4.2 and 5.4 um (from 7 and 10), giving 3.5, 5.3 and 3.5 ns at ff_hot (budget >= 2 ns, and
-  PH1-to-PH2 more than 4 ns beyond the bootstrap's turn-off) (docs/blocks/clockgen.md).
+  PH1-to-PH2 more than 4 ns beyond the bootstrap's turn-off) (doc/blocks/clockgen.md).
 - **CI: the noise runs timed out.** Symptom: the whole `.ci/run` of 98f3960 ended SIGNOFF FAIL
   after 3620 s of spec runs: noise_rejection had no value at any corner, "had not finished after
   30 minutes"; every other failure was on the pending list. Cause: with trtol=1 a noise run (221

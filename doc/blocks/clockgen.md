@@ -7,7 +7,7 @@ GR/GN break-before-make at the switches' thresholds (g_grgn_sw_ns) beside the 10
 (g_grgn_ns, now only gate delays wide: 0.019 ns at tt, -0.011 ns at ff_hot); an order lost at
 10 % is a figure (bbm_lost_10pct), no longer an aborted run. With the new ctrl its charge at tt,
 code 32, is 203 fC a cycle (73 fC below) and clockgen's 356 fC, 0.57 uA with srlatch against the
-0.5 uA line. Figures at every crossing: docs/corners.md. The sections below are 6d02181's.
+0.5 uA line. Figures at every crossing: doc/corners.md. The sections below are 6d02181's.
 
 The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
 

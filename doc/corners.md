@@ -5,7 +5,7 @@ crossings that the supply and temperature ranges allow, before the three locked 
 closed. This is that table. Every run was made on 2026-12-25 on each block's schematic, with no
 mismatch, on the cells that commit 44d4caf holds (the rows' "working tree of 2026-12-25"; later
 commits change no device or net of these blocks): cells/bootstrap.spice with the third SOA attempt's
-sizes (docs/failures.md, "Bootstrap SOA"), cells/ctrl.spice and cells/array.spice with the
+sizes (doc/failures.md, "Bootstrap SOA"), cells/ctrl.spice and cells/array.spice with the
 reference phase PHR and C_R's switches on GRR/GNR. The bootstrap's and the StrongARM's estimated
 wire loads left their schematics today when the core was drawn (its extraction carries them), so
 those two blocks ran without them; bootstrap_tb puts VGATE's 3 fF back (it is a port), not CB_TOP's
@@ -128,7 +128,7 @@ bench, the crossing and the tree.
 
 1. **bootstrap, SOA at 1.98 V (ff_hot, ff_1v98_m20c, sf/fs at 1.98 V, ff_hot_rchigh).** Not a new
    failure: the pending soa rows (design-review B5), after the third attempt; their figures on
-   the drawn core's extraction are in docs/failures.md (-0.13 to -0.16 V, CLKSB coupled to PH1 in
+   the drawn core's extraction are in doc/failures.md (-0.13 to -0.16 V, CLKSB coupled to PH1 in
    the layout). On this bench the worst device at 1.98 V is M3 (VGATE - CB_BOT while the level
    shift pulls CB's bottom down faster than VGATE follows), -0.10 to -0.22 V: without CB_BOT's
    wire estimate (6 fF before the core was drawn, 19 fF of wire in the extraction) CB_BOT falls
@@ -160,7 +160,7 @@ Notes:
 - strongarm_offset, tt (tt_mm), seeds 1-20 (build/h3/blocks/strongarm_offset, working tree of
   2026-12-25, schematic): offset sigma 2.25 mV with floating inputs (2.24 mV driven), mean 0.44 mV,
   samples from -4.91 to +3.28 mV; budget 2.5 mV at X, met as a point estimate (95 % interval of
-  the sigma 1.71-3.29 mV, as before: 2.23 mV in docs/blocks/strongarm.md, with the wire loads).
+  the sigma 1.71-3.29 mV, as before: 2.23 mV in doc/blocks/strongarm.md, with the wire loads).
 - The passive crossings change only what holds a kit resistor or capacitor: bootstrap_tb (CB, and
   C_S as 168 MIM units) moved (drive 1.525 -> 1.513 V at ss_cold_rclow, 1.868 -> 1.880 V at
   ff_hot_rchigh); strongarm_tran and srlatch_tran hold none and print the same figures as ss_cold
@@ -168,5 +168,5 @@ Notes:
   fourth digit.
 - clockgen's current at ff_hot (0.61 uA with ctrl's 0.31 uA) is above the 0.5 uA line for clocks
   and logic, whose budget is set at tt (0.36 + 0.20 = 0.56 uA at tt on this tree: ctrl's share
-  grew with PHR's delay and latch from the 0.07 uA of docs/blocks/clockgen.md). That is a tt
+  grew with PHR's delay and latch from the 0.07 uA of doc/blocks/clockgen.md). That is a tt
   budget question for ctrl, raised here, not a crossing failure.

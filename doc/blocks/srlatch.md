@@ -5,7 +5,7 @@ The runs were made on the cells as committed in 6d02181 (the block benches as in
 Figures from `benches/blocks/srlatch_tran.sp` through `python3 -m moire.blocks srlatch_tran`
 (tt, ss_cold, ff_hot), transistor schematic, no mismatch. The cell is the one now in
 `cells/srlatch.spice`: high-threshold inverters on OUTP and OUTN into a NAND SR latch and a FLAG
-buffer (the NOR latch of the first cut was replaced outside this work, `docs/failures.md`).
+buffer (the NOR latch of the first cut was replaced outside this work, `doc/failures.md`).
 
 ## The bench
 
@@ -39,7 +39,7 @@ from the start of the compare to the end of the reset, at every corner.
 ## Charge against the budget
 
 In the supply row's case (VMON 1.5 V, FLAG 0) every decision is a repeated reset: 8.8 fC a cycle
-at tt, 0.009 uA, inside the 0.5 uA of clocks and logic (`docs/blocks/clockgen.md` has the sum).
+at tt, 0.009 uA, inside the 0.5 uA of clocks and logic (`doc/blocks/clockgen.md` has the sum).
 A set costs 61 fC, most of it FLAG's 22 fF. At ff_hot the repeated cycles cost 43-71 fC, mostly
 leakage (64 nA while holding at 85 C).
 

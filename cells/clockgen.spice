@@ -1,32 +1,4 @@
-* clockgen: moire-trip's phases PH1E, PH1, PH2 and the comparator clock CMPCLK, from CLK and the
-* StrongARM's outputs (doc/design.md, "Signals" and "One clock cycle").
-*
-*   DONE = OUTP OR OUTN                  (high-threshold inverters + NAND2; OUTP and OUTN see identical gates)
-*   E  = NOR(CLK, EB), EB = NOR(DONE, E) (cleared while CLK is high, set by the decision)
-*   PH2 is requested while E = 0; PH1E/PH1 while E = 1, through a non-overlapping generator:
-*     N1 = NOR(EB, FB2) -> N1B -> PH1E;   PH1 = OR(PH1E, Y)     (branch 1)
-*     N2 = NOR(E, FB1)  -> P2B -> PH2                           (branch 2)
-*   with three one-sided delays (each delays one edge only, the other edge passes in < 1 ns):
-*     D1: PH1E falls -> Y falls       sets PH1E-fall to PH1-fall
-*     D2: PH1 falls  -> FB1 falls     sets PH1-fall to PH2-rise (covers the bootstrap's turn-off)
-*     D3: PH2 falls  -> FB2 falls     sets PH2-fall to PH1E-rise (PH1 rises one NOR later)
-*   CMPCLK = NOR(CLK, PH1), buffered: rises at CLK's fall, falls when PH1 rises after the decision.
-*
-* Each delay is two stages and draws no static current (design-review finding DR6):
-*   stage a: inverter with a long, minimum-width PMOS (slow rise, fast fall);
-*   stage b: NMOS pull-down (fast), pull-up = a minimum PMOS gated by the inverse of the delay's
-*            input in series with a long PMOS gated by a. The long PMOS's gate is a's load
-*            capacitance; the gated PMOS is off while a rises slowly, so b has no crowbar path,
-*            and b's fall is a sharp edge into the next NOR. b rises slowly (through its long
-*            PMOS) only on the other edge, when that NOR's other input already holds it low.
-* The delay of a stage pair goes as La*Lb (current 1/La, load Lb): to lengthen the PH1-to-PH2
-* gap, raise l of XA2P and XB2P2 together (D2); D1 and D3 likewise (XA1P/XB1P2, XA3P/XB3P2).
-* Their gates are charged once a cycle, so a delay costs charge as La + Lb: the lengths are the
-* shortest that keep each gap at ff_hot (the fastest corner) >= 3 ns against its 2 ns budget, and
-* D2 >= 5 ns there, which is > 4 ns more than the bootstrap needs to pull VGATE down
-* (benches/blocks/clockgen_tb.sp, doc/blocks/clockgen.md). Lengths 7/10/7 gave gaps of 8/15/8 ns
-* at ff_hot and cost 0.11 uA more at tt.
-* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
+* moire-trip clock generator
 .subckt clockgen VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK
 
 *** DONE = OUTP OR OUTN, taken through high-threshold inverters (as in srlatch): DONE rises only

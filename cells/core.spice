@@ -1,7 +1,4 @@
-* moire-trip core (cell `core`): the drawn leaf. Bootstrapped switch, charge-redistribution
-* array and StrongARM latch, with the clock and bottom-plate lines that run over them. Drawn by
-* layout/core.py; every simulation of the monitor uses its extraction (the wiring is there, not here).
-* Ports and timing: doc/design.md.
+* moire-trip sampling core
 .include bootstrap.spice
 .include array.spice
 .include strongarm.spice

@@ -1,29 +1,4 @@
-* ctrl: bottom-plate switch drives of moire-trip's array (doc/design.md, "Signals").
-*   PHR = PH2 with its rise delayed (D4: GRR rises 3.9 ns after PH2 at ff_hot, 8.8 ns at
-*         ss_cold) and its fall not: the reference phase. C_S's plates fall to VREFN at PH2's
-*         rise; the reference plates move to VREF only at PHR's, so X steps down on a stiff VREFN
-*         first and never dips below VSS, whatever VREF's source impedance (review B1).
-*   PHN = set by PH1, reset by PHR (a latch): the phase in which enabled plates are held on VREFN,
-*         from the track phase through PH2's first ns. After PH2 ends the plates float where they
-*         are until PH1: moved to VREFN at PH2's end they pulled X, and the then floating VBOT
-*         with it, to -0.45 V.
-*   GRk = PHR AND TRIMk          (bottom plate of trim bit k to VREF)
-*   GNk = PHN OR NOT TRIMk       (bottom plate of trim bit k to VREFN)
-*   GRH = PHR AND HYS, GNH = PHN OR NOT HYS, HYS = FLAG_L AND HYST_EN
-*   GRR = PHR, GNR = PHN         (C_R's plates)
-* FLAG_L is FLAG taken by a latch that is transparent while PH1 is high and holds through PH2:
-* FLAG changes at a decision near the end of PH2, and without the latch GRH would pulse for the
-* few ns left of PH2 after the decision. HYS therefore changes only inside PH1, where GRH = 0 and
-* GNH = 1 whatever HYS is, and it is steady from PH2's rise to the decision. TRIM and HYST_EN act
-* at once (a change during PH2 is used by that cycle's decision, doc/design.md).
-* Break-before-make inside each bit: GR is a NOR3 that includes GN, GN an AOI21 that includes GR,
-* so one of the pair rises only once the other is below the gate threshold, for any order of
-* input edges (PH1/PH2 or a TRIM/HYST_EN change during PH2).
-* Each output drives one NMOS switch gate (w=1 l=0.15) plus about 5 fF of wire (the wire is
-* estimated in cells/monitor.spice). No static current in any state.
-* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
-* All gates are minimum devices: nothing here is timing-critical beyond a few ns against the
-* >= 5 ns PH1-to-PH2 gap, and every switched gate and drain is charge drawn each cycle.
+* moire-trip bottom-plate drives
 .subckt ctrl VDD VSS PH1 PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
 + GR5 GR4 GR3 GR2 GR1 GR0 GRH GRR GN5 GN4 GN3 GN2 GN1 GN0 GNH GNR
 

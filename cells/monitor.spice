@@ -1,9 +1,4 @@
-* moire-trip brown-out monitor, top level (`monitor`). It wires the leaves core, clockgen, ctrl and
-* srlatch; it is never listed as a cell. Benches .include this file and signoff supplies the leaves
-* (cells/core.spice, cells/clockgen.spice, cells/ctrl.spice, cells/srlatch.spice).
-* Ports (doc/design.md): VDD VSS supply, shared with the chip's logic; VREFN the quiet return of
-* VREF and VMON; VMON the monitored rail; VREF 0.6 V; CLK 1 MHz; TRIM5..TRIM0 the trim code, MSB
-* first; HYST_EN 1 in use; FLAG = 1 when VMON is below the active trip point.
+* moire-trip brown-out monitor
 
 .subckt monitor VDD VSS VREFN VMON VREF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST_EN FLAG
 Xclk VDD VSS CLK OUTP OUTN PH1 PH1E PH2 CMPCLK clockgen

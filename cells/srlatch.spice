@@ -1,16 +1,4 @@
-* srlatch: output latch of moire-trip. The StrongARM's outputs through high-threshold inverters
-* into a NAND SR latch, with a buffer to FLAG.
-*   PB = NOT OUTP, NB = NOT OUTN, each a skewed inverter whose threshold is about 0.55 VDD;
-*   Q = NAND(PB, QB), QB = NAND(NB, Q), FLAG = NOT QB (= Q).
-* OUTP sets FLAG = 1, OUTN resets it; while both rest low (the StrongARM's reset) PB = NB = 1 and
-* the NAND latch holds (design-review finding DR1: FLAG changes only at a decision).
-* The skewed inverters keep the latch from seeing the comparator's common-mode rise: near the trip
-* point both outputs rise together (to 0.64 V at ff_hot) before one wins, and a latch with a
-* threshold near 0.35 VDD saw that as a set and a reset at once and could be left either way until
-* the next decision (doc/failures.md, "FLAG left wrong by the comparator's common-mode rise").
-* OUTP and OUTN each see one inverter of identical size, so the comparator's outputs are loaded
-* equally. No static current in any state.
-* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
+* moire-trip output latch
 .subckt srlatch VDD VSS OUTP OUTN FLAG
 * input inverters: strong pfet, weak long nfet, so that the output falls only once the input is
 * past about 0.55 VDD (tt 1.0 V; the common-mode peak is at most 0.64 V, at ff_hot)

@@ -1,11 +1,4 @@
-* strongarm: the dynamic comparator of moire-trip, a StrongARM latch with a PMOS input pair.
-* CLK (CMPCLK) high = compare, low = reset. Both outputs rest low in reset.
-* OUTP rises when INP > INN; OUTN rises when INP < INN. In a PMOS pair the side of the lower input
-* conducts more, so OUTP sits on INN's side (XM2, DB) and OUTN on INP's side (XM1, DA).
-* No static current: in reset the tail is off; after a decision every path to VSS is open
-* (the winner's nfet latch device is off, the loser's pfet latch device is off).
-* The two halves are mirror images with equal loads, so the kickback into INP and INN is common mode.
-* Sizes in um (scale=1u); one finger each, as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
+* moire-trip StrongARM comparator
 .subckt strongarm VDD VSS INP INN CLK OUTP OUTN
 * local drive from CLK: two skewed inverters give break-before-make between the tail and the reset
 * switches at any CLK slope. TG (tail gate) has a high threshold and a strong pull-up: the tail turns

@@ -1,26 +1,4 @@
-// moire-trip: real-number model of the monitor (the macro `monitor`), for logic benches and for
-// records too long for the transistors (the trip point at all 64 codes at each corner).
-//
-// It reads as the array's charge equation (doc/design.md, "Signals"; architecture, "Blocks"):
-//   track (CLK high to its rising edge): X = Y = VREF, C_S's bottom plates at VMON, all others at
-//   VREFN. At CLK's rising edge the sample is taken: vs = VMON.
-//   redistribution (PH2, from the rising edge to the decision): C_S's plates to VREFN; C_R's, each
-//   enabled trim bit's and, when HYS = FLAG & HYST_EN, C_H's to VREF. With w_i = C_i / C_tot
-//   (C_tot = C_S + C_R + the six trim bits + C_H + the parasitic at X, so the parasitic's weight is
-//   1 - the sum of the others):
-//     X - Y = -W_S * vs + (W_R + sum_k TRIM[k] * W_B[k] + HYS * W_H) * VREF + pedestal
-//     pedestal = PED_0 + PED_V * vs           (charge injection and settling at X, against Y)
-//   decision at CLK's falling edge: FLAG = 1 when X - Y > offset, the comparator's threshold as it
-//   acts in place (kickback included: design-review P2), offset = VOS_0 + VOS_C * code.
-//   FLAG changes T_FLAG after the falling edge and holds until the next decision.
-//
-// TRIM and HYST_EN act as the transistors take them (doc/design.md, "Trim and FLAG timing at the
-// ports"): their bottom plates are re-driven in every PH2, so the values at the decision count,
-// provided they settled T_SETUP before CLK's falling edge. A change inside that time gives an
-// unknown FLAG (the transistors' answer is then not defined). The weights, pedestal and offset
-// come from the model bench's block simulations of the drawn core's extraction at the run's corner
-// (moire/model.py); the defaults below are the array's ideal ratios, with no pedestal or offset
-// and no parasitic at X (C_tot = 543 units).
+// moire-trip real-number model
 `timescale 1ns / 1ps
 
 module monitor #(

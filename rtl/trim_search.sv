@@ -1,19 +1,4 @@
-// moire-trip: the production tester's trim search (doc/trim-procedure.md).
-//
-// With HYST_EN held at 0 and VMON forced at 1.200 V, the code is set MSB first and each bit is
-// kept where FLAG reads 0 (the trip point, which rises with the code, is still below VMON). The
-// search ends with two checks of the final code (design-review P4): VMON forced at 1.200 V, where
-// FLAG must read 0, and at 1.192 V, where FLAG must read 1. `reject` is raised with `done` when
-// either reads wrong: the part's trimmed trip point is then not inside 1.192-1.200 V, and its
-// error could pass the 8 mV of trip_trimmed (a part stuck at code 63 or 0 among them).
-//
-// Timing (doc/design.md, "Trim and FLAG timing at the ports"): the FSM runs on the macro's CLK
-// and changes CODE at a rising edge; the macro decides at the falling edge after it with that
-// code, and FLAG is read at the next rising edge, never at the edge that set the code. The next
-// trial code is set at the same edge that reads FLAG. VMON levels are asked of the tester with a
-// one-cycle LEVEL_REQ (LEVEL_LOW: 0 = 1.200 V, 1 = 1.192 V); the tester answers with LEVEL_READY
-// once VMON has settled there, and the FSM lets one more cycle pass before the first code is set
-// at that level, so that the sample is taken on the settled level.
+// moire-trip trim search
 `timescale 1ns / 1ps
 
 module trim_search (

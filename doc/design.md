@@ -95,3 +95,28 @@ the previous code's.
   while VBOT charges, and the turn-off runs in order (CB's bottom first, then M5 through G5 =
   NOR(CLKS, CB_BOT)). The cell keeps the classic charge pump, the local inverter, the cascoded
   pull-down M5/M5A and CB on its own MIM (doc/blocks/bootstrap.md; doc/failures.md).
+
+## The real-number model
+
+`model/monitor.sv` models the macro for logic benches and for records too long for the
+transistors, such as the trip point at all 64 codes at each corner. It reads as the array's charge
+equation. While CLK is low the model tracks, with X = Y = VREF, C_S's bottom plates at VMON and
+every other plate at VREFN. At CLK's rising edge it takes the sample vs = VMON. Through
+redistribution C_S's plates go to VREFN, and C_R's, each enabled trim bit's and C_H's (when
+HYS = FLAG AND HYST_EN) go to VREF. With each weight w_i = C_i / C_tot, where C_tot includes the
+parasitic at X, the model forms
+
+```
+X - Y = -W_S vs + (W_R + sum_k TRIM[k] W_B[k] + HYS W_H) VREF + pedestal
+pedestal = PED_0 + PED_V vs
+```
+
+At CLK's falling edge FLAG becomes 1 when X - Y exceeds the comparator's threshold as it acts in
+place, VOS_0 + VOS_C code, which includes the kickback (design-review P2). FLAG changes T_FLAG
+after the falling edge and holds until the next decision.
+
+TRIM and HYST_EN act as the transistors take them. Their values at the decision count if they
+settled T_SETUP before CLK's falling edge, and a change inside that time gives an unknown FLAG.
+The weights, the pedestal and the threshold come from the model bench's block simulations of the
+drawn core's extraction at the run's corner (`moire/model.py`). The model's defaults are the
+array's ideal ratios with no pedestal, no threshold and no parasitic at X.

@@ -1,4 +1,70 @@
-# clockgen and ctrl: the phases and the bottom-plate drives (cells/clockgen.spice, cells/ctrl.spice)
+# clockgen and ctrl: the phases and the bottom-plate drives
+
+## How clockgen works
+
+The clock generator (`cells/clockgen.spice`) makes the phases PH1E, PH1, PH2 and the comparator
+clock CMPCLK from CLK and the StrongARM's outputs. Its logic is as follows.
+
+```
+DONE = OUTP OR OUTN                   high-threshold inverters into a NAND2
+E = NOR(CLK, EB), EB = NOR(DONE, E)   cleared while CLK is high, set by the decision
+N1 = NOR(EB, FB2) -> N1B -> PH1E,  PH1 = OR(PH1E, Y)
+N2 = NOR(E, FB1)  -> P2B -> PH2
+CMPCLK = NOR(CLK, PH1), buffered
+```
+
+PH2 is requested while E = 0 and PH1E/PH1 while E = 1. Three one-sided delays keep the phases
+apart. Each delays one edge and passes the other in under 1 ns.
+
+| delay | from | to | sets |
+|---|---|---|---|
+| D1 | PH1E falls | Y falls | PH1E's fall to PH1's fall |
+| D2 | PH1 falls | FB1 falls | PH1's fall to PH2's rise, which covers the bootstrap's turn-off |
+| D3 | PH2 falls | FB2 falls | PH2's fall to PH1E's rise (PH1 rises one NOR later) |
+
+DONE is taken through high-threshold inverters, so it rises only once one output is past about
+0.55 VDD, that is once the StrongARM is regenerating. A plain NOR2 switched near 0.35 VDD, inside
+the common-mode rise of both outputs near the trip point, and ended PH2 before the decision.
+
+Each delay is two stages and draws no static current (design-review finding DR6). Stage a is an
+inverter with a long, minimum-width PMOS (slow rise, fast fall). Stage b has a fast NMOS pull-down
+and a pull-up made of a minimum PMOS, gated by the inverse of the delay's input, in series with a
+long PMOS gated by stage a. The gated PMOS is off while stage a rises slowly, so stage b has no
+crowbar path. A delay goes as the product of the two lengths and costs charge as their sum, so you
+lengthen the PH1-to-PH2 gap by raising l of XA2P and XB2P2 together (D1 and D3 alike with
+XA1P/XB1P2 and XA3P/XB3P2). The lengths are the shortest that keep each gap at ff_hot at 3 ns or
+more against its 2 ns budget, and D2 at 5 ns or more. Lengths of 7, 10 and 7 um gave gaps of 8,
+15 and 8 ns at ff_hot and cost 0.11 uA more at tt.
+
+## How ctrl works
+
+ctrl (`cells/ctrl.spice`) drives the array's bottom-plate switches.
+
+```
+PHR = PH2 with its rise delayed (D4) and its fall not      the reference phase
+PHN = set by PH1, reset by PHR                             plates held on VREFN
+GRk = PHR AND TRIMk,   GNk = PHN OR NOT TRIMk              trim bit k to VREF or VREFN
+GRH = PHR AND HYS,     GNH = PHN OR NOT HYS,   HYS = FLAG_L AND HYST_EN
+GRR = PHR,             GNR = PHN                           C_R's plates
+```
+
+C_S's plates fall to VREFN at PH2's rise, and the reference plates move to VREF only at PHR's,
+so X steps down on a stiff VREFN first and never dips below VSS, whatever VREF's source impedance
+(review B1). GRR rises 3.9 ns after PH2 at ff_hot and 8.8 ns after it at ss_cold. PHN holds the
+enabled plates on VREFN from the track phase through PH2's first nanoseconds. After PH2 the plates
+float until PH1, because moving them to VREFN at PH2's end pulled X, and the floating VBOT with it,
+to -0.45 V.
+
+FLAG_L is FLAG taken by a latch that is transparent while PH1 is high and holds through PH2.
+Without it GRH would pulse for the few nanoseconds of PH2 left after a decision. HYS therefore
+changes only inside PH1 and is steady from PH2's rise to the decision. TRIM and HYST_EN act at
+once, so a change during PH2 is used by that cycle's decision.
+
+Inside each bit GR is a NOR3 that includes GN, and GN an AOI21 that includes GR, so one of the pair
+rises only once the other is below the gate threshold, for any order of input edges. Each output
+drives one NMOS switch gate (w = 1, l = 0.15) and about 5 fF of wire. Every gate is a minimum
+device, because nothing here is critical beyond a few ns against the PH1-to-PH2 gap, and every
+switched gate is charge drawn each cycle. No gate draws static current.
 
 **On the working tree of 2026-12-25** ctrl has the reference phase PHR and drives C_R's switches
 (GRR, GNR), and the array's PH1E switches are w=1.5. clockgen_tb takes ctrl's new ports and those

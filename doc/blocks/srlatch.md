@@ -1,4 +1,21 @@
-# srlatch: the output latch (cells/srlatch.spice)
+# srlatch: the output latch
+
+## How it works
+
+The StrongARM's outputs reach a NAND SR latch through high-threshold inverters, and a buffer
+drives FLAG (`cells/srlatch.spice`).
+
+```
+PB = NOT OUTP, NB = NOT OUTN     skewed inverters, threshold about 0.55 VDD
+Q = NAND(PB, QB), QB = NAND(NB, Q), FLAG = NOT QB
+```
+
+OUTP sets FLAG and OUTN resets it. While both outputs rest low in the StrongARM's reset, PB = NB = 1
+and the latch holds, so FLAG changes only at a decision (design-review finding DR1). The skewed
+inverters keep the latch from seeing the comparator's common-mode rise. Near the trip point both
+outputs rise together, to 0.64 V at ff_hot, before one wins, and a latch with a threshold near
+0.35 VDD saw that as a set and a reset at once. OUTP and OUTN each see one inverter of identical
+size, so the comparator's outputs are loaded equally. No gate draws static current.
 
 The runs were made on the cells as committed in 6d02181 (the block benches as in this file's commit).
 

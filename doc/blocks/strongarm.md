@@ -1,4 +1,13 @@
-# strongarm: the comparator, characterised
+# strongarm: the comparator
+
+## How it works
+
+The comparator (`cells/strongarm.spice`) is a StrongARM latch with a PMOS input pair. CLK (the
+macro's CMPCLK) high means compare and low means reset, and both outputs rest low in reset. OUTP
+rises when INP > INN. In a PMOS pair the side of the lower input conducts more, so OUTP sits on
+INN's side (XM2, DB) and OUTN on INP's side (XM1, DA). It draws no static current, because the
+tail is off in reset and after a decision every path to VSS is open. The two halves are mirror
+images with equal loads, so the kickback into INP and INN is common mode.
 
 The runs were made on cells/strongarm.spice as committed in 477402c and unchanged through 6d02181.
 

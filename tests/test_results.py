@@ -63,3 +63,57 @@ def test_model_table_fails_on_a_missing_figure_or_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(results, "ROOT", tmp_path / "nothing")
     with pytest.raises(results.ResultsError):
         results.model_table("run X")
+
+
+def test_typical_values_take_tt_without_supply_or_temperature(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "boot_drive,tt,1.6,V,schematic\nboot_drive,ss_cold,1.4,V,schematic\n"
+                    "soa_cold,tt temp=-20 vdd=1.98,0.5,V,schematic\n"
+                    "trip_trimmed,tt sample 1,2.0,mV,schematic\ntrip_trimmed,tt sample 2,4.0,mV,schematic\n")
+    typical = results.typical_values(path)
+    assert typical["boot_drive"] == pytest.approx(1.6)
+    assert typical["trip_trimmed"] == pytest.approx(3.0)
+    assert typical["soa_cold"] is None
+
+
+def test_typical_values_fail_on_garbled_or_missing(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nboot_drive,tt,n/a,V,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.typical_values(path)
+    path.write_text("something else\n")
+    with pytest.raises(results.ResultsError):
+        results.typical_values(path)
+    with pytest.raises(results.ResultsError):
+        results.typical_values(tmp_path / "absent.csv")
+
+
+def port_logs(root, drop=None):
+    wanted = {}
+    for folder, bench, suffix, figure, _, _ in results.PORT_FIGURES:
+        for corner in results.CORNERS:
+            wanted.setdefault((folder, bench, corner + suffix), []).append(figure)
+    for folder, run, _ in results.DECOUPLING:
+        wanted.setdefault((folder, "ports", run), []).extend(
+            ["vmon_dip_mv_1v5", "vmon_error_uv_1v5", "vmon_dip_mv_1v0", "vmon_error_uv_1v0"])
+    for (folder, bench, run), names in wanted.items():
+        path = root / "build" / "datasheet" / folder / "spec" / bench / run
+        path.mkdir(parents=True, exist_ok=True)
+        lines = [f"{name} = {n + 1.25}" for n, name in enumerate(sorted(set(names))) if name != drop]
+        (path / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_ports_table_known_answer(tmp_path, monkeypatch):
+    port_logs(tmp_path)
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    text = results.ports_table("abc")
+    assert "| FLAG rises after CLK's falling edge (ns) |" in text
+    assert text.count("\n| ") == len(results.PORT_FIGURES) + len(results.DECOUPLING) + 2
+
+
+def test_ports_table_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    port_logs(tmp_path, drop="flag_fall_ns")
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.ports_table("abc")

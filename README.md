@@ -1,143 +1,108 @@
 # moire-trip
 
+moire-trip is a trimmed, sampled brown-out monitor hard macro on SKY130 (sky130A) for a wearable
+patient-monitoring chip. Once a microsecond it samples the sensor rail VMON through a bootstrapped
+NMOS switch onto a charge-redistribution array of cap_mim_m3_1 units, redistributes that charge
+against a 0.6 V reference, and decides with a StrongARM latch. FLAG rises when VMON falls through
+the trip point, which a 6-bit trim sets to 1.20 V anywhere in 1.086 to 1.311 V. The hysteresis is
+8 array units (28.6 mV), and no current flows but switched charge, so the macro needs no resistor
+divider and no bias.
+
 | port | direction | domain | range |
 |---|---|---|---|
-| VDD | supply | the chip's logic supply (shared, rings) | 1.62 to 1.98 V |
-| VSS | supply | ground (shared with the logic, rings) | 0 V |
-| VREFN | input | the reference's own quiet return: the zero of VREF and VMON; no supply current | 0 V |
+| VDD | supply | the chip's logic supply, shared and ringing | 1.62 to 1.98 V |
+| VSS | supply | ground, shared with the logic and ringing | 0 V |
+| VREFN | input | the reference's own quiet return, the zero of VREF and VMON; carries no supply current | 0 V |
 | VMON | input | the monitored sensor rail, drawn only by switched charge | 0 to 1.5 V (1.0 to 1.5 V in use) |
-| VREF | input | the chip's reference, source up to 10 kOhm with no capacitor of its own at the pin; drawn only by switched charge | 0.6 V |
+| VREF | input | the chip's reference, source up to 10 kOhm with no capacitor of its own at the pin | 0.6 V |
 | CLK | input | VDD logic | 1 MHz, 50 % duty |
 | TRIM[5:0] | input | VDD logic, static | binary trim code 0 to 63; the trip point rises with the code |
 | HYST_EN | input | VDD logic | 1 in use; 0 during the tester's trim search |
 | FLAG | output | VDD logic, drives 20 fF or one standard-cell input | 1 = VMON below the active trip point |
 
-moire-trip is a trimmed, sampled brown-out monitor hard macro on SKY130 (sky130A, 1.8 V devices
-and cap_mim_m3_1) for a wearable patient-monitoring chip. Once a microsecond it samples the
-sensor rail VMON through a bootstrapped NMOS switch onto a charge-redistribution array of MIM
-units, compares the redistributed charge against a 0.6 V reference with a StrongARM latch, and
-raises FLAG when VMON falls through 1.20 V (6-bit trim over 1.086-1.311 V), with a hysteresis of
-8 units (28.6 mV) and no static bias current: every current is a switched charge.
-
-What is built: the whole monitor in transistors; its sampling core (bootstrapped switch, CB, trim
-array, StrongARM latch) drawn by one klayout.db script (`layout/core.py` and the pieces it
-imports from `layout/`), clean in Magic's and the KLayout deck's DRC, matched by netgen LVS, and
-every row of the specification simulated on its extraction; the other leaves (clock generator,
-bottom-plate drive logic, SR latch) are schematics with estimated wire loads. Beside the circuit:
-a real-number SystemVerilog model (`model/monitor.sv`) whose parameters come from block
-simulations of the drawn core at each corner; the production tester's trim search
-(`rtl/trim_search.sv`) with its self-checking bench around the model (`tb/`) and the kit's stock
-OpenROAD flow (`flow/`); the datasheet (`doc/datasheet.md`) and the trim procedure
-(`doc/trim-procedure.md`). What is not met stands in `signoff/pending` with its figure.
-
-The drawn core: 137.5 x 111.0 um, 15,267 um2 (`core.area_um2`, signoff's figure in the CI run of
-1519f14; area does not bind). Picture: `doc/core-layout.png` (`make layout-png`).
+The whole monitor is built in transistors. Its sampling core (bootstrapped switch, CB, trim
+array and StrongARM latch) is drawn by one klayout.db script, is clean in Magic's and the KLayout
+deck's DRC and matched by netgen LVS, and every row of the specification is simulated on its
+extraction. The clock generator, the bottom-plate logic and the SR latch are schematics with
+estimated wire loads. Beside the circuit you find a real-number SystemVerilog model, the
+production tester's trim search with its self-checking bench and its run through the kit's stock
+OpenROAD flow, the datasheet (`doc/datasheet.md`) and the trim procedure
+(`doc/trim-procedure.md`).
 
 ## Block diagram
 
 ```
- CLK (1 MHz) --> [clockgen] --PH1, PH1E, PH2, CMPCLK--> (to every block)   DONE <-- OUTP | OUTN
-                                                                     +------------- core (drawn) -------------------+
- VMON --(bootstrap: inverter, CB charge pump, M5/M5A pull-down, MS)--|--> VBOT ==C_S (168)== X --+                    |
- VREF, VREFN --(bottom-plate switches)--> C_R (304), trim 1..32, C_H (8) == X                  +-> [strongarm] -+     |
- VREF, VREFN --(always-on copies of X's switches)--> C_Y (336 + 207) == Y -----------------------+  OUTP/OUTN     |     |
- VREF --(S_X, S_Y: top plates, PH1E)--> X, Y                                                      (rest low)      |     |
-                                                                     +--------------------------------------------|-----+
- TRIM[5:0], HYST_EN --> [ctrl: PHR, PHN] --> GR/GN, GRR/GNR bottom-plate drives                                   v
-                                 HYS = FLAG & HYST_EN  <------------------------------- FLAG <-- [srlatch, NAND]
+ CLK (1 MHz) --> [clockgen] --PH1, PH1E, PH2, CMPCLK--> (every block)          DONE <-- OUTP | OUTN
+                                                       +------------- core (drawn) ------------------+
+ VMON --(bootstrap: inverter, CB charge pump, M5/M5A)--|--> VBOT ==C_S (168)== X --+                 |
+ VREF, VREFN --(bottom-plate switches)--> C_R (304), trim 1..32, C_H (8) == X      +-> [strongarm] --+
+ VREF, VREFN --(always-on copies of X's switches)--> C_Y (336 + 207) == Y ---------+   OUTP/OUTN     |
+ VREF --(S_X, S_Y: top plates, PH1E)--> X, Y                                                         |
+                                                       +---------------------------------------------+
+ TRIM[5:0], HYST_EN --> [ctrl: PHR, PHN] --> GR/GN, GRR/GNR bottom-plate drives              |
+                             HYS = FLAG AND HYST_EN <---------------- FLAG <-- [srlatch, NAND] <--+
 ```
 
-Cells (one block a file, `cells/`): `bootstrap`, `array` (generated by `tools/gen_array.py`),
-`strongarm`, `core` (the three, drawn), `clockgen`, `ctrl`, `srlatch`, and the top level
-`monitor`. Ports, phases (PH1, PH1E, PH2, the reference phase PHR) and the TRIM-to-FLAG timing:
-`doc/design.md`. One clock cycle: `doc/cycle.png`; one cycle with VREF through 1 and 10 kOhm:
-`doc/vref-cycle.png`.
+The cells are one block a file in `cells/`: `bootstrap`, `array` (generated by
+`tools/gen_array.py`), `strongarm`, `core` (the three drawn), `clockgen`, `ctrl`, `srlatch`, and
+the top level `monitor`. The phases, the ports of every cell and the timing from TRIM to FLAG are
+in `doc/design.md`, and each block's own notes in `doc/blocks/`.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, its sign-off: `signoff run` judges every row
-of the specification from the benches of each configuration in `signoff/` against the locked
-limits (`signoff/monitor.limits.toml` and `signoff/core.limits.toml`, equal copies of the lock).
-Its last line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs the machine's `signoff` command, which is its sign-off. `signoff run` judges
+every row of the specification from the benches of each configuration in `signoff/` against the
+locked limits (`signoff/monitor.limits.toml` and `signoff/core.limits.toml`, equal copies of the
+lock). Its last line is its verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
-- `signoff/monitor.toml` (kind models): the specification's rows on the whole monitor, the drawn
-  core extracted; the model bench (`model`: the model against the transistors, row
-  model_agreement), the trim search's bench and flow (`logic_bench`, `logic_flow`: rows
-  logic_bench, logic_route, logic_setup, logic_hold); the project's own rows (vref_source,
-  soa_hot, soa_cold, trim_timing, trim_dnl, powerup); and two planted faults
-  (`tests/faults/trim4_half.patch`: trim bit 4 with half its units, must fail trim_dnl;
-  `tests/faults/search_keeps_on_flag1.patch`: a search that keeps a bit when FLAG = 1, must fail
-  logic_bench).
-- `signoff/core.toml` (kind analog): the drawn core alone: DRC (Magic and the KLayout deck), LVS,
-  extraction, boot_drive on the extraction (bench `core_boot`), and two planted faults
-  (`tests/faults/`: the bootstrap's M1/M4 wells on VDD must fail boot_drive; one C_S unit without
-  its via3 must fail LVS).
+`signoff/monitor.toml` (kind models) holds the specification's rows on the whole monitor with the
+drawn core extracted, the model's and the logic's rows, the project's own rows and two planted
+faults. `signoff/core.toml` (kind analog) holds the drawn core alone: DRC, LVS, extraction, the
+bootstrap's drive and two planted faults. Each planted fault is a patch in `tests/faults/` that
+signoff applies to a copy of the project, and whose first lines say that it is a deliberate test
+bug.
 
 ## Results
 
 <!-- results: generated by tools/results.py -->
-Figures of the CI run of 3bb7ac8, from signoff's own tables (build/signoff/NAME/spec/table.md), written by tools/results.py. The view is what was simulated: the monitor's rows run on the drawn core's extraction with the other three leaves as schematics (signoff's status says "schematic" for such a run); the core's row on its extraction alone; the logic's rows on the RTL and its routed netlist.
-
-| configuration | row | limit | worst | unit | where | least | greatest | status | view |
-|---|---|---|---|---|---|---|---|---|---|
-| monitor | function_typical | at least 1 | 1 | 1 = pass | tt trim_code=0 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | function_corners | at least 1 | 1 | 1 = pass | tt trim_code=0 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_trimmed | at most 8 | 3.5 | mV | tt sample 2 | 0.1 | 3.5 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_over_corners | at most 20 | 5.5 | mV | ff_hot temp=85 sample 14 | 0.1 | 5.5 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_sigma_untrimmed | at most 10 | 6.0032 | mV | tt, sigma of 20 samples | 6.0032 | 6.0032 | met on the schematic (stretch) | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | boot_drive | at least 1.2 | 1.4706 | V | ss_cold | 1.4706 | 1.7824 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | noise_rejection | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | latency | at most 3 | 1.5103 | us | ff_hot | 1.2649 | 1.5103 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | hysteresis | at least 20, at most 40 | 28.5 | mV | ss_cold | 28.5 | 28.7 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | supply_current | at most 5 | 2.788 | uA | tt | 2.788 | 2.788 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | supply_current_stretch | at most 2.5 | 2.788 | uA | tt | 2.788 | 2.788 | missed on the schematic (stretch) | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | model_agreement | at most 4 | 0.075439 | mV | tt | 0.075439 | 0.075439 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | the trim search's RTL around the model, in Icarus |
-| monitor | logic_route | at most 0 | 0 | violations | tt | 0 | 0 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | logic_setup | at least 0 | 377.99 | ns | tt | 377.99 | 377.99 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | logic_hold | at least 0 | 0.2045 | ns | tt | 0.2045 | 0.2045 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | soa_hot | at least 0 | -0.071734 | V | ff_hot | -0.071734 | -0.071734 | missed on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | soa_cold | at least 0 | -0.11214 | V | tt temp=-20 vdd=1.98 | -0.11214 | -0.099294 | missed on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trim_timing | at least 1 | 1 | 1 = pass | tt | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | vref_source | at least -2, at most 2 | 0.16 | mV | tt | 0 | 0.16 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | powerup | at least 1 | 1 | 1 = pass | tt vdd=1.62 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trim_dnl | at most 0.5 | 0.017735 | LSB | ss_cold | 0.013057 | 0.017735 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| core | boot_drive | at least 1.2 | 1.4713 | V | ss_cold | 1.4713 | 1.7819 | met | extracted core |
 <!-- end of results -->
 
 ## Commands
 
     make demo     the monitor at typical (drawn core extracted) through a slow VMON ramp at codes
-                  0, 32 and 63: prints its progress, the trip and release points, and writes
-                  build/demo/ramp.png (a few minutes on 8 cores)
+                  0, 32 and 63: prints its progress every 20 cycles, the trip and release points,
+                  and writes build/demo/ramp.png
     make check    the tests, the drawn core, then `signoff run` on every configuration in signoff/
 
-`make check` is the project's test command; `.ci/run` installs what the machine lacks (make, the
-Python venv module, Icarus Verilog), checks the tools, runs it, then prints `signoff/pending`. Both commands make
-their own Python environment first (`build/venv` with numpy, pytest and matplotlib) and draw and
-extract the core as they need it. Also: `make test` (the tests alone), `make layout` (the GDS,
-build/layout/core.gds, never committed), `make extract`, `make layout-png`, `make blocks` (the
-block benches of `benches/blocks/`), `make plots` (the PNGs in doc/ that come from simulation),
-`make array` (regenerates `cells/array.spice`), `make views` (the array's netlist and the drawn
-core from their one source of unit counts), `make transfer` (the model's trip point at every code
-at 3 corners x -20/85 C: doc/transfer.csv and doc/transfer.png).
+`make check` is the project's test command. `.ci/run` installs what the machine lacks (make, the
+Python venv module, Icarus Verilog), checks the tools, runs `make check` and prints
+`signoff/pending`. Both README commands make their own Python environment first (`build/venv`
+with numpy, pytest and matplotlib), and draw and extract the core as they need it.
 
-The machine must have: ngspice 45 with libngspice, the sky130A kit under `$PDK_ROOT`, python3,
-`$PYTHON_EXE` (a Python with the klayout module), Magic, netgen and KLayout (signoff runs them),
-Icarus Verilog (iverilog, vvp), OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad and
-yosys), and `signoff`.
+Other targets: `make test` (the tests alone), `make layout` (the GDS, build/layout/core.gds, never
+committed), `make extract`, `make wiring` (the extracted wiring of VBOT, X and Y), `make
+layout-png`, `make blocks` (the block benches of `benches/blocks/`), `make plots` (the PNGs in
+`doc/` that come from simulation), `make datasheet` (the datasheet's figures at the ports), `make
+array` (regenerates `cells/array.spice`), `make views` (the array's netlist and the drawn core from
+their one source of unit counts) and `make transfer` (the model's trip point at every code,
+`doc/transfer.csv` and `doc/transfer.png`).
+
+The machine must have ngspice 45 with libngspice, the sky130A kit under `$PDK_ROOT`, python3,
+`$PYTHON_EXE` (a Python with the klayout module), Magic, netgen and KLayout (which signoff runs),
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad and yosys), and
+`signoff`.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `cells/` | the circuits, hand-written SPICE subcircuits (the array generated by `tools/gen_array.py`) |
-| `layout/` | the klayout.db drawing of the core: `core.py` (the script `make layout` runs), its pieces `array.py`, `bootstrap.py`, `strongarm.py`, and `devices.py`, `mim.py`, `netlist.py`, `tech.py` |
-| `benches/` | the row benches (ngspice decks), the fixture that drives the monitor through real source impedances, `core_fixture.spice` (the drawn core in place, driven as the monitor drives it) and `core_boot.sp` (the core alone), `benches/blocks/` the block benches |
-| `model/` | the real-number model `monitor.sv` and the model bench's trip search in Icarus (`trip_tb.sv`) |
-| `rtl/`, `tb/`, `flow/` | the tester's trim search, its self-checking bench and reset test (Icarus), its OpenROAD flow configuration and constraints (sky130hd) |
-| `moire/` | measurement code: the command benches (`bench.py`), their search procedures (`search.py`), waveform measures (`waves.py`), the model bench (`model.py`) and its transfer curve (`transfer.py`), the logic's bench and flow (`logic.py`, `flow.py`), the power-up measure (`powerup.py`), the array check (`arraycheck.py`), the block-bench runner (`blocks.py`), `demo.py`, `plots.py` |
-| `tests/` | pytest tests; `tests/cases/` the test inputs written here; `tests/faults/` the planted faults |
+| `layout/` | the klayout.db drawing of the core, `core.py` and the pieces it imports |
+| `benches/` | the row benches (ngspice decks), the fixtures that drive the monitor and the core through real source impedances, and `benches/blocks/`, the block benches |
+| `model/` | the real-number model `monitor.sv` and the model bench's trip search in Icarus |
+| `rtl/`, `tb/`, `flow/` | the tester's trim search, its self-checking bench and reset test, its OpenROAD flow configuration |
+| `moire/` | measurement code: the command benches, their searches, waveform measures, the model bench, the logic's bench and flow, the datasheet's measures, the demo and the plots |
+| `tests/` | pytest tests, `tests/cases/` the test inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, the locked limits' copies, the pending list |
-| `doc/` | the datasheet (`datasheet.md`), the trim procedure (`trim-procedure.md`), design notes (`design.md`), the review table (`review.md`), design failures (`failures.md`), corner closing (`corners.md`), CI cost (`ci-cost.md`), noise estimate (`noise.md`), block results (`blocks/`), the plots |
+| `doc/` | the datasheet, the trim procedure, the design notes, the review table (`design_review.rst`), design failures, corner closing, CI cost, the noise estimate, block notes and the plots |

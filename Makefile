@@ -6,6 +6,7 @@
 #   make test     the tests alone (pytest, and the generated array against its generator)
 #   make layout   the drawn core, build/layout/core.gds (layout/core.py, klayout.db)
 #   make extract  its extraction by signoff (LVS-matched), build/extracted/core.spice
+#   make wiring   VBOT's, X's and Y's wiring capacitance in that extraction, each other net's share
 #   make blocks   the block benches of benches/blocks at tt, ss_cold and ff_hot
 #   make plots    the PNGs in docs/ that come from simulation (one clock cycle, the reference cycle)
 #   make transfer the trip point at every code from the model, 3 corners x -20/85 C (docs/transfer.*)
@@ -28,7 +29,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # 0459f7c counted 13,200 core-seconds of CPU, over the 12,000 of the budget.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: demo check test signoff blocks plots array layout layout-png extract venv views transfer
+.PHONY: demo check test signoff blocks plots array layout layout-png extract wiring venv views transfer
 
 venv: $(VENV)/.ready
 
@@ -58,6 +59,9 @@ views:
 
 extract: layout
 	signoff extract signoff/monitor.toml core
+
+wiring: venv extract
+	$(PY) -m moire.wiring build/extracted/core.spice vbot x y
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --out build/layout/core.gds --png docs/core-layout.png

@@ -26,7 +26,7 @@ The grid: 34 rows by 32 columns of units at a pitch of 2.5 um (x) by 2.8 um (y),
 dummy units at the same pitch. Columns alternate X, Y, X, Y ... from the left edge to the middle
 and mirror from there (... Y, X, Y, X at the right edge), so that X's and Y's columns both have the
 centre of the array as their centroid. Each unit has its own met3 bottom plate (1.2 um from the
-next) with a tab under the capm that carries the unit's one via2 (or via3), and two via3s on its
+next) with a tab below the capm that carries the unit's one via2 (or via3), and two via3s on its
 capm to the column's met4 line. Every group is point-symmetric about the array's centre (a unit
 at row r, column c has its twin at R-1-r, C-1-c in the same group), so every group's centroid is
 the centre; an odd group (trim bit 0, one unit; C_Y's 207 on VREFN) puts one unit beside the
@@ -43,15 +43,22 @@ met4 line on VREFN (tied to a ring dummy's pad at its free end) stands between X
 so that they couple to VREFN and not to each other. The trunks end on the drains of S_X (top)
 and S_Y (bottom), mirror images too.
 
-Bottom plates: under each row, met1 tracks (0.14 um wide, 0.34 um apart, at most seven: C_S, C_R,
-C_Y's two groups, and at most three trim bits or C_H, which the placement respects) run to the
-left under the met2 shield on VREFN; each unit reaches its group's track with via2, a met2 island
-in a hole of the shield, and via1. C_S's track (VBOT, charged from VMON every cycle) is not the
-one at the via2 but raised above it (track_dy: up to 0.5 um, as far as the islands of the row
-above allow), about 0.7 um or more from the other tracks, and its bus is the one nearest the
-array, so that its tracks cross no other bus: VBOT's wiring 798 -> 712 fF, X and Y as before.
-The ring's dummies sit on the shield itself (via2). Slots
-between the columns keep every part of the shield under 3 um wide. The tracks end on vertical met2
+Bottom plates: rows pair up (0 and 1, 2 and 3 ...), and each pair's band of met1 tracks (0.14 um
+wide, 0.34 um apart, at most seven: C_R, C_Y's two groups, and at most four trim bits or C_H, which
+the placement respects) lies centred between its two via2 rows, under a met2 strip of the shield
+on VREFN that reaches BAND_MARGIN past its outer tracks. Each unit reaches its group's track with
+via2, a met2 island in a hole of the shield, and via1: the lower row's islands go up on one line of
+the column (VIA_X), the upper row's down on the other. C_S's tracks (VBOT, charged from VMON every
+cycle) lie alone in the gaps between the bands, where the shield is open: one track for the upper
+row of one pair and the lower row of the next, 1.55 um above the lower via2 row and over 1.5 um
+from the nearest band; the first and last rows reach theirs across their band. VBOT's bus is the
+one nearest the array, so that its tracks cross no other bus. Only VBOT loses its shield: it is
+driven, and what it couples to X adds to C_S, which the trim takes. Each inner unit's tab is only
+as wide as its via2 needs, at the plate's edge and away from the column's met4 line. With the
+guards between X's and Y's lines at met4's minimum width, VBOT's wiring came to 296 fF (712 fF with
+a shield over its tracks), X's and Y's to 337 fF each (358 before).
+The ring's dummies sit on the shield itself (via2). Slots between the columns, bridged in the
+middle of each band, keep every part of the shield under 3 um wide. The tracks end on vertical met2
 buses in a window of the shield, left of the array; met3 links carry the switches' sources and
 drains across to the buses. The shield reaches the switches as a met2 strip left of the buses,
 and under both trunks. Each switch has its own p+ tap beside it, on a met1 VSS rail.
@@ -94,13 +101,16 @@ TAB = 0.455                  # plate below the capm: holds the via cut 0.14 from
 VIA_Y = -0.265               # centre of the tab's via2 / via3, from the capm's lower edge
 LINE = (0.3, 0.7)            # the column's met4 line over the capm (x from the capm's left edge)
 TOP_VIA3 = (0.3, 0.7)        # y centres of the unit's two via3s on its capm
+GUARD_W = 0.3                # met4 lines on VREFN between X's and Y's columns (m4.1's minimum)
 TRACK_W, TRACK_PITCH = 0.14, 0.34   # met1; a via1 lands on a 0.26 x 0.32 pad of its track
 PAD_W, PAD_L = 0.26, 0.32
-MAX_TRACKS = 7               # tracks a row holds (0.34 um apart, the last 2.04 um below the via2):
-                             # islands of adjacent rows stay 0.4 um apart
+BAND = 7                     # tracks a band holds, 0.34 um apart, centred between two via2 rows
+BAND_MARGIN = 0.2            # a band's shield beyond its outer tracks
 HOLE = 0.2                   # shield to island (met2 spacing 0.14; the slotted shield has no wide metal)
+HOLE_VBOT = 0.5              # shield to a C_S island, on the side away from the column's other line
 SLIT = 0.3                   # the shield's slots between columns: no part of it is 3 um wide
 BUS_W, BUS_PITCH = 0.5, 0.8
+BUS_W_VBOT = 0.37            # VBOT's bus: the width of a via2 pad, for less wiring
 TRUNK_W = 1.0
 
 # The groups, by the instance names that tools/gen_array.py gives them (XC<prefix><n>), with the
@@ -108,11 +118,13 @@ TRUNK_W = 1.0
 COUNTS = {"S": gen_array.C_S, "R": gen_array.C_R, **{f"T{k}_": n for k, n in enumerate(gen_array.TRIM)},
           "H": gen_array.C_H, "YR": gen_array.C_YR, "YN": gen_array.C_YN}
 BULK = {"X": ("S", "R"), "Y": ("YR", "YN")}   # interleaved over the grid; X's other groups on the ring
-FIXED_TRACKS = ("S", "R", "YR", "YN")          # tracks 0..3 of every row; ring groups take 4..6
+BAND_FIXED = ("R", "YR", "YN")                 # the first tracks of every band; ring groups after them
 SPARE = {"X": "XD", "Y": "YD"}   # left-over positions: units shorted onto their column's top net
 SAMPLE = "S"                     # C_S: its bottom plates (VBOT) swing from VMON every cycle
-VBOT_RISE = 0.5                  # C_S's track above its via2: ~1 um from the next tracks
-VBOT_CLEAR = 0.7                 # its island to the islands of the row above (shield between)
+VIA_X = (0.03, 0.97)             # via2 in the tab, from the capm's left edge: lower and upper row of a pair
+TABS = ((-0.14, 0.2), (0.8, 1.14))   # the tab under each of them (the full width for dummies)
+RING_CLEAR = 0.3                 # the shield round a dummy's via2, in the ring's column
+VBOT_AT = 1.55                   # VBOT's track above the via2 row below it
 
 
 class Groups(dict):
@@ -218,47 +230,54 @@ def plan(groups):
 def _ring(free, pairs, grid):
     """Places the trim bits and C_H (and the spare positions) on the ring whose radius is the rms
     radius of all X positions: each group evenly in angle, largest first, at most
-    MAX_TRACKS - len(FIXED_TRACKS) ring groups in a row (their tracks). Returns the positions left, in raster order."""
+    BAND - len(BAND_FIXED) ring groups in a pair of rows (their band). Returns the positions left, in raster order."""
     every = [(r, c) for r in range(ROWS) for c in range(COLS) if column_top(c) == "X"]
     rms = math.sqrt(sum(_polar(p)[0] ** 2 for p in every) / len(every))
     slots = sorted(free, key=lambda p: (abs(_polar(p)[0] - rms), p))[:2 * sum(pairs.values()) + 8]
-    in_row = {}
+    in_pair = {}
     for g in sorted(pairs, key=lambda g: (g in SPARE.values(), -pairs[g], g)):
         for k in range(pairs[g]):
             want = math.pi + (k + 0.5) * math.pi / pairs[g]     # the lower half; twins the upper
-            ok = [p for p in slots if g in SPARE.values() or len(in_row.get(p[0], set()) | {g}) <= MAX_TRACKS - len(FIXED_TRACKS)]
+            ok = [p for p in slots if g in SPARE.values() or len(in_pair.get(p[0] // 2, set()) | {g}) <= BAND - len(BAND_FIXED)]
             if not ok:
-                raise SystemExit(f"no ring position left for {g} within {MAX_TRACKS} tracks a row")
+                raise SystemExit(f"no ring position left for {g} within {BAND} tracks a band")
             # nearest in angle; among near ones (within 0.1 rad) the one nearest the radius
             best = min(abs((_polar(p)[1] - want + math.pi) % (2 * math.pi) - math.pi) for p in ok)
             near = [p for p in ok if abs((_polar(p)[1] - want + math.pi) % (2 * math.pi) - math.pi) <= best + 0.1]
             p = min(near, key=lambda p: (abs(_polar(p)[0] - rms), p))
             slots.remove(p)
             grid[p] = grid[twin(p)] = g
-            in_row.setdefault(p[0], set()).add(g)
+            if g not in SPARE.values():
+                in_pair.setdefault(p[0] // 2, set()).add(g)
     return [p for p in free if p not in grid]
 
 
 def track_dy(grid, row, g):
-    """A unit's track, in um from its via2 (negative: below). C_S's track (VBOT) is raised
-    VBOT_RISE above the via2, away from the other tracks of its row, as far as the islands of the
-    row above allow: its island stays VBOT_CLEAR from theirs, so that the shield keeps a strip
-    between them (holes closer than 0.3 um merge). Slot 0 below the via2 stays empty."""
-    if g != SAMPLE:
-        return -tracks_of(grid, row)[g] * TRACK_PITCH
-    if row + 1 >= ROWS:                                   # the ring above has no islands
-        return VBOT_RISE
-    deepest = max(tracks_of(grid, row + 1).values(), default=0) * TRACK_PITCH
-    room = PY - deepest - PAD_L - VBOT_CLEAR             # from the via2 to the top of its island
-    return max(0.0, min(VBOT_RISE, mm.snap(room)))
+    """A unit's track, in um from its via2 (negative: below). Rows pair up (0 and 1, 2 and 3 ...):
+    the pair's band lies between its two via2 rows, the lower row's units reaching up to it and the
+    upper row's down. C_S's tracks (VBOT) lie alone in the gaps between the bands, each shared by
+    the upper row of one pair and the lower row of the next; the first and last rows reach theirs
+    across their band, which saves two tracks of five units each."""
+    lower = row % 2 == 0
+    if g == SAMPLE:
+        if row == 0:
+            return PY + VBOT_AT
+        if row == ROWS - 1:
+            return VBOT_AT - 2 * PY
+        return VBOT_AT - PY if lower else VBOT_AT
+    offset = band(grid, row // 2)[g]
+    return offset if lower else offset - PY
 
 
-def tracks_of(grid, row):
-    """{group: track index} of a row: 0 (at the via2) to 3 for the bulk groups, 4.. for the rest."""
-    there = sorted({grid[(row, c)] for c in range(COLS)} - set(SPARE.values()))
-    index = {g: k for k, g in enumerate(FIXED_TRACKS)}
-    rest = iter(range(len(FIXED_TRACKS), MAX_TRACKS))
-    return {g: index[g] if g in index else next(rest) for g in there}
+def band(grid, pair):
+    """{group: track height above the pair's lower via2 row} for every group but C_S in the two
+    rows: the fixed groups first, then the ring groups, centred in the gap."""
+    rows = [r for r in (2 * pair, 2 * pair + 1) if r < ROWS]
+    there = {grid[(r, c)] for r in rows for c in range(COLS)} - set(SPARE.values()) - {SAMPLE}
+    order = [g for g in BAND_FIXED if g in there] + sorted(there - set(BAND_FIXED))
+    if len(order) > BAND:
+        raise SystemExit(f"rows {rows} need {len(order)} tracks; a band holds {BAND}")
+    return {g: mm.snap(PY / 2 + (k - (len(order) - 1) / 2) * TRACK_PITCH) for k, g in enumerate(order)}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -273,11 +292,12 @@ def label(cell, layer, box, text):
         cell.shapes(ly.layer(*purpose[layer])).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
 
 
-def unit(cell, x, y, name):
+def unit(cell, x, y, name, tab=(-mm.CAPM_MET3, 1.0 + mm.CAPM_MET3)):
     """One 1 x 1 um unit with its capm's lower-left corner at (x, y): capm, met3 plate with the
-    tab, and the two via3s of its top plate. Its bottom contact is drawn by the caller."""
+    tab (its x span from the capm's left edge), and the two via3s of its top plate. Its bottom
+    contact is drawn by the caller."""
     mm.mim(cell, x, y, 1.0, 1.0, via3=False)
-    mm.box(cell, "met3", x - mm.CAPM_MET3, y - TAB, x + 1.0 + mm.CAPM_MET3, y)
+    mm.box(cell, "met3", x + tab[0], y - TAB, x + tab[1], y)
     for cy in TOP_VIA3: mm.square(cell, "via3", x + 0.5, y + cy, 0.2)     # the top plate's via3s
 
 
@@ -320,16 +340,17 @@ def draw_array(layout):
     yt = (YA - 0.9 - TRUNK_W, YA - 0.9)                   # Y trunk: 0.9 below the ring's capm
 
     # --- units ---
-    islands, counter = [], Counter()
-    track_ends = {}                                       # (grid row, group) -> rightmost via1
+    holes, reach, counter = [], [], Counter()
+    track_ends = {}                                       # (group, height) -> rightmost via1
     for gr in range(ROWS + 2):
         for gc in range(COLS + 2):
             x, y = cap_x(gc), cap_y(gr)
             ring = gr in (0, ROWS + 1) or gc in (0, COLS + 1)
             g = "D" if ring else grid[(gr - 1, gc - 1)]
             counter[g] += 1
-            unit(cell, x, y, f"{g}{counter[g] - 1}")
             vx, vy = x + 0.5, y + VIA_Y
+            inner = not ring and g not in SPARE.values()
+            unit(cell, x, y, f"{g}{counter[g] - 1}", *([TABS[(gr - 1) % 2]] if inner else []))
             if ring:                                      # both plates on the shield's net
                 mm.square(cell, "via2", vx, vy, 0.2)
                 mm.square(cell, "via3", vx, vy, 0.2)
@@ -337,14 +358,22 @@ def draw_array(layout):
             elif g in SPARE.values():                     # both plates on the column's top net
                 mm.square(cell, "via3", vx, vy, 0.2)
             else:                                         # via2, island in the shield, via1 to its track
+                vx = x + VIA_X[(gr - 1) % 2]
                 ty = vy + track_dy(grid, gr - 1, g)
                 mm.square(cell, "via2", vx, vy, 0.2)
                 mm.square(cell, "via", vx, ty, 0.15)
                 mm.box(cell, "met1", vx - PAD_L / 2, ty - PAD_W / 2, vx + PAD_L / 2, ty + PAD_W / 2)
                 island = (vx - 0.14, min(ty - 0.16, vy - 0.185), vx + 0.14, max(ty + 0.16, vy + 0.185))
                 mm.box(cell, "met2", *island)
-                islands.append(island)
-                track_ends[(gr, g)] = max(track_ends.get((gr, g), -math.inf), vx)
+                lower = (gr - 1) % 2 == 0
+                if g == SAMPLE:                           # a wider hole, away from the other line
+                    grow = (HOLE_VBOT if lower else HOLE, HOLE_VBOT, HOLE if lower else HOLE_VBOT, HOLE_VBOT)
+                else:
+                    grow = (HOLE,) * 4
+                    reach.append((vy, island))
+                holes.append((vx, (island[0] - grow[0], island[1] - grow[1], island[2] + grow[2], island[3] + grow[3])))
+                key = (g, mm.snap(ty))
+                track_ends[key] = max(track_ends.get(key, -math.inf), vx)
 
     # --- met4: column lines, jogs through the ring, trunks ---
     for gc in range(1, COLS + 1):
@@ -370,10 +399,10 @@ def draw_array(layout):
         bottom_free = gc == 0 or column_top(gc - 1) != "Y"
         lo = cap_y(0) if bottom_free else cap_y(1) - 1.015 + 0.2 + 0.3
         hi = cap_y(ROWS + 1) + 0.4 if top_free else cap_y(ROWS) + 1.6 - 0.2 - 0.3
-        mm.box(cell, "met4", x - 0.2, lo, x + 0.2, hi)
+        mm.box(cell, "met4", x - GUARD_W / 2, lo, x + GUARD_W / 2, hi)
         for free, gr in ((bottom_free, 0), (top_free, ROWS + 1)):
             if free:
-                mm.box(cell, "met4", cap_x(gc) + LINE[0], cap_y(gr), x + 0.2, cap_y(gr) + 0.4)
+                mm.box(cell, "met4", cap_x(gc) + LINE[0], cap_y(gr), x + GUARD_W / 2, cap_y(gr) + 0.4)
     last_jog = cap_x(COLS) + PX - 0.75 + 0.2
     xtrunk = mm.box(cell, "met4", x_stack - 0.25, xt[0], last_jog, xt[1])
     ytrunk = mm.box(cell, "met4", x_stack - 0.25, yt[0], last_jog, yt[1])
@@ -385,9 +414,8 @@ def draw_array(layout):
 
     # --- met1 tracks to the buses ---
     span = {n: [math.inf, -math.inf] for n in bus_nets}
-    for (gr, g), x_end in sorted(track_ends.items()):
+    for (g, ty), x_end in sorted(track_ends.items()):
         net = groups.bottom(g)
-        ty = cap_y(gr) + VIA_Y + track_dy(grid, gr - 1, g)
         mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - TRACK_W / 2, x_end, ty + TRACK_W / 2)
         mm.square(cell, "via", bus_x[net], ty, 0.15)    # on the bus; its met1 pad as at the units
         mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - PAD_W / 2, bus_x[net] + PAD_L / 2, ty + PAD_W / 2)
@@ -403,7 +431,8 @@ def draw_array(layout):
     buses = {}
     for net in bus_nets:
         lo, hi = span[net]
-        buses[net] = mm.box(cell, "met2", bus_x[net] - BUS_W / 2, lo - 0.3, bus_x[net] + BUS_W / 2, hi + 0.3)
+        half = (BUS_W_VBOT if net == vbot else BUS_W) / 2
+        buses[net] = mm.box(cell, "met2", bus_x[net] - half, lo - 0.3, bus_x[net] + half, hi + 0.3)
         if net in sub.ports:
             b = buses[net]
             label(cell, "met2", (b[0], (b[1] + b[3]) / 2 - 0.5, b[2], (b[1] + b[3]) / 2 + 0.5), net)
@@ -411,13 +440,50 @@ def draw_array(layout):
     # --- the shield: under the array and both trunks, the strip, a window for the buses ---
     yw = (min(b[1] for b in buses.values()) - 0.4, max(b[3] for b in buses.values()) + 0.4)
     assert yw[1] < xt[0] and yw[0] > yt[1], "the bus window reaches under a trunk"
-    # Slots between the columns keep every part of the shield under 3 um wide, so that no wide-metal
-    # rule applies (Magic's met2.3a halo rule flags the holes of a wide perforated plate).
     outline = (x_strip[0], yt[0] - 0.5, cap_x(COLS + 1) + 2.0, xt[1] + 0.5)
     shield = region(outline) - region((xw1, yw[0], xw2, yw[1]))
-    shield -= region(*_holes(islands))
-    shield -= region(*[(cap_x(gc) - 0.75 - SLIT / 2, outline[1] + 0.5, cap_x(gc) - 0.75 + SLIT / 2, outline[3] - 0.5)
-                       for gc in range(COLS + 2)])
+
+    # cover each band BAND_MARGIN beyond its outer tracks
+    via_row = lambda row: cap_y(row + 1) + VIA_Y            # noqa: E731
+    strips = []
+    for p in range(ROWS // 2):
+        heights = band(grid, p).values()
+        strips.append((via_row(2 * p) + min(heights) - BAND_MARGIN, via_row(2 * p) + max(heights) + BAND_MARGIN))
+
+    # open it over VBOT's gaps between the bands
+    # The ring's dummies sit on the shield: in their column it opens only between their via2s.
+    # Each opening ends at the slot between columns after its last C_S unit, with no sliver.
+    slots = []
+    ring_end = XA + PX - 0.75 - SLIT / 2
+    for q in range(1, ROWS // 2):
+        last = max(x for (g, ty), x in track_ends.items() if g == SAMPLE and via_row(2 * q - 1) < ty < via_row(2 * q))
+        end = XA + math.floor((last - XA) / PX) * PX + PX - 0.75 + SLIT / 2
+        slots += [(xw2, via_row(2 * q - 1) + RING_CLEAR, ring_end, via_row(2 * q) - RING_CLEAR),
+                  (ring_end, strips[q - 1][1], end, strips[q][0])]
+    shield -= region(*slots)
+
+    # cap the holes that reach a band's far edge
+    # An island that crosses its band to the outer track would cut the band in two at the margin:
+    # the shield goes on 0.14 um past its hole there.
+    caps = []
+    for vy, island in reach:
+        for lo, hi in strips:
+            if vy < lo and island[3] + HOLE + 0.14 > hi:
+                caps.append((island[0] - HOLE - 0.14, hi - 0.005, island[2] + HOLE + 0.14, island[3] + HOLE + 0.14))
+            elif vy > hi and island[1] - HOLE - 0.14 < lo:
+                caps.append((island[0] - HOLE - 0.14, island[1] - HOLE - 0.14, island[2] + HOLE + 0.14, lo + 0.005))
+    shield += region(*caps)
+    shield -= region(*_holes(holes))
+
+    # slot it between the columns, bridged at each band's middle
+    # The slots keep every part of the shield under 3 um wide, so that no wide-metal rule applies
+    # (Magic's met2.3a halo rule flags the holes of a wide perforated plate).
+    bridges = [(outline[0], (lo + hi) / 2 - 0.25, outline[2], (lo + hi) / 2 + 0.25) for lo, hi in strips]
+    slits = [(cap_x(gc) - 0.75 - SLIT / 2, outline[1] + 0.5, cap_x(gc) - 0.75 + SLIT / 2, outline[3] - 0.5)
+             for gc in range(COLS + 2)]
+    shield -= region(*slits) - region(*bridges)
+    pieces = shield.merged().count()
+    assert pieces == 1, f"the shield falls into {pieces} pieces"
     shield.break_(64, 0.0)                                # GDS polygons of at most 64 points
     cell.shapes(layout.layer(*mm.DRAW["met2"])).insert(shield)
     label(cell, "met2", (x_strip[0], yw[0], x_strip[1], yw[0] + 1.0), strip_net)
@@ -431,16 +497,18 @@ def _labels(cell):
     return {s.text.string for layer in LABEL.values() for s in cell.shapes(ly.layer(*layer)).each() if s.is_text()}
 
 
-def _holes(islands):
-    """The shield's holes: each island grown by HOLE; holes of one column closer than 0.3 um
-    merged, so that no sliver of shield is left between them."""
-    merged = []
-    for b in sorted(((b[0] - HOLE, b[1] - HOLE, b[2] + HOLE, b[3] + HOLE) for b in islands), key=lambda b: (b[0], b[1])):
-        if merged and merged[-1][0] == b[0] and b[1] - merged[-1][3] < 0.3:
-            merged[-1] = (b[0], merged[-1][1], b[2], max(merged[-1][3], b[3]))
-        else:
-            merged.append(b)
-    return merged
+def _holes(holes):
+    """The shield's holes, given as (line, box) with line the x of their islands: the boxes, and
+    where two holes on one line come within 0.3 um of each other, the gap between them over their
+    common width, so that no sliver of shield is left between them. The two lines of a column
+    (VIA_X) stay apart: the shield between them joins the column's two sides."""
+    ordered = sorted(holes, key=lambda h: (round(h[0], 3), h[1][1]))
+    gaps = []
+    for (line, lower), (other, upper) in zip(ordered, ordered[1:]):
+        x0, x1 = max(lower[0], upper[0]), min(lower[2], upper[2])
+        if abs(line - other) < 1e-6 and upper[1] - lower[3] < 0.3:
+            gaps.append((x0, lower[3], x1, upper[1]))
+    return [box for _, box in holes] + gaps
 
 
 def _draw_switches(cell, switches, x_dev, x_stack, xt, yt):

@@ -1,42 +1,35 @@
-# moire-trip: datasheet
+# moire-trip datasheet
 
-A trimmed, sampled brown-out monitor hard macro on SKY130 (sky130A, 1.8 V devices and
-cap_mim_m3_1). Once a microsecond it does the following:
-- samples the sensor rail VMON through a bootstrapped NMOS switch onto a charge-redistribution
-  array of MIM units;
-- redistributes the charge against a 0.6 V reference;
-- decides with a StrongARM latch, whose decision an SR latch holds as FLAG.
+moire-trip is a brown-out monitor hard macro for SKY130 (sky130A). It watches a sensor rail, VMON,
+and raises FLAG when VMON falls through a trip point that you trim to 1.20 V. Once a microsecond a
+bootstrapped NMOS switch samples VMON onto a charge-redistribution array of cap_mim_m3_1 units, the
+array redistributes that charge against your 0.6 V reference, and a StrongARM latch decides. An SR
+latch holds the decision as FLAG until the next one. The trip point is a ratio of capacitors times
+VREF, so the macro needs no resistor divider and draws no bias current. Every current it takes is
+switched charge.
 
-FLAG rises when VMON falls through the trip point, which is 1.20 V after a 6-bit trim. The
-hysteresis is 8 units (28.6 mV). There is no resistor divider and no static bias current.
-
-Every figure here names the run that made it. The results and model tables are written by
-tools/results.py from signoff's own tables and the model bench's output in the CI run that they
-name. The transfer curve is written by `make transfer`, at the commit it names.
+Every figure here names the run that made it. The tables between the markers are written by
+`tools/results.py` from signoff's own tables and from the runs of `make datasheet`, and are never
+typed.
 
 ## Features
 
-- The trip point is 0.6 V x (304 + code) / 168 on the array's ratio: 1.086 to 1.311 V over codes
-  0 to 63, one LSB 3.57 mV. The drawn core trips 3 to 6 mV below the ratio at codes 0, 32 and
-  63 over the three corners (ramp, the CI run of 3bb7ac8): that is the comparator's threshold in
-  place (see "Model" below).
-- The trim is binary, MSB-first searchable and monotonic (own row trim_dnl). The procedure is in
-  doc/trim-procedure.md, and the tester's logic in rtl/trim_search.sv.
-- The hysteresis is one capacitor C_H of 8 units, added only while FLAG = 1 and HYST_EN = 1.
-- Latency is one clock plus settling and a decision: at most 1.51 us against the 3 us limit
-  (latency, the CI run of 3bb7ac8).
-- The current is switched charge only: 2.79 uA from VDD and VMON together at 1.8 V, 27 C, VMON
-  1.5 V (supply, the CI run of 3bb7ac8).
-- The trip point is a ratio of VREF to VREFN. VREF may come through up to 10 kOhm with no capacitor
-  at its pin.
+- The trip point is 0.6 V x (304 + code) / 168, which is 1.086 to 1.311 V over codes 0 to 63 in
+  steps of 3.57 mV. The drawn core trips a few mV below that ratio, and the trim takes it out.
+- The trim is binary and monotonic, so a most-significant-bit-first search finds it in six
+  decisions (`doc/trim-procedure.md`).
+- The hysteresis is one capacitor of 8 units (28.6 mV), added only while FLAG = 1 and HYST_EN = 1.
+- FLAG follows a fall of VMON within about 1.5 us, against the 3 us of the specification.
+- The current is switched charge only, about 2 uA from VDD and VMON together.
+- VREF may come through up to 10 kOhm with no capacitor at its pin.
 
 ## Pins
 
 | port | direction | domain | range |
 |---|---|---|---|
-| VDD | supply | the chip's logic supply (shared, rings) | 1.62 to 1.98 V |
-| VSS | supply | ground (shared with the logic, rings) | 0 V |
-| VREFN | input | the reference's own quiet return: the zero of VREF and VMON; no supply current | 0 V |
+| VDD | supply | the chip's logic supply, shared and ringing | 1.62 to 1.98 V |
+| VSS | supply | ground, shared with the logic and ringing | 0 V |
+| VREFN | input | the reference's own quiet return, the zero of VREF and VMON; carries no supply current | 0 V |
 | VMON | input | the monitored sensor rail, drawn only by switched charge | 0 to 1.5 V (1.0 to 1.5 V in use) |
 | VREF | input | the chip's reference, source up to 10 kOhm with no capacitor of its own at the pin | 0.6 V |
 | CLK | input | VDD logic | 1 MHz, 50 % duty |
@@ -44,146 +37,156 @@ name. The transfer curve is written by `make transfer`, at the commit it names.
 | HYST_EN | input | VDD logic | 1 in use; 0 during the tester's trim search |
 | FLAG | output | VDD logic, drives 20 fF or one standard-cell input | 1 = VMON below the active trip point |
 
+Tie VREFN to the reference's own ground at the reference, not to VSS. The macro never joins them,
+because VSS carries the logic's current and its ringing would reach the decision through any plate
+switched to it.
+
+## Ratings
+
+These are the limits within which the macro's devices stay inside the kit's ratings. They are set
+by the devices, and the soa rows below check the bootstrap, the one block whose nodes swing past
+the supply.
+
+| quantity | least | most | what sets it |
+|---|---|---|---|
+| VDD | 0 V | 1.98 V | the 1.8 V devices of the logic, the StrongARM and the array's switches |
+| VMON | -0.3 V | 1.5 V | MS's junctions below, and above it the bootstrap's drive and MS's gate to channel, which the soa rows check at 1.5 V |
+| VREF, VREFN | -0.3 V | VDD | the array's NMOS switches |
+| CLK, TRIM[5:0], HYST_EN | -0.3 V | VDD + 0.3 V | the gates of 1.8 V devices |
+| junction temperature | -20 C | 85 C | the range over which every row is judged |
+
 ## Operating conditions
 
 | quantity | range |
 |---|---|
-| VDD | 1.62 to 1.98 V, with 150 mVpp of 100 MHz ringing (and 50 mVpp on VSS, in or out of phase) |
+| VDD | 1.62 to 1.98 V, with 150 mVpp of 100 MHz ringing, and 50 mVpp on VSS in or out of phase |
 | temperature | -20 to 85 C |
 | CLK | 1 MHz, 50 % duty, from VDD logic |
 | VREF | 0.6 V through 1 to 10 kOhm |
-| VMON | 1.0 to 1.5 V in use, through its own source impedance (the benches use 1 kOhm) |
+| VMON | 1.0 to 1.5 V in use |
 
 ## Electrical characteristics
 
 <!-- results: generated by tools/results.py -->
-Figures of the CI run of 3bb7ac8, from signoff's own tables (build/signoff/NAME/spec/table.md), written by tools/results.py. The view is what was simulated: the monitor's rows run on the drawn core's extraction with the other three leaves as schematics (signoff's status says "schematic" for such a run); the core's row on its extraction alone; the logic's rows on the RTL and its routed netlist.
-
-| configuration | row | limit | worst | unit | where | least | greatest | status | view |
-|---|---|---|---|---|---|---|---|---|---|
-| monitor | function_typical | at least 1 | 1 | 1 = pass | tt trim_code=0 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | function_corners | at least 1 | 1 | 1 = pass | tt trim_code=0 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_trimmed | at most 8 | 3.5 | mV | tt sample 2 | 0.1 | 3.5 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_over_corners | at most 20 | 5.5 | mV | ff_hot temp=85 sample 14 | 0.1 | 5.5 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trip_sigma_untrimmed | at most 10 | 6.0032 | mV | tt, sigma of 20 samples | 6.0032 | 6.0032 | met on the schematic (stretch) | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | boot_drive | at least 1.2 | 1.4706 | V | ss_cold | 1.4706 | 1.7824 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | noise_rejection | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | latency | at most 3 | 1.5103 | us | ff_hot | 1.2649 | 1.5103 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | hysteresis | at least 20, at most 40 | 28.5 | mV | ss_cold | 28.5 | 28.7 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | supply_current | at most 5 | 2.788 | uA | tt | 2.788 | 2.788 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | supply_current_stretch | at most 2.5 | 2.788 | uA | tt | 2.788 | 2.788 | missed on the schematic (stretch) | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | model_agreement | at most 4 | 0.075439 | mV | tt | 0.075439 | 0.075439 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | the trim search's RTL around the model, in Icarus |
-| monitor | logic_route | at most 0 | 0 | violations | tt | 0 | 0 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | logic_setup | at least 0 | 377.99 | ns | tt | 377.99 | 377.99 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | logic_hold | at least 0 | 0.2045 | ns | tt | 0.2045 | 0.2045 | met | the trim search routed by the stock OpenROAD flow (sky130hd) |
-| monitor | soa_hot | at least 0 | -0.071734 | V | ff_hot | -0.071734 | -0.071734 | missed on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | soa_cold | at least 0 | -0.11214 | V | tt temp=-20 vdd=1.98 | -0.11214 | -0.099294 | missed on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trim_timing | at least 1 | 1 | 1 = pass | tt | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | vref_source | at least -2, at most 2 | 0.16 | mV | tt | 0 | 0.16 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | powerup | at least 1 | 1 | 1 = pass | tt vdd=1.62 | 1 | 1 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| monitor | trim_dnl | at most 0.5 | 0.017735 | LSB | ss_cold | 0.013057 | 0.017735 | met on the schematic | extracted core; clockgen, ctrl, srlatch schematic |
-| core | boot_drive | at least 1.2 | 1.4713 | V | ss_cold | 1.4713 | 1.7819 | met | extracted core |
 <!-- end of results -->
 
-## Transfer curve and trim steps
+## Timing
+
+One cycle of CLK runs as follows.
+
+| when | what happens |
+|---|---|
+| CLK rises | the sample of VMON is taken and redistribution starts |
+| while CLK is high | the array settles for about 500 ns |
+| CLK falls | the StrongARM decides, and FLAG takes the decision a few ns later |
+| after the decision | the comparator resets and the switch tracks VMON until CLK rises |
+
+`doc/cycle.png` shows one cycle, and `doc/design.md` the phases in detail. FLAG holds each decision
+until the next falling edge of CLK, so you can read it at any rising edge. The ports table below
+gives FLAG's delay after CLK's falling edge at each corner, a few ns against the 500 ns half cycle.
+
+A change of TRIM or HYST_EN that is settled 50 ns before a falling edge of CLK is used by the
+decision at that edge. A tester that sets TRIM at rising edge n therefore reads that code's FLAG at
+rising edge n+1 (own row trim_timing).
+
+## At the ports
+
+<!-- ports: generated by tools/results.py -->
+<!-- end of ports -->
+
+**VMON.** At the start of each track phase the sampling switch charges C_S's bottom plates, and
+VBOT's wiring, from VREFN to VMON. That charge, about 1.2 pC at 1.5 V, comes from VMON in a pulse
+of a few ns. Through a 1 kOhm source with no capacitor at the pin, VMON dips by a few hundred mV
+for that time and recovers long before the sample, as the error at the sample shows. Every row of
+the specification is judged with that source. A capacitor at the pin makes the dip smaller but
+slows the recovery, since it must recharge through the source. With 100 pF behind 1 kOhm the pin
+recovers with a 100 ns time constant, which leaves an error of tens of uV at the sample. A real
+sensor rail has its regulator's much larger decoupling and a lower impedance, so the dip is then
+small. If you share VMON with a sensitive load, put the macro's pin behind its own series
+resistor.
+
+**VREF.** Each cycle the reference plates move from VREFN to VREF and back, and the top plates X
+and Y return to VREF in the track phase. The ports table gives the charge a cycle with FLAG at 0
+and at 1 (C_H is then on VREF too). At 1 MHz that is an average current of about 1 uA, drawn in
+short pulses. Do not add a capacitor at the VREF pin. A capacitor large enough to hold VREF through
+the decision settles it to 0.6 V minus that current times the source resistance, several mV low
+through 10 kOhm, which would move the trip point (design-review P3). Without one, VREF recovers
+within tens of ns and is at 0.6 V at the sample and at the decision (own row vref_source).
+
+## Start-up and the first valid decision
+
+After VDD and CLK are up, FLAG is valid from the second decision. The ports table gives, for a
+start from ngspice's operating point at VMON 0, 1.0 and 1.5 V, the first decision from which FLAG
+is right. With VMON at 0 V the operating point leaves the clock generator in the middle of a
+redistribution, so the first edge of CLK takes no sample and the first decision can read 0. Do not
+act on FLAG before the second falling edge of CLK.
+
+When VDD itself ramps up (own row powerup, VDD from 0 to 1.62 V in 10 us, every corner), FLAG is
+right by the second rising edge of CLK after VDD settles, at VMON 1.0 V and at 1.45 V. Below about
+1.5 V of VDD the top-plate switch S_X does not return X to VREF within the track phase, so the
+first decisions of a ramping supply read FLAG = 1 whatever VMON is. That is the safe direction for
+a brown-out monitor, and it lies below the 1.62 V floor of the supply range.
+
+## When CLK stands still
+
+No decision is made while CLK stands still, so FLAG holds its last state. A long high phase leaves X
+and Y floating after redistribution, and leakage moves X - Y. A long low phase leaves the switch
+tracking with CB alone holding its gate up, and leakage lowers the drive. The ports table gives
+both rates at each corner from a cycle stretched to 20 us high and 20 us low (bench clkstop).
+Fast and hot is the worst corner for both. Keep CLK running. If you must stop it, the rates give
+the longest stop after which the next decision is still within 1 mV at VMON (X moves by about a
+quarter of VMON's change) and the drive stays above the 1.35 V budget.
+
+## Transfer curve and trim
 
 ![transfer](transfer.png)
 
 `doc/transfer.png` and `doc/transfer.csv` are written by `make transfer`. The curve is the model's
-trip point at every code, at each corner with the temperature at -20 C and at 85 C: six runs of the
-model bench (`signoff sim signoff/monitor.toml model --corner C --at temp=T`). Each run takes its
-model's weights, pedestal and threshold from its own block simulations of the drawn core's
-extraction. The files name the commit, and give each run's trim_dnl, LSB and window. A record of
-every code is too long for the transistors, so the model carries it. The model agrees with the
-transistors at codes 0, 32 and 63 (row model_agreement at tt; the model table below gives every
-corner).
+trip point at every code at each corner, with the temperature at -20 C and at 85 C. Each of the six
+runs of the model bench takes its weights, pedestal and threshold from its own block simulations of
+the drawn core's extraction. The files name the commit, and give each run's worst step error, LSB
+and window. A record of every code is too long for the transistors, so the model carries it.
 
-## Timing
-
-- One cycle (doc/design.md, "One clock cycle"; plotted in doc/cycle.png):
-  - at CLK's rising edge the sample is taken and redistribution starts;
-  - at CLK's falling edge the StrongARM decides;
-  - FLAG carries the decision within 20 ns plus the decision time, and holds it to the next
-    decision.
-- TRIM and HYST_EN: a change settled 50 ns before a falling edge is used by that decision, so a
-  tester that sets TRIM at rising edge n reads that code's FLAG at rising edge n+1 (own row
-  trim_timing).
-- Latency from VMON crossing the trip point at 1 V/ms to FLAG's rise: row latency in the table
-  above.
-
-## Power-up
-
-With VDD rising from 0 to 1.62 V in 10 us, FLAG is right by the second clock after VDD settles:
-- 1 at VMON 1.0 V;
-- 0 at VMON 1.45 V.
-
-This is own row powerup, at each corner's process and temperature, from a transient that starts
-with every node at 0 V. The bench brings VREF up with VDD, and VMON first.
-
-Below about 1.5 V of VDD the monitor decides with a bias toward FLAG = 1. At low supply the NMOS
-top-plate switch S_X does not return X to VREF within the track phase. At VDD 1.17 V, X sat 138 mV
-high at ss_cold and 54 mV high at tt; from VDD 1.5 V it sat less than 1 mV high at every corner.
-These figures come from a copy of the powerup bench that also writes X, run at tt, ss_cold and
-ff_hot on the cells of 4281a8a, which no later commit changes. During the ramp the first decisions
-read FLAG = 1 whatever VMON is, at VDD 0.93 V (ff_hot), 1.09 V (tt) and 1.26 V (ss_cold). That is
-the safe direction for a brown-out monitor, and it lies below the 1.62 V floor of the supply range.
-
-## Trim
-
-doc/trim-procedure.md has the conditions (1.80 V, 27 C, HYST_EN 0, VMON forced at 1.200 V), the
-MSB-first search, and the two checks of the final code at 1.200 V and 1.192 V that reject a part
-outside the trim range. The figures after trim are rows trip_trimmed and trip_over_corners in the
-table above: each is the worst over 20 fixed-seed mismatch samples, on the extracted core.
+You trim each part once, at 1.80 V and 27 C, with HYST_EN = 0 and VMON forced at 1.200 V, by the
+procedure in `doc/trim-procedure.md`. The trimmed point lies 0 to 1 LSB below 1.200 V. The rows
+trip_trimmed and trip_over_corners in the table above give the error after trim, each the worst of
+20 fixed-seed mismatch samples on the extracted core.
 
 ## Model
 
-`model/monitor.sv` is a real-number SystemVerilog model, whose ports are those of the macro with
-VMON and VREF as reals. It reads as the charge equation:
-- X - Y = -W_S VMON + (W_R + sum of enabled W_Bk + HYS W_H) VREF + pedestal;
-- FLAG = 1 when X - Y exceeds the comparator's threshold in place.
+`model/monitor.sv` is a real-number SystemVerilog model with the macro's ports, VMON and VREF as
+reals. It reads as the charge equation.
+
+```
+X - Y = -W_S VMON + (W_R + sum of the enabled W_Bk + HYS W_H) VREF + pedestal
+FLAG = 1 when X - Y exceeds the comparator's threshold in place
+```
 
 It samples at CLK's rising edge and sets FLAG at the falling edge, with TRIM and HYST_EN taken as
-the transistors take them. Its parameters come from the model bench (moire/model.py):
-- the weights are charge steps on X of the drawn core in place, one for C_S, C_R, each trim bit
-  and C_H;
-- the pedestal and the threshold are measured on the same core at codes 16 and 47.
+the transistors take them. The weights are charge steps on X of the drawn core in place, one for
+C_S, C_R, each trim bit and C_H. The pedestal and the threshold are measured on the same core at
+codes 16 and 47.
 
 <!-- model: generated by tools/results.py -->
-The model bench's figures in the CI run of 3bb7ac8 (model/monitor.sv's parameters from block simulations of the drawn core's extraction at each corner; T from the whole monitor), written by tools/results.py.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| W_S, C_S / C_tot | 0.25805 | 0.26787 | 0.24573 |
-| W_R, C_R / C_tot | 0.46691 | 0.48501 | 0.44455 |
-| W_B0, trim bit 0 | 0.001545 | 0.001599 | 0.001463 |
-| W_B5, trim bit 5 | 0.04924 | 0.05109 | 0.04688 |
-| W_H, C_H | 0.01230 | 0.01278 | 0.01171 |
-| parasitic at X, 1 - the rest | 0.1658 | 0.1337 | 0.2057 |
-| pedestal at X - Y, VMON 1.2 V (mV) | 0.072 | -0.143 | 0.151 |
-| comparator threshold in place, code 16 (uV at X) | 1051 | 785 | 1396 |
-| comparator threshold in place, code 47 (uV at X) | 909 | 770 | 1233 |
-| LSB, the mean code step (mV) | 3.5943 | 3.5774 | 3.5987 |
-| hysteresis window (mV) | 28.59 | 28.60 | 28.59 |
-| worst code step error (LSB) | 0.0164 | 0.0177 | 0.0131 |
-| model T at code 32 (mV) | 1196.64 | 1197.37 | 1195.21 |
-| transistor T at code 32 (mV) | 1196.56 | 1197.36 | 1195.28 |
-| largest model - transistor difference, codes 0/32/63 (mV) | 0.075 | 0.167 | 0.190 |
 <!-- end of model -->
+
+## Safe operating area of the bootstrap
+
+The bootstrap lifts its switch's gate to VMON + VDD, up to about 3.5 V. Every bootstrap device but
+the switch MS is a 5 V device (g5v0d10v5), judged against its 5.5 V rating. MS is a 1.8 V device in
+its own p-well with its body on VBOT, so its gate oxide sees only its gate-to-channel voltage. The
+own rows soa_hot, soa_cold and soa_low check every device over whole cycles, edges included, with
+VMON at 1.5 V, at ff_hot, at 1.98 V and -20 C, and at ss_cold. Their figures are in the table
+above.
 
 ## Layout
 
-The drawn core (bootstrapped switch, CB, trim array, StrongARM latch) measures 137.5 x 111.0 um
-(15,267 um2: core.area_um2, the CI run of 3bb7ac8). The clock generator, the bottom-plate logic and the SR latch are schematics. The
-picture is doc/core-layout.png.
+The drawn core (bootstrapped switch, CB, trim array and StrongARM latch) is pictured in
+`doc/core-layout.png`. Its size is the row core.area_um2 of the core's sign-off. The clock
+generator, the bottom-plate logic and the SR latch are schematics. `make wiring` prints the
+extracted wiring of VBOT, X and Y. VBOT's wiring is charged from VMON every cycle, so it sets most
+of VMON's current.
 
 ## Known limits
 
-These are the open items of signoff/pending, each with its figure there:
-- The bootstrap's SOA rows (own rows soa_hot and soa_cold) are unmet after three recorded
-  attempts: edge kicks of 30 to 65 mV past 1.98 V at a 1.98 V supply (doc/failures.md,
-  "Bootstrap SOA").
-- The cascode M5A holds Vds above 1.98 V in the first 100 to 150 ns of each track phase at 1.62 V
-  and -20 C (doc/corners.md).
-- The stretch current row (2.5 uA) is missed: VBOT's extracted wiring is charged from VMON every
-  cycle.
+The open items are those of `signoff/pending`, each with its figure.

@@ -124,6 +124,25 @@ tool slips are kept too, where they gave a wrong figure or none.
   the shield (VREFN 304 fF, VSS 71 fF); raising it further traded C_R's coupling for the row
   above's and the islands' (745 to 755 fF at 0.34 to 1.0 um without the bus move).
 
+- **VBOT's wiring at 712 fF (review R4).** Symptom: the extraction gave 712 fF on VBOT against C_S's
+  445 fF, and VMON drew 1.84 of the 2.79 uA at tt, so the stretch row (2.5 uA) was missed. Cause:
+  every row had its own VBOT track, 0.6 to 0.9 um from its neighbours' tracks and under the VREFN
+  shield, about 2,900 um in all. Track length and the neighbouring tracks, not the shield alone,
+  set the figure. These attempts did not get there (layout/array.py, `make wiring`, tt):
+  a slot in the shield over each track gave 551 to 615 fF and broke the shield into floating
+  pieces; one VBOT track for two rows gave 505 fF (413 fF with a slot), because the upper row's
+  islands crossed four to six band tracks; VBOT on met2 gave 294 to 304 fF with Y's coupling to
+  VBOT up to 2.4 fF; separate tracks for the first and last rows cost 9.5 fF; a lower track height
+  left Y's coupling at 1.3 fF and added 1 to 3 fF. Several drawings of the holes split the shield
+  (401, 133 and 8 pieces) or left the ring dummies' via2 with no met2 under them (32 KLayout and
+  256 Magic via2 errors). Fix: the other nets' tracks sit in shielded bands, each shared by a pair
+  of rows, and one VBOT track runs alone in the open gap between two bands, at least 1.5 um from
+  any band (16 tracks for 34 rows). Each row pair puts its islands on two lines so that their
+  holes never merge, the tabs are only as wide as their via2 needs, and VBOT's bus is 0.37 um
+  wide. VBOT's wiring became 295.5 fF and X's and Y's 337 fF (from 358), and the supply row 2.081
+  uA at tt (supply, the tree of 603ce5d). Y now couples 1.78 fF to VBOT (from 0.05 fF), a new
+  difference between X and Y that the trim takes with the rest.
+
 ## Circuits
 
 - **The trip point followed the reference's source impedance (review B1).** Symptom: at tt the

@@ -1,75 +1,4 @@
-"""The charge-redistribution array of moire-trip (cell `array`), drawn from layers with klayout.db.
-
-    from layout.array import draw_array
-    cell = draw_array(layout)          # a klayout.db.Layout with dbu 0.001; returns the cell `array`
-
-    python3 layout/array.py [--out build/layout-array/array.gds] [--png FILE.png]
-
-One source for both views: the unit counts are tools/gen_array.py's (C_S, C_R, TRIM, C_H, C_YR,
-C_YN); the groups' nets (by the instance names that script gives: XCS*, XCR*, XCT<k>_*, XCH*,
-XCYR*, XCYN*) and the switches (names, nets, w, l) are read from cells/array.spice, which that
-script writes. The drawing refuses a cells/array.spice whose units disagree with the counts. A
-patch to the counts (trim bit 4 at 8 units) moves the placement: the positions left over become
-shorted dummies on the ring of the trim bits.
-
-Floor plan (x grows to the right, y upwards):
-
-    met3   gate  VSS   switches  VREFN  bottom-plate   met2 shield (VREFN) under array and trunks
-    lines  pins  rail  (NMOS)    strip  buses (met2)   +-------------------------------------+
-    (PH1E, VDD)        S_X  --------------------------------- X trunk (met4) --------------+ |
-      |     |     |    ...                           | ring of dummy units (plates VREFN) | |
-      |     |     |    ...      <- met3 links ->     | 34 rows x 32 columns of 1 x 1 um   | |
-      |     |     |    ...      <- met1 tracks ----  | units, X and Y columns alternating | |
-      |     |     |    S_Y  --------------------------------- Y trunk (met4) --------------+ |
-
-The grid: 34 rows by 32 columns of units at a pitch of 2.5 um (x) by 2.8 um (y), in a ring of
-dummy units at the same pitch. Columns alternate X, Y, X, Y ... from the left edge to the middle
-and mirror from there (... Y, X, Y, X at the right edge), so that X's and Y's columns both have the
-centre of the array as their centroid. Each unit has its own met3 bottom plate (1.2 um from the
-next) with a tab below the capm that carries the unit's one via2 (or via3), and two via3s on its
-capm to the column's met4 line. Every group is point-symmetric about the array's centre (a unit
-at row r, column c has its twin at R-1-r, C-1-c in the same group), so every group's centroid is
-the centre; an odd group (trim bit 0, one unit; C_Y's 207 on VREFN) puts one unit beside the
-centre and a dummy at its twin. Trim bits and C_H lie on a ring whose radius is the rms radius of
-all X positions (so that they see the mean quadratic gradient of C_S and C_R), each bit spread
-evenly in angle, largest first; C_S and C_R fill the rest of X's positions, interleaved in the
-ratio of their counts by error diffusion; C_Y's two groups fill Y's positions alike.
-
-Top plates: each column's met4 line runs over its units' capm; X's lines leave the array upwards
-(jogging into the gap beside a ring dummy) to the X trunk above the ring, Y's downwards to the Y
-trunk below it: X and Y are each other's mirror image, each crosses only its own units' plates,
-the ring's gap and the shield, and no clock line crosses either. Between every two columns a
-met4 line on VREFN (tied to a ring dummy's pad at its free end) stands between X's and Y's lines,
-so that they couple to VREFN and not to each other. The trunks end on the drains of S_X (top)
-and S_Y (bottom), mirror images too.
-
-Bottom plates: rows pair up (0 and 1, 2 and 3 ...), and each pair's band of met1 tracks (0.14 um
-wide, 0.34 um apart, at most seven: C_R, C_Y's two groups, and at most four trim bits or C_H, which
-the placement respects) lies centred between its two via2 rows, under a met2 strip of the shield
-on VREFN that reaches BAND_MARGIN past its outer tracks. Each unit reaches its group's track with
-via2, a met2 island in a hole of the shield, and via1: the lower row's islands go up on one line of
-the column (VIA_X), the upper row's down on the other. C_S's tracks (VBOT, charged from VMON every
-cycle) lie alone in the gaps between the bands, where the shield is open: one track for the upper
-row of one pair and the lower row of the next, 1.55 um above the lower via2 row and over 1.5 um
-from the nearest band; the first and last rows reach theirs across their band. VBOT's bus is the
-one nearest the array, so that its tracks cross no other bus. Only VBOT loses its shield: it is
-driven, and what it couples to X adds to C_S, which the trim takes. Each inner unit's tab is only
-as wide as its via2 needs, at the plate's edge and away from the column's met4 line. With the
-guards between X's and Y's lines at met4's minimum width, VBOT's wiring came to 296 fF (712 fF with
-a shield over its tracks), X's and Y's to 337 fF each (358 before).
-The ring's dummies sit on the shield itself (via2). Slots between the columns, bridged in the
-middle of each band, keep every part of the shield under 3 um wide. The tracks end on vertical met2
-buses in a window of the shield, left of the array; met3 links carry the switches' sources and
-drains across to the buses. The shield reaches the switches as a met2 strip left of the buses,
-and under both trunks. Each switch has its own p+ tap beside it, on a met1 VSS rail.
-
-Dummies: the ring's units have both plates on VREFN (via2 to the shield; via3 from the tab to the
-unit's own met4 pad); positions of the grid left over by the counts are units with both plates on
-their column's top net (a via3 from the tab to the line). LVS drops both kinds as shorted devices.
-
-The planted fault "a C_S unit without its via3" is a one-line patch of unit()'s via3 line, e.g.
-`for cy in (() if name == "S0" else TOP_VIA3): ...`.
-"""
+"""Charge-redistribution array layout"""
 
 import argparse
 import math
@@ -94,8 +23,8 @@ from layout.tech import LABEL, PIN                 # noqa: E402
 SCHEMATIC = ROOT / "cells" / "array.spice"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
-# --- the grid ---
-ROWS, COLS = 34, 32          # active positions; X and Y get ROWS * COLS / 2 each (544 >= 543)
+# Grid
+ROWS, COLS = 34, 32          # active positions, 544 for each of X and Y (543 needed)
 PX, PY = 2.5, 2.8            # unit pitch: plates 1.28 x 1.595 um, 1.22 and 1.205 um apart (capm.2b: 1.2)
 TAB = 0.455                  # plate below the capm: holds the via cut 0.14 from capm, 0.09 inside
 VIA_Y = -0.265               # centre of the tab's via2 / via3, from the capm's lower edge
@@ -113,8 +42,7 @@ BUS_W, BUS_PITCH = 0.5, 0.8
 BUS_W_VBOT = 0.37            # VBOT's bus: the width of a via2 pad, for less wiring
 TRUNK_W = 1.0
 
-# The groups, by the instance names that tools/gen_array.py gives them (XC<prefix><n>), with the
-# count that it declares for each; their plates' nets are read from cells/array.spice.
+# Groups by instance name prefix, with tools/gen_array.py's counts
 COUNTS = {"S": gen_array.C_S, "R": gen_array.C_R, **{f"T{k}_": n for k, n in enumerate(gen_array.TRIM)},
           "H": gen_array.C_H, "YR": gen_array.C_YR, "YN": gen_array.C_YN}
 BULK = {"X": ("S", "R"), "Y": ("YR", "YN")}   # interleaved over the grid; X's other groups on the ring
@@ -140,12 +68,10 @@ class Groups(dict):
         return self[g][2]
 
 
-# ----------------------------------------------------------------------------------------------
-# the schematic (one source)
+# Schematic
 
 def schematic():
-    """The array's subcircuit (cells/array.spice) and its MIM groups, checked against the counts of
-    tools/gen_array.py."""
+    """The array's subcircuit and its MIM groups, checked against tools/gen_array.py's counts."""
     sub = read_subckt(str(SCHEMATIC), "array")
     found = {}
     for d in sub.devices:
@@ -167,8 +93,7 @@ def schematic():
     return sub, groups
 
 
-# ----------------------------------------------------------------------------------------------
-# placement
+# Placement
 
 def column_top(c):
     """X or Y: alternating from each edge, mirrored about the middle."""
@@ -186,8 +111,8 @@ def _polar(p):
 
 
 def _spread(positions, counts, grid):
-    """Fills positions (one half of the twins, raster order) with the groups of counts, interleaved
-    by error diffusion; each twin gets the same group."""
+    """Fill half of the twin positions with the groups of `counts` by error diffusion; each twin
+    gets the same group."""
     total = sum(counts.values())
     assert total <= len(positions)
     done = Counter()
@@ -228,9 +153,8 @@ def plan(groups):
 
 
 def _ring(free, pairs, grid):
-    """Places the trim bits and C_H (and the spare positions) on the ring whose radius is the rms
-    radius of all X positions: each group evenly in angle, largest first, at most
-    BAND - len(BAND_FIXED) ring groups in a pair of rows (their band). Returns the positions left, in raster order."""
+    """Place the trim bits, C_H and the spare positions on the ring, evenly in angle and largest
+    first; returns the positions left in raster order."""
     every = [(r, c) for r in range(ROWS) for c in range(COLS) if column_top(c) == "X"]
     rms = math.sqrt(sum(_polar(p)[0] ** 2 for p in every) / len(every))
     slots = sorted(free, key=lambda p: (abs(_polar(p)[0] - rms), p))[:2 * sum(pairs.values()) + 8]
@@ -253,11 +177,8 @@ def _ring(free, pairs, grid):
 
 
 def track_dy(grid, row, g):
-    """A unit's track, in um from its via2 (negative: below). Rows pair up (0 and 1, 2 and 3 ...):
-    the pair's band lies between its two via2 rows, the lower row's units reaching up to it and the
-    upper row's down. C_S's tracks (VBOT) lie alone in the gaps between the bands, each shared by
-    the upper row of one pair and the lower row of the next; the first and last rows reach theirs
-    across their band, which saves two tracks of five units each."""
+    """A unit's track height in um from its via2, negative below. The first and last rows reach
+    their VBOT tracks across their band, which saves two tracks of five units each."""
     lower = row % 2 == 0
     if g == SAMPLE:
         if row == 0:
@@ -270,8 +191,8 @@ def track_dy(grid, row, g):
 
 
 def band(grid, pair):
-    """{group: track height above the pair's lower via2 row} for every group but C_S in the two
-    rows: the fixed groups first, then the ring groups, centred in the gap."""
+    """{group: track height above the pair's lower via2 row} for every group but C_S, centred
+    in the gap."""
     rows = [r for r in (2 * pair, 2 * pair + 1) if r < ROWS]
     there = {grid[(r, c)] for r in rows for c in range(COLS)} - set(SPARE.values()) - {SAMPLE}
     order = [g for g in BAND_FIXED if g in there] + sorted(there - set(BAND_FIXED))
@@ -280,8 +201,7 @@ def band(grid, pair):
     return {g: mm.snap(PY / 2 + (k - (len(order) - 1) / 2) * TRACK_PITCH) for k, g in enumerate(order)}
 
 
-# ----------------------------------------------------------------------------------------------
-# drawing helpers
+# Drawing helpers
 
 def label(cell, layer, box, text):
     """A port's text on the metal's label and pin purposes over a drawn box (x1, y1, x2, y2)."""
@@ -293,8 +213,7 @@ def label(cell, layer, box, text):
 
 
 def unit(cell, x, y, name, tab=(-mm.CAPM_MET3, 1.0 + mm.CAPM_MET3)):
-    """One 1 x 1 um unit with its capm's lower-left corner at (x, y): capm, met3 plate with the
-    tab (its x span from the capm's left edge), and the two via3s of its top plate. Its bottom
+    """One 1 x 1 um unit at its capm's lower-left corner, with its tab and top-plate via3s. Its bottom
     contact is drawn by the caller."""
     mm.mim(cell, x, y, 1.0, 1.0, via3=False)
     mm.box(cell, "met3", x + tab[0], y - TAB, x + tab[1], y)
@@ -308,8 +227,7 @@ def region(*boxes):
     return r
 
 
-# ----------------------------------------------------------------------------------------------
-# the cell
+# The cell
 
 def draw_array(layout):
     """Draws the cell `array` into layout (dbu 0.001) and returns it."""
@@ -324,7 +242,8 @@ def draw_array(layout):
     vbot = groups.bottom(SAMPLE)
     bus_nets = sources + [n for n in bottoms if n not in sources and n != vbot] + [vbot]
 
-    # x: gate pins | VSS rail | switches | stacks | VREFN strip | window with buses | array
+    # columns from the left
+    # Gate pins, VSS rail, switches, stacks, VREFN strip, window with buses, array
     x_dev = 0.0
     x_stack = x_dev + 1.2
     x_strip = (x_stack + 0.55, x_stack + 1.55)
@@ -339,7 +258,7 @@ def draw_array(layout):
     xt = (top_capm + 0.9, top_capm + 0.9 + TRUNK_W)       # X trunk: 0.9 above the ring's capm
     yt = (YA - 0.9 - TRUNK_W, YA - 0.9)                   # Y trunk: 0.9 below the ring's capm
 
-    # --- units ---
+    # draw the units
     holes, reach, counter = [], [], Counter()
     track_ends = {}                                       # (group, height) -> rightmost via1
     for gr in range(ROWS + 2):
@@ -375,7 +294,7 @@ def draw_array(layout):
                 key = (g, mm.snap(ty))
                 track_ends[key] = max(track_ends.get(key, -math.inf), vx)
 
-    # --- met4: column lines, jogs through the ring, trunks ---
+    # draw the column lines and trunks
     for gc in range(1, COLS + 1):
         x = cap_x(gc)
         jog_x = x + PX - 0.75                              # the gap to the right, between ring units
@@ -390,9 +309,10 @@ def draw_array(layout):
             mm.box(cell, "met4", x + LINE[0], jy - 0.2, x + LINE[1], hi)
             mm.box(cell, "met4", x + LINE[0], jy - 0.2, jog_x + 0.2, jy + 0.2)
             mm.box(cell, "met4", jog_x - 0.2, yt[0], jog_x + 0.2, jy + 0.2)
-    # met4 lines on the shield's net in every gap between columns: X's and Y's lines couple to them
-    # and not to each other. Each leaves the array at the end that no jog blocks, through the ring
-    # row, and joins the pad of the ring unit on its left there.
+    # guard the columns
+    # A met4 line on VREFN stands in every gap between columns, so that X's and Y's lines couple
+    # to it and not to each other. Each leaves at the end that no jog blocks and joins the pad of
+    # the ring unit on its left there.
     for gc in range(0, COLS + 1):
         x = cap_x(gc) + PX - 0.75
         top_free = gc == 0 or column_top(gc - 1) != "X"
@@ -409,10 +329,10 @@ def draw_array(layout):
     label(cell, "met4", (xtrunk[2] - 2.0, xt[0], xtrunk[2], xt[1]), "X")
     label(cell, "met4", (ytrunk[2] - 2.0, yt[0], ytrunk[2], yt[1]), "Y")
 
-    # --- switches, between the trunks ---
+    # place the switches between the trunks
     links = _draw_switches(cell, switches, x_dev, x_stack, xt, yt)
 
-    # --- met1 tracks to the buses ---
+    # run the met1 tracks to the buses
     span = {n: [math.inf, -math.inf] for n in bus_nets}
     for (g, ty), x_end in sorted(track_ends.items()):
         net = groups.bottom(g)
@@ -420,7 +340,7 @@ def draw_array(layout):
         mm.square(cell, "via", bus_x[net], ty, 0.15)    # on the bus; its met1 pad as at the units
         mm.box(cell, "met1", bus_x[net] - PAD_L / 2, ty - PAD_W / 2, bus_x[net] + PAD_L / 2, ty + PAD_W / 2)
         span[net] = [min(span[net][0], ty), max(span[net][1], ty)]
-    # --- met3 links from the switches to the buses (or to the strip) ---
+    # link the switches to the buses
     strip_x = (x_strip[0] + x_strip[1]) / 2
     for net, y, x_from in links:
         x_to = strip_x if net == strip_net else bus_x[net]
@@ -437,7 +357,7 @@ def draw_array(layout):
             b = buses[net]
             label(cell, "met2", (b[0], (b[1] + b[3]) / 2 - 0.5, b[2], (b[1] + b[3]) / 2 + 0.5), net)
 
-    # --- the shield: under the array and both trunks, the strip, a window for the buses ---
+    # outline the shield with a window for the buses
     yw = (min(b[1] for b in buses.values()) - 0.4, max(b[3] for b in buses.values()) + 0.4)
     assert yw[1] < xt[0] and yw[0] > yt[1], "the bus window reaches under a trunk"
     outline = (x_strip[0], yt[0] - 0.5, cap_x(COLS + 1) + 2.0, xt[1] + 0.5)
@@ -451,8 +371,8 @@ def draw_array(layout):
         strips.append((via_row(2 * p) + min(heights) - BAND_MARGIN, via_row(2 * p) + max(heights) + BAND_MARGIN))
 
     # open it over VBOT's gaps between the bands
-    # The ring's dummies sit on the shield: in their column it opens only between their via2s.
-    # Each opening ends at the slot between columns after its last C_S unit, with no sliver.
+    # Open the ring's column only between the dummies' via2s, because they sit on the shield. End
+    # each opening at the slot after its last C_S unit, so that no sliver is left.
     slots = []
     ring_end = XA + PX - 0.75 - SLIT / 2
     for q in range(1, ROWS // 2):
@@ -463,8 +383,8 @@ def draw_array(layout):
     shield -= region(*slots)
 
     # cap the holes that reach a band's far edge
-    # An island that crosses its band to the outer track would cut the band in two at the margin:
-    # the shield goes on 0.14 um past its hole there.
+    # Carry the shield 0.14 um past such a hole, because an island that crosses its band to the
+    # outer track would otherwise cut the band in two at the margin.
     caps = []
     for vy, island in reach:
         for lo, hi in strips:
@@ -498,10 +418,8 @@ def _labels(cell):
 
 
 def _holes(holes):
-    """The shield's holes, given as (line, box) with line the x of their islands: the boxes, and
-    where two holes on one line come within 0.3 um of each other, the gap between them over their
-    common width, so that no sliver of shield is left between them. The two lines of a column
-    (VIA_X) stay apart: the shield between them joins the column's two sides."""
+    """The shield's holes from (line, box) pairs, with the gap between two holes on one line that
+    come within 0.3 um filled, so that no sliver of shield is left between them."""
     ordered = sorted(holes, key=lambda h: (round(h[0], 3), h[1][1]))
     gaps = []
     for (line, lower), (other, upper) in zip(ordered, ordered[1:]):
@@ -512,12 +430,8 @@ def _holes(holes):
 
 
 def _draw_switches(cell, switches, x_dev, x_stack, xt, yt):
-    """The NMOS switches in a column, top to bottom S_X, the others in the schematic's order, S_Y:
-    S_X with its drain on the X trunk, S_Y its mirror image with its drain on the Y trunk, the
-    others evenly between. Each has a p+ tap 0.4 um left of its diffusion (the VSS rail in met1
-    runs over the taps), its gate on met2 to a pin on the left (a gate net shared by several
-    switches, as PH1E, joined by a met3 line of its own further left), its source and drain raised
-    to met3 at x_stack. Returns the met3 links to draw: (net, y, x)."""
+    """The NMOS switches in a column from S_X on the X trunk to S_Y on the Y trunk; returns the met3
+    links to draw as (net, y, x)."""
     links = []
     pin_x = x_dev - 2.2
     rail = [math.inf, -math.inf]
@@ -544,7 +458,8 @@ def _draw_switches(cell, switches, x_dev, x_stack, xt, yt):
         return d, ends
 
     names = ["SX", *[n for n in switches if n not in ("SX", "SY")], "SY"]
-    # S_X: drain strap centred on the X trunk; S_Y mirrored, its drain centred on the Y trunk
+
+    # centre S_X's drain on the X trunk and S_Y's on the Y trunk
     sx, sx_ends = one("SX", (xt[0] + xt[1]) / 2 - switches["SX"].w - 0.38, False)
     sy, sy_ends = one("SY", (yt[0] + yt[1]) / 2 + switches["SY"].w + 0.38, True)
     for d, ends in ((sx, sx_ends), (sy, sy_ends)):
@@ -602,9 +517,10 @@ def write_png(layout, cell, path, width=1200):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draws the array")
-    parser.add_argument("--out", default=str(ROOT / "build" / "layout-array" / "array.gds"))
-    parser.add_argument("--png", help="also a picture of the layout")
+    parser = argparse.ArgumentParser(description="Draw the array alone.")
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout-array" / "array.gds"),
+                        help="GDS file (default build/layout-array/array.gds)")
+    parser.add_argument("--png", help="also write a picture of the layout")
     args = parser.parse_args()
     layout = db.Layout()
     layout.dbu = 0.001

@@ -1,36 +1,10 @@
-"""MIM capacitors and via stacks of the upper metals, drawn from layers with klayout.db (sky130A).
-
-API (all coordinates and sizes in um; every function draws into a klayout.db.Cell and returns boxes
-as (x1, y1, x2, y2) tuples in um):
-
-    box(cell, layer, x1, y1, x2, y2)       one rectangle on a drawing layer of layout/tech.py
-                                           ("met3", "capm", ...); returns the box
-    via(cell, level, x, y)                 one cut of via `level` (1: met1-met2, 2: met2-met3,
-                                           3: met3-met4, 4: met4-met5) centred at (x, y), with a pad
-                                           of the metal below and above that meets the kit's
-                                           enclosures and minimum areas; returns
-                                           {"cut": box, "lower": box, "upper": box}
-    stack(cell, x, y, low, high)           the vias from met`low` up to met`high` stacked at (x, y)
-                                           (sky130 stacks via..via4); returns {"metN": pad box}
-    mim(cell, x, y, w, l, via3=True)       a sky130_fd_pr__cap_mim_m3_1 of w x l um of capm with its
-                                           lower-left corner at (x, y): its met3 bottom plate with
-                                           the kit's enclosure, the via3 array on capm and met4
-                                           over it; returns {"capm", "met3", "met4"} (met4 is None
-                                           with via3=False, for a caller that draws its own top
-                                           contact)
-
-Rules used (the kit's KLayout deck sky130A_mr.drc and Magic's sky130A.tech, which signoff runs):
-capm >= 1.0 wide, 0.84 apart (capm.1, capm.2a); met3 encloses capm by 0.14 (capm.3); separate
-bottom plates 1.2 apart, and other met3 1.34 from capm (capm.2b, Magic capm.11); capm encloses
-via3 by 0.14 and a via3 off capm stays 0.14 from it (capm.4, capm.5); a via2 stays 0.14 from capm
-(Magic capm.8: contact 0.1). A MIM's first pin in LVS is its capm (top plate), the second its met3.
-"""
+"""MIM capacitors and upper via stacks"""
 
 import klayout.db as db
 
 try:
     from .tech import DRAW
-except ImportError:                # layout/ on sys.path, as its scripts run
+except ImportError:                # run as a script from layout/
     from tech import DRAW
 
 GRID = 0.005                       # the kit's manufacturing grid (x.1b)
@@ -42,9 +16,9 @@ PLATE_SPACE = 1.2                  # capm.2b: between separate bottom plates
 CAPM_OTHER_MET3 = 1.34             # Magic capm.11: capm to met3 of another plate
 CAPM_OFF_VIA = 0.14                # capm.5 (via3 off capm), Magic capm.8 (via2: 0.1 + 0.04)
 
-# Via levels: cut size, cut spacing, (pad of the metal below, pad of the metal above) as the side
-# of a square pad centred on the cut. Each pad is the larger of the two-sided enclosure that the
-# decks ask in one direction (via.5a, m2.5, via2.5, via3.5) all round and the metal's minimum area.
+# Via levels with cut size, cut spacing and the sides of the square pads below and above
+# Each pad is the larger of the decks' one-direction enclosure (via.5a, m2.5, via2.5, via3.5)
+# taken all round and the metal's minimum area.
 VIAS = {
     1: {"cut": "via", "size": 0.15, "space": 0.17, "lower": "met1", "upper": "met2", "pads": (0.32, 0.32)},
     2: {"cut": "via2", "size": 0.20, "space": 0.20, "lower": "met2", "upper": "met3", "pads": (0.37, 0.50)},
@@ -54,7 +28,7 @@ VIAS = {
 
 
 def snap(value):
-    """value on the manufacturing grid."""
+    """The value on the manufacturing grid."""
     return round(round(value / GRID) * GRID, 3)
 
 
@@ -66,8 +40,7 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, side):
-    """A square of the given side centred at (x, y); the centre snapped first, so that a 0.15 um
-    cut keeps its size."""
+    """A square centred at (x, y). The centre is snapped first, so that a 0.15 um cut keeps its size."""
     x, y, half = snap(x), snap(y), side / 2
     return box(cell, layer, x - half, y - half, x + half, y + half)
 
@@ -82,8 +55,7 @@ def via(cell, level, x, y):
 
 
 def stack(cell, x, y, low, high):
-    """Vias from met`low` to met`high` stacked at (x, y); returns each metal's pad by name (the
-    larger pad where two vias meet on one metal)."""
+    """Vias from met`low` to met`high` stacked at (x, y); returns each metal's largest pad by name."""
     sides = {}
     for level in range(low, high):
         spec = VIAS[level]
@@ -94,8 +66,8 @@ def stack(cell, x, y, low, high):
 
 
 def via3_array(w, l):
-    """Centres of the via3 cuts that fit on a w x l capm with the kit's enclosure (relative to its
-    lower-left corner): a grid at the minimum pitch, centred."""
+    """Centres of the via3 cuts that fit on a w x l capm, from its lower-left corner, at the minimum
+    pitch."""
     size, space = VIAS[3]["size"], VIAS[3]["space"]
     pitch = size + space
 

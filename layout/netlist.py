@@ -1,19 +1,4 @@
-"""Reads the devices of one .subckt from a hand-written SPICE file (cells/*.spice), so that a
-drawing takes its sizes and its wiring from the schematic: one source for both views.
-
-    from layout.netlist import read_subckt
-    sub = read_subckt("cells/bootstrap.spice", "bootstrap")
-    sub.ports                  ['VDD', 'VSS', 'VMON', 'CLKS', 'VBOT']
-    d = sub["XM1"]             Device(name='XM1', nets=['CB_TOP', 'VGATE', 'VDD', 'CB_TOP'],
-                                      model='sky130_fd_pr__pfet_01v8', params={'w': 0.42, ...})
-    d.d, d.g, d.s, d.b         a MOSFET's drain, gate, source and bulk nets
-    d.w, d.l                   sizes in um (scale = 1u), floats
-    sub.devices                every device, in file order
-
-Lines: '*' comments, ';' and '$' inline comments, '+' continuations. Devices are the X lines
-(kit subcircuits) and C/R lines (ideal elements such as the estimated wire loads, kept with model
-None so that a drawing can skip them). Values take SPICE suffixes (f p n u m k meg).
-"""
+"""Subcircuit reader for the drawings"""
 
 import re
 from dataclasses import dataclass, field
@@ -22,7 +7,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 
 def value(text):
-    """A SPICE number: 0.42, 2f, 1.5meg, 1e-3."""
+    """A SPICE number such as 0.42, 2f, 1.5meg or 1e-3."""
     t = text.strip().lower()
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", t)
     if not m:

@@ -1,36 +1,4 @@
-"""The StrongARM latch of cells/strongarm.spice, drawn from layers (layout/devices.py).
-
-    from layout.strongarm import draw_strongarm
-    cell = draw_strongarm(layout)          # the cell `strongarm`
-
-Sizes and nets come from the schematic (layout/netlist.py); the floorplan below is written for its
-topology and checks every net it wires against the schematic, so that a changed schematic fails
-here rather than drawing something else.
-
-Floorplan (x = 0 is the mirror axis of the two halves; the left half is XM1's side: DA, OUTN):
-
-    VDD  n-tap rail                                            (met1, top edge)
-         INP strap (met1 over the poly bar's li1) -> met3 to the left edge
-         input pair: one diffusion, 18 fingers of w/8 x l: TAIL dummy, then units of two
-         fingers A B B A A B B A (A = XM1, B = XM2; each unit S D S, the sources shared),
-         TAIL dummy. Dummies have gate = source = drain = TAIL (netgen drops them). Over the
-         diffusion four met2 lines: TAIL, DA, DB, TAIL; each region's met1 strip takes a via
-         to its own line. DA leaves to the left, DB to the right, by equal lengths of met2.
-         INN's poly bar spans INP's fingers too (equal poly on both inputs).
-         INN strap (met1) -> met3 to the right edge
-    VDD  n-tap rail (met1), joined to the top one by n-tap strips at both sides
-         row C (p): XM3 | XMAP XMT XMBP | XM4 (XMT's drain goes up to the TAIL lines on met3
-         at x = 0)
-         channel: met2 lines DA|DB, RG, OUTN, OUTP, RG, TG, CLK; met1 drops with via1
-         row F (n): XMR1 XMR3 XM5 XMAN | XMBN XM6 XMR4 XMR2
-    VSS  p-tap rail (met1, bottom edge), joined to p-tap strips at both sides
-
-Ports: VDD (top rail), VSS (bottom rail), INP (met3, left edge), INN (met3, right edge),
-CLK (met2, bottom edge), OUTN (met2 line, left half), OUTP (met2 line, right half).
-
-Wiring capacitance of each net, summed from `signoff extract` (Magic, c only) of this drawing
-alone: DA / DB 12.76 / 12.83 fF, OUTP / OUTN 7.30 / 7.30 fF, INP / INN 10.34 / 10.38 fF.
-"""
+"""StrongARM latch layout"""
 
 import klayout.db as db
 
@@ -39,13 +7,13 @@ from layout.netlist import read_subckt
 
 SCHEMATIC = "cells/strongarm.spice"
 
-# channel lines (met2, centre y) under row C
+# Channel lines under row C
+# RG has two full-width lines, RGA and RG, one on each side of OUTN and OUTP, so that both outputs
+# see the same neighbours. With one RG line OUTP had 1.7 fF to RG and OUTN 0.5 fF.
 LINE_W = 0.28
-# RG has two full-width lines, RGA and RG, one on each side of the OUTN / OUTP pair, so that the
-# two outputs see the same neighbours (with one RG line, OUTP had 1.7 fF to RG and OUTN 0.5 fF)
 LINES = {"DADB": -4.0, "RGA": -4.5, "OUTN": -5.0, "OUTP": -5.5, "RG": -6.0, "TG": -6.5, "CLK": -7.0}
 DROP_W = 0.26
-ROWC_Y0 = -1.6      # top of row C's centre devices' diffusion (flipped pfets)
+ROWC_Y0 = -1.6      # top of row C's centre diffusion (flipped pfets)
 ROWC_Y0_HALF = -2.0  # top of XM3/XM4's diffusion (their sources are not VDD)
 ROWF_Y = -8.8       # bottom of row F's diffusion
 EDGE_X = 9.1        # half width of the cell (n-well edge)
@@ -76,7 +44,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     sub = read_subckt(schematic, "strongarm")
     c = layout.create_cell("strongarm")
 
-    # --- the nets the floorplan wires, checked against the schematic ---
+    # check the schematic's nets
     m1 = _check(sub, "XM1", b="VDD")
     m2 = _check(sub, "XM2", b="VDD")
     inp, inn, tail, da, db_ = m1.g, m2.g, m1.s, m1.d, m2.d
@@ -103,7 +71,8 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     if missing:
         raise ValueError(f"{schematic}: devices the floorplan does not place: {sorted(missing)}")
 
-    # --- input pair: TAIL dummy, A B B A A B B A (two fingers a unit), TAIL dummy ---
+    # draw the input pair
+    # TAIL dummy, units A B B A A B B A of two fingers each, TAIL dummy
     wf, lp = m1.w / 8, m1.l
     net = {"A": (inp, da), "B": (inn, db_)}
     gates, sd = [tail], [tail]
@@ -118,7 +87,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     x0 = dv.snap(-total / 2)
     pair = dv.row(c, "p", x0, 0.0, wf, lp, gates, sd, {inp: "top", inn: "bottom", tail: "top"}, nwell=False)
     w = pair.w
-    # met2 lines over the diffusion, mirror images about the row's middle
+    # run met2 lines over the diffusion
     yl = {"T2": 0.65, "DA": w / 2 - 0.575, "DB": w / 2 + 0.575, "T1": w - 0.65}
     lw = 0.6
     x_dav, x_dbv = -(TAP_X - 1.0), TAP_X - 1.0   # DA and DB leave on met2 verticals here
@@ -129,8 +98,9 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     last_a = max(i for i, n in enumerate(sd) if n == da)
     first_b = min(i for i, n in enumerate(sd) if n == db_)
     last_b = max(i for i, n in enumerate(sd) if n == db_)
-    # equal lengths: DA runs from its vertical to the last A drain, DB from the mirror image of
-    # that drain (the first A drain's place) to its vertical
+    # route DA and DB at equal lengths
+    # DA runs from its vertical to the last A drain, and DB from the first A drain's place to its
+    # vertical.
     assert first_a + last_a == len(sd) - 1 and first_b + last_b == len(sd) - 1
     dv.rect(c, "met2", x_dav - 0.15, yl["DA"] - lw / 2, pair.sd[last_a].center().x + 0.2, yl["DA"] + lw / 2)
     dv.rect(c, "met2", pair.sd[first_a].center().x - 0.2, yl["DB"] - lw / 2, x_dbv + 0.15, yl["DB"] + lw / 2)
@@ -142,22 +112,23 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
             dv.rect(c, "met1", xc - 0.13, yl[k] - 0.32, xc + 0.13, yl[k] + 0.32)
             for yy in (yl[k] - 0.235, yl[k] + 0.085):
                 dv.rect(c, "via", xc - 0.075, yy, xc + 0.075, yy + 0.15)
-    # dummies: their gate heads joined on li1 to the outer regions (TAIL)
+    # tie the dummies' gates to TAIL
     for k, reg in ((0, 0), (1, len(sd) - 1)):
         head = pair.gate[tail][k]
         s = pair.sd[reg]
         li_x1, li_x2 = s.left + 0.03, s.right - 0.03
         dv.rect(c, "li1", min(li_x1, head.left), head.bottom, max(li_x2, head.right), head.top)
         dv.rect(c, "li1", li_x1, s.top - 0.2, li_x2, head.top)
-    # INN's poly bar (B fingers 3..14) drawn over the same span as INP's (A fingers 1..16), 0.21
-    # past the A fingers' endcaps, so that the two inputs carry equal poly
+    # extend INN's poly bar
+    # Draw INN's bar over the same span as INP's, 0.21 um past the A fingers' endcaps, so that both
+    # inputs carry equal poly.
     fa = [j for j, g in enumerate(gates) if g == inp]
     fb = [j for j, g in enumerate(gates) if g == inn]
     bar_b = pair.gate[inn][0]
     dv.rect(c, "poly", x0 + min(fa) * pitch + dv.SD, bar_b.bottom - 0.08, x0 + max(fa) * pitch + dv.SD + lp,
             bar_b.top + 0.08)
     assert min(fa) < min(fb) and max(fa) > max(fb)
-    # gate straps: met1 over the li1 lines of INP (top) and INN (bottom), one x span for both
+    # strap both gates on met1
     gi, gn = pair.gate[inp][0], pair.gate[inn][0]
     sx1, sx2 = gi.left, gi.right
     assert abs((sx1 + sx2) / 2) < 0.01
@@ -166,7 +137,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
         dv.rect(c, "li1", sx1, g.bottom, sx2, g.top)
         dv.cuts(c, "mcon", db.DBox(sx1, g.bottom, sx2, g.top), margin=0.0)
         straps[key] = dv.rect(c, "met1", sx1 - 0.06, g.bottom - 0.065, sx2 + 0.06, g.top + 0.065)
-    # INP to the left edge, INN to the right edge, on met3
+    # bring INP left and INN right on met3
     port = {}
     yi = straps[inp].center().y
     st = dv.stack(c, straps[inp].left + 0.19, yi, "met1", "met3")
@@ -175,7 +146,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     st = dv.stack(c, straps[inn].right - 0.19, yn, "met1", "met3")
     port[inn] = dv.rect(c, "met3", st["met3"].left, yn - 0.2, EDGE_X, yn + 0.2)
 
-    # --- taps: n-tap ring around the pair (top rail, rail under the pair, side strips) ---
+    # ring the pair with n-taps
     top_y1 = w + 0.85
     rail_d = (-1.26, -0.85)
     dv.tap(c, "ntap", -TAP_X, top_y1, TAP_X, top_y1 + TAP_W, nwell=False)
@@ -184,13 +155,13 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     dv.rect(c, "met1", -TAP_X, rail_d[0], TAP_X, rail_d[1])
     for sgn in (-1, 1):
         xa, xb = sorted((sgn * TAP_X, sgn * (TAP_X - TAP_W)))
-        # the strip's diffusion stops 0.3 short of the rails (its contacts keep their spacing);
-        # metal and implant bridge the gaps
+        # Stop the strip's diffusion 0.3 um short of the rails so that its contacts keep their
+        # spacing, and bridge the gaps with metal and implant.
         dv.tap(c, "ntap", xa, rail_d[1] + 0.3, xb, top_y1 - 0.3, nwell=False)
         dv.rect(c, "met1", xa, rail_d[0], xb, top_y1 + TAP_W)
         dv.implant(c, "n", xa - 0.125, rail_d[0] - 0.125, xb + 0.125, top_y1 + TAP_W + 0.125)
 
-    # --- row C: flipped pfets (sources up) ---
+    # place row C, pfets with sources up
     def place(kind, name, x, y, nf, mx=False, my=False):
         d = sub[name]
         return dv.mos(c, kind, x, y, d.w / nf, d.l, nf=nf, mx=mx, my=my, nwell=False)
@@ -198,7 +169,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     xmt = place("p", "XMT", -0.935, ROWC_Y0, 2, my=True)
     xmap = place("p", "XMAP", -2.6, ROWC_Y0, 2, my=True)
     xmbp = place("p", "XMBP", 1.43, ROWC_Y0, 1, my=True)
-    for m in (xmt, xmap, xmbp):           # VDD sources onto the rail
+    for m in (xmt, xmap, xmbp):           # sources onto the VDD rail
         dv.rect(c, "met1", m.S.left, m.S.bottom, m.S.right, rail_d[0] + 0.1)
     half = {}
     for sgn in (-1, 1):
@@ -206,21 +177,21 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
         name = "XM3" if sgn < 0 else "XM4"
         m3 = place("p", name, sgn * 7.3, ROWC_Y0_HALF, 2, mx=mx, my=True)
         xv = x_dav if sgn < 0 else x_dbv
-        # source (DA / DB) bar out to the vertical, via1 there
+        # run the source bar to the DA or DB vertical
         xa, xb = sorted((xv, m3.S.center().x))
         dv.rect(c, "met1", xa - 0.13, m3.S.bottom, xb, m3.S.top)
         dv.stack(c, xv, m3.S.center().y, "met1", "met2")
         half[sgn] = {"m3": m3}
-    # implants over row C (one psdm box), n-well over the pair, the taps and row C
+    # add implant and n-well
     dv.implant(c, "p", -7.3 - 0.125, ROWC_Y0_HALF - sub["XM3"].w / 2 - 0.125, 7.3 + 0.125, ROWC_Y0 + 0.125)
     dv.rect(c, "nwell", -EDGE_X, -3.25, EDGE_X, top_y1 + TAP_W + 0.18)
 
-    # DA / DB verticals (met2): from the pair's lines down to the first channel line; both
-    # span the same heights (DA's runs up to DB's line height as a stub)
+    # draw the DA and DB verticals
+    # Both span the same heights, so DA's runs up to DB's line as a stub.
     for xv in (x_dav, x_dbv):
         dv.rect(c, "met2", xv - 0.15, LINES["DADB"] - LINE_W / 2, xv + 0.15, yl["DB"] + lw / 2)
 
-    # --- row F: nfets (sources down onto the VSS rail) ---
+    # place row F, nfets with sources on the VSS rail
     for sgn in (-1, 1):
         mx = sgn > 0
         names = ("XMR1", "XMR3", "XM5") if sgn < 0 else ("XMR2", "XMR4", "XM6")
@@ -241,7 +212,7 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     for m in nf_all:
         dv.rect(c, "met1", m.S.left, vss_y[1] - 0.1, m.S.right, m.S.bottom)
 
-    # --- channel ---
+    # wire the channel
     def gx(m):
         return m.G.center().x
 
@@ -268,23 +239,23 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
         xv = x_dav if sgn < 0 else x_dbv
         xa, xb = sorted((xv, dx(xr1)))
         _line(c, L["DADB"], xa, xb)
-    # OUTN: left drains to right gates; OUTP: the mirror image
+    # cross-couple OUTN and OUTP
     lo = {}
     lo[outn] = _line(c, L["OUTN"], dx(half[-1]["m3"]), gx(half[1]["m3"]))
     lo[outp] = _line(c, L["OUTP"], gx(half[-1]["m3"]), dx(half[1]["m3"]))
     _line(c, L["RG"], gx(half[-1]["XMR1"]), gx(half[1]["XMR2"]))
     _line(c, L["RGA"], gx(half[-1]["XMR1"]), gx(half[1]["XMR2"]))
-    # TG: XMT's gate straight down to XMAN's drain, XMAP's drain onto the TG line
+    # wire TG
     assert abs(gx(xmt) - dx(xman)) < 1e-6
     dv.rect(c, "met1", gx(xmt) - DROP_W / 2, xman.D.top - 0.1, gx(xmt) + DROP_W / 2, xmt.G.bottom)
     dv.stack(c, gx(xmt), L["TG"], "met1", "met2")
     _drop(c, dx(xmap), xmap.D.bottom, L["TG"])
     _line(c, L["TG"], dx(xmap), gx(xmt))
-    # RG: XMBP's drain straight down to XMBN's drain, via onto the RG line
+    # wire RG
     assert abs(dx(xmbp) - dx(xmbn)) < 1e-6
     dv.rect(c, "met1", dx(xmbp) - DROP_W / 2, xmbn.D.top - 0.1, dx(xmbp) + DROP_W / 2, xmbp.D.bottom)
     dv.stack(c, dx(xmbp), L["RG"], "met1", "met2")
-    # CLK: four gates on the CLK line, out to the bottom edge on met2
+    # wire CLK to the bottom edge
     _drop(c, gx(xmap), xmap.G.bottom, L["CLK"])
     _drop(c, gx(xmbp), xmbp.G.bottom, L["CLK"])
     _drop(c, gx(xman), xman.G.top, L["CLK"])
@@ -292,14 +263,14 @@ def draw_strongarm(layout, schematic=SCHEMATIC):
     _line(c, L["CLK"], gx(xmap), gx(xmbn))
     x_clk = 0.5
     clk_port = dv.rect(c, "met2", x_clk - 0.15, vss_y[0] - 0.3, x_clk + 0.15, L["CLK"])
-    # TAIL: XMT's drain up to both TAIL lines on met3 at x = 0
+    # raise TAIL to both lines on met3
     assert abs(dx(xmt)) < 1e-6
     dv.stack(c, 0.0, xmt.D.center().y, "met1", "met3")
     dv.rect(c, "met3", -0.25, xmt.D.center().y, 0.25, yl["T1"] + 0.3)
     for k in ("T1", "T2"):
         dv.stack(c, 0.0, yl[k], "met2", "met3")
 
-    # --- ports ---
+    # label the ports
     dv.label(c, "met1", vdd_top, vdd)
     dv.label(c, "met1", vss_rail, vss)
     dv.label(c, "met3", db.DBox(port[inp].left, port[inp].bottom, port[inp].left + 0.4, port[inp].top), inp)

@@ -1,15 +1,9 @@
-* supply: average current from VDD and VMON together over 20 whole cycles after 10 warm-up cycles,
-* from a transient, VMON 1.5 V, code 32, HYST_EN 1, printed positive (current_ua). Design-review
-* finding DR6: each supply's share, and each block's share of VDD from a second copy of the monitor
-* whose four leaves are wired as in cells/monitor.spice but fed through one ammeter each (its total
-* is printed too, beside the first copy's, as a check that the copy is the same circuit). The copy
-* draws from vdd_m, ahead of VIDD, so that VIDD measures the first copy alone.
-* Averages run from 10.25 us to 30.25 us: cycles 10 to 30 of the fixture's clock (tclk0 = 0.25 us,
-* tclk = 1 us). A measure that fails leaves no vector, and the print then fails the run.
+* Supply current bench
 .include fixture.spice
 VVMON vmon_s 0 DC 1.5
 
-* the second copy: the same leaves, bench sources and loads, one VDD ammeter a block
+* second copy with one VDD ammeter a block
+* The copy draws from vdd_m, ahead of VIDD, so that VIDD measures the first copy alone.
 VVMON2 vmon2_s 0 DC 1.5
 RVMON2 vmon2_s vmon2 1k
 RVREF2 vref_s vref2 1k
@@ -28,6 +22,7 @@ CT2 t2 0 4.5p
 CT1 t1 0 4.5p
 CT0 t0 0 4.5p
 CH2 h2 0 4.5p
+* block ammeters and leaves
 VI_CLK vdd_m vdd_clk DC 0
 VI_CTRL vdd_m vdd_ctrl DC 0
 VI_CORE vdd_m vdd_core DC 0
@@ -39,7 +34,7 @@ Xcore2 vdd_core vss vrefn vmon2 vref2 ph1_2 ph1e_2 ph2_2 cmpclk2 gr5 gr4 gr3 gr2
 + gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr outp2 outn2 core
 Xsr2 vdd_sr vss outp2 outn2 flag2 srlatch
 CFLAG2 flag2 vss 20f
-* the wire loads that cells/monitor.spice puts between the leaves
+* wire loads between the leaves, as in cells/monitor.spice
 CW2OUTP outp2 vss 3f
 CW2OUTN outn2 vss 3f
 CW2G1 gr5 vss 5f
@@ -63,6 +58,8 @@ CW2G16 gnr vss 5f
 .tran 10n {tclk0 + 31 * tclk}
 .control
 run
+
+* average over cycles 10 to 30
 meas tran i_vdd avg i(vidd) from=10.25u to=30.25u
 meas tran i_vmon avg i(vvmon) from=10.25u to=30.25u
 meas tran i_clk avg i(vi_clk) from=10.25u to=30.25u
@@ -70,6 +67,8 @@ meas tran i_ctrl avg i(vi_ctrl) from=10.25u to=30.25u
 meas tran i_core avg i(vi_core) from=10.25u to=30.25u
 meas tran i_sr avg i(vi_sr) from=10.25u to=30.25u
 meas tran i_vmon2 avg i(vvmon2) from=10.25u to=30.25u
+
+* print positive currents in uA
 let vdd_ua = i_vdd * 1e6
 let vmon_ua = -i_vmon * 1e6
 let current_ua = vdd_ua + vmon_ua

@@ -1,12 +1,4 @@
-* trimstep: which code a FLAG belongs to when TRIM changes (review case: "no timing is defined from
-* a TRIM change to its FLAG"). doc/design.md states the contract: a tester that sets TRIM at CLK's
-* rising edge n reads the new code's FLAG at rising edge n+1. VMON is held at 1.20 V with
-* HYST_EN = 0 (as in the trim search). Code 0 (trip about 1.09 V) reads FLAG = 0, code 63 (about
-* 1.31 V) reads FLAG = 1. The tester's inputs change at rising edges through the fixture's 100 Ohm
-* drivers:
-*   edges 0..3 code 0; at edge 4 code 63; at edge 6 code 0 again; FLAG is read 10 ns before edges
-*   4, 5, 6 and 7 (the tester's sampling point). follows = 1 when FLAG before edge 5 is 1 (code 63's)
-*   and before edge 7 is 0 (code 0's), and FLAG before edges 4 and 6 is the previous code's.
+* TRIM step bench
 .include fixture.spice
 .param trim_code=0 hyst_en=0
 .csparam vddv={vdd}
@@ -14,8 +6,11 @@ VVMON vmon_s 0 DC 1.2
 .save v(flag)
 .tran 10n {tclk0 + 7 * tclk + 10n}
 .control
+* run code 0 to edge 4
 stop when time > 4.25u
 run
+
+* set code 63 after edge 4
 alter vtrim5 dc = $&vddv
 alter vtrim4 dc = $&vddv
 alter vtrim3 dc = $&vddv
@@ -25,6 +20,8 @@ alter vtrim0 dc = $&vddv
 delete all
 stop when time > 6.25u
 resume
+
+* set code 0 after edge 6
 alter vtrim5 dc = 0
 alter vtrim4 dc = 0
 alter vtrim3 dc = 0
@@ -33,6 +30,8 @@ alter vtrim1 dc = 0
 alter vtrim0 dc = 0
 delete all
 resume
+
+* read FLAG 10 ns before edges 4 to 7
 meas tran f4 find v(flag) at=4.24u
 meas tran f5 find v(flag) at=5.24u
 meas tran f6 find v(flag) at=6.24u

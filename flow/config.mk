@@ -1,6 +1,4 @@
-# moire-trip: the tester's trim-search logic (rtl/trim_search.sv) through the stock
-# OpenROAD-flow-scripts on sky130hd. Run by `python3 -m moire.flow`, which sets WORK_HOME
-# outside the sources and NUM_CORES; this file holds only the design's settings.
+# Trim search flow settings
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -10,23 +8,24 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/trim_search.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
-# The RTL is SystemVerilog (typedef enum, always_ff, logic): read by slang, built into Yosys.
+# Read the SystemVerilog RTL with slang, which is built into Yosys.
 export SYNTH_HDL_FRONTEND = slang
 
-# Timing at two corners, as sign-off times a sky130hd block by default: slow (ss, 1.60 V, 100 C)
-# and fast (ff, 1.95 V, -40 C), around the macro's 1.62-1.98 V and -20..85 C. The derate is in the SDC.
+# Timing corners
+# The slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries bracket the macro's 1.62 to
+# 1.98 V and -20 to 85 C. The derate is in the SDC.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 30 registers and 100 gates: a loose core keeps routing short and clean.
+# Keep the core loose, because about 30 registers and 100 gates route short and clean in it.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.50
 
-# Hold repaired to 0.1 ns beyond zero, so that the routed wires' extra delay spread cannot take
-# the fast corner's hold slack below zero.
+# Repair hold to 0.1 ns beyond zero, so that the routed wires' delay spread cannot take the fast
+# corner's hold slack below zero.
 export HOLD_SLACK_MARGIN = 0.1
 
-# ABC's delay target, in ps: the 1000 ns period (the flow would read the SDC's number as ps).
+# Give ABC the 1000 ns period in ps, because the flow would read the SDC's number as ps.
 export ABC_CLOCK_PERIOD_IN_PS = 1000000

@@ -1,9 +1,4 @@
-// The model bench's search (moire/model.py): the model's trip point T at every code, as the
-// transistor benches find it (architecture, "Reading of the specification"): HYST_EN = 0, one
-// decision a step, VMON set mid-track, FLAG read before the next rising edge; bisection from
-// 0.9-1.5 V in 30 halvings (0.6 nV). Prints one line `trip CODE VOLTS` a code.
-// The parameters come from the run folder's model_params.svh (`define MODEL_PARAMS), written by
-// the model bench from its block simulations.
+// Model bench trip search
 `timescale 1ns / 1ps
 `include "model_params.svh"
 
@@ -17,10 +12,10 @@ module trip_tb;
 
     monitor `MODEL_PARAMS dut (.vmon(vmon), .vref(vref), .clk(clk), .trim(trim), .hyst_en(hyst_en), .flag(flag));
 
-    always #500 clk = ~clk;   // 1 MHz, 50 % duty; rising edges at 500 + 1000 n ns
+    always #500 clk = ~clk;   // 1 MHz, rising edges at 500 + 1000 n ns
 
-    // One decision: the inputs set mid-track (200 ns before the rising edge), FLAG read 200 ns
-    // before the next rising edge.
+    // Set the inputs 300 ns after a rising edge, for the sample at the next one, and read FLAG
+    // 200 ns before the rising edge after that.
     task automatic decide(input real level, input logic [5:0] code, output logic result);
         @(posedge clk);
         #300;
@@ -36,6 +31,7 @@ module trip_tb;
     logic f;
     initial begin
         for (code = 0; code < 64; code = code + 1) begin
+            // check both ends of the search
             lo = 0.9;
             hi = 1.5;
             decide(lo, code[5:0], f);
@@ -48,6 +44,8 @@ module trip_tb;
                 $display("error: code %0d: FLAG = %b at %f V, the top of the search", code, f, hi);
                 $finish(1);
             end
+
+            // bisect to 0.6 nV
             for (n = 0; n < 30; n = n + 1) begin
                 mid = (lo + hi) / 2;
                 decide(mid, code[5:0], f);

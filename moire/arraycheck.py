@@ -1,33 +1,15 @@
-"""The array's arithmetic, read from its netlist (design-review finding DR3).
-
-    python3 -m moire.arraycheck [cells/array.spice]
-
-Reads `.subckt array`, counts the whole cap_mim_m3_1 units on each bottom-plate net under the top
-plates X and Y, and prints the plan's arithmetic as `name = number`:
-
-    trip(code) = VREF x (C_R + units of the trim bits set in code) / C_S
-    LSB        = VREF / C_S            (one unit)
-    window     = VREF x C_H / C_S      (the hysteresis)
-
-with VREF = 0.6 V and every C in units. It judges no row of the specification: it only counts
-and computes. A unit is `X<name> <top> <bottom> sky130_fd_pr__cap_mim_m3_1 w=1 l=1` (first pin
-capm, the top plate; second pin met3, the bottom plate). Anything else exits non-zero: another
-size, an m= or mult= (copies that share one mismatch draw), plates the wrong way round, a top
-plate that is neither X nor Y, a bottom net that belongs to no group, a group with no unit, a
-cap_mim line that does not parse, an instance of a subcircuit that could hide units, a missing
-file or a missing `.subckt array`.
-"""
+"""Array arithmetic from its netlist"""
 
 import pathlib
 import re
 import sys
 
-VREF = 0.6                      # V, the reference the array redistributes against
+VREF = 0.6                      # V, the reference
 UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-UNIT_SIZE = {"w": 1.0, "l": 1.0}  # um (the kit's .option scale=1u): the 1 x 1 um unit
+UNIT_SIZE = {"w": 1.0, "l": 1.0}  # um, with the kit's scale=1u
 TOPS = ("X", "Y")
 
-# (printed name, top plate, bottom-plate net), as in tools/gen_array.py
+# Groups as printed name, top plate and bottom-plate net
 GROUPS = [("cs", "X", "VBOT"), ("cr", "X", "BR")] + \
          [(f"trim{k}", "X", f"BT{k}") for k in range(6)] + \
          [("ch", "X", "BH"), ("cyr", "Y", "BYR"), ("cyn", "Y", "BYN")]
@@ -42,11 +24,11 @@ class ArrayError(RuntimeError):
 
 
 def logical_lines(text):
-    """(line number, text) of each statement: comments dropped, `+` continuations joined."""
+    """(line number, text) of each statement, without comments and with continuations joined."""
     statements = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        if not line or line[0] in "*#$":                           # whole-line comments, as ngspice
+        if not line or line[0] in "*#$":                           # whole-line comments
             continue
         line = re.split(r";|\s\$|//", line, maxsplit=1)[0].strip()   # inline comments
         if line.startswith("+"):
@@ -116,12 +98,13 @@ def read_units(path):
         raise ArrayError("no such file")
     counts, names = {}, set()
     for number, line in array_body(logical_lines(path.read_text())):
+        # pick out the instances
         first = line.split()[0]
         if "cap_mim" in line.lower():
             if first[0].lower() != "x":
                 raise ArrayError(f"line {number}: a cap_mim that is not an X instance: `{line}`")
         elif first[0].lower() != "x":
-            continue                                   # other elements (the CW wire loads) are no units
+            continue                                   # not an instance, so not a unit
         name, nodes, model, params = parse_instance(number, line)
         if "cap_mim" in line.lower() and "cap_mim" not in model.lower():
             raise ArrayError(f"line {number}: cannot read the MIM instance `{line}`")
@@ -131,7 +114,9 @@ def read_units(path):
         if "cap_mim" not in model.lower():
             if not model.lower().startswith("sky130_fd_pr__"):
                 raise ArrayError(f"line {number}: {name} is an instance of `{model}`, which may hold units")
-            continue                                   # a kit device that is no MIM (the switches)
+            continue                                   # a switch or another kit device
+
+        # check the unit's model and size
         if model.lower() != UNIT_MODEL:
             raise ArrayError(f"line {number}: {name} is a {model}, not a {UNIT_MODEL} unit")
         if len(nodes) != 2:
@@ -145,6 +130,8 @@ def read_units(path):
         for key, want in UNIT_SIZE.items():
             if not NUMBER.fullmatch(params[key]) or float(params[key]) != want:
                 raise ArrayError(f"line {number}: {name} has {key}={params[key]}; a unit is w=1 l=1")
+
+        # check its plates
         top, bottom = (node.upper() for node in nodes)
         if top not in TOPS:
             if bottom in TOPS:
@@ -158,17 +145,21 @@ def read_units(path):
 
 
 def arithmetic(counts):
-    """The figures of the plan from the unit counts, as (name, value) pairs in print order."""
+    """The array's figures from the unit counts, as (name, value) pairs in print order."""
     known = {(top, bottom) for _, top, bottom in GROUPS}
     stray = sorted(set(counts) - known)
     if stray:
         top, bottom = stray[0]
         raise ArrayError(f"{counts[stray[0]]} unit(s) on top plate {top} with bottom {bottom}: no group of the plan")
+
+    # count each group
     units = {}
     for group, top, bottom in GROUPS:
         if not counts.get((top, bottom)):
             raise ArrayError(f"no unit of {group} (top {top}, bottom {bottom})")
         units[group] = counts[(top, bottom)]
+
+    # compute the figures
     trim = [units[f"trim{k}"] for k in range(6)]
     c_s, c_r = units["cs"], units["cr"]
     figures = [(f"units_{group}", units[group]) for group, _, _ in GROUPS]

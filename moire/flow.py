@@ -1,18 +1,4 @@
-"""The trim-search logic (rtl/trim_search.sv) through the kit's stock OpenROAD flow
-(OpenROAD-flow-scripts in $FLOW_HOME, sky130hd; flow/config.mk and flow/constraint.sdc), and the
-three figures of its routed result, read from the flow's own metrics:
-
-    violations = N          routing DRC after detailed route + antenna nets + the final report's
-                            max slew, max capacitance and max fanout violations
-    setup_slack_ns = X      worst setup slack after routing, the worse of the slow and fast corners,
-    hold_slack_ns = X       and hold slack alike, with the SDC's 5 % derate (parasitics extracted)
-
-    python3 -m moire.flow       (signoff's bench logic_flow; SIGNOFF_DIR=build/h2/run1 to run by hand)
-
-The flow works in $SIGNOFF_DIR/orfs (build/flow/orfs when SIGNOFF_DIR is unset), emptied first so
-that nothing of an earlier run is read, on one core. A missing tool, a failed step, a
-missing metric or one that is not a number exits non-zero; its log is $WORK/make.log.
-"""
+"""Trim search through the OpenROAD flow"""
 
 import json
 import math
@@ -27,16 +13,18 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN, PLATFORM = "trim_search", "sky130hd"
-# One core: signoff counts this bench as one of its parallel runs (Makefile, JOBS), and CI's budget
-# counts core-seconds; on 2 cores the flow took 143 s of CPU for 97 s of wall time.
+# Run the flow on one core, because signoff counts this bench as one of its parallel runs and CI's
+# budget counts core-seconds. On 2 cores the flow took 143 s of CPU for 97 s of wall time.
 MAX_CORES = 1
 
-# The flow's metrics (logs/PLATFORM/DESIGN/base/*.json). Detailed route writes its DRC count after
-# its last pass (the passes after antenna repair included) and check_antennas' count at its end.
+# Detailed route's metrics
+# Detailed route writes its DRC count after its last pass, the passes after antenna repair
+# included, and check_antennas' count at its end.
 ROUTE_KEYS = {
     "drc": "detailedroute__route__drc_errors",
     "antenna": "detailedroute__antenna__violating__nets",
 }
+# Final report's metrics
 FINAL_KEYS = {
     "max_slew": "finish__timing__drv__max_slew",
     "max_cap": "finish__timing__drv__max_cap",
@@ -44,7 +32,7 @@ FINAL_KEYS = {
     "setup": "finish__timing__setup__ws",   # OpenSTA's worst slack over all corners
     "hold": "finish__timing__hold__ws",
 }
-# OpenSTA's slack where no path is constrained (1e30): the SDC missed the design.
+# OpenSTA reports a slack of 1e30 where no path is constrained, so the SDC missed the design.
 UNCONSTRAINED = 1e29
 
 
@@ -84,8 +72,8 @@ def count(metrics, key, where):
 
 
 def figures(route, final):
-    """The three figures from the detailed route's and the final report's metrics, and the parts
-    of the violation count."""
+    """The three figures from detailed route's and the final report's metrics, and the parts of
+    the violation count."""
     parts = {name: count(route, key, "detailed route") for name, key in ROUTE_KEYS.items()}
     for name in ("max_slew", "max_cap", "max_fanout"):
         parts[name] = count(final, FINAL_KEYS[name], "final report")
@@ -104,6 +92,7 @@ def cores():
 
 def run_flow(work):
     """make -f $FLOW_HOME/Makefile on the design's configuration, in an emptied WORK folder."""
+    # check the tools
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not pathlib.Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder")
@@ -112,10 +101,13 @@ def run_flow(work):
     for tool in ("make", "yosys", "openroad", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} not found on PATH")
+
+    # empty the work folder
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    # TMPDIR=/tmp: Yosys's abc hangs with a long TMPDIR where TERM is unset (the machine's notes).
+
+    # Set TMPDIR to /tmp, because Yosys's abc hangs with a long TMPDIR where TERM is unset.
     env = dict(os.environ, TMPDIR="/tmp")
     command = ["make", "-f", str(pathlib.Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores()}"]

@@ -1,22 +1,4 @@
-"""The logic bench: the tester's trim search (rtl/trim_search.sv) around the real-number model
-(model/monitor.sv) in Icarus, with its reset test (tb/trim_search_tb.sv, tb/trim_search_reset_tb.sv).
-
-    python3 -m moire.logic bench
-
-Compiles the bench with `iverilog -g2012` and runs it with `vvp -n`, both found on PATH, in
-$SIGNOFF_DIR (build/logic when it is unset): iverilog.log, logic_bench.vvp and the bench's output
-logic_bench.log. Prints `parts = N`, `checks = N` and, last, `failures = N` (the row logic_bench's
-figure, logic_bench.failures).
-
-The model's parameters are the bench top's defaults, model/monitor.sv's own (the array's ideal
-ratios). run_bench(folder, params) also takes a {NAME: value} of them, passed to iverilog as
-`-P trim_search_tb.NAME=value` overrides, for a parameter file later; the command passes none.
-
-Exits non-zero, with a message on stderr and no figure, when a tool is missing, iverilog fails,
-vvp exits non-zero (the bench's own $fatal when it does not finish), or the
-output lacks a well-formed `parts`, `checks` or `failures` line, or its `FAIL` lines do not number
-its failures.
-"""
+"""Logic bench in Icarus"""
 
 import os
 import pathlib
@@ -28,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ["model/monitor.sv", "rtl/trim_search.sv", "tb/trim_search_tb.sv", "tb/trim_search_reset_tb.sv"]
 TOP = "trim_search_tb"
-FIGURES = ("parts", "checks", "failures")   # the bench's figures, in the order printed
+FIGURES = ("parts", "checks", "failures")   # in the order printed
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 
@@ -38,8 +20,8 @@ class LogicError(RuntimeError):
 
 
 def parse(text):
-    """The bench's figures from its output: {name: int} for each of FIGURES. Each must stand once as
-    `name = integer` (>= 0), and the number of `FAIL ` lines must equal `failures`."""
+    """{name: int} of the bench's figures. Each must stand once, and the `FAIL` lines must number
+    the failures."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -61,14 +43,16 @@ def parse(text):
 
 
 def parameter_options(params):
-    """iverilog's -P overrides of the bench top's model parameters ({NAME: value}; none: [])."""
+    """iverilog's -P overrides of the bench top's model parameters."""
     return [f"-P{TOP}.{name}={float(value):.17g}" for name, value in (params or {}).items()]
 
 
 def run_bench(folder, params=None):
     """Compile and run the bench in `folder`; returns parse()'s figures."""
-    folder = pathlib.Path(folder).resolve()   # vvp runs in it: the compiled file by its full path
+    folder = pathlib.Path(folder).resolve()   # vvp runs in it
     folder.mkdir(parents=True, exist_ok=True)
+
+    # compile
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not on PATH")
@@ -79,8 +63,9 @@ def run_bench(folder, params=None):
     (folder / "iverilog.log").write_text(" ".join(command) + "\n" + build.stdout + build.stderr)
     if build.returncode != 0:
         raise LogicError(f"iverilog failed (exit {build.returncode}): {build.stderr.strip() or build.stdout.strip()}")
-    # no wall-clock limit: the bench bounds itself by count (cycles to DONE, and $fatal past 5 ms of
-    # simulated time)
+
+    # Run with no wall-clock limit, because the bench stops itself with $fatal past 5 ms of
+    # simulated time.
     run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=folder)
     (folder / "logic_bench.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:

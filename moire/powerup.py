@@ -1,21 +1,4 @@
-"""The power-up row's figures, read off what benches/powerup.sp wrote (powerup.txt in $SIGNOFF_DIR).
-
-    python3 -m moire.powerup
-
-VDD ramps from 0 to the run's supply; two copies of the monitor watch VMON = 1.0 V (FLAG must read
-1) and 1.45 V (FLAG must read 0). Let r1 and r2 be a copy's first two CLK rising edges after VDD
-settles: FLAG is right when it lies within 10 % of its copy's supply of the rail it must read, and
-the copy passes when FLAG is right at r2 and at every instant from r2 to the end of the run. Prints
-
-    flag_right = 1 when both copies pass, else 0
-    flag_wrong_until_us_vmon1p0, flag_wrong_until_us_vmon1p45
-        the last instant at which that copy's FLAG was wrong, in us after VDD settled
-        (negative: before it settled; the run's start when FLAG was never wrong)
-    r2_after_settle_us   r2 of the first copy, in us after VDD settled (the bound of those two)
-
-A missing, short or garbled file, a supply that never reaches the run's VDD, fewer than two clock
-edges after it, or a run that ends less than MIN_CYCLES_AFTER periods after r2 raises WaveError.
-"""
+"""Power-up row figures"""
 
 import os
 import pathlib
@@ -25,18 +8,18 @@ import numpy as np
 
 from moire.waves import WaveError, crossings, read
 
-# the vectors of powerup.txt, in the deck's wrdata order
+# powerup.txt's vectors in the deck's order
 NAMES = ["vddr", "vdd_lo", "clk_lo", "flag_lo", "vdd_hi", "clk_hi", "flag_hi"]
-# (figure suffix, deck's .param of the level, the copy's node suffix, the FLAG it must read)
+# Copies as figure suffix, the deck's level parameter, node suffix and the FLAG they must read
 CASES = [("vmon1p0", "vmon_lo", "lo", 1), ("vmon1p45", "vmon_hi", "hi", 0)]
-LEVELS = {"vmon_lo": 1.0, "vmon_hi": 1.45}    # the deck's levels (tests/test_powerup.py reads the deck)
-TOLERANCE = 0.1            # FLAG within 10 % of its copy's supply of the rail it must read
-SETTLED = 1e-4             # VDD has settled once the ramp is within 0.01 % of the run's supply
-MIN_CYCLES_AFTER = 3       # the deck runs four periods past r2; fewer than three is a short run
+LEVELS = {"vmon_lo": 1.0, "vmon_hi": 1.45}    # V, as in the deck
+TOLERANCE = 0.1            # of the copy's supply, around the rail FLAG must read
+SETTLED = 1e-4             # of the run's supply, where VDD counts as settled
+MIN_CYCLES_AFTER = 3       # periods past r2; the deck runs four
 
 
 def settle_time(time, vddr, vdd):
-    """The instant the ramp first comes within SETTLED of vdd; raises if it never does, or overshoots."""
+    """The instant the ramp first comes within SETTLED of vdd; raises if it never does or overshoots."""
     if np.max(vddr) > vdd * (1 + 1e-3):
         raise WaveError(f"the supply ramp reaches {np.max(vddr):.4g} V, over the run's {vdd:.4g} V")
     reached = np.nonzero(vddr >= vdd * (1 - SETTLED))[0]
@@ -69,8 +52,8 @@ def last_wrong(time, flag, supply, want, r2):
 
 
 def judge(waves, vdd, min_cycles_after=MIN_CYCLES_AFTER):
-    """{'flag_right': 0/1, 'settled': s, 'r2': {case: s}, 'wrong_until': {case: s or None}} from read()'s
-    waves; None where FLAG was never wrong."""
+    """flag_right, the settling time, and each copy's r2 and last wrong instant (None when never),
+    from read()'s waves."""
     time, vddr = waves["vddr"]
     settled = settle_time(time, vddr, vdd)
     result = {"settled": settled, "start": float(time[0]), "r2": {}, "wrong_until": {}}
@@ -96,11 +79,14 @@ def _say(name, value):
 
 
 def main():
+    # read the run
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise WaveError("SIGNOFF_DIR is not set: run this through signoff")
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = judge(read(pathlib.Path(folder) / "powerup.txt", NAMES), vdd)
+
+    # print the figures
     settled = result["settled"]
     print(f"flag_right = {result['flag_right']}")
     for case, _, _, _ in CASES:

@@ -1,16 +1,4 @@
-// moire-trip: reset test of the tester's trim search (rtl/trim_search.sv), run inside
-// trim_search_tb (tb/trim_search_tb.sv), whose parts, tester, reference and checks it uses.
-//
-// Two parts share one reset, asserted from time 0:
-//   a: trip at code 42 half an LSB below 1.200 V (bits kept and dropped), tester latency 1;
-//   b: trip at code 63 0.1 mV below 1.192 V (a reject), tester latency 4 (the longest search).
-// While the reset is held from time 0, the outputs are checked for their idle values 1 ps after
-// every edge (code 0, HYST_EN 1, BUSY, DONE, REJECT and LEVEL_REQ 0). Then, for each point of
-// abort_after (rising edges after the edge that took START, the last ones after DONE): a search is
-// begun, the reset is asserted 300 ns after that edge, the idle values are checked 1 ps later and
-// at the two rising edges while it is held, it is released 200 ns after the second, and a new
-// search runs to its end and is checked against the reference. The parts' own checks (no unknown
-// output 1 ps after any edge from the first rising one, HYST_EN 0 while busy, ...) run throughout.
+// Trim search reset test
 `timescale 1ns / 1ps
 
 module trim_search_reset_test #(
@@ -27,8 +15,9 @@ module trim_search_reset_test #(
     localparam integer LIMIT = 40;       // cycles from START to DONE
     localparam integer N_ABORTS = 12;
 
+    // Rising edges after START at which the reset comes
     function automatic integer abort_after(input integer j);
-        case (j)             // where a (latency 1) and b (latency 4) stand when the reset comes
+        case (j)             // where a (latency 1) and b (latency 4) stand
             0: return 0;     // both waiting for the tester, LEVEL_REQ just raised
             1: return 1;     // both waiting for 1.200 V
             2: return 2;     // a settling at 1.200 V, b waiting
@@ -60,12 +49,15 @@ module trim_search_reset_test #(
         integer j;
         string when;
         finished = 1'b0;
-        // the reset held from time 0: the first four edges (0.5 to 2.0 us)
+
+        // check the reset held from time 0
         repeat (4) begin
             @(clk);
             #0.001 check_both_idle("in the reset held from time 0");
         end
         #300 rst_n = 1'b1;
+
+        // abort a search at each point, then run a whole one
         for (j = 0; j < N_ABORTS; j++) begin
             fork
                 a.begin_search();

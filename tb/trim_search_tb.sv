@@ -1,36 +1,7 @@
-// moire-trip: self-checking bench of the tester's trim search (rtl/trim_search.sv) around the
-// real-number model (model/monitor.sv), in Icarus (iverilog -g2012). `python3 -m moire.logic bench`
-// compiles and runs it with its reset test (tb/trim_search_reset_tb.sv).
-//
-// Each part is one `monitor` whose comparator offset VOS_0 places its untrimmed trip point, its own
-// `trim_search`, and a behavioural tester that forces VMON at the level that LEVEL_REQ/LEVEL_LOW
-// ask for and answers with a one-cycle LEVEL_READY 1 to 4 cycles later. The parts' trip points
-// span the trim range and go past both of its ends; some sit within 0.1 mV of 1.200 or 1.192 V.
-//
-// The expected answers come from the definition (design-review P4), not from the RTL: two reference
-// instances of the model with the part's parameters, HYST_EN 0, VMON held at 1.200 V and 1.192 V,
-// are read at every code 0..63 (each code set at a rising edge, its FLAG read at the next one):
-//   expected code   = the largest code whose FLAG reads 0 at 1.200 V, or 0 if none;
-//   expected reject = not (FLAG at that code reads 0 at 1.200 V and 1 at 1.192 V).
-//
-// Checks, each counted; a failed one prints `FAIL part ...`:
-//   - at the edge that takes START, BUSY 1 and DONE 0; DONE within LIMIT cycles of it; then CODE
-//     and REJECT against the expected ones, the idle outputs (BUSY 0, HYST_EN 1, LEVEL_REQ 0), and
-//     the search's edges followed from its first trial to DONE (the last item below);
-//   - 1 ps after every clock edge from the first rising edge on: no output unknown ($isunknown),
-//     and HYST_EN 0 while BUSY;
-//   - CODE changes only at a rising edge (never between, so the decision at the falling edge has
-//     the code set at the rising edge before it);
-//   - the FLAG that decides each bit, and each of the two checks, is read at the rising edge after
-//     the one that set the code judged: the code held at the falling edge between is the code
-//     judged, its sample was taken at the level asked (1.200 V, or 1.192 V for the last check), the
-//     bit on trial is kept exactly when that FLAG reads 0, the bits above it stay, and REJECT
-//     follows the two checks' FLAGs.
-// At the end: `parts = N`, `checks = N` and, last, `failures = N` over this bench and the reset
-// test. A bench that does not finish stops with $fatal (a non-zero exit) and prints no figure.
+// Trim search bench
 `timescale 1ns / 1ps
 
-// The bench's counts and its fixed levels, shared by every part and by the reset test.
+// Shared levels and counts
 package trim_bench;
     parameter real VREF   = 0.6;    // V, the reference
     parameter real V_HIGH = 1.200;  // V, the level where the trimmed FLAG must read 0
@@ -40,9 +11,8 @@ package trim_bench;
     int failures = 0;
     int checks = 0;
 
-    // $isunknown on one 64-bit variable: Icarus 13's $isunknown({...}) read concatenations of known
-    // bits as unknown (its test takes whole 32-bit words of the value), so the bits come in here,
-    // zero-extended to two whole words.
+    // Pass the bits through one 64-bit argument, because Icarus 13's $isunknown({...}) reads a
+    // concatenation of known bits as unknown unless it fills whole 32-bit words.
     function automatic bit unknown(input logic [63:0] bits);
         return $isunknown(bits);
     endfunction
@@ -56,19 +26,14 @@ package trim_bench;
     endfunction
 endpackage
 
-// The model's parameters handed down from a bench's top to every `monitor` instance.
+// Model parameters for every instance
 `define MODEL_PARAMETERS .W_S(W_S), .W_R(W_R), .W_B0(W_B0), .W_B1(W_B1), .W_B2(W_B2), .W_B3(W_B3), \
     .W_B4(W_B4), .W_B5(W_B5), .W_H(W_H), .PED_0(PED_0), .PED_V(PED_V), .VOS_C(VOS_C), \
     .T_SETUP(T_SETUP), .T_FLAG(T_FLAG)
 
-// The production tester's VMON source as the search sees it. At the rising edge where it sees
-// LEVEL_REQ it starts VMON towards the level asked (LEVEL_LOW: 0 = 1.200 V, 1 = 1.192 V), halving
-// the distance at each edge; at the LATENCY-th edge, counting that one, it puts VMON on the level
-// and raises LEVEL_READY for one cycle. The search thus sees LEVEL_READY LATENCY + 1 edges after
-// the one that raised LEVEL_REQ. VMON moves 1 ns after an edge, never at one. Reset (the tester
-// resets its source with the search) puts VMON back at its rest value.
+// Production tester's VMON source
 module trim_tester #(
-    parameter integer LATENCY = 1   // 1 to 4: the edge that raises LEVEL_READY, counting the one that sees LEVEL_REQ
+    parameter integer LATENCY = 1   // 1 to 4, edges to LEVEL_READY counting the one that sees LEVEL_REQ
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -93,6 +58,8 @@ module trim_tester #(
                 target = level_low ? V_LOW : V_HIGH;
                 left = LATENCY;
             end
+
+            // halve the distance at each edge, then settle
             if (left > 0) begin
                 left = left - 1;
                 if (left == 0) begin
@@ -106,10 +73,7 @@ module trim_tester #(
     end
 endmodule
 
-// One part: the model with its own offset, the search, the tester, the two reference instances,
-// and the checks above. The part is placed by its trip point TRIP at code PLACE_CODE: its VOS_0
-// solves the model's equation for X - Y = VOS_0 + VOS_C * code at VMON = TRIP. The tasks
-// run_search, begin_search, finish_search and check_idle are called by the benches' tops.
+// One part with its search, tester, reference and checks
 module trim_part #(
     parameter integer ID,           // the part's number in the messages
     parameter integer PLACE_CODE,   // the code at which the trip point is placed
@@ -126,6 +90,7 @@ module trim_part #(
     localparam real W_CODE = (PLACE_CODE & 1 ? W_B0 : 0.0) + (PLACE_CODE & 2 ? W_B1 : 0.0)
                            + (PLACE_CODE & 4 ? W_B2 : 0.0) + (PLACE_CODE & 8 ? W_B3 : 0.0)
                            + (PLACE_CODE & 16 ? W_B4 : 0.0) + (PLACE_CODE & 32 ? W_B5 : 0.0);
+    // place the trip point at TRIP for PLACE_CODE
     localparam real VOS_0 = (W_R + W_CODE) * VREF + PED_0 - VOS_C * PLACE_CODE - (W_S - PED_V) * TRIP;
     localparam real TRIP_0 = (W_R * VREF + PED_0 - VOS_0) / (W_S - PED_V);  // V, at code 0
 
@@ -151,7 +116,7 @@ module trim_part #(
     integer followed = 0;   // searches that the edge checks followed from the first trial to DONE
     initial name = $sformatf("part %0d (trip %.4f V at code 0, latency %0d)", ID, TRIP_0, LATENCY);
 
-    // ---- the reference: the same model at every code, VMON held at each level -------------------
+    // Reference at every code
     logic [5:0]  ref_code = 6'd0;
     logic        ref_flag_high, ref_flag_low;
     real         ref_vmon_high = V_HIGH, ref_vmon_low = V_LOW;
@@ -184,7 +149,7 @@ module trim_part #(
         expected_ready = 1'b1;
     end
 
-    // ---- what each edge leaves ---------------------------------------------------------------------
+    // State after each edge
     realtime    t_rise = -1.0;   // the last rising edge
     real        sample = 0.0;    // VMON at the last rising edge: the model's sample
     real        sample_before = 0.0;  // at the rising edge before it
@@ -198,7 +163,7 @@ module trim_part #(
     end
     always @(negedge clk) code_at_fall = code;
 
-    // No unknown output, and HYST_EN 0 while busy, 1 ps after every edge from the first rising one.
+    // check the outputs 1 ps after every edge
     always @(clk) begin
         if (clk === 1'b1) armed = 1'b1;
         if (armed) begin
@@ -212,19 +177,19 @@ module trim_part #(
         end
     end
 
-    // CODE changes only at a rising edge (out of reset).
+    // check that CODE moves only at a rising edge
     always @(code)
         if (armed && rst_n === 1'b1)
             check($realtime == t_rise, $sformatf("%s: CODE changed to %b at %0.3f us, between rising edges",
                                                  name, code, $realtime / 1000.0));
 
-    // The search's edges, seen 2 ns after each rising edge (CODE as set there, FLAG as read there).
+    // Follow the search's edges 2 ns after each rising edge
     always begin : follow
         integer k;
         logic [5:0] previous, trial, final_code;
         logic flag_high, high_seen;
         string what;
-        // the first trial: bit 5 alone, set after CODE 0 while busy
+        // wait for the first trial, bit 5 alone
         previous = 6'bx;
         forever begin
             @(posedge clk); #2;
@@ -233,6 +198,8 @@ module trim_part #(
         end
         check(sample == V_HIGH, $sformatf("%s, search %0d: the first trial's sample is %.4f V, not 1.200 V",
                                           name, searches, sample));
+
+        // judge each bit's trial
         for (k = 5; k >= 0; k--) begin
             trial = code;
             @(posedge clk); #2;
@@ -246,8 +213,10 @@ module trim_part #(
             check(((code ^ trial) >> k) >> 1 == 6'd0,
                   $sformatf("%s: the bits above the trial changed (%b to %b)", what, trial, code));
         end
-        // the two checks of the final code: at 1.200 V, read at the edge that asks for 1.192 V; at
-        // 1.192 V, read at the edge that raises DONE
+
+        // judge the two checks of the final code
+        // The check at 1.200 V is read at the edge that asks for 1.192 V, and the check at 1.192 V
+        // at the edge that raises DONE.
         final_code = code;
         high_seen = 1'b0;
         while (done !== 1'b1) begin
@@ -273,8 +242,9 @@ module trim_part #(
     end
     always @(negedge rst_n) disable follow;
 
-    // ---- the tasks that the tops call --------------------------------------------------------------
-    // START high across one rising edge; returns 2 ns after the edge that took it.
+    // Tasks for the tops
+
+    // Raise START across one rising edge; return 2 ns after the edge that took it.
     task automatic begin_search();
         @(posedge clk);
         #100 start = 1'b1;
@@ -285,7 +255,7 @@ module trim_part #(
               $sformatf("%s, search %0d: after START, busy %b and done %b", name, searches, busy, done));
     endtask
 
-    // DONE within `limit` cycles; then the answer against the reference's.
+    // Wait for DONE and compare the answer with the reference's.
     task automatic finish_search(input integer limit, input integer followed_before);
         integer n;
         n = 0;
@@ -317,7 +287,7 @@ module trim_part #(
         finish_search(limit, followed_before);
     endtask
 
-    // The idle outputs: code 0, HYST_EN 1, and BUSY, DONE, REJECT, LEVEL_REQ 0.
+    // Check the idle outputs.
     task automatic check_idle(input string when);
         check(code === 6'd0 && hyst_en === 1'b1 && busy === 1'b0 && done === 1'b0 && reject === 1'b0
               && level_req === 1'b0,
@@ -326,8 +296,7 @@ module trim_part #(
     endtask
 endmodule
 
-// The bench's top. Its parameters are the model's, defaulting to model/monitor.sv's own defaults
-// (the array's ideal ratios); `iverilog -P trim_search_tb.NAME=VALUE` overrides one.
+// Bench top
 module trim_search_tb #(
     parameter real W_S   = 168.0 / 543.0,
     parameter real W_R   = 304.0 / 543.0,
@@ -357,8 +326,7 @@ module trim_search_tb #(
     always #500 clk = ~clk;             // 1 MHz, 50 % duty; first rising edge at 0.5 us
     initial #1700 rst_n = 1'b1;         // released between edges
 
-    // Part i of the spread: its trip at code i, a fraction of an LSB below 1.200 V, so that the
-    // search ends at code i. The edge parts: (code, trip) where the trip is placed.
+    // Code and trip point of each part
     function automatic integer place_code(input integer i);
         if (i < N_SPREAD) return i;
         case (i - N_SPREAD)
@@ -407,7 +375,7 @@ module trim_search_tb #(
     for (i = 0; i < N_PARTS; i++) begin : parts
         trim_part #(`MODEL_PARAMETERS, .ID(i), .PLACE_CODE(place_code(i)), .TRIP(place_trip(i)),
                     .LATENCY(1 + (i + i / 4) % 4)) part (.clk(clk), .rst_n(rst_n));
-        // Two searches a part: the second starts with VMON at 1.192 V and the last code on TRIM.
+        // run two searches a part
         initial begin
             wait (rst_n === 1'b1);
             repeat (2 + i % 5) @(posedge clk);
@@ -420,6 +388,7 @@ module trim_search_tb #(
 
     trim_search_reset_test #(`MODEL_PARAMETERS) reset_test (.clk(clk), .finished(reset_test_finished));
 
+    // print the figures
     initial begin
         wait (&finished === 1'b1 && reset_test_finished === 1'b1);
         #1;
@@ -429,6 +398,7 @@ module trim_search_tb #(
         $finish;
     end
 
+    // stop a bench that does not finish
     initial begin
         #5_000_000;   // 5 ms
         $fatal(1, "the bench did not finish within 5 ms of simulated time");

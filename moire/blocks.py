@@ -1,70 +1,4 @@
-"""Runner for the block benches in benches/blocks/.
-
-    python3 -m moire.blocks [BENCH ...] [--corner C ...] [--crossings] [--param NAME=VALUE ...]
-                            [--seeds LIST] [-j 1|2]
-
-BENCH is a deck's file name without `.sp` (strongarm_tran, clockgen_tb, ...); none given: every
-deck in benches/blocks/. --corner may be repeated; --crossings adds every crossing of
-doc/corners.md (architecture.md, "Corner closing") after them; neither given: tt, ss_cold and
-ff_hot (the locked corners).
-
-    corner           process   res/cap   vdd    temp
-    tt               tt        nominal   1.8    27
-    ss_cold          ss        nominal   1.62   -20
-    ff_hot           ff        nominal   1.98   85
-  the crossings, named PROCESS_VDD_TEMP (1v62 = 1.62 V, m20c = -20 C):
-    ss_1v62_85c      ss        nominal   1.62   85
-    ff_1v62_85c      ff        nominal   1.62   85
-    ff_1v98_m20c     ff        nominal   1.98   -20
-    sf_1v62_m20c, sf_1v62_85c, sf_1v98_m20c, sf_1v98_85c    (and the same four for fs)
-    ss_cold_rclow    ss        low       1.62   -20   passives against transistors: slow devices
-    ff_hot_rchigh    ff        high      1.98   85    with low R and C, fast ones with high
-  (ss 1.62 V -20 C is ss_cold itself.)
-
-What the runner does to a deck (a copy; the deck in benches/blocks/ is never changed):
-  - `.lib <anything>sky130.lib.spice <section>`: the path becomes $PDK_ROOT's absolute path and
-    the section the corner's process; a deck whose section ends in `_mm` (mismatch) keeps the
-    suffix (tt_mm at tt, ss_mm at ss_cold, ff_mm at ff_hot). The kit's library has no section
-    that joins a device corner to a res/cap corner (its ll/hh sections keep tt devices), so at a
-    res/cap crossing the line becomes the kit's model files included one by one, as the .lib
-    sections (and signoff's run headers) do: the process's fet parameters, the res/cap
-    parameters, the models, the process's legacy corner files and the rescap corner files. A
-    mismatch deck can't be put at a res/cap crossing (an error).
-  - `.param NAME=<value>` for each --param NAME=VALUE: the value given (the line must stand
-    alone, as vdd's, its value one word or one {expression}; a deck without it is an error). benches/blocks/bootstrap_tb.sp takes
-    clockgen's four edge times this way (tp1f, tp2r, tp2f, tp1r: clockgen_tb's t_ph1_fall_ns,
-    t_ph2_rise_ns, t_ph2_fall_ns, t_ph1_rise_ns at the same corner).
-  - `.param vdd=<value>` and `.temp <value>`: the corner's values. The line must stand alone:
-    `.param vdd=1.8` on its own line, not inside a longer .param line.
-  - `.include`/`.inc`/`.lib` paths that are relative become absolute, resolved from benches/blocks/.
-  - `.option seed=<n>` (a mismatch deck): one run per seed of --seeds, with that seed. --seeds is
-    `1-20` or `3,7,9` (default 1-20). --seeds applies only to decks that have a seed line.
-  A deck that lacks the .lib, `.param vdd=` or `.temp` line is an error: it can't be put at a
-  corner. Each line is rewritten in place; nothing else in the deck changes.
-
-Each run is `ngspice -b deck.sp` in its own folder build/blocks/<bench>/<corner>[_seed<n>]/ (or
-DIR/<bench>/... with --out DIR: one folder a worker), holding deck.sp, out.log (stdout and
-stderr) and figures.txt, with at most 2 ngspice processes at a time (-j 1 or 2; the deck sets
-`set num_threads=1` itself). No run has a time limit.
-
-Figures: every line of the output that is `name = number` (ngspice's `print` of a scalar), and
-ngspice's own measure lines `name = number key= number ...` (their first number is the figure).
-A line `name = <anything else>` is garbled and fails the run, so does a value of magnitude
->= 1e29 (the decks' -1e30 sentinel of a failed measure). A name printed twice keeps its last
-value: print the figures last. A run fails when ngspice exits non-zero, prints an error (the
-patterns of moire.ngspice.ERROR; the note of a failed `meas` is not one, each deck tests its
-own measures), or prints no figure.
-
-Output on stdout, one line a figure: `<bench> <corner>[_seed<n>] <name> = <value>`; for a seeded
-deck also `<bench> <corner> <name>_mean = ...`, `<name>_sigma = ...` (sample sigma, n - 1) and
-`<name>_n = ...` over the seeds that ran. Failures go to stderr as `FAIL <bench> <run>: <reason>`.
-Exit status: 0 when every run passed, 1 when any failed, 2 on a usage error.
-
-Library use (other benches and tests): rewrite(text, corner, seed=None, base=BENCHES, params=None)
--> str, parse_figures(text) -> dict (raises FigureError on a garbled line), run(bench, corner,
-seed=None, params=None, build=None) -> Result(bench, run, figures, ok, reason, folder), param_list(items) ->
-dict (raises argparse.ArgumentTypeError on a garbled NAME=VALUE).
-"""
+"""Block bench runner"""
 
 import argparse
 import math
@@ -84,12 +18,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "blocks"
 BUILD = ROOT / "build" / "blocks"
 KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
-MAX_JOBS = 2                      # the machine's cores are shared: never more ngspice runs of ours
+# Run at most two ngspice processes at once, because the machine's cores are shared.
+MAX_JOBS = 2
 
-# corner: (process, vdd, temperature, res/cap corner: None for the kit's nominal)
+# Corners as process, vdd, temperature and res/cap corner (None for nominal)
 LOCKED = {"tt": ("tt", "1.8", "27", None), "ss_cold": ("ss", "1.62", "-20", None),
           "ff_hot": ("ff", "1.98", "85", None)}
-# the crossings of architecture.md's "Corner closing" (ss 1.62 V -20 C is ss_cold itself)
+# Corner-closing crossings
 CROSSINGS = {"ss_1v62_85c": ("ss", "1.62", "85", None), "ff_1v62_85c": ("ff", "1.62", "85", None),
              "ff_1v98_m20c": ("ff", "1.98", "-20", None)}
 for _process in ("sf", "fs"):
@@ -100,7 +35,8 @@ CROSSINGS["ss_cold_rclow"] = ("ss", "1.62", "-20", "low")
 CROSSINGS["ff_hot_rchigh"] = ("ff", "1.98", "85", "high")
 CORNERS = {**LOCKED, **CROSSINGS}
 
-# a device corner joined to a res/cap corner: the kit's model files, as its .lib sections list them
+# The kit's library has no section that joins a device corner to a res/cap corner. Include its
+# model files one by one instead, in the order of its .lib sections.
 RESCAP_HEADER = """.param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -120,7 +56,7 @@ RESCAP_HEADER = """.param MC_MM_SWITCH=0
 .include {d}/rescap/res_{rc}__cap_{rc}.spice
 .include {d}/rescap/res_{rc}__cap_{rc}__lin.spice"""
 
-SENTINEL = 1e29                   # |value| at or above it is a failed measure's sentinel (-1e30)
+SENTINEL = 1e29                   # a failed measure's -1e30 lies beyond it
 
 RE_KIT = re.compile(r"^(\s*\.lib\s+)(\S*sky130\.lib\.spice)(\s+)(\S+)(\s*)$", re.I)
 RE_VDD = re.compile(r"^(\s*\.param\s+vdd\s*=\s*)(\S+)(\s*)$", re.I)
@@ -163,11 +99,13 @@ def kit_lib():
 
 
 def rewrite(text, corner, seed=None, base=BENCHES, lib=None, params=None):
-    """The deck `text` put at `corner` (and `seed`, and each .param of `params`), relative
-    includes made absolute from `base`."""
+    """The deck `text` at `corner`, `seed` and `params`, with relative includes made absolute
+    from `base`."""
     if corner not in CORNERS:
         raise DeckError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     process, vdd, temp, rescap = CORNERS[corner]
+
+    # check the parameters
     params = dict(params or {})
     for name in params:
         if not RE_NAME.fullmatch(name) or name.lower() in ("vdd", "temp", "seed"):
@@ -175,6 +113,8 @@ def rewrite(text, corner, seed=None, base=BENCHES, lib=None, params=None):
     lib = lib or kit_lib()
     counts = {"lib": 0, "vdd": 0, "temp": 0, "seed": 0}
     counts.update({f"param {name}": 0 for name in params})
+
+    # rewrite each line in place
     out = []
     for line in text.splitlines():
         if m := RE_KIT.match(line):
@@ -204,6 +144,8 @@ def rewrite(text, corner, seed=None, base=BENCHES, lib=None, params=None):
         elif (m := RE_INCLUDE.match(line)) and not m[3].startswith(("/", "$", "~")):
             line = f"{m[1]}{m[2]}{(pathlib.Path(base) / m[3]).resolve()}{m[4]}{m[5]}"
         out.append(line)
+
+    # require one line of each
     for key in ("lib", "vdd", "temp", *(f"param {name}" for name in params)):
         if counts[key] != 1:
             raise DeckError(f"the deck has {counts[key]} {key} lines, one is needed")
@@ -217,9 +159,8 @@ def has_seed(text):
 
 
 def parse_figures(text):
-    """Every line `name = number`, and ngspice's measure lines `name = number key= number ...`;
-    a value that is not a finite number, or text after it that is not `key= number` pairs,
-    raises FigureError."""
+    """{name: value} of every figure line and ngspice measure line; raises FigureError on a
+    value that is not a finite number or on garbled text after it."""
     figures = {}
     for line in text.splitlines():
         m = RE_FIGURE.match(line)
@@ -244,18 +185,21 @@ def errors(text):
 
 
 def run(bench, corner, seed=None, params=None, build=None):
-    """One ngspice run of benches/blocks/<bench>.sp at `corner` (and `seed`, and `params`) in its
-    own folder under `build` (default build/blocks)."""
+    """One ngspice run of benches/blocks/<bench>.sp in its own folder under `build`."""
     name = f"{corner}_seed{seed}" if seed is not None else corner
     folder = pathlib.Path(build or BUILD) / bench / name
     try:
         deck = rewrite((BENCHES / f"{bench}.sp").read_text(), corner, seed, params=params)
     except (OSError, DeckError) as error:
         return Result(bench, name, {}, False, str(error), folder)
+
+    # write the deck into an empty folder
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck)
+
+    # run ngspice
     start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -264,6 +208,8 @@ def run(bench, corner, seed=None, params=None, build=None):
         return Result(bench, name, {}, False, f"ngspice can't be run: {error}", folder)
     seconds = time.monotonic() - start
     (folder / "out.log").write_text(done.stdout)
+
+    # judge the run
     reason, figures = "", {}
     try:
         figures = parse_figures(done.stdout)
@@ -275,6 +221,8 @@ def run(bench, corner, seed=None, params=None, build=None):
         reason = f"ngspice printed an error: {bad[0]}"
     if not reason and not figures:
         reason = "no figure printed"
+
+    # write the figures
     figures_text = "".join(f"{k} = {v:.6g}\n" for k, v in figures.items())
     (folder / "figures.txt").write_text(figures_text + f"# {seconds:.1f} s, ngspice exit {done.returncode}\n")
     return Result(bench, name, figures, not reason, reason + (f" (see {folder / 'out.log'})" if reason else ""), folder)
@@ -296,7 +244,7 @@ def seed_list(text):
 
 
 def param_list(items):
-    """{name: value} from --param's NAME=VALUE strings; the value a plain number."""
+    """{name: value} from --param's NAME=VALUE strings."""
     params = {}
     for item in items:
         name, eq, value = item.partition("=")
@@ -327,20 +275,27 @@ def summary(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m moire.blocks", description="Run block benches at corners.")
-    parser.add_argument("benches", nargs="*", metavar="BENCH")
-    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser = argparse.ArgumentParser(prog="python3 -m moire.blocks", description="Run block benches at corners.",
+                                     epilog="See doc/benches.md for the corners and what the runner changes in a deck.")
+    parser.add_argument("benches", nargs="*", metavar="BENCH",
+                        help="a deck's name in benches/blocks without .sp (default: every deck)")
+    parser.add_argument("--corner", action="append", choices=list(CORNERS),
+                        help="a corner to run at, repeatable (default: tt, ss_cold and ff_hot)")
     parser.add_argument("--crossings", action="store_true", help="the crossings of doc/corners.md, after any --corner")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="set a deck's standalone `.param NAME=` line")
     parser.add_argument("--out", type=pathlib.Path, default=None, help="folder of the runs (default build/blocks)")
-    parser.add_argument("--seeds", type=seed_list, default=list(range(1, 21)))
-    parser.add_argument("-j", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--seeds", type=seed_list, default=list(range(1, 21)),
+                        help="seeds of a mismatch deck, as 1-20 or 3,7,9 (default 1-20)")
+    parser.add_argument("-j", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1),
+                        help="ngspice runs at once (default 2)")
     args = parser.parse_args(argv)
     try:
         params = param_list(args.param)
     except argparse.ArgumentTypeError as error:
         parser.error(str(error))
+
+    # list the runs
     benches = args.benches or sorted(p.stem for p in BENCHES.glob("*.sp"))
     corners = list(args.corner or ([] if args.crossings else LOCKED))
     corners += [c for c in (CROSSINGS if args.crossings else []) if c not in corners]
@@ -351,6 +306,8 @@ def main(argv=None):
             parser.error(f"no deck {path}")
         seeds = args.seeds if has_seed(path.read_text()) else [None]
         jobs += [(bench, corner, seed) for corner in corners for seed in seeds]
+
+    # run them and report
     with ThreadPoolExecutor(max_workers=args.j) as pool:
         results = list(pool.map(lambda job: run(*job, params=params, build=args.out), jobs))
     for r in results:

@@ -1,13 +1,12 @@
-"""A bench's printed figures, `name = number` lines (the form signoff reads), from its log."""
+"""Figures from a bench log"""
 
 import math
 import pathlib
 
 
 def read(path):
-    """{name: value} of every `name = number` line of a log. Other lines are not figures and are
-    passed over; a `name = ...` line whose value is not a finite number raises ValueError, as does
-    a missing file."""
+    """{name: value} of every `name = number` line of a log; raises ValueError on a missing file
+    or a value that is not a finite number."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")

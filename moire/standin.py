@@ -1,10 +1,9 @@
-"""A stand-in for the monitor with a known trip point, release point and trim, one decision a
-step, for testing the search procedures. It follows the macro's rules: FLAG = 1 when VMON is below
-the active trip point; the active point is T(code) while FLAG = 0 and T(code) + window while FLAG =
-1 and HYST_EN = 1."""
+"""Monitor stand-in for the search tests"""
 
 
 class StandIn:
+    """A monitor with a known trip point, window and trim, one decision a step."""
+
     def __init__(self, trip_at_code, window, code=0, hyst=1, flag=False):
         self.trip_at_code = trip_at_code
         self.window = window
@@ -18,6 +17,7 @@ class StandIn:
         return self.trip() + self.window
 
     def step(self, vmon, code=None, hyst=None):
+        """Decide once. FLAG is 1 when VMON is below the active trip point."""
         if code is not None:
             self.code = code
         if hyst is not None:

@@ -6,7 +6,7 @@ import sys
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
-# A value takes a scale and then an F for farads, nothing else: "12x" is refused, not read as 12.
+# Accept only a scale and an F after the number, so that "12x" is refused rather than read as 12.
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
 USAGE = "usage: python3 -m moire.wiring EXTRACTED.spice NET [NET ...]"
 

@@ -1,36 +1,4 @@
-* clockgen + ctrl block bench: phase gaps and edge times, CLK-to-CMPCLK delay, the settling time
-* before CMPCLK, HYS held through PH2, break-before-make of each GR/GN pair, the bootstrap's gate
-* fall against PH2's rise (the real bootstrap is PH1's load), and each block's charge per cycle.
-* Run: python3 -m moire.blocks clockgen_tb --corner C (the runner rewrites the .lib, vdd and temp
-* lines); figures are printed last as `name = number`; a failed measure or check exits 1.
-*
-* Cycle (1 us): CLK (1 ns edges, through 100 Ohm) is high from k to k + 0.5 us. A stand-in
-* comparator of kit devices, clocked through the StrongARM's own two clock inverters, raises OUTP
-* (SEL = 1) or OUTN (SEL = 0) a few ns after CMPCLK rises and drops it when CMPCLK falls; the real
-* srlatch turns them into FLAG (20 fF).
-*   Cycles 0-4, the worst case: SEL alternates, so FLAG and HYS (HYST_EN = 1) toggle every cycle,
-*   TRIM = 63 (every bit pair switches). Gaps, delays and the "_worst" charges over 3-5 us.
-*   From 4.5 us on, the supply row's case: OUTN wins every decision (FLAG, HYS stay 0); at 5.2 us,
-*   in PH2, TRIM4..TRIM0 fall (code 32, a TRIM change mid-PH2 that ctrl must take break-before-
-*   make). The "_code32" charges over 6-8 us.
-* VMON (1 kOhm) is 0 V for the bootstrap's track ending at 3 us and 1.5 V for the one ending at 4 us.
-* Loads, as in cells/core.spice, cells/array.spice and cells/monitor.spice:
-*   PH1:  the bootstrap (real cell, C_S as one MIM on VBOT), ctrl, 8 fF;
-*   PH1E: S_X and S_Y (w=1.5), 8 fF;
-*   PH2:  VBOT's VREFN switch (w=2, on the bootstrap's VBOT), ctrl, 8 fF;
-*   CMPCLK: the StrongARM's clock inverters (TG: p 0.84 / n 0.42 l=0.5; RG: p 0.42 l=0.5 / n 0.42), 4 fF;
-*   each GR/GN: its array switch gate and 5 fF of wire; GRR and GNR (C_R's pair, driven from
-*   ctrl's reference phase PHR and its latch PHN) C_R's VREF switch (w=1) and VREFN switch (w=2).
-* grr_lag_ns: from PH2's 50 % rise to GRR's 50 % rise (C_R moves to VREF only after VBOT's fall);
-* g_grgn_ns includes C_R's pair GRR/GNR; bbm_lost_10pct counts the transitions (pairs and the
-* TRIM change) whose rising line passed 10 % before the falling one was below it; g_grgn_sw_ns is
-* the pairs' least gap at the switches' own thresholds (GN 0.3 V, GR 0.9 V).
-* Gaps "_50" are between 50 % crossings; "_10" are clear gaps: from the falling signal's 10 %
-* crossing to the rising one's 10 % crossing (PH1E then PH1, both falling: PH1E's 10 % to PH1's 90 %).
-* t_*_ns: edge times (50 %) after CLK's rising edge (50 %), worst-case cycles, the later of the two;
-* benches/blocks/bootstrap_tb.sp drives its CLKS and PH2 with them.
-* gap_vgate_ph2_ns: from the bootstrap's VGATE falling through min(VBOT, VMON) + Vth(MS) (the
-* device's own threshold, body effect included) to PH2's 10 % rise, least of VMON 0 and 1.5 V.
+* clockgen and ctrl block bench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -41,7 +9,8 @@
 .include ../../cells/bootstrap.spice
 .include ../../cells/srlatch.spice
 
-* ---- devices under test: separate supplies so that each block's charge is measured alone
+* devices under test
+* Each block has its own supply, so that its charge is measured alone.
 Xcg vddcg 0 clk outp outn ph1 ph1e ph2 cmpclk clockgen
 Xct vddct 0 ph1 ph2 trim5 trim4 trim3 trim2 trim1 trim0 hysten flag
 + gr5 gr4 gr3 gr2 gr1 gr0 grh grr gn5 gn4 gn3 gn2 gn1 gn0 gnh gnr ctrl
@@ -50,7 +19,7 @@ Vct vddct 0 {vdd}
 Vbx vddx 0 {vdd}
 Vrefb vrefb 0 0.6
 
-* ---- inputs: CLK, TRIM, HYST_EN through 100 Ohm with 1 ns edges
+* CLK, TRIM and HYST_EN through 100 Ohm
 Vclk clks 0 PULSE({vdd} 0 0.5u 1n 1n 499n 1u)
 Rclk clks clk 100
 Vtr trs 0 {vdd}
@@ -63,10 +32,9 @@ Rt1 trls trim1 100
 Rt0 trls trim0 100
 Rhy trs hysten 100
 
-* ---- stand-in comparator (kit devices, bench supply): the StrongARM's two clock inverters (TG
-* drives the stand-in, RG is load), a delay of two long inverters, and two NOR3s that raise OUTP
-* (SEL = 1) or OUTN (SEL = 0) once the delayed clock arrives and drop at once when CMPCLK falls.
-* SEL changes while CLK is high: 1 for the decisions at 1.5 and 3.5 us, 0 for all others.
+* stand-in comparator
+* SEL picks the winner and changes while CLK is high. It is 1 for the decisions at 1.5 and
+* 3.5 us and 0 for all others.
 Vsel sels 0 PWL(0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
 Rsel sels sel 100
 Vselb selbs 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd})
@@ -75,9 +43,11 @@ XSAP ckbs cmpclk vddx vddx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.
 XSAN ckbs cmpclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSBP rgs cmpclk vddx vddx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSBN rgs cmpclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the StrongARM's clock inverters
 Cckbs ckbs 0 4f
 Crgs rgs 0 2f
 Cwck cmpclk 0 4f
+* decision delay
 XD1N dl1 ckbs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD1P dl1 ckbs vddx vddx sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD2N dl2 dl1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -98,18 +68,18 @@ XONN3 outn sel 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 XONP1 on1 sel vddx vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XONP2 on2 dl2 on1 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XONP3 outn ckbs on2 vddx sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* the StrongARM's and monitor's wire on each output (2 fF + 3 fF)
+* output wires, 2 fF in the StrongARM and 3 fF in the monitor
 Cwop outp 0 5f
 Cwon outn 0 5f
 
-* ---- the real SR latch (cells/srlatch.spice) on the bench supply turns them into FLAG (20 fF)
+* real SR latch and FLAG's load
 XSR vddx 0 outp outn flag srlatch
 Cflag flag 0 20f
 .ic v(xsr.q)=0 v(xsr.qb)={vdd}
 
-* ---- PH1's and PH2's loads: the real bootstrap on its own supply, VMON through 1 kOhm, C_S as
-* one MIM (13 x 13 um, ~0.45 pF) to X (VREF through 1 kOhm), VBOT's wire, and the array's VBOT
-* switch to VREFN (here ground)
+* PH1's and PH2's loads
+* The real bootstrap drives C_S as one MIM of 13 x 13 um (about 0.45 pF), and the array's VBOT
+* switch pulls VBOT to VREFN, which is ground here.
 Xb vddx 0 vmon ph1 vbot vgate bootstrap
 Vmsrc vmsrc 0 PWL(0 0 3.2u 0 3.21u 1.5)
 Rmon vmsrc vmon 1k
@@ -117,21 +87,20 @@ XCS x vbot sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 Rx vrefb x 1k
 Cwbot vbot 0 20f
 XL2A vbot ph2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* PH1: 8 fF of wire (C_R's VREFN switch is on GNR now)
+* PH1's wire
 Cwph1 ph1 0 8f
-* PH1E: two NMOS switch gates (S_X, S_Y at VREF, w=1.5 as in cells/array.spice), 8 fF of wire
+* PH1E's load, S_X and S_Y
 XLESX vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XLESY vrefb ph1e vrefb 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 Cwph1e ph1e 0 8f
-* PH2: 8 fF of wire (C_R's VREF switch is on GRR now)
+* PH2's wire
 Cwph2 ph2 0 8f
-* GRR, GNR: C_R's VREF switch (w=1) and VREFN switch (w=2), 5 fF of wire each
+* GRR's and GNR's load, C_R's switches
 XGRR vrefb grr vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XGNR 0 gnr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cwgrr grr 0 5f
 Cwgnr gnr 0 5f
-* GRk: switch to VREF; GNk: switch to VREFN (array sizes: w=1 for bits 5, 4; 0.42 for the rest
-* and for C_H); 5 fF of wire each
+* GR and GN loads, the array's switches
 XGR5 vrefb gr5 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XGR4 vrefb gr4 vrefb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XGR3 vrefb gr3 vrefb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -175,7 +144,7 @@ let v10 = 0.1*vddv
 let v90 = 0.9*vddv
 let nfail = 0
 let big = 1
-* ---- phase gaps, edge times, delays: cycles starting at 3 us and 4 us
+* phase gaps, edge times and delays
 let g_e1_50 = big
 let g_e1_10 = big
 let g_12_50 = big
@@ -226,7 +195,7 @@ foreach t0 3u 4u
   meas tran tpe_r10 when v(ph1e)=v10 rise=1 td=$&tq
   meas tran tp1_r50 when v(ph1)=v50 rise=1 td=$&tq
   meas tran tp1_r10 when v(ph1)=v10 rise=1 td=$&tq
-  * every measure found, in the cycle's order of events
+  * check the events' order
   if (tclk_r lt 0) | (tpe_f50 lt tclk_r) | (tpe_f10 lt tpe_f50) | (tp1_f90 lt tpe_f10) | (tp1_f50 lt tp1_f90)
     echo "error: cycle at $t0: CLK rise, PH1E fall, PH1 fall out of order or missing"
     let nfail = nfail + 1
@@ -299,7 +268,7 @@ foreach t0 3u 4u
   if g gt e_p1r
     let e_p1r = g
   end
-  * HYS must hold from PH2's rise to PH2's fall (the decision lies inside)
+  * check that HYS holds through PH2
   let hmin = sent
   let hmax = sent
   meas tran hmin min v(xct.hys) from=$&tp2_r10 to=$&tp2_f10
@@ -313,7 +282,7 @@ foreach t0 3u 4u
     end
   end
 end
-* HYS must have toggled between the two cycles (FLAG toggles every cycle there)
+* check that HYS toggled between the cycles
 let h3 = sent
 let h4 = sent
 meas tran h3 find v(xct.hys) at=3.3u
@@ -322,7 +291,7 @@ if (h3 eq sent) | (h4 eq sent) | (abs(h3 - h4) lt v50)
   echo "error: HYS did not toggle between the cycles at 3 and 4 us"
   let nfail = nfail + 1
 end
-* ---- the bootstrap's gate fall against PH2's rise: VMON 0 V (3 us) and 1.5 V (4 us)
+* bootstrap gate fall against PH2's rise
 let vth = @m.xb.xms.msky130_fd_pr__nfet_01v8[vth]
 let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
 let offg = v(vgate) - vlow - vth
@@ -342,7 +311,7 @@ foreach t0 3u 4u
     end
   end
 end
-* ---- GRR's lag behind PH2 (C_R's plates move to VREF only after VBOT has fallen), least of two cycles
+* GRR's lag behind PH2
 let grr_lag = big
 foreach t0 3u 4u
   let tq = $t0 - 50n
@@ -359,16 +328,12 @@ foreach t0 3u 4u
     end
   end
 end
-* ---- least clear gap between GRk and GNk of one bit, and between GRR and GNR (both transitions, both
-* cycles), 10 % to 10 %: negative when the rising line passes 10 % before the falling one is below it.
-* Missing edges end the run (the bench is broken); an order lost is a figure of the circuit
-* (g_grgn_ns < 0, counted in bbm_lost), judged against "> 0" by the reader, not hidden.
+* GR and GN break-before-make
+* A missing edge ends the run, because the bench is broken. A lost order is a figure of the
+* circuit and is counted in bbm_lost.
 let g_grgn = big
 let bbm_lost = 0
-* and the same at the switches' own thresholds (g_grgn_sw_ns): GN's switch (source on VREFN) is off
-* below about 0.3 V, GR's (source on VREF, 0.6 V) on above about 0.9 V; the gap from GN's fall
-* through 0.3 V to GR's rise through 0.9 V, and from GR's fall through 0.9 V to GN's rise through
-* 0.3 V: negative only if both switches conduct at once (VREF shorted to VREFN through the plate)
+* the same at the switches' thresholds, GN 0.3 V and GR 0.9 V
 let g_grgn_sw = big
 foreach b 5 4 3 2 1 0 h r
   foreach t0 3u 4u
@@ -381,7 +346,7 @@ foreach b 5 4 3 2 1 0 h r
     meas tran trf when v(gr$b)=v10 fall=1 td=$t0
     meas tran tnr when v(gn$b)=v10 rise=1 td=$t0
     if (tnf lt $t0) | (trr lt $t0) | (trf lt trr) | (tnr lt $t0) | (tnr gt $t0 + 1u)
-      * the HYS pair switches only in the cycle with HYS = 1 (one of the two); the others must
+      * the HYS pair switches in one of the two cycles only
       strcmp isnoth $b h
       if $isnoth ne 0
         echo "error: bit $b at $t0: GR/GN edges missing"
@@ -424,14 +389,14 @@ foreach b 5 4 3 2 1 0 h r
     end
   end
 end
-* the HYS pair must have switched in one of the two cycles
+* check that the HYS pair switched
 let tnf = sent
 meas tran tnf when v(gnh)=v10 fall=1 td=3u
 if (tnf eq sent) | (tnf gt 5u)
   echo "error: the HYS pair never switched"
   let nfail = nfail + 1
 end
-* ---- TRIM4..0 fall at 5.2 us, inside PH2: each GR must fall before its GN rises
+* TRIM change inside PH2
 let g_trim = big
 foreach b 4 3 2 1 0
   let trf = sent
@@ -450,7 +415,7 @@ foreach b 4 3 2 1 0
     end
   end
 end
-* ---- FLAG: toggles every cycle to 4.5 us, then stays 0
+* check that FLAG follows the stand-in
 let fl3 = sent
 let fl4 = sent
 let fl7 = sent
@@ -461,7 +426,7 @@ if (fl3 eq sent) | (fl4 eq sent) | (fl7 eq sent) | (abs(fl3 - fl4) lt v50) | (fl
   echo "error: FLAG did not follow the stand-in comparator"
   let nfail = nfail + 1
 end
-* ---- charge per cycle from each block's VDD: worst case (3-5 us) and the supply row's (6-8 us)
+* charge a cycle, worst case and code 32
 let qcg = sent
 let qct = sent
 let qcg32 = sent

@@ -1,38 +1,11 @@
-* srlatch_tran: the output latch driven by its real source, the StrongARM, at one corner
-* (python3 -m moire.blocks srlatch_tran --corner C rewrites the .lib, vdd and temp lines).
-* CMPCLK with 1 ns edges through 100 Ohm: period 500 ns, compare from 21 ns to 120 ns of each
-* period, reset (both latch inputs low) for the other 400 ns. The comparator's inputs come from
-* 0.6 V +/- dv/2 sources through 1 kOhm into 1.5 pF; dv changes in the middle of each reset.
-* Loads as in cells/monitor.spice: OUTP and OUTN 3 fF of wire each and clockgen's DONE detector
-* (one high-threshold inverter on each output, then a NAND2);
-* FLAG 20 fF (the macro's output load) plus ctrl's input (2 fF).
-* Eight cycles, dv and the state they ask for:
-*   +1 mV set, +1 mV set again, -1 mV reset, -1 mV reset again,
-*   +10 uV set, +10 uV again, -10 uV reset, -10 uV again.
-* At +/-10 uV the comparator decides slowly and its loser rises furthest before it falls: that is
-* the input the latch must ignore. Which output wins there is the comparator's offset, not the
-* latch's business, so each cycle's FLAG is judged against the output that won that cycle; the
-* +/-1 mV cycles must also win as their input says (else the bench itself is broken).
-* Figures (printed last, `name = number`):
-*   t_set_ns, t_reset_ns  the longest delay, over the cycles that change FLAG, from the winning
-*                         output crossing VDD/2 to FLAG crossing 90 % (set) or 10 % (reset)
-*   flag_hold1_min_v, flag_hold0_max_v  the lowest FLAG while it must hold 1, the highest while it
-*                         must hold 0: whole cycles that do not change it (compare and reset),
-*                         and from 150 ns on in the cycles that do
-*   wrong_sign_10uv       the +/-10 uV decisions the comparator took against the input (information)
-*   q_set_fc, q_set_again_fc, q_reset_fc, q_reset_again_fc   the latch's charge from its own
-*                         supply (FLAG's 22 fF included) in a cycle of each kind
-*   i_hold_na             its current while holding, from 1.7 to 2.0 us (reset, FLAG 0, 80 ns
-*                         after the comparator's outputs fell: their coupling has settled)
-* Any failed measure or check ends the run with exit status 1.
+* srlatch block bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .include ../../cells/strongarm.spice
 .include ../../cells/srlatch.spice
 
-* stand-in for clockgen's DONE detector, the devices of cells/clockgen.spice (XDAP..XDNN2): each
-* output into a high-threshold inverter, DONE = NAND of the two
+* clockgen's DONE detector, as in cells/clockgen.spice
 .subckt done_det VDD VSS A B DONE
 XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -44,9 +17,11 @@ XN1 DONE AB n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=
 XN2 n1 BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends done_det
 
+* supplies
+* The latch has its own supply, so that its charge is measured alone.
 VDD vdd 0 {vdd}
-* the latch has its own supply, so that its charge is seen alone
 VDDL vddl 0 {vdd}
+* CMPCLK and the inputs, dv changing mid-reset
 VCK ck0 0 pulse(0 {vdd} 20n 1n 1n 99n 500n)
 RCK ck0 clk 100
 VP sp 0 pwl(0 0.6005 300n 0.6005 310n 0.6005 800n 0.6005 810n 0.5995 1300n 0.5995 1310n 0.5995
@@ -59,6 +34,7 @@ RP sp inp 1k
 RN sn inn 1k
 CP inp 0 1.5p
 CN inn 0 1.5p
+* comparator, latch and loads
 X1 vdd 0 inp inn clk outp outn strongarm
 CWOP outp 0 3f
 CWON outn 0 3f
@@ -67,7 +43,7 @@ CFL flag 0 20f
 CCTRL flag 0 2f
 XD vdd 0 outp outn done done_det
 CDN done 0 2f
-* FLAG starts at 0 (instead of the latch's metastable operating point)
+* Start FLAG at 0, because the latch's operating point is metastable.
 .ic v(xl.q)=0 v(xl.qb)={vdd}
 
 .control
@@ -79,7 +55,7 @@ let nfail = 0
 let vh = v(vdd)[0]/2
 let v90 = 0.9*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
-* the sign of each cycle's input (1: INP > INN, OUTP must win) and whether it is a 1 mV cycle
+* each cycle's sign, 1 where OUTP must win
 let sign = vector(8)
 let sign[0] = 1
 let sign[1] = 1
@@ -101,7 +77,7 @@ while k lt 8
   let tc0 = t0 + 20n
   let tc1 = t0 + 125n
   let t1 = t0 + 500n
-  * ---- the winner: the output that crosses VDD/2 in this compare window
+  * find the winner
   let mp = sent
   let mn = sent
   meas tran mp max v(outp) from=$&tc0 to=$&tc1
@@ -133,7 +109,7 @@ while k lt 8
       let wrong10 = wrong10 + 1
     end
   end
-  * ---- the delay, in a cycle that changes FLAG
+  * measure the delay where FLAG changes
   let ths = t0 + 150n
   if won ne state
     let tw = sent
@@ -161,10 +137,10 @@ while k lt 8
       end
     end
   else
-    * FLAG must not move at all in a cycle that repeats the state: the whole cycle is a hold
+    * hold the whole cycle where the state repeats
     let ths = t0
   end
-  * ---- holding: from ths to the end of the cycle FLAG stays at the winner's level
+  * check the hold to the end of the cycle
   let fmin = sent
   let fmax = sent
   meas tran fmin min v(flag) from=$&ths to=$&t1
@@ -198,7 +174,7 @@ if (hold1 gt 1e2) | (hold0 lt -1e2)
   echo "error: FLAG never held both states"
   let nfail = nfail + 1
 end
-* ---- the latch's charge in a cycle of each kind, and its current while holding
+* charge of each kind of cycle, holding current
 let qs = sent
 let qsa = sent
 let qr = sent

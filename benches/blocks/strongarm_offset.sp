@@ -1,21 +1,4 @@
-* strongarm_offset: input-referred offset of the StrongARM for one mismatch sample.
-* One ngspice run is one sample: the .lib line selects <process>_mm and the .option line sets the
-* sample's seed (moire.blocks swaps both: python3 -m moire.blocks strongarm_offset --seeds 1-20).
-* The kit draws mismatch as AGAUSS terms in each device's delvto when the netlist is read, in the
-* order of the instances, from the seed of `.option seed`; the deck prints the draws of the six
-* latch devices (dvt_m1_mv .. dvt_m6_mv) so that runs can show that a seed repeats its draw, that
-* another seed draws anew, and that XM1 and XM2 draw apart (separate instances, no m=).
-* Offset: bisection on VINP - VINN over +/-20 mV, 16 steps (0.6 uV), after two checks that the
-* ends decide the right way (OUTN wins at -20 mV, OUTP at +20 mV); each step is one fresh
-* transient of one reset and one compare (decision read at 200 ns, 180 ns into the compare).
-* The inputs come from 0.6 V +/- dv/2 sources into 1.5 pF nodes (node X and Y's capacitance):
-* first floating (1 TOhm), as X and Y are in the macro during the compare, so that any
-* differential kickback of the mismatched pair counts; then through 1 kOhm (driven).
-* Each output is loaded by the srlatch (one NOR input) and by a NOR2 input standing for
-* clockgen's DONE detector, all built from kit devices.
-* Prints: offset_mv (floating inputs: the VINP - VINN at which OUTP starts to win; OUTP wins above
-* it), offset_driven_mv (the same with 1 kOhm sources), dvt_m1_mv .. dvt_m6_mv and dvt_pair_mv
-* (delvto of XM1 minus that of XM2).
+* StrongARM offset, one mismatch sample
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
 .param vdd=1.8
@@ -24,7 +7,7 @@
 .include ../../cells/strongarm.spice
 .include ../../cells/srlatch.spice
 
-* stand-in for clockgen's DONE detector: DONE = NOT NOR(OUTP, OUTN), kit devices, minimum sizes
+* stand-in for clockgen's DONE detector
 .subckt done_nor VDD VSS A B DONE
 XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XPB NB B N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -34,10 +17,12 @@ XPI DONE NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps
 XNI DONE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends done_nor
 
+* supplies
+* The loads have their own supply, so that I(VDD) is the comparator's alone.
 VDD vdd 0 {vdd}
-* the loads have their own supply, so that I(VDD) is the comparator's alone
 VDDL vddl 0 {vdd}
-* CMPCLK: 1 ns edges through 100 Ohm; reset until 20 ns, compare from 20 ns to 220 ns
+
+* CMPCLK and the inputs
 VCK ck0 0 pulse(0 {vdd} 20n 1n 1n 200n 1000n)
 RCK ck0 clk 100
 VP sp 0 {vcm}
@@ -46,18 +31,19 @@ RP sp inp 1k
 RN sn inn 1k
 CP inp 0 1.5p
 CN inn 0 1.5p
+* comparator and loads
 X1 vdd 0 inp inn clk outp outn strongarm
 XL vddl 0 outp outn flag srlatch
 CFL flag 0 22f
 XD vddl 0 outp outn done done_nor
 CDN done 0 2f
-* the latch starts in a defined state (FLAG = 0) instead of its metastable operating point
+* Start FLAG at 0, because the latch's operating point is metastable.
 .ic v(xl.q)=0 v(xl.qb)={vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn)
-* every vector used in the loops lives in the const plot (declared before the first transient)
+* Declare every vector of the loops first, so that it lives in the const plot.
 let sent = -1e30
 let lo = 0
 let hi = 0
@@ -76,7 +62,7 @@ let win = 0
 let res = vector(2)
 let dvt = vector(6)
 let dvt[0] = sent
-* mode 0: floating inputs (1 TOhm); mode 1: driven through 1 kOhm
+* bisect with floating inputs, then with driven ones
 while mode lt 2
   if mode eq 0
     alter rp = 1e12
@@ -103,6 +89,8 @@ while mode lt 2
     alter vp dc = $&vpv
     alter vn dc = $&vnv
     tran 0.05n 200n
+
+    * read the mismatch draws once
     if dvt[0] eq sent
       let dvt[0] = 1000*@m.x1.xm1.msky130_fd_pr__pfet_01v8[delvto]
       let dvt[1] = 1000*@m.x1.xm2.msky130_fd_pr__pfet_01v8[delvto]
@@ -111,6 +99,8 @@ while mode lt 2
       let dvt[4] = 1000*@m.x1.xm5.msky130_fd_pr__nfet_01v8[delvto]
       let dvt[5] = 1000*@m.x1.xm6.msky130_fd_pr__nfet_01v8[delvto]
     end
+
+    * read the decision at 200 ns
     let n = length(time) - 1
     let vh = v(vdd)[0]/2
     let vop = v(outp)[n]
@@ -125,6 +115,8 @@ while mode lt 2
         let win = -1
       end
     end
+
+    * check both ends, then halve the bracket
     if win eq 0
       let bad = bad + 1
     end

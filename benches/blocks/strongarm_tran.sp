@@ -1,25 +1,11 @@
-* strongarm_tran: decision time, loser peak, kickback, charge per decision, idle currents and
-* input capacitance of the StrongARM at one corner (moire.blocks swaps the .lib, vdd and temp lines:
-* python3 -m moire.blocks strongarm_tran --corner ss_cold).
-* CLK (CMPCLK) is driven with 1 ns edges through 100 Ohm: period 1 us, compare 20 ns to 220 ns of
-* each period. The inputs come from 0.6 V +/- dv/2 sources through 1 kOhm into 1.5 pF (X and Y);
-* the floating runs raise the 1 kOhm to 1 TOhm, so that X and Y hold their charge on 1.5 pF as in
-* the macro (where they float through PH2 and the compare). Each output is loaded by the srlatch
-* (one NOR input) and by a NOR2 input standing for clockgen's DONE detector, all kit devices.
-* Times are from CLK at the cell pin crossing VDD/2 to the winning output crossing VDD/2.
-* Kickback (floating runs): the common-mode kick at X is the largest |X - X(0)| over the compare; the
-* differential kick that can move the decision is the largest |(X - Y) - dv| from the compare's start
-* to the latch's start (the winner at VDD/10, the end of the integration: T_int of strongarm_noise);
-* after it the regenerating drains kick X - Y by a few mV along the decision, which no longer
-* matters (X is reset in the next track phase) and is printed apart (kick_diff_after_float_mv).
-* A measure that fails leaves its -1e30 sentinel: the deck then prints the failure and exits 1.
+* StrongARM transient bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .include ../../cells/strongarm.spice
 .include ../../cells/srlatch.spice
 
-* stand-in for clockgen's DONE detector: DONE = NOT NOR(OUTP, OUTN), kit devices, minimum sizes
+* stand-in for clockgen's DONE detector
 .subckt done_nor VDD VSS A B DONE
 XPA N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XPB NB B N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -29,13 +15,15 @@ XPI DONE NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps
 XNI DONE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends done_nor
 
+* supplies
+* The loads have their own supply, so that I(VDD) is the comparator's alone.
 VDD vdd 0 {vdd}
-* the loads have their own supply, so that I(VDD) is the comparator's alone
 VDDL vddl 0 {vdd}
+
+* CMPCLK and the inputs
 VCK ck0 0 pulse(0 {vdd} 20n 1n 1n 199n 1000n)
 RCK ck0 clk 100
-* VR adds the input-capacitance ramps (10 mV in 20 ns) in the third period only:
-* at 2150 ns (compare, after the decision) and at 2600 ns (reset)
+* input-capacitance ramps of 10 mV in 20 ns, after the third decision and in its reset
 VP sp1 0 0.6
 VR sp sp1 pwl(0 0 2150n 0 2170n 10m 2600n 10m 2620n 0)
 VN sn 0 0.6
@@ -44,6 +32,8 @@ RN sn inn 1k
 CP inp 0 1.5p
 CN inn 0 1.5p
 VSENSE inp inpin 0
+
+* comparator and loads
 X1 vdd 0 inpin inn clk outp outn strongarm
 XL vddl 0 outp outn flag srlatch
 CFL flag 0 22f
@@ -56,7 +46,7 @@ set num_threads=1
 save v(vdd) v(clk) v(outp) v(outn) v(inpin) v(inn) i(VDD) i(VSENSE)
 let nfail = 0
 let sent = -1e30
-* ---- decisions: dv = +1 mV, -1 mV, +0.1 mV, -0.1 mV, driven inputs; then +1 mV and +0.1 mV floating
+* decisions, four driven and two floating
 let dvs = vector(6)
 let dvs[0] = 1m
 let dvs[1] = -1m
@@ -86,6 +76,8 @@ while k lt 6
     alter rn = 1e12
   end
   tran 0.01n 250n
+
+  * measure the decision and the kicks
   let vh = v(vdd)[0]/2
   let tdp = sent
   let tdn = sent
@@ -118,6 +110,8 @@ while k lt 6
   meas tran dmax max vdif from=20n to=tend
   meas tran emin min vdif from=20n to=220n
   meas tran emax max vdif from=20n to=220n
+
+  * keep the winner's figures
   let nlast = length(time) - 1
   if dv gt 0
     let res_td[k] = tdp
@@ -140,7 +134,7 @@ while k lt 6
 end
 alter rp = 1k
 alter rn = 1k
-* ---- charge per decision, idle currents, input capacitance (dv = +1 mV, driven)
+* charge, idle currents and input capacitance
 alter vp dc = 0.6005
 alter vn dc = 0.5995
 tran 0.02n 2700n
@@ -163,6 +157,7 @@ meas tran vc1 find v(inpin) at=2190n
 meas tran qr integ i(VSENSE) from=2595n to=2640n
 meas tran vr0 find v(inpin) at=2595n
 meas tran vr1 find v(inpin) at=2640n
+* check every measure
 let vals = vector(9)
 let vals[0] = qcyc
 let vals[1] = ihold
@@ -181,7 +176,7 @@ while j lt 9
   end
   let j = j + 1
 end
-* ---- figures
+* figures
 let td_1mv_ns = 1e9*res_td[0]
 let td_m1mv_ns = 1e9*res_td[1]
 let td_0p1mv_ns = 1e9*res_td[2]

@@ -1,11 +1,11 @@
 # moire-trip layout
 
-The sampling core (bootstrap, array and StrongARM latch) is drawn from layers by klayout.db
-scripts in `layout/`, with no PCell, generator library or router. Each drawing reads the sizes and
-nets of its devices from the schematic in `cells/`, so the schematic and the layout come from one
-source. A drawing also checks the nets that it wires against the schematic and stops when they
-differ, so a changed schematic fails at once instead of drawing something else. `layout/core.py`
-places the three pieces and wires them into the cell `core`. You draw it with
+The sampling core (bootstrap, array and StrongARM latch) is drawn from layers by klayout.db scripts
+in `layout/`, with no PCell, generator library or router. Each drawing reads the sizes and nets of
+its devices from the schematic in `cells/`, which is the one source of both views. A drawing also
+checks the nets that it wires against the schematic and stops when they differ. A changed schematic
+therefore fails at once instead of drawing something else. `layout/core.py` places the three pieces
+and wires them into the cell `core`. You draw it with
 
     $PYTHON_EXE layout/core.py --out build/layout/core.gds
 
@@ -14,14 +14,14 @@ All coordinates and sizes are in um. The layouts use a database unit of 0.001 um
 
 ## The array
 
-`layout/array.py` draws the cell `array`. The unit counts are those of `tools/gen_array.py`
-(C_S, C_R, the trim bits, C_H, C_YR and C_YN). The nets of each group and the switches (names,
-nets, w and l) are read from `cells/array.spice`, which that script writes. The groups are found
-by the instance names that the script gives them (`XCS*`, `XCR*`, `XCT<k>_*`, `XCH*`, `XCYR*` and
-`XCYN*`). The drawing refuses a `cells/array.spice` whose units disagree with the counts, so you
-run `python3 tools/gen_array.py` first after you change them. A change of the counts moves the
-placement. With trim bit 4 at 8 units, for example, the positions left over become shorted dummies
-on the ring of the trim bits.
+`layout/array.py` draws the cell `array`. The unit counts are those of `tools/gen_array.py` (C_S,
+C_R, the trim bits, C_H, C_YR and C_YN). The nets of each group and the switches (names, nets, w and
+l) are read from `cells/array.spice`, which that script writes. The groups are found by the instance
+names that the script gives them (`XCS*`, `XCR*`, `XCT<k>_*`, `XCH*`, `XCYR*` and `XCYN*`). After
+you change the counts, run `python3 tools/gen_array.py` first, because the drawing refuses a
+`cells/array.spice` whose units disagree with them. A change of the counts moves the placement. With
+trim bit 4 at 8 units, for example, the positions left over become shorted dummies on the ring of
+the trim bits.
 
 You can draw the array alone with `python3 layout/array.py`, which writes
 `build/layout-array/array.gds` (and a picture with `--png FILE`).
@@ -49,9 +49,9 @@ as their centroid. Each unit has its own met3 bottom plate, 1.2 um from the next
 the capm that carries the unit's one via2 (or via3). Two via3s join its capm to the column's met4
 line.
 
-Every group is point-symmetric about the centre of the array. A unit at row r and column c has
-its twin at row R-1-r and column C-1-c in the same group, so the centroid of every group is the
-centre. A group with an odd count (trim bit 0 with one unit, and C_Y's 207 units on VREFN) puts
+Every group is point-symmetric about the centre of the array. A unit at row r and column c has its
+twin at row R-1-r and column C-1-c in the same group, and the centroid of each group is therefore
+the centre. A group with an odd count (trim bit 0 with one unit, and C_Y's 207 units on VREFN) puts
 one unit beside the centre and a dummy at its twin.
 
 The trim bits and C_H lie on a ring whose radius is the rms radius of all X positions, so that
@@ -61,10 +61,10 @@ error diffusion, and C_Y's two groups fill Y's positions in the same way.
 
 ### Top plates
 
-Each column's met4 line runs over the capm of its units. X's lines leave the array upwards,
-jogging into the gap beside a ring dummy, to the X trunk above the ring. Y's lines leave
-downwards to the Y trunk below it. X and Y are mirror images of each other. Each crosses only the
-plates of its own units, the ring's gap and the shield, and no clock line crosses either.
+Each column's met4 line runs over the capm of its units. X's lines leave the array upwards, jogging
+into the gap beside a ring dummy, to the X trunk above the ring. Y's lines leave downwards to the Y
+trunk below it. X and Y are mirror images of each other. Each crosses only its units' plates, the
+ring's gap and the shield, and no clock line crosses either.
 
 A met4 line on VREFN stands between every two columns, between X's and Y's lines, so that they
 couple to VREFN and not to each other. It is tied to a ring dummy's pad at its free end. The
@@ -146,9 +146,9 @@ VSS  p-tap rail (met1, bottom edge), joined to p-tap strips at both sides
 ```
 
 The input pair is one common-centroid row. The dummies have gate, source and drain on TAIL, and
-netgen drops them. Each region's met1 strip takes a via to its own met2 line. DA leaves to the
-left and DB to the right by equal lengths of met2. INN's poly bar spans INP's fingers too, so that
-both inputs carry equal poly. XMT's drain goes up to the TAIL lines on met3 at x = 0.
+netgen drops them. Each region's met1 strip takes a via to the met2 line of its net. DA leaves to
+the left and DB to the right by equal lengths of met2. INN's poly bar spans INP's fingers too, so
+that both inputs carry equal poly. XMT's drain goes up to the TAIL lines on met3 at x = 0.
 
 RG has two full-width lines, RGA and RG, one on each side of the OUTN and OUTP pair, so that the
 two outputs see the same neighbours. With a single RG line OUTP had 1.7 fF to RG and OUTN 0.5 fF.
@@ -203,8 +203,8 @@ a klayout.db cell and returns boxes as (x1, y1, x2, y2) tuples.
 | `stack(cell, x, y, low, high)` | the vias from met`low` up to met`high`, stacked at (x, y) | the pad of each metal |
 | `mim(cell, x, y, w, l, via3=True)` | a `sky130_fd_pr__cap_mim_m3_1` of w x l um of capm at its lower-left corner, with its met3 bottom plate, the via3 array and met4 over it | `{"capm", "met3", "met4"}`, met4 None with `via3=False` |
 
-With `via3=False` the caller draws its own top contact. In LVS the first pin of a MIM is its capm
-(top plate) and the second its met3 (bottom plate).
+With `via3=False` the caller draws the top contact. In LVS the first pin of a MIM is its capm (top
+plate) and the second its met3 (bottom plate).
 
 The drawings follow these rules of the kit's KLayout deck and of Magic's tech file, which signoff
 runs.

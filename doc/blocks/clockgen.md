@@ -26,7 +26,7 @@ apart. Each delays one edge and passes the other in under 1 ns.
 | D2 | PH1 falls | FB1 falls | PH1's fall to PH2's rise, which covers the bootstrap's turn-off |
 | D3 | PH2 falls | FB2 falls | PH2's fall to PH1E's rise (PH1 rises one NOR later) |
 
-DONE is taken through high-threshold inverters, so it rises only once one output is past about
+Because DONE is taken through high-threshold inverters, it rises only once one output is past about
 0.55 VDD, that is, once the StrongARM is regenerating. A plain NOR2 switched near 0.35 VDD, inside
 the common-mode rise of both outputs near the trip point, and ended PH2 before the decision.
 
@@ -65,20 +65,20 @@ ss_cold. PHN holds the enabled plates on VREFN from the track phase through the 
 nanoseconds of PH2. After PH2 the plates float until PH1, because moving them to VREFN at the end
 of PH2 pulled X, and the floating VBOT with it, to -0.45 V.
 
-FLAG_L is FLAG taken by a latch that is transparent while PH1 is high and holds through PH2.
-Without it GRH would pulse for the few nanoseconds of PH2 left after a decision. HYS therefore
-changes only inside PH1 and is steady from PH2's rise to the decision. TRIM and HYST_EN act at
-once, so a change during PH2 is used by that cycle's decision.
+FLAG_L is FLAG taken by a latch that is transparent while PH1 is high and holds through PH2. Without
+it GRH would pulse for the few nanoseconds of PH2 left after a decision. HYS therefore changes only
+inside PH1 and is steady from PH2's rise to the decision. TRIM and HYST_EN act at once, and a change
+during PH2 is used by that cycle's decision.
 
-Inside each bit GR is a NOR3 that includes GN, and GN an AOI21 that includes GR, so one of the pair
-rises only once the other is below the gate threshold, for any order of input edges. Each output
-drives one NMOS switch gate (w = 1, l = 0.15) and about 5 fF of wire. Every gate is a minimum
+Inside each bit GR is a NOR3 that includes GN, and GN an AOI21 that includes GR. One of the pair
+therefore rises only once the other is below the gate threshold, for any order of input edges. Each
+output drives one NMOS switch gate (w = 1, l = 0.15) and about 5 fF of wire. Each gate is a minimum
 device, because nothing here is critical beyond a few ns against the PH1-to-PH2 gap, and every
 switched gate is charge drawn in each cycle.
 
 ## The bench
 
-`benches/blocks/clockgen_tb.sp` runs clockgen and ctrl on their own supplies, so that each block's
+`benches/blocks/clockgen_tb.sp` runs clockgen and ctrl on separate supplies, so that each block's
 charge is measured alone. You run it with `python3 -m moire.blocks clockgen_tb --corner C`. It
 measures the phase gaps and edge times, the delay from CLK to CMPCLK, the settling time before
 CMPCLK, HYS held through PH2, the break-before-make of each GR and GN pair, the bootstrap's gate
@@ -86,14 +86,14 @@ fall against PH2's rise, and each block's charge a cycle. A failed measure or ch
 with exit status 1.
 
 CLK runs at 1 MHz with 1 ns edges through 100 Ohm and is high for the first half of each
-microsecond. A stand-in comparator of kit devices is clocked through the StrongARM's own two clock
-inverters. It raises OUTP (SEL = 1) or OUTN (SEL = 0) a few ns after CMPCLK rises and drops it
+microsecond. A stand-in comparator of kit devices is clocked through copies of the StrongARM's two
+clock inverters. It raises OUTP (SEL = 1) or OUTN (SEL = 0) a few ns after CMPCLK rises and drops it
 when CMPCLK falls, and the real `srlatch` turns them into FLAG (20 fF).
 
 | time | case |
 |---|---|
-| 0 to 4.5 us | The worst case for charge. SEL alternates, so FLAG and HYS (HYST_EN 1) toggle every cycle, and TRIM = 63, so every bit pair switches. Gaps, delays and the worst-case charges are taken over 3 to 5 us. |
-| from 4.5 us | The supply row's case. OUTN wins every decision, so FLAG and HYS stay 0. |
+| 0 to 4.5 us | The worst case for charge. SEL alternates and FLAG and HYS (HYST_EN 1) toggle in each cycle, and with TRIM = 63 all bit pairs switch. Gaps, delays and the worst-case charges are taken over 3 to 5 us. |
+| from 4.5 us | The supply row's case. OUTN wins each decision, and FLAG and HYS stay 0. |
 | 5.2 us | TRIM4 to TRIM0 fall inside PH2 (code 32), a change that ctrl must take break-before-make. |
 | 6 to 8 us | The code-32 charges. |
 
@@ -152,9 +152,9 @@ loads.
 | least GR/GN gap at 10 % (ns) | 0.019 | | -0.011 |
 
 A negative gap at 10 % is now a figure (`bbm_lost_10pct`) instead of an aborted run, and
-`g_grgn_sw_ns` measures the gap at the switches' thresholds. With the new ctrl, ctrl takes 203 fC
-a cycle at tt and code 32 (73 fC before) and clockgen 356 fC. With srlatch that is 0.57 uA against
-the 0.5 uA line of clocks and logic. `doc/corners.md` has the figures at every crossing.
+`g_grgn_sw_ns` measures the gap at the switches' thresholds. With the new ctrl, ctrl takes 203 fC a
+cycle at tt and code 32 (73 fC before) and clockgen 356 fC. With srlatch that is 0.57 uA against the
+0.5 uA line of clocks and logic. `doc/corners.md` has the figures at the crossings.
 
 ## Results on the cells of commit 6d02181
 
@@ -197,7 +197,7 @@ These figures are at tt, 1.8 V and 27 C.
 | clocks and logic | | **0.430 uA** | budget 0.5 uA, met |
 | bootstrap, VDD and VMON beyond C_S | 93.9 fC | 0.094 uA | bootstrap_tb, VMON 1.5 V, budget 0.2 uA, met |
 
-With FLAG toggling every cycle and TRIM = 63 the three logic blocks take 0.65 uA (clockgen 345 fC,
+With FLAG toggling in each cycle and TRIM = 63 the three logic blocks take 0.65 uA (clockgen 345 fC,
 ctrl 269 fC, srlatch (61 + 21) / 2 fC). That is not the supply row's case, which is code 32 with
 VMON at 1.5 V and FLAG 0. ctrl's worst case of 269 fC is its 14 output lines. The comparator and
 leakage lines of the budget were not measured here.

@@ -12,18 +12,18 @@ PB = NOT OUTP, NB = NOT OUTN     skewed inverters, threshold about 0.55 VDD
 Q = NAND(PB, QB), QB = NAND(NB, Q), FLAG = NOT QB
 ```
 
-OUTP sets FLAG and OUTN resets it. While both outputs rest low in the StrongARM's reset,
-PB = NB = 1 and the latch holds, so FLAG changes only at a decision (design-review finding DR1).
-The skewed inverters keep the latch from seeing the comparator's common-mode rise. Near the trip
-point both outputs rise together, to 0.64 V at ff_hot, before one wins, and a latch with a
-threshold near 0.35 VDD saw that as a set and a reset at once. OUTP and OUTN each see one inverter
-of identical size, so the comparator's outputs are loaded equally. The NOR latch of the first cut
-was replaced by this one (`doc/failures.md`).
+OUTP sets FLAG and OUTN resets it. While both outputs rest low in the StrongARM's reset, PB = NB = 1
+and the latch holds, so FLAG changes only at a decision (design-review finding DR1). The skewed
+inverters keep the latch from seeing the comparator's common-mode rise. Near the trip point both
+outputs rise together, to 0.64 V at ff_hot, before one wins, and a latch with a threshold near 0.35
+VDD saw that as a set and a reset at once. The comparator's outputs are loaded equally, by one
+inverter of identical size each. The NOR latch of the first cut was replaced by this one
+(`doc/failures.md`).
 
 ## The bench
 
 `benches/blocks/srlatch_tran.sp` drives the latch from its real source, the StrongARM, at one
-corner. You run it with `python3 -m moire.blocks srlatch_tran --corner C`. The latch has its own
+corner. You run it with `python3 -m moire.blocks srlatch_tran --corner C`. The latch has a separate
 supply, so that its charge is measured alone.
 
 CMPCLK has 1 ns edges through 100 Ohm and a period of 500 ns, with the compare from 21 to 120 ns
@@ -44,10 +44,10 @@ input of 2 fF.
 | 7 | -10 uV | reset |
 | 8 | -10 uV | reset again |
 
-At +/-10 uV the comparator decides slowly, and its loser rises furthest before it falls. That is
-the input that the latch must ignore. Which output wins there depends on the comparator's offset,
-not on the latch, so each cycle's FLAG is judged against the output that won that cycle. The
-+/-1 mV cycles must also be won as their input says, or the bench itself is broken. Any failed
+At +/-10 uV the comparator decides slowly, and its loser rises furthest before it falls. That is the
+input that the latch must ignore. Each cycle's FLAG is therefore judged against the output that won
+that cycle, because which output wins there depends on the comparator's offset and not on the latch.
+The +/-1 mV cycles must also be won as their input says, or the bench itself is broken. Any failed
 measure or check ends the run with exit status 1.
 
 | figure | meaning |

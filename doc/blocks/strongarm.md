@@ -11,10 +11,10 @@ skewed inverters complete the cell. The inverters drive the tail (TG) and the re
 from CLK.
 
 CLK (the macro's CMPCLK) high means compare, and low means reset, in which both outputs rest low.
-OUTP rises when INP > INN. In a PMOS pair the side of the lower input conducts more, so OUTP sits
-on INN's side (XM2, DB) and OUTN on INP's side (XM1, DA). The tail is off in reset, and after a
-decision every path to VSS is open, so no static current flows. The two halves are mirror images
-with equal loads, so the kickback into INP and INN is common-mode.
+OUTP rises when INP > INN. In a PMOS pair the side of the lower input conducts more, so OUTP sits on
+INN's side (XM2, DB) and OUTN on INP's side (XM1, DA). No static current flows, because the tail is
+off in reset and all paths to VSS are open after a decision. The two halves are mirror images with
+equal loads, so the kickback into INP and INN is common-mode.
 
 ## The benches
 
@@ -27,11 +27,11 @@ Three benches in `benches/blocks/` test the comparator. You run each with
 | `strongarm_tran` | decision times, the loser's peak, kickback, charge a decision, idle currents and input capacitance | 41 to 46 s |
 | `strongarm_noise` | an estimate of the input-referred noise and of the total at X (`doc/noise.md`) | 7 s |
 
-Every bench drives CLK with 1 ns edges through 100 Ohm, and the inputs from 0.6 V +/- dv/2 through
-1 kOhm into 1.5 pF, the capacitance of X and Y. The floating runs raise the 1 kOhm to 1 TOhm, so
-that X and Y hold their charge during the compare as in the macro. Each output is loaded by the
-srlatch cell and by a NOR2 of kit devices that stands for clockgen's DONE detector, both on their
-own supply, so that the comparator's supply current is measured alone.
+Every bench drives CLK with 1 ns edges through 100 Ohm, and the inputs from 0.6 V +/- dv/2 through 1
+kOhm into 1.5 pF, the capacitance of X and Y. The floating runs raise the 1 kOhm to 1 TOhm, so that
+X and Y hold their charge during the compare as in the macro. Each output is loaded by the srlatch
+cell and by a NOR2 of kit devices that stands for clockgen's DONE detector, both on a separate
+supply, so that the comparator's supply current is measured alone.
 
 ### strongarm_offset
 
@@ -88,14 +88,14 @@ sentinel, and the deck then prints the failure and exits 1.
 
 ### strongarm_noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so this bench
-estimates the noise from a transient and a `.noise` analysis. `doc/noise.md` gives the method and
-the results. A transient copy takes one decision at +1 mV and gives the integral of the pair's gm
-and the mean drain voltage at the gm-weighted middle of the integration. A second copy is held at
+This bench estimates the noise from a transient and a `.noise` analysis, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. `doc/noise.md` gives the method
+and the results. A transient copy takes one decision at +1 mV and gives the integral of the pair's
+gm and the mean drain voltage at the gm-weighted middle of the integration. A second copy is held at
 that point for `.noise`, with CLK high, DA and DB held by chokes and the inputs through 1 kOhm
-resistors made silent (`noisy=0`). The chokes are 1 pH shorts in the transient and 1 GH in
-`.noise` (over 6 TOhm at 1 kHz). The deck sets the Sparse solver, because KLU breaks `.noise`.
-kT/C is taken on X and on Y, each the array's 543 units of 2.65 fF plus 30 fF of wire (1.469 pF).
+resistors made silent (`noisy=0`). The chokes are 1 pH shorts in the transient and 1 GH in `.noise`
+(over 6 TOhm at 1 kHz). The deck sets the Sparse solver, because KLU breaks `.noise`. kT/C is taken
+on X and on Y, each the array's 543 units of 2.65 fF plus 30 fF of wire (1.469 pF).
 
 | figure | meaning |
 |---|---|
@@ -137,13 +137,13 @@ The mean is 0.44 mV and the sigma 2.23 mV. With driven inputs (`offset_driven_mv
 2.22 mV. No sample moves by more than 67 uV between the two, so the mismatched pair's differential
 kickback adds no offset to speak of.
 
-Seeds 1 and 2 were run once alone, then again inside the run of seeds 1 to 20. Seed 1 gave the
-same draws (`dvt_m1_mv` = -1.25569, `dvt_m2_mv` = -0.437485, and so on) and the same offset
-(-0.0332642 mV) both times, and seed 2 likewise (-4.90875 mV). Seeds 1 and 2 draw apart. Within
-every run XM1 and XM2 draw apart (seed 1, -1.256 and -0.437 mV), so the matched devices are
-separate instances. Over the 20 samples the draws of XM1 and XM2 have sigmas of 1.17 and 1.44 mV,
-where the kit's 5.856 mV / sqrt(W L) gives 1.28 mV. Their difference has a sigma of 1.99 mV
-against 1.81 mV expected.
+Seeds 1 and 2 were run once alone, then again inside the run of seeds 1 to 20. Seed 1 gave the same
+draws (`dvt_m1_mv` = -1.25569, `dvt_m2_mv` = -0.437485, and so on) and the same offset (-0.0332642
+mV) both times, and seed 2 likewise (-4.90875 mV). Seeds 1 and 2 draw apart. Within every run XM1
+and XM2 draw apart (seed 1, -1.256 and -0.437 mV), which shows that the matched devices are separate
+instances. Over the 20 samples the draws of XM1 and XM2 have sigmas of 1.17 and 1.44 mV, where the
+kit's 5.856 mV / sqrt(W L) gives 1.28 mV. Their difference has a sigma of 1.99 mV against 1.81 mV
+expected.
 
 A least-squares fit over the 20 samples leaves 47 uV rms:
 

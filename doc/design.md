@@ -169,7 +169,7 @@ non-zero on anything else:
 - an instance of a subcircuit, which could hide units
 - a missing file or a missing `.subckt array`
 
-## Bootstrap switches on VBOT
+## Departures from the plan's device table
 
 The architecture's device table puts CB's bottom switch M3 and M4's gate switches M4A and M4C on
 VMON. Built that way, MS's gate oxide saw VGATE - VBOT = 2.34 V at ff_hot at each start of track,

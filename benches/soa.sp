@@ -1,7 +1,8 @@
 * soa: the voltages across every bootstrap device over whole cycles, edges included, VMON = 1.5 V
-* (the project's own row; design-review finding DR5). The post script (moire.waves soa) holds
-* |Vgs|, |Vgd|, |Vds| to 1.98 V always, |Vgb| while the channel is off, and the junctions to the
-* kit's 5.5 V diode rating, and prints the worst device and its margin.
+* (the project's own rows; design-review finding DR5). The post script (moire.waves soa) reads the
+* devices from cells/bootstrap.spice and holds |Vgs|, |Vgd|, |Vds| to each device's rating (1.98 V
+* for a 1.8 V device, 5.5 V for a g5v0d10v5) always, |Vgb| while the channel is off, and the
+* junctions to the kit's 5.5 V diode rating, and prints the worst device and its margin.
 * The bootstrap's inner nets are probed by the names of the drawn core's extraction (Xboot's cb_top
 * is xboot_cb_top in the flat netlist that LVS names after the schematic); VGATE and VBOT are
 * nets of the core itself.

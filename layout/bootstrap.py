@@ -33,6 +33,7 @@ import klayout.db as db
 from layout import devices as dv
 from layout import mim as mm
 from layout.netlist import read_subckt
+from layout.tech import DRAW
 
 SCHEMATIC = "cells/bootstrap.spice"
 
@@ -43,7 +44,7 @@ DROP_W = 0.26
 Y_N = 0.0            # bottom of row N's diffusion
 Y_P = 9.4            # top of row P's diffusion (devices whose source is on the VDD rail)
 X_LEFT = -1.3        # the cell's left edge (ports)
-ROW_N = ["XMIN", "XMGN1", "XMHN", "XM4C", "XMGN2", "XM2", "XM5", "XM5D", "XM5A", "XMS", "XM3", "XM4A"]
+ROW_N = ["XMIN", "XMGN1", "XMHN", "XM4C", "XMGN2", "XM2", "XM5", "XM5D", "XM5A", "XM3", "XM4A"]
 # each VDD-well pfet sits over a row-N partner with the same gate or drain net, so that their
 # drops share x (and merge where the net is one)
 ROW_P_VDD = {"XMIP": "XMIN", "XMGP1": "XMGN1", "XMHP": "XMHN", "XM4B": "XM4C"}
@@ -56,6 +57,15 @@ NF = {"XM4": 3}      # fingers (the schematic's w split evenly)
 # between that drop and CLKSB's (below): 0.29 fF left, and 0.72 um from MGP1's drain drop (G5).
 GATE_JOG = {"XMIN": 0.4, "XMIP": 0.4, "XMGN1": 0.385, "XMGP1": 0.385}
 GAP_AFTER = {"XMIN": 0.7}
+# 5 V devices: every one but MS, under one hvi marker
+THICK = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
+NW_HV = 0.33         # n-well around 5 V p-diffusion and n-taps
+NW_HV_SPACE = 2.0    # between 5 V n-wells of different nets
+HVI_NW_SPACE = 0.7   # hvi to a 1.8 V n-well
+# MS's island: the p-well hole in its n-well ring, the deep n-well under both
+HOLE_W, HOLE_H = 2.1, 2.2
+DNW_IN, DNW_OUT = 1.03, 0.4      # the ring's n-well inside and outside the deep n-well's edge
+DNW_NW_SPACE = 4.5               # deep n-well to any other n-well
 
 
 class Channel:
@@ -108,10 +118,16 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     ch = Channel(c, TRACKS)
     vdd, vss = "VDD", "VSS"
     mos = {d.name: d for d in sub.mos()}
-    placed = set(ROW_N) | set(ROW_P_VDD) | {"XM1", "XM4"}
+    placed = set(ROW_N) | set(ROW_P_VDD) | {"XM1", "XM4", "XMS"}
     if set(mos) != placed:
         raise ValueError(f"{schematic}: devices not placed {sorted(set(mos) - placed)}, "
                          f"placed but absent {sorted(placed - set(mos))}")
+    thin = sorted(name for name, d in mos.items() if d.model not in THICK)
+    if thin != ["XMS"]:
+        raise ValueError(f"{schematic}: the drawing puts every device but XMS under hvi; not 5 V devices: {thin}")
+    ms = mos["XMS"]
+    if ms.model != "sky130_fd_pr__nfet_01v8" or ms.b != ms.s:
+        raise ValueError(f"{schematic}: XMS is drawn as an nfet_01v8 in its own p-well, its body on its source")
     well = mos["XM1"].b
     if mos["XM4"].b != well:
         raise ValueError(f"{schematic}: XM1 and XM4 share one n-well, but their bulks are {well} and {mos['XM4'].b}")
@@ -157,7 +173,12 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
             ch.pin(d.s, xw, m.S.bottom)
         else:
             dv.rect(c, "met1", m.S.left, vss_rail[1] - 0.1, m.S.right, m.S.bottom)
-        x = m.diff.right + 0.35 + GAP_AFTER.get(name, 0.0)
+        # the next device clears this one and its row-P partner, which may be longer
+        right = m.diff.right
+        for above, below in ROW_P_VDD.items():
+            if below == name:
+                right = max(right, m.diff.left + mos[above].l + 2 * dv.SD)
+        x = right + 0.35 + GAP_AFTER.get(name, 0.0)
     dv.implant(c, "n", n_left - 0.125, Y_N - 0.125, n_right + 0.125, Y_N + max(mos[n].w for n in ROW_N) + 0.125)
 
     # --- row P: VDD well ---
@@ -187,18 +208,18 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         ch.pin(vdd, x_shield, inv_p.G.bottom - 0.14)
     w_p = max(mos[name].w for name in ROW_P_VDD)        # the widest of the row: implant and well reach it
     dv.implant(c, "p", p_left - 0.125, Y_P - w_p - 0.125, p_right + 0.125, Y_P + 0.125)
-    vdd_well = (p_left - 0.3, Y_P - w_p - 0.18, p_right + 0.3, rail[1] + 0.18)
-    dv.tap(c, "ntap", vdd_well[0] + 0.2, rail[0], vdd_well[2] - 0.2, rail[1], nwell=False)
+    vdd_well = (p_left - NW_HV, Y_P - w_p - NW_HV, p_right + NW_HV, rail[1] + NW_HV)
+    dv.tap(c, "ntap", vdd_well[0] + NW_HV, rail[0], vdd_well[2] - NW_HV, rail[1], nwell=False)
     dv.rect(c, "nwell", *vdd_well)
 
-    # --- row P: the M1/M4 well (own n-well, 1.27 um from the VDD well) ---
+    # --- row P: the M1/M4 well (own n-well, NW_HV_SPACE from the VDD well) ---
     m1d, m4d = mos["XM1"], mos["XM4"]
     if m1d.s != vdd or m4d.s != m1d.d:
         raise ValueError("XM1's source on VDD and XM4's source on XM1's drain (CB_TOP) are drawn")
-    # past the end of row N (its drops then meet none of row N's), 1.27 um or more from the VDD well
-    xw = max(vdd_well[2] + 1.27 + 0.18, n_right + 0.6)   # the well tap's left edge
+    # past the end of row N (its drops then meet none of row N's), NW_HV_SPACE from the VDD well
+    xw = max(vdd_well[2] + NW_HV_SPACE + NW_HV, n_right + 0.6)   # the well tap's left edge
     wt = (xw, Y_P - 0.45, xw + 0.41, Y_P + 0.15)
-    x1 = xw + 0.41 + 0.35                     # XM1 (mirrored: gate pad on its right)
+    x1 = xw + 0.41 + 0.4                      # XM1 (mirrored: gate pad on its right)
     m1 = draw("XM1", x1 + 0.58 + m1d.l, Y_P, mx=True, my=True)
     dv.rect(c, "met1", m1.S.left, m1.S.bottom, m1.S.right, rail[0] + 0.1)
     ch.pin(m1d.g, m1.G.center().x, m1.G.bottom)
@@ -215,7 +236,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     dv.implant(c, "p", m1.diff.left - 0.125, m4.diff.bottom - 0.125, m4.diff.right + 0.125, Y_P + 0.125)
     dv.tap(c, "ntap", *wt, nwell=False)
     dv.rect(c, "met1", *wt)
-    cb_well = (xw - 0.18, m4.diff.bottom - 0.18, m4.diff.right + 0.18, wt[3] + 0.18)
+    cb_well = (xw - NW_HV, m4.diff.bottom - NW_HV, m4.diff.right + NW_HV, wt[3] + NW_HV)
     dv.rect(c, "nwell", *cb_well)
     # the VDD rail's met1 runs on over XM1's source
     vdd_rail = dv.rect(c, "met1", X_LEFT, rail[0], m1.S.right, rail[1])
@@ -224,6 +245,41 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         dv.rect(c, "met1", wt[0], wt[3] - 0.1, wt[2], rail[0] + 0.1)
     else:
         dv.rect(c, "met1", wt[0], stub.top - 0.1, wt[2], wt[1] + 0.1)
+
+    # --- MS in its island: deep n-well, an n-well ring on VDD, the p-well hole on MS's source ---
+    # The ring's n-well reaches DNW_IN inside the deep n-well's edge and DNW_OUT beyond it; the
+    # hole is the p-well, cut off from the substrate, that MS and its p-tap sit in.
+    # MS's gate drop on XM4's drain drop (VGATE), which comes down over the island; past the VSS
+    # tap and its hvi
+    x_gate = m4.D.center().x
+    x_ring = max(n_right + 0.2 + 0.185 + HVI_NW_SPACE + 0.1, x_gate - (DNW_IN + DNW_OUT) - 0.61 - 0.145)
+    ring = db.DBox(x_ring, Y_N - 1.1, x_ring + HOLE_W + 2 * (DNW_IN + DNW_OUT),
+                   Y_N - 1.1 + HOLE_H + 2 * (DNW_IN + DNW_OUT))
+    dnw = ring.enlarged(-DNW_OUT, -DNW_OUT)
+    hole = dnw.enlarged(-DNW_IN, -DNW_IN)
+    for near in (vdd_well, cb_well):
+        gap = max(near[0] - dnw.right, dnw.left - near[2], near[1] - dnw.top, dnw.bottom - near[3])
+        if gap < DNW_NW_SPACE - 1e-9:
+            raise ValueError(f"the deep n-well is {gap:.2f} um from an n-well; {DNW_NW_SPACE} needed")
+    dv.rect(c, "dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+    dv.rect(c, "nwell", ring.left, ring.bottom, hole.left, ring.top)
+    dv.rect(c, "nwell", hole.right, ring.bottom, ring.right, ring.top)
+    dv.rect(c, "nwell", hole.left, ring.bottom, hole.right, hole.bottom)
+    dv.rect(c, "nwell", hole.left, hole.top, hole.right, ring.top)
+    # MS 0.34 from the ring, its p-tap to its right, 0.13 from the ring
+    xm = hole.left + 0.34 + 0.27                # room for the source's wrap at its left
+    m_ms = dv.mos(c, "n", xm, hole.bottom + 0.34, ms.w, ms.l)
+    dv.rect(c, "met1", xm - 0.27 - DROP_W / 2, m_ms.S.bottom, m_ms.S.right, m_ms.S.top)
+    ch.pin(ms.s, xm - 0.27, m_ms.S.bottom)
+    ch.pin(ms.d, m_ms.D.center().x, m_ms.D.top)
+    if abs(m_ms.G.center().x - x_gate) > 1e-6:
+        raise ValueError("the island left no room to meet XM4's drain drop: move it right")
+    ch.pin(ms.g, x_gate, m_ms.G.top)
+    body = dv.tap(c, "ptap", m_ms.diff.right + 0.27, m_ms.diff.bottom, hole.right - 0.13, m_ms.diff.top)
+    ch.pin(ms.b, body.center().x, body.top)
+    # the ring's n-tap on its right side, up to the VDD track
+    ring_tap = dv.tap(c, "ntap", hole.right + 0.18, hole.bottom, ring.right - 0.18, hole.top, nwell=False)
+    ch.pin(vdd, ring_tap.center().x, ring_tap.top)
 
     # --- VDD down to its track (XM5A's gate), VSS rail ---
     x_vdd = X_LEFT + 0.45
@@ -242,7 +298,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     top_net, bot_net = cb.nets
     # capm 1.6 um right of the top plate's via stack (other met3 keeps 1.34 um from capm), the
     # stack 0.6 um right of the last drop (XM4's source) and of row N
-    x_cap = max(n_right, xs4) + 0.6 + 1.6
+    x_cap = max(n_right, xs4, ring.right) + 0.6 + 1.6
     y_cap = Y_N - 0.5
     cap = mm.mim(c, x_cap, y_cap, cb.params["w"], cb.params["l"])
     capm = db.DBox(*cap["capm"])
@@ -265,6 +321,14 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     # VSS rail, under row N, out to the left edge
     vss_box = dv.rect(c, "met1", X_LEFT, vss_rail[0], n_right + 0.2, vss_rail[1])
     dv.tap(c, "ptap", n_left - 0.3, vss_rail[0], n_right + 0.2, vss_rail[1])
+
+    # --- hvi over the 5 V devices, their wells and taps: all but the island ---
+    hvi = db.DBox(min(n_left - 0.3, vdd_well[0]) - 0.185, vss_rail[0] - 0.125,
+                  max(n_right + 0.2 + 0.185, cb_well[2]), max(vdd_well[3], cb_well[3]))
+    keep_out = db.DBox(ring.left - HVI_NW_SPACE, hvi.bottom - 1, hvi.right + 1, ring.top + HVI_NW_SPACE)
+    dbu = c.layout().dbu
+    marker = db.Region(hvi.to_itype(dbu)) - db.Region(keep_out.to_itype(dbu))
+    c.shapes(c.layout().layer(*DRAW["hvi"])).insert(marker)
 
     # --- ports ---
     dv.label(c, "met1", db.DBox(X_LEFT, vdd_rail.bottom, X_LEFT + 0.4, vdd_rail.top), vdd)

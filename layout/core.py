@@ -89,7 +89,7 @@ STRONGARM = ROOT / "cells" / "strongarm.spice"
 
 # --- placement (um) ---
 BOOT_RIGHT = -5.0      # right edge of the rotated bootstrap: 1.0 um left of the array's VDD line
-BOOT_Y0 = 51.0         # its origin's height: ports at 49.7, VBOT's track under VBOT_Y, and no
+BOOT_Y0 = 46.2         # its origin's height: ports at 49.7, VBOT's track under VBOT_Y, and no
                        # gate pin at a height where the bootstrap has both met2 and met3 (checked)
 SA_GAP = 1.0           # array's right edge (shield) to the StrongARM's n-well
 XY_W = 0.8             # X and Y routes (met4) below the trunks' ends
@@ -101,8 +101,8 @@ RAIL_GAP = 1.0         # the inner (VSS) rails to the array's shield edge, top a
 PIN_JOG_X = -4.45      # via2 of the gate pins that cross the bootstrap on met3
 VBOT_Y = 51.5          # height of VBOT's met4 track: between the array's met3 links at x = 6.6
 VREF_Y = 35.6          # height of VREF's met4 track: between the array's met3 links at x = 3.4
-PH1E_Y = 45.7          # height of PH1E's met2 track to the left edge
-VMON_Y = 48.9          # height of VMON's met2 track to the left edge (below the bootstrap)
+PH1E_Y = 42.0          # height of PH1E's met2 track to the left edge
+VMON_Y = 44.3          # height of VMON's met2 track to the left edge (below the bootstrap)
 
 
 # ----------------------------------------------------------------------------------------------

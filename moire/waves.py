@@ -107,41 +107,49 @@ def least_in(time, value, windows):
 
 # ---- SOA of the bootstrap devices ------------------------------------------------------------
 
-# (name, kind, drain, gate, source, bulk) as in cells/bootstrap.spice; nodes as written by soa.sp
-BOOT_DEVICES = [
-    ("MS", "n", "vmon", "vgate", "vbot", "vss"),
-    ("M1", "p", "cb_top", "vgate", "vdd", "cb_top"),
-    ("M2", "n", "cb_bot", "clksb", "vss", "vss"),
-    ("M3", "n", "cb_bot", "vgate", "vbot", "vss"),
-    ("M4", "p", "vgate", "g4", "cb_top", "cb_top"),
-    ("M4A", "n", "g4", "vgate", "vbot", "vss"),
-    ("M4B", "p", "g4", "g5b", "vdd", "vdd"),
-    ("M4C", "n", "g4", "clks", "vbot", "vss"),
-    ("M5", "n", "n5", "g5", "vss", "vss"),
-    ("M5D", "n", "n5", "g5b", "n5", "vss"),
-    ("M5A", "n", "vgate", "vdd", "n5", "vss"),
-    ("MIN", "n", "clksb", "clks", "vss", "vss"),
-    ("MIP", "p", "clksb", "clks", "vdd", "vdd"),
-    ("MGN1", "n", "g5", "clks", "vss", "vss"),
-    ("MGN2", "n", "g5", "cb_bot", "vss", "vss"),
-    ("MGP1", "p", "g5", "clks", "vdd", "vdd"),
-    ("MHN", "n", "g5b", "g5", "vss", "vss"),
-    ("MHP", "p", "g5b", "g5", "vdd", "vdd"),
-]
-OXIDE_LIMIT = 1.98      # V, 1.8 V devices at the top of the supply range
+# each device's rating across its gate oxide and from drain to source, by its model
+RATINGS = {
+    "sky130_fd_pr__nfet_01v8": 1.98, "sky130_fd_pr__pfet_01v8": 1.98,    # 1.8 V devices at the top of the supply range
+    "sky130_fd_pr__nfet_g5v0d10v5": 5.5, "sky130_fd_pr__pfet_g5v0d10v5": 5.5,
+}
 JUNCTION_LIMIT = 5.5    # V, the kit's 5.5 V diode rating (diode_pw2nd_05v5, diode_pd2nw_05v5)
 CHANNEL_ON = 0.6        # V of gate overdrive past source or drain, beyond which the channel is inverted
+BOOTSTRAP = pathlib.Path(__file__).resolve().parent.parent / "cells" / "bootstrap.spice"
 
 
-def soa(nodes, devices=BOOT_DEVICES, oxide=OXIDE_LIMIT, junction=JUNCTION_LIMIT, on=CHANNEL_ON):
+def cell_devices(path=BOOTSTRAP, name="bootstrap"):
+    """(name, kind, drain, gate, source, bulk, rating) of every MOSFET of the subcircuit, as the
+    schematic gives it: the leading X dropped from the name, nets in lower case (the soa bench's
+    column names). A MOSFET of a model without a rating raises."""
+    from layout.netlist import read_subckt
+
+    try:
+        sub = read_subckt(str(path), name)
+    except (OSError, KeyError, ValueError) as error:
+        raise WaveError(f"no devices read from {path}: {error}") from None
+    devices = []
+    for d in sub.mos():
+        if d.model not in RATINGS:
+            raise WaveError(f"{path}: {d.name} is a {d.model}, which has no rating here")
+        label = d.name[1:] if d.name.upper().startswith("X") else d.name
+        devices.append((label.upper(), d.kind, *(net.lower() for net in (d.d, d.g, d.s, d.b)), RATINGS[d.model]))
+    if not devices:
+        raise WaveError(f"{path}: no MOSFET in {name}")
+    return devices
+
+
+def soa(nodes, devices=None, junction=JUNCTION_LIMIT, on=CHANNEL_ON):
     """The worst margin over devices and time: (margin in V, device, which voltage).
 
-    nodes maps a node name to its voltage array (one time base). |Vgs|, |Vgd|, |Vds| are held to
-    `oxide` always, |Vgb| only while the channel is off, and the reverse bias of each source and
-    drain junction to `junction`.
+    nodes maps a node name to its voltage array (one time base); devices are cell_devices() tuples
+    (the bootstrap's, read from its schematic, by default). |Vgs|, |Vgd|, |Vds| are held to the
+    device's rating always, |Vgb| only while the channel is off, and the reverse bias of each
+    source and drain junction to `junction`.
     """
+    if devices is None:
+        devices = cell_devices()
     worst = (np.inf, "", "")
-    for name, kind, d, g, s, b in devices:
+    for name, kind, d, g, s, b, oxide in devices:
         try:
             vd, vg, vs, vb = (np.asarray(nodes[n]) for n in (d, g, s, b))
         except KeyError as error:
@@ -206,10 +214,13 @@ def post_boot():
         _say(f"drive_v_vmon{level:g}".replace(".", "p"), least_in(time, drive, mine)[0])
 
 
+# the columns of benches/soa.sp's soa.txt: the bootstrap's nets, CLKS being the core's PH1
+SOA_NODES = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]
+
+
 def post_soa():
-    names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]
-    waves = read(_folder() / "soa.txt", names)
-    margin, device, what = soa({name: waves[name][1] for name in names})
+    waves = read(_folder() / "soa.txt", SOA_NODES)
+    margin, device, what = soa({name: waves[name][1] for name in SOA_NODES})
     print(f"worst device: {device}, {what}")
     _say("worst_margin_v", margin)
 

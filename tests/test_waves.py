@@ -93,33 +93,36 @@ def test_track_windows_from_edges():
     assert abs(start - (0.55e-6 + 20e-9)) < 1e-9 and abs(end - 0.998e-6) < 1e-9
 
 
-def test_soa_finds_the_worst_device_and_sign():
-    n = 100
-    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]}
-    # the track phase: VGATE = CB_TOP = 3.4 V over VMON = CB_BOT = G4 = 1.5 V
+def track_phase(n=100):
+    """The bootstrap's nodes while it tracks: VGATE = CB_TOP = 3.4 V over VMON = VBOT = CB_BOT = G4 = 1.5 V."""
+    nodes = {name: np.zeros(n) for name in waves.SOA_NODES}
     for name, volts in {"vdd": 1.8, "clks": 1.8, "vgate": 3.4, "cb_top": 3.4, "vmon": 1.5, "vbot": 1.5,
-                        "cb_bot": 1.5, "g4": 1.5, "g5b": 1.8}.items():
+                        "cb_bot": 1.5, "g4": 1.5, "g5b": 1.8, "n5": 1.2}.items():
         nodes[name][:] = volts
-    nodes["n5"][:] = 1.2             # M5A: Vds = 3.4 - 1.2 = 2.2 V, over by 0.22 V
+    return nodes
+
+
+def test_soa_on_the_cell_judges_each_device_by_its_rating():
+    # MS (1.8 V device) at Vgs = 1.9 V is the worst; M5A (5 V device) at Vds = 2.2 V is well within
+    nodes = track_phase()
+    assert waves.soa(nodes) == pytest.approx((1.98 - 1.9, "MS", "Vgs"))
+    nodes["vgate"][:] = nodes["cb_top"][:] = 3.6
+    assert waves.soa(nodes) == pytest.approx((1.98 - 2.1, "MS", "Vgs"))
+    nodes["vgate"][:] = nodes["cb_top"][:] = 3.4
+    nodes["n5"][:] = -2.2            # M5A: Vds 5.6 V, over its 5.5 V rating
+    assert waves.soa(nodes) == pytest.approx((5.5 - 5.6, "M5A", "Vds"))
+
+
+def test_soa_on_the_cell_gate_bulk_of_ms_is_to_vbot():
+    # the start of hold: VGATE falls through VMON + 0.55 V, MS off; its body is VBOT (1.5 V), so
+    # Vgb is 0.55 V, where a body on VSS would have read 2.05 V
+    nodes = track_phase()
+    nodes["vgate"][:] = 2.05
+    nodes["cb_top"][:] = 2.05
     margin, device, what = waves.soa(nodes)
-    assert device == "M5A" and what == "Vds"
-    assert abs(margin - (1.98 - 2.2)) < 1e-9
-    nodes["n5"][:] = 1.6             # within: 1.8 V
-    margin, device, _ = waves.soa(nodes)
     assert margin > 0
-
-
-def test_soa_gate_bulk_only_while_off():
-    n = 10
-    nodes = {name: np.zeros(n) for name in ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]}
-    nodes["vdd"][:] = 1.8
-    nodes["cb_top"][:] = 1.8
-    nodes["g4"][:] = 1.8
-    nodes["vgate"][:] = 2.5          # MS and M3 on (sources at 0): gate-bulk 2.5 V is allowed
-    nodes["cb_top"][:] = 2.5
-    nodes["n5"][:] = 0.7
-    margin, device, what = waves.soa(nodes)
-    assert what != "Vgb (off)" or device not in ("MS", "M3")
+    on_vss = [("MS", "n", "vmon", "vgate", "vbot", "vss", 1.98)]
+    assert waves.soa(nodes, devices=on_vss) == pytest.approx((1.98 - 2.05, "MS", "Vgb (off)"))
 
 
 def test_read_missing_and_garbled(tmp_path):
@@ -204,8 +207,8 @@ def nodes_of(**volts):
     return out
 
 
-DA = ("DA", "n", "a_d", "a_g", "a_s", "vss")
-DB = ("DB", "p", "b_d", "b_g", "b_s", "b_s")
+DA = ("DA", "n", "a_d", "a_g", "a_s", "vss", 1.98)
+DB = ("DB", "p", "b_d", "b_g", "b_s", "b_s", 1.98)
 
 
 @pytest.mark.parametrize("order", [[DA, DB], [DB, DA]])
@@ -220,12 +223,12 @@ def test_soa_picks_the_worst_in_either_order(order):
 
 
 def test_soa_gate_bulk_known_answer():
-    dev = [("DC", "n", "c_d", "c_g", "c_s", "vss")]
+    dev = [("DC", "n", "c_d", "c_g", "c_s", "vss", 1.98)]
     off = nodes_of(vss=0.0, c_d=2.0, c_g=2.3, c_s=2.0)     # Vgs = 0.3 V: off, so Vgb = 2.3 V counts
     assert waves.soa(off, devices=dev) == pytest.approx((1.98 - 2.3, "DC", "Vgb (off)"))
     on = nodes_of(vss=0.0, c_d=1.0, c_g=2.3, c_s=1.0)      # Vgs = 1.3 V: on, Vgb not counted
     assert waves.soa(on, devices=dev) == pytest.approx((1.98 - 1.3, "DC", "Vgs"))
-    pdev = [("DP", "p", "p_d", "p_g", "p_s", "p_b")]
+    pdev = [("DP", "p", "p_d", "p_g", "p_s", "p_b", 1.98)]
     p_off = nodes_of(p_d=0.2, p_g=0.0, p_s=0.2, p_b=2.2)   # |Vgs| = 0.2 V: off, Vgb = 2.2 V counts
     assert waves.soa(p_off, devices=pdev) == pytest.approx((1.98 - 2.2, "DP", "Vgb (off)"))
     p_on = nodes_of(p_d=1.8, p_g=0.0, p_s=1.8, p_b=2.5)    # Vsg = 1.8 V: on, Vgb 2.5 V not counted
@@ -233,14 +236,14 @@ def test_soa_gate_bulk_known_answer():
 
 
 def test_soa_junction_sign():
-    # oxide limit lifted so that only the junctions count: reverse bias is drain above bulk for
-    # NMOS and below it for PMOS; forward bias is no stress
-    ndev, pdev = [("DN", "n", "d", "g", "s", "b")], [("DP", "p", "d", "g", "s", "b")]
-    assert waves.soa(nodes_of(d=5.6, g=0.0, s=0.0, b=0.0), devices=ndev, oxide=10) == \
+    # rated 10 V so that only the junctions count: reverse bias is drain above bulk for NMOS and
+    # below it for PMOS; forward bias is no stress
+    ndev, pdev = [("DN", "n", "d", "g", "s", "b", 10)], [("DP", "p", "d", "g", "s", "b", 10)]
+    assert waves.soa(nodes_of(d=5.6, g=0.0, s=0.0, b=0.0), devices=ndev) == \
         pytest.approx((5.5 - 5.6, "DN", "Vdb"))
-    assert waves.soa(nodes_of(d=-3.8, g=1.8, s=1.8, b=1.8), devices=pdev, oxide=10) == \
+    assert waves.soa(nodes_of(d=-3.8, g=1.8, s=1.8, b=1.8), devices=pdev) == \
         pytest.approx((5.5 - 5.6, "DP", "Vdb"))
-    margin, _, what = waves.soa(nodes_of(d=-3.8, g=0.0, s=0.0, b=0.0), devices=ndev, oxide=10)
+    margin, _, what = waves.soa(nodes_of(d=-3.8, g=0.0, s=0.0, b=0.0), devices=ndev)
     assert margin > 5 and what != "Vdb"                    # NMOS drain forward-biased: no junction stress
 
 
@@ -248,6 +251,43 @@ def test_soa_missing_node_fails():
     nodes = nodes_of(vss=0.0, a_d=0.0, a_g=0.0)
     with pytest.raises(waves.WaveError):
         waves.soa(nodes, devices=[DA])
+
+
+def test_soa_thick_passes_where_thin_fails():
+    # one waveform, Vgs = 2.5 V: a 5 V device keeps 3.0 V of margin, a 1.8 V device is 0.52 V over
+    nodes = nodes_of(vss=0.0, a_d=0.0, a_g=2.5, a_s=0.0)
+    thick = [("DT", "n", "a_d", "a_g", "a_s", "vss", 5.5)]
+    thin = [("DN", "n", "a_d", "a_g", "a_s", "vss", 1.98)]
+    assert waves.soa(nodes, devices=thick) == pytest.approx((5.5 - 2.5, "DT", "Vgs"))
+    assert waves.soa(nodes, devices=thin) == pytest.approx((1.98 - 2.5, "DN", "Vgs"))
+    for order in (thick + thin, thin + thick):
+        assert waves.soa(nodes, devices=order) == pytest.approx((1.98 - 2.5, "DN", "Vgs"))
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "soa"
+
+
+def test_cell_devices_known_list():
+    assert waves.cell_devices(CASES / "cell.spice", "pair") == [
+        ("MA", "n", "out", "in", "vss", "vss", 1.98),
+        ("MB", "p", "out", "in", "vdd", "vdd", 5.5),
+    ]
+
+
+@pytest.mark.parametrize("path, name", [("cell.spice", "low"), ("cell.spice", "none"), ("cell.spice", "absent"),
+                                        ("missing.spice", "pair")])
+def test_cell_devices_bad_input_fails(path, name):
+    # a model with no rating, a cell with no MOSFET, no such cell, no such file
+    with pytest.raises(waves.WaveError):
+        waves.cell_devices(CASES / path, name)
+
+
+def test_the_bootstraps_devices():
+    # MS is the one 1.8 V device, its body on VBOT; every net is a column of the soa bench
+    devices = {d[0]: d for d in waves.cell_devices()}
+    assert devices["MS"] == ("MS", "n", "vmon", "vgate", "vbot", "vbot", 1.98)
+    assert {name for name, *_, rating in devices.values() if rating < 5} == {"MS"}
+    assert {net for d in devices.values() for net in d[2:6]} <= set(waves.SOA_NODES)
 
 
 # ---- read, and the post scripts through main -------------------------------------------------
@@ -322,14 +362,14 @@ def test_post_ramp_bad_input_fails(tmp_path, monkeypatch, capsys, fault):
 
 def test_post_soa_known_answer_and_missing(tmp_path, monkeypatch, capsys):
     names = ["vdd", "vss", "vmon", "vbot", "vgate", "cb_top", "cb_bot", "g4", "n5", "clks", "clksb", "g5", "g5b"]
-    volts = {"vdd": 1.8, "vss": 0.0, "vmon": 1.5, "vbot": 1.5, "vgate": 3.4, "cb_top": 3.4, "cb_bot": 1.5,
-             "g4": 1.5, "n5": 1.2, "clks": 1.8, "clksb": 0.0, "g5": 0.0, "g5b": 1.8}  # the track phase; M5A Vds = 2.2 V
+    volts = {"vdd": 1.8, "vss": 0.0, "vmon": 1.5, "vbot": 1.5, "vgate": 3.6, "cb_top": 3.6, "cb_bot": 1.5,
+             "g4": 1.5, "n5": 1.2, "clks": 1.8, "clksb": 0.0, "g5": 0.0, "g5b": 1.8}  # the track phase; MS Vgs = 2.1 V
     time = np.linspace(0, 1e-6, 20)
     write_table(tmp_path / "soa.txt", [(time, np.full(20, volts[name])) for name in names])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert waves.main(["soa"]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["worst device: M5A, Vds", "worst_margin_v = -0.22"]
+    assert out == ["worst device: MS, Vgs", "worst_margin_v = -0.12"]
     (tmp_path / "soa.txt").unlink()
     assert waves.main(["soa"]) == 1
     assert waves.main(["nothing"]) == 2
@@ -346,3 +386,24 @@ def test_ramp_deck_matches_the_post_scripts_numbers():
     fall = round((above + below) / waves.RAMP_SLOPE)
     times = [int(n) for n in re.findall(r"tclk0 \+ (\d+) \* tclk\}", deck)]
     assert times[:3] == [waves.RAMP_START, waves.RAMP_START + fall, waves.RAMP_START + 2 * fall]
+
+
+# ---- the bootstrap block bench's own SOA list against the cell ------------------------------------
+
+def test_block_bench_soa_list_matches_the_cell():
+    # benches/blocks/bootstrap_tb.sp types its device list by hand (ngspice reads no schematic):
+    # each device's nets, type and rating there must be the cell's
+    import re
+    deck = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "blocks" / "bootstrap_tb.sp").read_text()
+    ratings = {name: float(value) for name, value in re.findall(r"^\.param (vmax_\w+)=([0-9.]+)$", deck, re.M)}
+    assert ratings == {"vmax_soa": 1.98, "vmax_thick": 5.5}
+    limit_of = {"vsoa": ratings["vmax_soa"], "vthick": ratings["vmax_thick"]}
+    net_of = {"gnd": "vss", "nvdd": "vdd", "nvmon": "vmon", "nclks": "clks", "nvbot": "vbot", "nvg": "vgate",
+              "nct": "cb_top", "ncb": "cb_bot", "ng4": "g4", "nn5": "n5", "nckb": "clksb", "ng5": "g5", "ng5b": "g5b"}
+    lines = re.findall(r"^let m_(\w+) = (\w+) - vecmax\(st\((\w+),(\w+),(\w+),(\w+),on([np])\((\w+),(\w+),(\w+)\)\)\*w\)$",
+                       deck, re.M)
+    listed = {}
+    for name, limit, d, g, s, b, kind, *on in lines:
+        assert on == [d, g, s], name
+        listed[name.upper()] = (name.upper(), kind, *(net_of[n] for n in (d, g, s, b)), limit_of[limit])
+    assert listed == {device[0]: device for device in waves.cell_devices()}

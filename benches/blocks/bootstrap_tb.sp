@@ -34,8 +34,10 @@
 .param tp2f = {vdd < 1.7 ? 509.78 : (vdd > 1.9 ? 504.79 : 506.36)}
 .param tp1r = {vdd < 1.7 ? 518.07 : (vdd > 1.9 ? 508.52 : 511.52)}
 .param vmax_soa=1.98
+.param vmax_thick=5.5
 .csparam vddv={vdd}
 .csparam vsoa={vmax_soa}
+.csparam vthick={vmax_thick}
 .csparam tp1fv={tp1f*1e-9}
 .csparam tp2rv={tp2r*1e-9}
 .csparam tp2fv={tp2f*1e-9}
@@ -292,8 +294,9 @@ let q_vmon_boot_fc = q_vmon_fc - q_vbot_fc
 let i_boot_ua_1mhz = (q_vdd_fc + q_vmon_boot_fc)*1e-3
 
 * ---- SOA, every bootstrap device, from 1.0 us to the end (all four VMON levels, edges included):
-* |Vgs|, |Vgd|, |Vds| <= vmax_soa; |Vgb| counts only while the channel is off (gate less than
-* 0.5 V beyond both source and drain); junctions: largest forward bias and largest reverse bias
+* |Vgs|, |Vgd|, |Vds| <= the device's rating (vmax_soa for the 1.8 V MS, vmax_thick for the 5 V
+* devices); |Vgb| counts only while the channel is off (gate less than 0.5 V beyond both source
+* and drain); junctions: largest forward bias and largest reverse bias
 define mx(a,b) ((a+b+abs(a-b))/2)
 define st(d,g,s,b,on) mx(mx(abs(g-s),abs(g-d)),mx(abs(d-s),abs(g-b)*(1-on)))
 define onn(d,g,s) (mx(g-s,g-d) gt 0.5)
@@ -312,24 +315,24 @@ let nn5 = v(xb.n5)
 let nckb = v(xb.clksb)
 let ng5 = v(xb.g5)
 let ng5b = v(xb.g5b)
-let m_min = vsoa - vecmax(st(nckb,nclks,gnd,gnd,onn(nckb,nclks,gnd))*w)
-let m_mip = vsoa - vecmax(st(nckb,nclks,nvdd,nvdd,onp(nckb,nclks,nvdd))*w)
-let m_mgn1 = vsoa - vecmax(st(ng5,nclks,gnd,gnd,onn(ng5,nclks,gnd))*w)
-let m_mgn2 = vsoa - vecmax(st(ng5,ncb,gnd,gnd,onn(ng5,ncb,gnd))*w)
-let m_mgp1 = vsoa - vecmax(st(ng5,nclks,nvdd,nvdd,onp(ng5,nclks,nvdd))*w)
-let m_ms = vsoa - vecmax(st(nvmon,nvg,nvbot,gnd,onn(nvmon,nvg,nvbot))*w)
-let m_m1 = vsoa - vecmax(st(nct,nvg,nvdd,nct,onp(nct,nvg,nvdd))*w)
-let m_m2 = vsoa - vecmax(st(ncb,nckb,gnd,gnd,onn(ncb,nckb,gnd))*w)
-let m_m3 = vsoa - vecmax(st(ncb,nvg,nvbot,gnd,onn(ncb,nvg,nvbot))*w)
-let m_m4 = vsoa - vecmax(st(nvg,ng4,nct,nct,onp(nvg,ng4,nct))*w)
-let m_m4a = vsoa - vecmax(st(ng4,nvg,nvbot,gnd,onn(ng4,nvg,nvbot))*w)
-let m_m4b = vsoa - vecmax(st(ng4,ng5b,nvdd,nvdd,onp(ng4,ng5b,nvdd))*w)
-let m_mhn = vsoa - vecmax(st(ng5b,ng5,gnd,gnd,onn(ng5b,ng5,gnd))*w)
-let m_mhp = vsoa - vecmax(st(ng5b,ng5,nvdd,nvdd,onp(ng5b,ng5,nvdd))*w)
-let m_m4c = vsoa - vecmax(st(ng4,nclks,nvbot,gnd,onn(ng4,nclks,nvbot))*w)
-let m_m5 = vsoa - vecmax(st(nn5,ng5,gnd,gnd,onn(nn5,ng5,gnd))*w)
-let m_m5d = vsoa - vecmax(st(nn5,ng5b,nn5,gnd,onn(nn5,ng5b,nn5))*w)
-let m_m5a = vsoa - vecmax(st(nvg,nvdd,nn5,gnd,onn(nvg,nvdd,nn5))*w)
+let m_min = vthick - vecmax(st(nckb,nclks,gnd,gnd,onn(nckb,nclks,gnd))*w)
+let m_mip = vthick - vecmax(st(nckb,nclks,nvdd,nvdd,onp(nckb,nclks,nvdd))*w)
+let m_mgn1 = vthick - vecmax(st(ng5,nclks,gnd,gnd,onn(ng5,nclks,gnd))*w)
+let m_mgn2 = vthick - vecmax(st(ng5,ncb,gnd,gnd,onn(ng5,ncb,gnd))*w)
+let m_mgp1 = vthick - vecmax(st(ng5,nclks,nvdd,nvdd,onp(ng5,nclks,nvdd))*w)
+let m_ms = vsoa - vecmax(st(nvmon,nvg,nvbot,nvbot,onn(nvmon,nvg,nvbot))*w)
+let m_m1 = vthick - vecmax(st(nct,nvg,nvdd,nct,onp(nct,nvg,nvdd))*w)
+let m_m2 = vthick - vecmax(st(ncb,nckb,gnd,gnd,onn(ncb,nckb,gnd))*w)
+let m_m3 = vthick - vecmax(st(ncb,nvg,nvbot,gnd,onn(ncb,nvg,nvbot))*w)
+let m_m4 = vthick - vecmax(st(nvg,ng4,nct,nct,onp(nvg,ng4,nct))*w)
+let m_m4a = vthick - vecmax(st(ng4,nvg,nvbot,gnd,onn(ng4,nvg,nvbot))*w)
+let m_m4b = vthick - vecmax(st(ng4,ng5b,nvdd,nvdd,onp(ng4,ng5b,nvdd))*w)
+let m_mhn = vthick - vecmax(st(ng5b,ng5,gnd,gnd,onn(ng5b,ng5,gnd))*w)
+let m_mhp = vthick - vecmax(st(ng5b,ng5,nvdd,nvdd,onp(ng5b,ng5,nvdd))*w)
+let m_m4c = vthick - vecmax(st(ng4,nclks,nvbot,gnd,onn(ng4,nclks,nvbot))*w)
+let m_m5 = vthick - vecmax(st(nn5,ng5,gnd,gnd,onn(nn5,ng5,gnd))*w)
+let m_m5d = vthick - vecmax(st(nn5,ng5b,nn5,gnd,onn(nn5,ng5b,nn5))*w)
+let m_m5a = vthick - vecmax(st(nvg,nvdd,nn5,gnd,onn(nvg,nvdd,nn5))*w)
 let soa_worst_margin_v = 1e3
 set soa_worst = none
 foreach dev min mip mgn1 mgn2 mgp1 mhn mhp ms m1 m2 m3 m4 m4a m4b m4c m5 m5d m5a

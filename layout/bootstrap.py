@@ -19,8 +19,10 @@ Floorplan (y up):
     channel  one met2 track a net (CB_TOP at the top ... VMON at the bottom; VDD between CLKSB
              and CLKS), met1 drops, via1; VDD shields either side of CLKSB's drops (GATE_JOG)
     row N nfets, sources down: VSS sources onto the p-tap rail, the others (VBOT, N5) back up on
-          met1 at the device's left
+          met1 at the device's left; past its end, XMS in its island (deep n-well, an n-well ring
+          on VDD, the p-well hole with its p-tap on VBOT), its gate drop on XM4's drain drop
     VSS   p-tap rail (met1)
+    hvi   over everything but the island: every device but XMS is a 5 V device
     CB (cap_mim_m3_1, w x l of capm) right of the rows: capm (met4 over via3) on CB_TOP, met3 on
           CB_BOT, each reached from its track's right end.
 

@@ -89,8 +89,9 @@ STRONGARM = ROOT / "cells" / "strongarm.spice"
 
 # --- placement (um) ---
 BOOT_RIGHT = -5.0      # right edge of the rotated bootstrap: 1.0 um left of the array's VDD line
-BOOT_Y0 = 46.2         # its origin's height: ports at 49.7, VBOT's track under VBOT_Y, and no
-                       # gate pin at a height where the bootstrap has both met2 and met3 (checked)
+BOOT_Y0 = 46.2         # its origin's height: ports at 44.9, VBOT's track under VBOT_Y, its
+                       # tracks' ends 0.3 below the array's VDD jumper, and no gate pin at a
+                       # height where the bootstrap has both met2 and met3 (checked)
 SA_GAP = 1.0           # array's right edge (shield) to the StrongARM's n-well
 XY_W = 0.8             # X and Y routes (met4) below the trunks' ends
 XY_LIFT = 1.0          # the jog to INP / INN runs this far outside the StrongARM's edge

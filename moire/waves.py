@@ -121,6 +121,7 @@ def cell_devices(path=BOOTSTRAP, name="bootstrap"):
     """(name, kind, drain, gate, source, bulk, rating) of every MOSFET of the subcircuit, as the
     schematic gives it: the leading X dropped from the name, nets in lower case (the soa bench's
     column names). A MOSFET of a model without a rating raises."""
+    # import here, so that the ramp and boot measures do not need the layout package
     from layout.netlist import read_subckt
 
     try:

@@ -1,34 +1,4 @@
-"""The bootstrapped sampling switch of cells/bootstrap.spice, drawn from layers (layout/devices.py,
-layout/mim.py).
-
-    from layout.bootstrap import draw_bootstrap
-    cell = draw_bootstrap(layout)          # the cell `bootstrap`
-
-Every device, its size and every terminal's net come from the schematic (layout/netlist.py): the
-drawing places the devices (the order below) and wires each terminal to the channel track of its
-net. In particular the bulk of XM1 and XM4 is read from the schematic: their n-well's tap is
-joined by one met1 jumper either to the VDD rail above it or to the CB_TOP strap below it, so that
-a fault that ties the wells to VDD in cells/bootstrap.spice changes both views.
-
-Floorplan (y up):
-
-    VDD   n-tap rail (met1), in the VDD well; its met1 runs on over the CB_TOP well
-    row P flipped pfets, sources up:  XMIP XMGP1 XMHP XM4B (VDD well), each over its row-N
-          partner (XMIN XMGN1 XMHN XM4C); past the end of row N: well tap WT, XM1, XM4 (their
-          own n-well; XM1's source on the VDD rail, XM4's source back down on its right side)
-    channel  one met2 track a net (CB_TOP at the top ... VMON at the bottom; VDD between CLKSB
-             and CLKS), met1 drops, via1; VDD shields either side of CLKSB's drops (GATE_JOG)
-    row N nfets, sources down: VSS sources onto the p-tap rail, the others (VBOT, N5) back up on
-          met1 at the device's left; past its end, XMS in its island (deep n-well, an n-well ring
-          on VDD, the p-well hole with its p-tap on VBOT), its gate drop on XM4's drain drop
-    VSS   p-tap rail (met1)
-    hvi   over everything but the island: every device but XMS is a 5 V device
-    CB (cap_mim_m3_1, w x l of capm) right of the rows: capm (met4 over via3) on CB_TOP, met3 on
-          CB_BOT, each reached from its track's right end.
-
-Ports: VDD (top rail, met1), VSS (bottom rail, met1), VMON, VBOT, CLKS (met2 tracks at the left
-edge); VGATE labelled on its track.
-"""
+"""Bootstrapped switch layout"""
 
 import klayout.db as db
 
@@ -39,7 +9,7 @@ from layout.tech import DRAW
 
 SCHEMATIC = "cells/bootstrap.spice"
 
-# channel tracks, top to bottom (met2, centre y)
+# Channel tracks, top to bottom (met2)
 TRACKS = ["CB_TOP", "VGATE", "G4", "G5B", "G5", "CLKSB", "VDD", "CLKS", "CB_BOT", "N5", "VBOT", "VMON"]
 TRACK_TOP, TRACK_PITCH, TRACK_W = 7.5, 0.5, 0.28
 DROP_W = 0.26
@@ -47,24 +17,21 @@ Y_N = 0.0            # bottom of row N's diffusion
 Y_P = 9.4            # top of row P's diffusion (devices whose source is on the VDD rail)
 X_LEFT = -1.3        # the cell's left edge (ports)
 ROW_N = ["XMIN", "XMGN1", "XMHN", "XM4C", "XMGN2", "XM2", "XM5", "XM5D", "XM5A", "XM3", "XM4A"]
-# each VDD-well pfet sits over a row-N partner with the same gate or drain net, so that their
-# drops share x (and merge where the net is one)
+# Row-P pfets over their row-N partners
+# Each pair shares a gate or drain net, so that their drops share x and merge.
 ROW_P_VDD = {"XMIP": "XMIN", "XMGP1": "XMGN1", "XMHP": "XMHN", "XM4B": "XM4C"}
 NF = {"XM4": 3}      # fingers (the schematic's w split evenly)
-# CLKS (the core's PH1) kept off CLKSB and G5: straight gate drops of XMIN/XMIP and XMGN1/XMGP1
-# ran the channel's height 0.18 to 0.4 um beside the drain drops of CLKSB and G5 and, with the
-# tracks side by side, coupled 1.9 fF of CLKS into CLKSB (it overshot VDD by 0.13 V at ff_hot).
-# Their gates reach CLKS by a met1 jog from the pad to a drop this far left of their diffusion,
-# in the gap that GAP_AFTER opens after the inverter (or left of the row), with a VDD shield
-# between that drop and CLKSB's (below): 0.29 fF left, and 0.72 um from MGP1's drain drop (G5).
+# CLKS's gate drops, jogged left
+# Straight drops beside CLKSB's coupled 1.9 fF of PH1 into CLKSB, which then overshot VDD by 0.13 V
+# at ff_hot. Jogged this far left, with a VDD shield between, 0.29 fF is left.
 GATE_JOG = {"XMIN": 0.4, "XMIP": 0.4, "XMGN1": 0.385, "XMGP1": 0.385}
 GAP_AFTER = {"XMIN": 0.7}
-# 5 V devices: every one but MS, under one hvi marker
+# 5 V devices, under one hvi marker
 THICK = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 NW_HV = 0.33         # n-well around 5 V p-diffusion and n-taps
 NW_HV_SPACE = 2.0    # between 5 V n-wells of different nets
 HVI_NW_SPACE = 0.7   # hvi to a 1.8 V n-well
-# MS's island: the p-well hole in its n-well ring, the deep n-well under both
+# MS's island
 HOLE_W, HOLE_H = 2.1, 2.2
 DNW_IN, DNW_OUT = 1.03, 0.4      # the ring's n-well inside and outside the deep n-well's edge
 DNW_NW_SPACE = 4.5               # deep n-well to any other n-well
@@ -151,7 +118,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         dv.rect(c, "met1", x_drop - DROP_W / 2, m.G.bottom, m.G.right, m.G.top)
         ch.pin(net, x_drop, m.G.bottom if y_from == m.G.top else m.G.top)
 
-    # --- row N: nfets, sources down ---
+    # Row N: nfets, sources down
     vss_rail = (Y_N - 1.1, Y_N - 0.69)
     x = 0.0
     n_left, n_right = None, None
@@ -175,7 +142,8 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
             ch.pin(d.s, xw, m.S.bottom)
         else:
             dv.rect(c, "met1", m.S.left, vss_rail[1] - 0.1, m.S.right, m.S.bottom)
-        # the next device clears this one and its row-P partner, which may be longer
+        # Step past the longer of this device and its row-P partner
+        # A longer row-P partner (XMGP1 over XMGN1) otherwise runs into the next pfet's diffusion.
         right = m.diff.right
         for above, below in ROW_P_VDD.items():
             if below == name:
@@ -183,7 +151,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         x = right + 0.35 + GAP_AFTER.get(name, 0.0)
     dv.implant(c, "n", n_left - 0.125, Y_N - 0.125, n_right + 0.125, Y_N + max(mos[n].w for n in ROW_N) + 0.125)
 
-    # --- row P: VDD well ---
+    # Row P: the VDD well
     rail = (Y_P + 0.4, Y_P + 0.81)
     p_left, p_right = None, None
     placed_p = {}
@@ -198,9 +166,9 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
         gate_pin(name, d.g, m, m.G.bottom)
         ch.pin(d.d, m.D.center().x, m.D.bottom)
         placed_p[name] = m
-    # VDD shields either side of CLKSB's drops (XMIN/XMIP's drains), midway to the drops of CLKS
-    # (GATE_JOG), between the rows' gate pads: each a drop onto the VDD track from below and one
-    # from above. With the jogs alone CLKSB still saw 1.1 fF of CLKS at 0.45 and 0.7 um.
+    # Shield CLKSB's drops with VDD
+    # The jogs alone left 1.1 fF of CLKS on CLKSB. A VDD drop from each row, midway between,
+    # takes most of it.
     inv_n, inv_p = placed_n["XMIN"], placed_p["XMIP"]
     x_out = inv_n.D.center().x
     for name in ("XMIN", "XMGN1"):
@@ -214,11 +182,11 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     dv.tap(c, "ntap", vdd_well[0] + NW_HV, rail[0], vdd_well[2] - NW_HV, rail[1], nwell=False)
     dv.rect(c, "nwell", *vdd_well)
 
-    # --- row P: the M1/M4 well (own n-well, NW_HV_SPACE from the VDD well) ---
+    # Row P: the M1/M4 well
     m1d, m4d = mos["XM1"], mos["XM4"]
     if m1d.s != vdd or m4d.s != m1d.d:
         raise ValueError("XM1's source on VDD and XM4's source on XM1's drain (CB_TOP) are drawn")
-    # past the end of row N (its drops then meet none of row N's), NW_HV_SPACE from the VDD well
+    # Place it past row N's end, NW_HV_SPACE from the VDD well
     xw = max(vdd_well[2] + NW_HV_SPACE + NW_HV, n_right + 0.6)   # the well tap's left edge
     wt = (xw, Y_P - 0.45, xw + 0.41, Y_P + 0.15)
     x1 = xw + 0.41 + 0.4                      # XM1 (mirrored: gate pad on its right)
@@ -242,17 +210,16 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     dv.rect(c, "nwell", *cb_well)
     # the VDD rail's met1 runs on over XM1's source
     vdd_rail = dv.rect(c, "met1", X_LEFT, rail[0], m1.S.right, rail[1])
-    # the jumper that the schematic chooses: the well tap up to VDD, or down to CB_TOP
+    # Join the well tap as the schematic says
+    # The planted fault wells_to_vdd moves this jumper from CB_TOP up to VDD.
     if well == vdd:
         dv.rect(c, "met1", wt[0], wt[3] - 0.1, wt[2], rail[0] + 0.1)
     else:
         dv.rect(c, "met1", wt[0], stub.top - 0.1, wt[2], wt[1] + 0.1)
 
-    # --- MS in its island: deep n-well, an n-well ring on VDD, the p-well hole on MS's source ---
-    # The ring's n-well reaches DNW_IN inside the deep n-well's edge and DNW_OUT beyond it; the
-    # hole is the p-well, cut off from the substrate, that MS and its p-tap sit in.
-    # MS's gate drop on XM4's drain drop (VGATE), which comes down over the island; past the VSS
-    # tap and its hvi
+    # MS in its island
+    # Place the island so that MS's gate drop lands on XM4's drain drop (VGATE), which comes down
+    # over it. Placed under the M1/M4 well's drops, the gate drop met XM4's G4 drop.
     x_gate = m4.D.center().x
     x_ring = max(n_right + 0.2 + 0.185 + HVI_NW_SPACE + 0.1, x_gate - (DNW_IN + DNW_OUT) - 0.61 - 0.145)
     ring = db.DBox(x_ring, Y_N - 1.1, x_ring + HOLE_W + 2 * (DNW_IN + DNW_OUT),
@@ -283,35 +250,34 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     ring_tap = dv.tap(c, "ntap", hole.right + 0.18, hole.bottom, ring.right - 0.18, hole.top, nwell=False)
     ch.pin(vdd, ring_tap.center().x, ring_tap.top)
 
-    # --- VDD down to its track (XM5A's gate), VSS rail ---
+    # VDD down to its track (XM5A's gate)
     x_vdd = X_LEFT + 0.45
     dv.rect(c, "met1", x_vdd - DROP_W / 2, ch.y[vdd] - 0.16, x_vdd + DROP_W / 2, rail[0] + 0.1)
     ch.drops.append((x_vdd, ch.y[vdd] - 0.16, rail[0], vdd))
     dv.stack(c, x_vdd, ch.y[vdd], "met1", "met2")
     ch.reach(vdd, x_vdd)
-    # ports on the left edge
+    # Ports on the left edge
     for net in ("VMON", "VBOT", "CLKS"):
         ch.reach(net, X_LEFT + 0.13)
 
-    # --- CB: the MIM right of the rows ---
+    # CB right of the rows
     cb = sub["XCB"]
     if cb.model != "sky130_fd_pr__cap_mim_m3_1":
         raise ValueError("XCB is drawn as a cap_mim_m3_1")
     top_net, bot_net = cb.nets
-    # capm 1.6 um right of the top plate's via stack (other met3 keeps 1.34 um from capm), the
-    # stack 0.6 um right of the last drop (XM4's source) and of row N
+    # Keep capm 1.6 um right of the top plate's stack (1.34 um from other met3)
     x_cap = max(n_right, xs4, ring.right) + 0.6 + 1.6
     y_cap = Y_N - 0.5
     cap = mm.mim(c, x_cap, y_cap, cb.params["w"], cb.params["l"])
     capm = db.DBox(*cap["capm"])
-    # top plate: its track's right end up to met4, 1.6 um left of capm, met4 across to the plate's
+    # Top plate: stack to met4, met4 across
     x_t = capm.left - 1.6
     ch.reach(top_net, x_t)
     y_t = ch.y[top_net]
     st = dv.stack(c, x_t, y_t, "met2", "met4")
     m4box = db.DBox(*cap["met4"])
     dv.rect(c, "met4", st["met4"].left, y_t - 0.25, m4box.left + 0.5, y_t + 0.25)
-    # bottom plate: a met3 tab from the plate over its track's right end, via2 there
+    # Bottom plate: met3 tab, via2
     x_b = capm.left - 1.0
     ch.reach(bot_net, x_b + 0.1)
     y_b = ch.y[bot_net]
@@ -320,11 +286,11 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     dv.cuts(c, "via2", db.DBox(x_b - 0.2, y_b - 0.14, x_b + 0.2, y_b + 0.14), margin=0.04)
 
     ch.draw()
-    # VSS rail, under row N, out to the left edge
+    # VSS rail under row N
     vss_box = dv.rect(c, "met1", X_LEFT, vss_rail[0], n_right + 0.2, vss_rail[1])
     dv.tap(c, "ptap", n_left - 0.3, vss_rail[0], n_right + 0.2, vss_rail[1])
 
-    # --- hvi over the 5 V devices, their wells and taps: all but the island ---
+    # hvi over all but the island
     hvi = db.DBox(min(n_left - 0.3, vdd_well[0]) - 0.185, vss_rail[0] - 0.125,
                   max(n_right + 0.2 + 0.185, cb_well[2]), max(vdd_well[3], cb_well[3]))
     keep_out = db.DBox(ring.left - HVI_NW_SPACE, hvi.bottom - 1, hvi.right + 1, ring.top + HVI_NW_SPACE)
@@ -332,7 +298,7 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     marker = db.Region(hvi.to_itype(dbu)) - db.Region(keep_out.to_itype(dbu))
     c.shapes(c.layout().layer(*DRAW["hvi"])).insert(marker)
 
-    # --- ports ---
+    # Ports
     dv.label(c, "met1", db.DBox(X_LEFT, vdd_rail.bottom, X_LEFT + 0.4, vdd_rail.top), vdd)
     dv.label(c, "met1", db.DBox(X_LEFT, vss_box.bottom, X_LEFT + 0.4, vss_box.top), vss)
     for net in ("VMON", "VBOT", "CLKS"):

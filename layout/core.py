@@ -1,68 +1,4 @@
-"""The sampling core of moire-trip (cell `core` = bootstrap + array + strongarm, cells/core.spice),
-assembled from its three drawn pieces with klayout.db: placements, explicit tracks, supplies, taps
-and port labels. No generator library and no router: every shape below is a box on a layer.
-
-    $PYTHON_EXE layout/core.py [--out build/layout/core.gds] [--png docs/core-layout.png]
-                               [--bootstrap cells/bootstrap.spice]
-
-    from layout.core import draw_core
-    cell = draw_core(layout)          # a klayout.db.Layout with dbu 0.001; returns the cell `core`
-
-The wiring is read from cells/core.spice: each piece's ports are mapped to the core's nets through
-its X line there, and the drawing refuses a schematic whose connections differ from the tracks
-drawn here. --bootstrap draws the bootstrap from another copy of its schematic (a planted fault:
-M1/M4's wells on VDD), as layout/bootstrap.py allows.
-
-Floor plan (the array in its own coordinates, x to the right, y up, in um; core 137.5 x 111.0):
-
-      VDD rail (met1, outer) ------------------------------------------------------------+
-      |   VSS rail (met1 over a p-tap, inner) -------------------------------------+    |
-    V | pins (met2)    |                                   X trunk (met4) ===+     |    |
-    D | PH2 GRR GNR    |                                                     |     V    V
-    D |  +---------+   |                                                     X     S    D
-      |  | CB      |   |        array (102.9 x 103.8)                        |     S    D
-    s |  |         |VDD|        C_S, C_R, trim, C_H on X                     +-+   |    |
-    p |  | boot-   |met3        C_Y on Y                                   +-----------+  CMPCLK
-    i |  | strap   |   |        met2 shield on VREFN                       | strongarm |  OUTN
-    n |  | (R90)   |  VBOT (met4) ----> VBOT bus                           | (M135)    |  OUTP
-    e |  +-VMON-VBOT-CLKS                                                  +-----------+  VSS
-      | PH1E VREF (met4) ----> VREF bus                                      +-+   |
-      | pins (met2)    |                                                     Y     |
-      | GR2 ... GNH    |                                   Y trunk (met4) ===+     |
-      |   VSS rail (met1 over a p-tap, inner) -------------------------------------+
-      VDD rail (met1, outer) -------------------------+   VREFN leaves the shield at the bottom
-
-- The StrongARM sits beside the ends of X's and Y's trunks, centred between them and mirrored
-  about the 135-degree axis, so that INP faces X's trunk (top) and INN faces Y's (bottom). X runs
-  on met4 from its trunk's end to a common column, down to 1 um above the StrongARM and across to
-  INP; Y is the same path mirrored about the StrongARM's centre line and jogs the other way to INN.
-  Both have the same three segments of the same lengths, the same via stack at the port, and a
-  met2 shield on VREFN under every segment (joined to the array's shield); no other net crosses
-  either. OUTN and OUTP leave the StrongARM's lines on met3 to the right edge, each crossing the
-  other's met2 line once; CMPCLK continues its met2 port to the right edge.
-- The bootstrap is rotated by 90 degrees and stands left of the array's gate pins, its ports at
-  its lower end: VBOT rises to met4 on its track and runs 16 um straight to the array's VBOT bus in
-  the shield window (via3 and via2 there), between two met3 links. VMON leaves on met2 and PH1 (its
-  CLKS) on met3, to the left edge. Its VSS side faces the array's VSS rail (two met1 jumpers), its
-  VDD side the left edge (the VDD spine).
-- The array's gate pins continue on met2 to the left edge; those whose height the bootstrap's
-  channel covers cross it on met3 (via2 left of the array's PH1E line), those beside its CB pass
-  under the CB on met2. PH1E drops from its met3 line to met2 and leaves to the left edge; VREF
-  reaches its bus on met4 and via3/via2.
-- Supplies: X's trunk and Y's run beside the same thing at the same distance: an inner VSS rail
-  (met1 over a p-tap), then an outer VDD rail (with VDD beside X's trunk only, X saw 0.7 fF more
-  VDD than Y). The VSS rails meet at a VSS line right of the StrongARM, which joins its p-tap rail
-  at both corners; the array's VSS rail runs down to the bottom one, the bootstrap reaches the
-  array's by two met1 jumpers. The VDD rails meet at a spine down the left edge, which takes the
-  bootstrap's VDD rail and (by met2 under the CB) the array's VDD line, the gates of C_Y's
-  always-on switches; a VDD line at the right edge feeds the StrongARM's n-tap ring over its top
-  edge on met2. VREFN is the array's shield, taken out at the bottom edge on met2; nothing else
-  taps it, so it stays its own net.
-
-Ports of `.subckt core` are labelled (label and pin purposes) on the metal of their track at the
-cell's edge; X, Y, VBOT and VGATE carry plain labels on top-cell metal so that a bench can probe
-them in the extraction.
-"""
+"""Sampling core layout"""
 
 import argparse
 import pathlib
@@ -87,11 +23,11 @@ CORE = ROOT / "cells" / "core.spice"
 BOOTSTRAP = ROOT / "cells" / "bootstrap.spice"
 STRONGARM = ROOT / "cells" / "strongarm.spice"
 
-# --- placement (um) ---
+# Placement (um)
 BOOT_RIGHT = -5.0      # right edge of the rotated bootstrap: 1.0 um left of the array's VDD line
 BOOT_Y0 = 46.2         # its origin's height: ports at 44.9, VBOT's track under VBOT_Y, its
-                       # tracks' ends 0.3 below the array's VDD jumper, and no gate pin at a
-                       # height where the bootstrap has both met2 and met3 (checked)
+                       # tracks' ends 0.65 um below the array's VDD jumper (0.3 checked), and no gate
+                       # pin at a height where the bootstrap has both met2 and met3 (checked)
 SA_GAP = 1.0           # array's right edge (shield) to the StrongARM's n-well
 XY_W = 0.8             # X and Y routes (met4) below the trunks' ends
 XY_LIFT = 1.0          # the jog to INP / INN runs this far outside the StrongARM's edge
@@ -107,7 +43,7 @@ VMON_Y = 44.3          # height of VMON's met2 track to the left edge (below the
 
 
 # ----------------------------------------------------------------------------------------------
-# helpers
+# Helpers
 
 def box(cell, layer, x1, y1, x2, y2):
     return db.DBox(*mm.box(cell, layer, x1, y1, x2, y2))
@@ -175,7 +111,7 @@ def wiring(core_spice):
 
 
 # ----------------------------------------------------------------------------------------------
-# the cell
+# The cell
 
 def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE):
     """Draws the cell `core` (and its pieces) into layout (dbu 0.001); returns it."""
@@ -183,7 +119,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     for piece in ("array", "bootstrap", "strongarm"):
         if piece not in nets:
             raise SystemExit(f"{core_spice}: no instance of {piece}")
-    # what the tracks below join, checked against the schematic
+    # Check the joins against the schematic
     want = {
         "bootstrap": {"VDD": "VDD", "VSS": "VSS", "VMON": "VMON", "CLKS": "PH1", "VBOT": "VBOT", "VGATE": "VGATE"},
         "strongarm": {"VDD": "VDD", "VSS": "VSS", "INP": "X", "INN": "Y", "CLK": "CMPCLK",
@@ -201,7 +137,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     cmp_ = draw_strongarm(layout, schematic=str(strongarm))
     core = layout.create_cell("core")
 
-    # --- placement ---
+    # Place the pieces
     ap = pins(array)
     bp_local = pins(boot)
     sp_local = pins(cmp_)
@@ -237,7 +173,8 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
         return land
 
     # ------------------------------------------------------------------------------------------
-    # X and Y: trunk end -> common column -> jog -> via stack on INP / INN
+    # Route X and Y to INP and INN
+    # Each runs from its trunk's end to a common column, jogs, and lands on a via stack.
     inp, inn = sp["INP"][1], sp["INN"][1]
     assert sp["INP"][0] == sp["INN"][0] == "met3"
     x_inp, x_inn = inp.center().x, inn.center().x
@@ -269,7 +206,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
         raise SystemExit(f"X and Y routes differ in length: {lengths}")
 
     # ------------------------------------------------------------------------------------------
-    # StrongARM outputs and clock to the right edge
+    # Take OUTP, OUTN and CMPCLK right
     edge_r = mm.snap(sb.right + 3.6)                   # right of the VSS and VDD lines (supplies)
     clk = sp["CLK"][1]
     assert sp["CLK"][0] == "met2"
@@ -295,7 +232,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
         port(core, "met3", db.DBox(edge_r - 0.5, ob.bottom, edge_r, ob.top), net)
 
     # ------------------------------------------------------------------------------------------
-    # bootstrap: VBOT to the array's bus, VMON and PH1 to the left edge, VGATE named
+    # Wire the bootstrap's ports
     def track(net):
         metal, b = bp[net]
         assert metal == "met2" and b.height() > b.width(), net
@@ -335,7 +272,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     name(core, metal, vg.center().x, vg.center().y, "VGATE")
 
     # ------------------------------------------------------------------------------------------
-    # the array's left side: gate pins, PH1E, VREF
+    # Take the array's gate pins, PH1E and VREF left
     gate_pins = {n: b for n, (m, b) in ap.items() if m == "met2" and b.right < 0}
 
     def meets(reg, b, space):
@@ -375,7 +312,9 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     port(core, "met4", db.DBox(EDGE_L, pt.bottom, EDGE_L + 0.5, pt.top), "VREF")
 
     # ------------------------------------------------------------------------------------------
-    # supplies: inner VSS rails and outer VDD rails, top and bottom alike (see the docstring)
+    # Supplies: inner VSS rails, outer VDD rails
+    # X's and Y's trunks see the same rails at the same distance. With VDD beside X's trunk only,
+    # X saw 0.7 fF more of VDD than Y.
     metal, bvdd = bp["VDD"]
     assert metal == "met1"
     spine = (EDGE_L, bvdd.right)                          # VDD down the left edge
@@ -434,7 +373,7 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     vn = box(core, "met2", vrn.left, vdd_b.bottom, vrn.right, abox.bottom + 0.3)
     port(core, "met2", db.DBox(vn.left, vn.bottom, vn.right, vn.bottom + 0.5), "VREFN")
 
-    # --- every port of the schematic labelled in the top cell ---
+    # Check that every port is labelled
     ly = core.layout()
     labelled = {s.dtext.string for spec in LABEL.values() for s in core.shapes(ly.layer(*spec)).each() if s.is_text()}
     missing = set(core_ports) - labelled
@@ -443,21 +382,23 @@ def draw_core(layout, bootstrap=BOOTSTRAP, strongarm=STRONGARM, core_spice=CORE)
     return core
 
 
-def write_png(layout, cell, path, width=900):
-    """A picture of the drawn core for docs: metals, capm, wells and diffusion, no cuts."""
+def write_png(layout, cell, path, width=1100):
+    """A picture of the drawn core with its blocks named and a scale bar."""
     import os
     import klayout.lay as lay
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "false"),
+                       ("ruler-color", "#000000"), ("ruler-halo", "true")):
+        view.set_config(key, value)
     view.create_layout(False)
     view.active_cellview().layout().assign(layout)
     view.active_cellview().cell_name = cell.name
     lyp = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if lyp.is_file():
         view.load_layer_props(str(lyp))
-    keep = {DRAW[n] for n in ("nwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "capm")}
+
+    # Show metals, capm, wells and diffusion, no cuts
+    keep = {DRAW[n] for n in ("nwell", "dnwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "capm")}
     it = view.begin_layers()
     while not it.at_end():
         p = it.current()
@@ -466,15 +407,55 @@ def write_png(layout, cell, path, width=900):
             view.set_layer_properties(it, p)
         it.next()
     view.max_hier()
-    view.zoom_fit()
+
+    # Find the blocks
+    placed = {inst.cell.name: inst for inst in cell.each_inst()}
+    piece = {name: placed[name].dbbox() for name in ("array", "bootstrap", "strongarm")}
+    boot = placed["bootstrap"]
+
+    def in_boot(layer):
+        return region(boot.cell, layer).transformed(boot.cplx_trans).bbox().to_dtype(layout.dbu)
+
+    cb, island = in_boot("capm"), in_boot("dnwell")
+    rows = in_boot("hvi")
+
+    # Name them
+    A = lay.Annotation
+
+    def note(p1, p2, text, style, outline=A.OutlineDiag, xalign=None):
+        a = A()
+        a.p1, a.p2, a.fmt, a.fmt_x, a.fmt_y = p1, p2, text, "", ""
+        a.style, a.outline = style, outline
+        if xalign is not None:
+            a.main_position, a.main_xalign, a.main_yalign = A.PositionP1, xalign, A.AlignCenter
+        view.insert_annotation(a)
+
     b = cell.dbbox()
-    view.save_image(str(path), width, int(width * b.height() / b.width()))
+    for box_ in piece.values():
+        note(box_.p1, box_.p2, "", A.StyleLine, A.OutlineBox)
+    x_left, x_right = b.left - 4, b.right + 4
+    for text, target in (("bootstrap", rows.center()), ("CB", cb.center()), ("MS's isolated p-well", island.center())):
+        note(db.DPoint(x_left, target.y), target, text, A.StyleArrowEnd, xalign=A.AlignRight)
+    array, sa = piece["array"], piece["strongarm"]
+    note(db.DPoint(x_right, array.top - 16), db.DPoint(array.right, array.top - 16), "array", A.StyleArrowEnd,
+         xalign=A.AlignLeft)
+    note(db.DPoint(x_right, sa.top + 12), db.DPoint(sa.right, sa.top), "StrongARM", A.StyleArrowEnd, xalign=A.AlignLeft)
+
+    # Add a scale bar and the caption
+    y = b.bottom - 7
+    note(db.DPoint(b.left, y), db.DPoint(b.left + 20, y), "20 um", A.StyleRuler)
+    caption = f"core {b.width():.1f} x {b.height():.1f} um, generated by layout/core.py --png"
+    note(db.DPoint(b.left + 26, y), db.DPoint(b.left + 26, y), caption, A.StyleLine, xalign=A.AlignLeft)
+
+    # Render with margins for the names
+    frame = db.DBox(b.left - 52, b.bottom - 11, b.right + 30, b.top + 1)
+    view.save_image_with_options(str(path), width, int(width * frame.height() / frame.width()), 0, 2, 0.4, frame, False)
 
 
 def main():
     parser = argparse.ArgumentParser(description="draws the sampling core (cell core)")
     parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "core.gds"))
-    parser.add_argument("--png", help="also a picture of the layout")
+    parser.add_argument("--png", help="also a picture of the core with its blocks named (make layout-png writes doc/core-layout.png)")
     parser.add_argument("--bootstrap", default=str(BOOTSTRAP), help="the bootstrap's schematic")
     args = parser.parse_args()
     layout = db.Layout()

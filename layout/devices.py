@@ -1,80 +1,4 @@
-"""SKY130 (sky130A) device primitives drawn from layers with klayout.db: MOSFETs with fingers,
-substrate and well taps, contacts and vias, wires and port labels. No PCell, no generator library.
-
-All lengths are in um and are snapped to the 5 nm grid. Every function draws into a klayout.db
-Cell and returns the metal boxes (klayout.db.DBox, in the cell's coordinates) that the caller
-routes to.
-
-API (kept stable; the array and the core import it):
-
-    from layout import devices as dv
-
-    m = dv.mos(cell, "n", x, y, w, l, nf=1, mx=False, my=False, nwell=True)
-        sky130_fd_pr__nfet_01v8 ("n") or sky130_fd_pr__pfet_01v8 ("p"); w is the width of ONE
-        finger, so the device is nf * w wide (the schematic's w = nf * w here). (x, y) is the
-        lower-left corner of the diffusion before mirroring; mx mirrors about the vertical line
-        x, my about the horizontal line y. Unmirrored, the fingers are vertical poly over a
-        horizontal diffusion; the sources (diffusion regions 0, 2, 4, ...) run down on met1 to the
-        source strap under the device, the drains (1, 3, ...) up on met1 to the drain strap
-        above it, and the gates are tied by a poly bar above the diffusion, on li1, to a met1 pad
-        above the leftmost source. Returns a Mos with
-            m.S, m.D, m.G   met1 boxes: source strap (below), drain strap (above), gate pad
-            m.bbox          every shape drawn (implant and n-well included)
-            m.diff          the diffusion
-            m.sd            met1 strips over each diffusion region, left to right (before mx)
-        A pfet gets its own n-well unless nwell=False (then draw one over a group with
-        dv.nwell). The device draws nsdm/psdm 0.125 around its diffusion: devices of one type
-        placed closer than 0.63 um (diffusion to diffusion) need one implant box over both
-        (dv.implant), else the two implants leave a gap under the 0.38 um rule.
-        Geometry (unmirrored, (x, y) the diffusion's lower-left corner): the diffusion is
-        nf * (l + 0.29) + 0.29 long; region i's strip is centred at x + i * (l + 0.29) + 0.145;
-        S strap y - 0.53 .. y - 0.23, D strap y + w + 0.23 .. y + w + 0.53, gate pad
-        x + 0.03 .. x + 0.26 by y + w + 0.23 .. y + w + 0.60; poly reaches y - 0.13 and
-        y + w + 0.485. A mirror maps these about x or y.
-
-    LVS (signoff extract, run on a test cell: an inverter, a two-finger pfet between dummy
-    fingers, a source = drain nfet): fingers of one device merge
-    (w adds); a dummy finger whose gate, source and drain are one net is dropped; a device with
-    source = drain but its own gate (the bootstrap's XM5D) is kept and matched as drawn.
-
-    r = dv.row(cell, kind, x, y, w, l, gates, sd, contacts, mx=False, my=False, nwell=True)
-        The general finger row under mos: gates is the gate net of each finger (left to
-        right), sd the net of each of the len(gates) + 1 diffusion regions, contacts maps each
-        gate net to the side ("top" or "bottom") where its fingers are tied by a poly bar on
-        li1 (a net left out is not contacted). Fingers contacted on one side form clusters of
-        neighbours with one net, one bar each: dummies at the ends of a row of another net's
-        fingers get their own bars (l >= 0.27 um for 0.21 um of poly between bars); a side with
-        fingers it does not contact puts its bars 0.21 um past their endcaps. Returns a Row:
-        r.sd (met1 strip of each region, over the diffusion only), r.gate[net] (li1 line of
-        each cluster of that net, left to right before mx), r.local(...) to
-        draw more in the row's own frame, r.bbox, r.diff. Used for interdigitated pairs with
-        dummies.
-
-    t = dv.tap(cell, "ptap" | "ntap", x1, y1, x2, y2, nwell=True)
-        a contacted tap over the box (the tap diffusion): licon, li1, mcon, met1 along its long
-        side. ptap: p+ in the substrate (psdm); ntap: n+ (nsdm) in an n-well drawn 0.18 around
-        it unless nwell=False. Returns the met1 box. Keep a ptap 0.13 from any n-well and
-        0.27 from any diffusion (their implants then meet without overlap).
-
-    dv.cuts(cell, "mcon" | "via" | "via2" | "via3" | "licon1", box)
-        fills box (the overlap of the two layers it joins) with cuts, keeping both layers'
-        enclosures inside the box: needs a box at least 0.29 (mcon), 0.32 (via), 0.37 (via2),
-        0.38 (via3) um on a side.
-    dv.stack(cell, x, y, lo, hi, nx=1, ny=1) -> {layer: DBox}
-        cuts and landing pads from layer lo up to layer hi ("li1", "met1" ... "met4"), centred
-        on (x, y), each pad legal alone (width, enclosure, area).
-    dv.rect(cell, layer, x1, y1, x2, y2) -> DBox            one box on a drawing layer
-    dv.wire(cell, layer, pts, w) -> [DBox]                   a Manhattan path of width w
-    dv.nwell(cell, x1, y1, x2, y2), dv.implant(cell, "n"|"p", x1, y1, x2, y2)
-    dv.label(cell, layer, box, text)                          port label and pin on a metal
-
-Rules kept here (Magic's sky130A full deck and the kit's KLayout deck): diffusion overhang of a
-gate 0.25, poly endcap 0.13, diffusion licon 0.055 from the gate, diffusion enclosure 0.06 in x
-and 0.06 in y, poly licon 0.235 from diffusion and inside npc by 0.1, li1 0.17/0.17 and 0.08
-around licon, mcon 0.19 apart and inside met1 by 0.03 (0.06 on two sides), via1 inside met1 and
-met2 by 0.055 (0.085), met1 area 0.083, li1 area 0.0561, implant width and spacing 0.38, n-well
-0.84 wide, 0.18 around p+ diffusion and n+ taps, 0.34 from n+ diffusion.
-"""
+"""MOSFETs, taps and vias drawn from layers"""
 
 import math
 
@@ -84,7 +8,7 @@ from layout.tech import DRAW, LABEL, PIN
 
 GRID = 0.005
 
-# --- rule values (um) ---
+# Rule values (um)
 SD = 0.29            # diffusion region between gates (and at the row's ends): 0.06 + licon + 0.06
 CUT = 0.17           # licon, mcon
 LICON_SP = 0.17
@@ -110,8 +34,8 @@ CUTS = {
     "via2": (0.20, 0.20, 0.085, ("met2", "met3")),
     "via3": (0.20, 0.20, 0.09, ("met3", "met4")),
 }
-# landing pad of one cut on each metal: (half width x, half height y) around the cut's centre,
-# each legal alone (enclosure, directional enclosure, width, area)
+# Landing pad of a cut on each metal: half width, half height
+# Each pad is legal alone: enclosure, directional enclosure, width and area.
 PAD = {
     ("mcon", "li1"): (0.085, 0.17),
     ("mcon", "met1"): (0.115, 0.185),
@@ -285,7 +209,7 @@ class Row:
 
 
 def row(cell, kind, x, y, w, l, gates, sd, contacts, mx=False, my=False, nwell=True):
-    """A row of len(gates) fingers on one diffusion (see the module's docstring)."""
+    """A row of len(gates) fingers on one diffusion; returns a Row."""
     assert kind in ("n", "p")
     w, l = snap(w), snap(l)
     if w < 0.42 - 1e-9 or l < 0.15 - 1e-9:
@@ -307,7 +231,7 @@ def row(cell, kind, x, y, w, l, gates, sd, contacts, mx=False, my=False, nwell=T
         if v2 - v1 < NW_MIN:
             v1, v2 = w / 2 - NW_MIN / 2, w / 2 + NW_MIN / 2
         shapes.append(pen.rect("nwell", u1, v1, u2, v2))
-    # diffusion regions: licon column, li1 strip, mcon column, met1 strip
+    # Contact the diffusion regions
     r.sd_local = []
     r.sd = []
     for i in range(nf + 1):
@@ -322,9 +246,8 @@ def row(cell, kind, x, y, w, l, gates, sd, contacts, mx=False, my=False, nwell=T
             lo, hi = c - 0.185, c + 0.185
         r.sd_local.append((u + 0.03, lo, u + 0.26, hi))
         r.sd.append(pen.rect("met1", u + 0.03, lo, u + 0.26, hi))
-    # gates: poly fingers; on each side, a poly bar with licons, npc and an li1 line for each
-    # cluster of neighbouring fingers (in the order of the fingers contacted on that side) that
-    # share a gate net
+    # Tie the gates
+    # Each side gets one poly bar for each cluster of neighbouring fingers that share a gate net.
     r.gate, r.gate_local = {}, {}
     for net, side in contacts.items():
         assert side in ("top", "bottom"), side
@@ -389,7 +312,7 @@ class Mos:
 
 
 def mos(cell, kind, x, y, w, l, nf=1, mx=False, my=False, nwell=True):
-    """A MOSFET of nf fingers of width w (see the module's docstring)."""
+    """A MOSFET of nf fingers, each w wide; returns a Mos."""
     gates = ["G"] * nf
     sd = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
     r = row(cell, kind, x, y, w, l, gates, sd, {"G": "top"}, mx=mx, my=my, nwell=nwell)
@@ -407,7 +330,7 @@ def mos(cell, kind, x, y, w, l, nf=1, mx=False, my=False, nwell=True):
     last_d = max(i for i in range(nf + 1) if sd[i] == "D")
     m.S = r.local("met1", r.sd_local[0][0], s_lo, r.sd_local[last_s][2], s_hi)
     m.D = r.local("met1", r.sd_local[1][0], d_lo, r.sd_local[last_d][2], d_hi)
-    # gate pad above region 0: li1 from the gate line over to an mcon, met1 pad around it
+    # Gate pad above region 0
     g1, gv1, g2, gv2 = r.gate_local["G"][0]
     pv1, pv2 = w + STRAP_GAP, w + STRAP_GAP + 0.37
     mv = pv1 + 0.10
@@ -421,7 +344,7 @@ def mos(cell, kind, x, y, w, l, nf=1, mx=False, my=False, nwell=True):
 
 
 def tap(cell, kind, x1, y1, x2, y2, nwell=True):
-    """A contacted tap over the box (see the module's docstring). Returns the met1 box."""
+    """A contacted tap over the box; returns its met1 box."""
     assert kind in ("ptap", "ntap")
     x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
     horiz = (x2 - x1) >= (y2 - y1)
@@ -433,7 +356,7 @@ def tap(cell, kind, x1, y1, x2, y2, nwell=True):
     rect(cell, imp, x1 - IMP_ENC, y1 - IMP_ENC, x2 + IMP_ENC, y2 + IMP_ENC)
     if kind == "ntap" and nwell:
         _nwell(cell, x1 - NW_ENC, y1 - NW_ENC, x2 + NW_ENC, y2 + NW_ENC)
-    # licons 0.12 from the ends along the long side, 0.06 across
+    # Place licons 0.12 from the ends along the long side, 0.06 across
     if horiz:
         xs = _grid_positions(x1, x2, CUT, LICON_SP, 0.12)
         ys = _grid_positions(y1, y2, CUT, LICON_SP, 0.06)

@@ -1,11 +1,5 @@
 * Bootstrapped sampling switch
 
-* Every device but MS is a 5 V device (g5v0d10v5): their nodes swing to VMON + VDD or are kicked
-* past the rails by the clock edges, which no 1.8 V device takes at a 1.98 V supply.
-* MS sits in its own p-well over deep n-well with its body on VBOT, so that its gate-to-body
-* voltage is its Vgs while it tracks and at most VGATE - VBOT as it turns off.
-* Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29) for one finger of width W (um).
-
 .subckt bootstrap VDD VSS VMON CLKS VBOT VGATE
 
 * local inverter

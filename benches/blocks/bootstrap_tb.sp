@@ -1,38 +1,17 @@
-* bootstrap block bench: gate drive, turn-on and turn-off, the gate's fall against PH2's rise,
-* VBOT settling, charge per cycle, and the SOA of every device over whole cycles, edges included.
-* Run: python3 -m moire.blocks bootstrap_tb --corner C --param tp1f=.. --param tp2r=..
-* --param tp2f=.. --param tp1r=.. (the runner rewrites the .lib, vdd and temp lines and the four
-* edge times, which come from clockgen_tb at the same corner: docs/corners.md); without --param
-* the deck takes the locked corners' times below, chosen by vdd. Figures are printed last as
-* `name = number`; a failed measure exits 1.
-*
-* Cycle (1 us, docs/design.md), CLK rising at k us, k = 0..9: CLKS (= PH1) and PH2 (the array's
-* VBOT-to-VREFN switch) switch at the times that cells/clockgen.spice gives after CLK's rising
-* edge: PH1 falls at tp1f, PH2 rises at tp2r, PH2 falls at tp2f, PH1 rises at tp1r (50 %
-* crossings; benches/blocks/clockgen_tb.sp's t_ph1_fall_ns, t_ph2_rise_ns, t_ph2_fall_ns,
-* t_ph1_rise_ns at the run's corner, given with --param; by default those of tt, ss_cold and
-* ff_hot, chosen by vdd, 1.98 V taking ff_hot's). Each phase
-* comes from a 1 ns-edge source through 100 Ohm and two kit inverters, the second of clockgen's
-* output-stage size (n 0.84 / p 1.26), and carries its line's loads in the monitor (below), so its
-* edges have the real shape. The bench prints the gaps it made (ph1_ph2_gap_ns, ph2_ph1_gap_ns)
-* beside the clockgen figures it was given.
-* VMON (ideal staircase through 1 kOhm) steps inside PH2: tracks 0-1 at 0 V, 2-3 at 0.5 V, 4-5
-* at 1.0 V, 6-9 at 1.5 V. Figures are taken on the second track of each level (tracks 1, 3, 5,
-* 7) and the turn-off that ends it; the charge over the whole cycle from 8 to 9 us (VMON 1.5 V,
-* steady); the SOA over every cycle from 1.0 us to the end.
-* gap_off_ph2_ns: from VGATE falling through min(VBOT, VMON) + Vth(MS) (the device's own
-* threshold, body effect included) to PH2's 10 % rise; gap_low_ph2_ns: from VGATE < 0.3 V to the same.
+* Bootstrap block bench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 
-* clockgen's edge times (ns after CLK's rising edge): clockgen_tb at ss_cold / ff_hot / tt on the
-* working tree of 2026-12-25 (build/h3/blocks); --param replaces each line at a crossing
+* clockgen's edge times (ns after CLK's rise)
+* The defaults are clockgen_tb's at ss_cold, tt and ff_hot, chosen by vdd, so that 1.98 V at any
+* temperature takes ff_hot's. At a crossing, --param gives clockgen_tb's edges at that corner.
 .param tp1f = {vdd < 1.7 ? 8.32 : (vdd > 1.9 ? 3.71 : 5.21)}
 .param tp2r = {vdd < 1.7 ? 20.21 : (vdd > 1.9 ? 9.00 : 12.48)}
 .param tp2f = {vdd < 1.7 ? 509.78 : (vdd > 1.9 ? 504.79 : 506.36)}
 .param tp1r = {vdd < 1.7 ? 518.07 : (vdd > 1.9 ? 508.52 : 511.52)}
+* Ratings (V): 1.8 V devices, 5 V devices
 .param vmax_soa=1.98
 .param vmax_thick=5.5
 .csparam vddv={vdd}
@@ -46,29 +25,29 @@
 
 * device under test
 Xb vdd 0 vmon clks vbot vgate bootstrap
-* VGATE's wire (the cell's own estimate of ~25 um of met1/met2, which left cells/bootstrap.spice
-* when the core was drawn; CB_TOP's and CB_BOT's estimates, internal nets, are not restored here,
-* so the drive reads a few tens of mV high against the drawn core: benches/core_boot.sp has that)
+* VGATE's wire estimate, about 25 um of met1 and met2
+* CB_TOP and CB_BOT carry no wire here, so the drive reads 70 to 100 mV above core_boot's on the
+* drawn core's extraction.
 Cwg vgate 0 3f
 
-* supplies: VDD of the block alone (its charge is measured); the bench's drivers and loads have their own
+* Supplies: vdd for the block alone, vddb for the drivers and loads
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 
-* VMON: ideal staircase through 1 kOhm, steps 200 ns after CLK's rise (inside PH2)
+* VMON staircase through 1 kOhm, steps 200 ns after CLK's rise
 Vmsrc vmsrc 0 PWL(0 0 2.2u 0 2.21u 0.5 4.2u 0.5 4.21u 1.0 6.2u 1.0 6.21u 1.5)
 Rmon vmsrc vmon 1k
 
-* CLKS (= PH1): source 50 % crossings at k + tp1f (fall) and k + tp1r (rise)
+* CLKS (PH1), 50 % crossings at k + tp1f and k + tp1r
 Vin1 in1_src 0 PULSE({vdd} 0 {tp1f*1n - 0.5n} 1n 1n {(tp1r - tp1f)*1n - 1n} 1u)
 Rin1 in1_src in1 100
 XD1AN d1a in1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD1AP d1a in1 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD1BN clks d1a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD1BP clks d1a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-* PH1's other loads: ctrl (PH1B inverter n 0.42 / p 0.84, the FLAG latch's n 0.42 and p 0.42,
-* the PHN latch's n 0.84 and p 1.26), clockgen (D2's first stage p 0.42 l=5.4 / n 0.42, CMPCLK's
-* NOR n 0.42 / p 0.42), 8 fF of wire (cells/core.spice). C_R's VREFN switch is on ctrl's GNR now.
+* PH1's other loads
+* ctrl's PH1B inverter (n 0.42, p 0.84), FLAG latch (n 0.42, p 0.42) and PHN latch (n 0.84,
+* p 1.26), clockgen's D2 first stage (p 0.42 l=5.4, n 0.42) and CMPCLK NOR (n 0.42, p 0.42), 8 fF
 XL1A 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XL1J vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XL1B 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -81,16 +60,16 @@ XL1H 0 clks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.4
 XL1I vddb clks vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cph1 clks 0 8f
 
-* PH2: source 50 % crossings at k + tp2r (rise) and k + tp2f (fall)
+* PH2, 50 % crossings at k + tp2r and k + tp2f
 Vin2 in2_src 0 PULSE(0 {vdd} {tp2r*1n - 0.5n} 1n 1n {(tp2f - tp2r)*1n - 1n} 1u)
 Rin2 in2_src in2 100
 XD2AN d2a in2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XD2AP d2a in2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD2BN ph2 d2a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XD2BP ph2 d2a vddb vddb sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-* PH2's other loads: ctrl (PH2B inverter n 0.42 / p 0.84, D4's pfet XB4P1 p 0.42), clockgen
-* (D3's first stage p 0.42 l=4.2 / n 0.42), 8 fF of wire; its VBOT switch is below. C_R's VREF
-* switch is on ctrl's GRR now.
+* PH2's other loads
+* ctrl's PH2B inverter (n 0.42, p 0.84) and XB4P1 (p 0.42), clockgen's D3 first stage (p 0.42
+* l=4.2, n 0.42), 8 fF. Its VBOT switch is below.
 XL2A vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL2B 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XL2C vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -98,9 +77,9 @@ XL2D vddb ph2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 as=0.1218 ad=0.1218
 XL2E 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cph2 ph2 0 8f
 
-* VBOT load: ammeter, 30 fF of wire, C_S as 168 separate 1x1 um MIM units to X, X held at
-* 0.6 V through 1 kOhm (the track-phase top-plate switch and VREF's source), and the array's
-* PH2 switch (w=2) from VBOT to VREFN (ground here)
+* VBOT load
+* An ammeter, 30 fF of wire, C_S as 168 MIM units to X held at 0.6 V through 1 kOhm, and the
+* array's PH2 switch to VREFN (ground here).
 Vam vbot vbl 0
 Cwbot vbl 0 30f
 .subckt csrow b t
@@ -153,7 +132,7 @@ let vlow = (v(vbot) + v(vmon) - abs(v(vbot) - v(vmon)))/2
 let offg = v(vgate) - vlow - vth
 let fails = 0
 
-* ---- the gaps the bench made (track 7's end): CLKS 10 % fall to PH2 10 % rise, and back
+* Check the gaps the bench made (track 7's end, 10 % to 10 %)
 let ta = sent
 let tb = sent
 let tc = sent
@@ -169,7 +148,7 @@ end
 let ph1_ph2_gap_ns = (tb - ta)*1e9
 let ph2_ph1_gap_ns = (td - tc)*1e9
 
-* ---- per VMON level (second track k = 1, 3, 5, 7): drive, and the turn-off that ends the track
+* Measure drive and turn-off at each VMON level (tracks 1, 3, 5, 7)
 let drive_min_v = 1e3
 let gap_off_ph2 = 1e3
 let gap_low_ph2 = 1e3
@@ -227,8 +206,7 @@ end
 let gap_off_ph2_ns = gap_off_ph2*1e9
 let gap_low_ph2_ns = gap_low_ph2*1e9
 
-* ---- turn-on: CLKS rising through VDD/2 to VGATE - VMON > 1.2 V (tracks 1 and 7); turn-off:
-* CLKS falling through VDD/2 to VGATE < 0.3 V (the ends of tracks 1 and 7)
+* Measure turn-on and turn-off (tracks 1 and 7)
 foreach k 1 7
   let ton0 = $k*1u + 0.4u
   let toff = ($k + 1)*1u - 20n
@@ -253,8 +231,9 @@ foreach k 1 7
   end
 end
 
-* ---- VBOT settling, track 7 (VMON 1.5 V from VBOT = 0): last time |VBOT - VMON source| = 0.05 mV,
-* and the error 2 ns before CLK rises (PH1E, which takes the sample, falls just after)
+* Measure VBOT settling (track 7, VMON 1.5 V)
+* Settled is the last time within 0.05 mV of VMON's source. The error is read 2 ns before CLK
+* rises, just before PH1E takes the sample.
 let ta = sent
 let tb = sent
 let ve = sent
@@ -269,7 +248,7 @@ end
 let settle_ns_vmon1p5 = (tb - ta)*1e9
 let vbot_err_uv_vmon1p5 = ve*1e6
 
-* ---- charge per cycle at VMON 1.5 V (the whole cycle from 8 to 9 us)
+* Measure charge per cycle (8 to 9 us, VMON 1.5 V)
 let qa = sent
 let qb = sent
 let qc = sent
@@ -293,10 +272,9 @@ let q_vbot_fc = qc*1e15
 let q_vmon_boot_fc = q_vmon_fc - q_vbot_fc
 let i_boot_ua_1mhz = (q_vdd_fc + q_vmon_boot_fc)*1e-3
 
-* ---- SOA, every bootstrap device, from 1.0 us to the end (all four VMON levels, edges included):
-* |Vgs|, |Vgd|, |Vds| <= the device's rating (vmax_soa for the 1.8 V MS, vmax_thick for the 5 V
-* devices); |Vgb| counts only while the channel is off (gate less than 0.5 V beyond both source
-* and drain); junctions: largest forward bias and largest reverse bias
+* Check every device's SOA from 1.0 us on
+* |Vgb| counts only while the channel is off, here while the gate is less than 0.5 V beyond source
+* and drain. The soa rows take 0.6 V.
 define mx(a,b) ((a+b+abs(a-b))/2)
 define st(d,g,s,b,on) mx(mx(abs(g-s),abs(g-d)),mx(abs(d-s),abs(g-b)*(1-on)))
 define onn(d,g,s) (mx(g-s,g-d) gt 0.5)
@@ -342,8 +320,8 @@ foreach dev min mip mgn1 mgn2 mgp1 mhn mhp ms m1 m2 m3 m4 m4a m4b m4c m5 m5d m5a
     set soa_worst = $dev
   end
 end
-* junctions: NMOS bulk is VSS, PMOS bulk is VDD (MIP, MGP1, MHP, M4B) or CB_TOP (M1, M4); the
-* largest forward bias of any source/drain junction, and the largest reverse bias (kit rating 5.5 V)
+* Junctions to VSS, VDD and CB_TOP
+* MS's drain junction to its p-well on VBOT is not in the forward figure.
 let jf_n = vecmax(mx(mx(-nvg,-nvmon),mx(mx(-nvbot,-ncb),mx(mx(-ng4,mx(-ng5,-ng5b)),mx(-nn5,-nckb))))*w)
 let jf_p = vecmax(mx(mx(nvdd-nct,nvg-nct),mx(mx(ng4-nvdd,nckb-nvdd),mx(ng5-nvdd,ng5b-nvdd)))*w)
 let junction_fwd_max_v = mx(jf_n,jf_p)

@@ -1,46 +1,55 @@
 # Corner closing: each block at the crossings
 
-architecture.md ("Corner closing") asks for each block's shortest bench once, outside CI, at the
-crossings that the supply and temperature ranges allow, before the three locked corners count as
-closed. This is that table. Every run was made on 2026-12-25 on each block's schematic, with no
-mismatch, on the cells that commit 44d4caf holds (the rows' "working tree of 2026-12-25"; later
-commits change no device or net of these blocks): cells/bootstrap.spice with the third SOA attempt's
-sizes (doc/failures.md, "Bootstrap SOA"), cells/ctrl.spice and cells/array.spice with the
-reference phase PHR and C_R's switches on GRR/GNR. The bootstrap's and the StrongARM's estimated
-wire loads left their schematics today when the core was drawn (its extraction carries them), so
-those two blocks ran without them; bootstrap_tb puts VGATE's 3 fF back (it is a port), not CB_TOP's
-or CB_BOT's (internal nets).
+Before the three locked corners count as closed, each block's shortest bench runs once, outside CI,
+at the crossings of process, supply and temperature that the specification's ranges allow. This
+page holds those runs, and you repeat one with `python3 -m moire.blocks` as shown below. Every run
+is on the block's schematic with no mismatch.
+
+- The bootstrap's rows come from the cell on 5 V devices, on the tree of 2c5ed35. Each run took its
+  edge times from a clockgen_tb run at the same corner on the same tree.
+- The other blocks' rows come from the cells of 44d4caf, with the reference phase PHR in ctrl and
+  C_R's switches on GRR and GNR in the array. Later commits change no device or net of those blocks,
+  but clockgen_tb carries the bootstrap as PH1's load, and its rows were run with the 1.8 V cell.
+
+The bootstrap and the StrongARM have no estimated wire loads in their schematics, since the drawn
+core's extraction carries their wiring. bootstrap_tb puts VGATE's 3 fF back, because VGATE is a
+port, and not that of CB_TOP or CB_BOT.
 
 ## How it was run
 
-`moire/blocks.py` knows the crossings (`python3 -m moire.blocks --help`; tests in
-tests/test_blocks.py): ss_1v62_85c, ff_1v62_85c, ff_1v98_m20c, the skews sf and fs at 1.62 and
-1.98 V, -20 and 85 C (sf_1v62_m20c ... fs_1v98_85c), and passives against transistors,
+`moire/blocks.py` knows the crossings (`python3 -m moire.blocks --help`, tests in
+`tests/test_blocks.py`): ss_1v62_85c, ff_1v62_85c, ff_1v98_m20c, the skews sf and fs at 1.62 and
+1.98 V, -20 and 85 C (sf_1v62_m20c to fs_1v98_85c), and passives against transistors,
 ss_cold_rclow (ss devices, resistors and capacitors low, 1.62 V, -20 C) and ff_hot_rchigh (ff
-devices, R and C high, 1.98 V, 85 C). ss at 1.62 V and -20 C is ss_cold itself. The kit's
-library has no section that joins a device corner to a res/cap corner, so at those two the
-runner includes the kit's model files one by one, as the .lib sections and signoff's run headers
-do. The runs, two at a time, into build/h3/blocks/<bench>/<corner>/ (made through
-moire.blocks.run by a driver script; the same as):
+devices, R and C high, 1.98 V, 85 C). ss at 1.62 V and -20 C is ss_cold itself. The kit's library
+has no section that joins a device corner to a res/cap corner, so at those two the runner includes
+the kit's model files one by one, as the .lib sections and signoff's run headers do. The locked
+corners are in the table too, for comparison. strongarm_offset ran at tt only (below).
+
+The clockgen, StrongARM and srlatch rows ran two at a time into build/h3/blocks/<bench>/<corner>/,
+through moire.blocks.run by a driver script, the same as
 
     python3 -m moire.blocks clockgen_tb strongarm_tran srlatch_tran --corner tt --corner ss_cold \
         --corner ff_hot --crossings --out build/h3/blocks
-    python3 -m moire.blocks bootstrap_tb --corner C --param tp1f=.. --param tp2r=.. \
-        --param tp2f=.. --param tp1r=.. --out build/h3/blocks      (each corner C)
 
-bootstrap_tb takes clockgen's four edge times at the same corner (clockgen_tb's t_ph1_fall_ns,
-t_ph2_rise_ns, t_ph2_fall_ns, t_ph1_rise_ns), so that PH1 and PH2 reach it where clockgen puts
-them. The locked corners are in the table too, for comparison. strongarm_offset ran at tt only
-(below).
+The bootstrap's rows ran as clockgen_tb at all 16 corners into build/try/blk_cg, then at each
+corner C
+
+    python3 -m moire.blocks bootstrap_tb --corner C --param tp1f=.. --param tp2r=.. \
+        --param tp2f=.. --param tp1r=.. --out build/try/blk_boot
+
+with clockgen_tb's `t_ph1_fall_ns`, `t_ph2_rise_ns`, `t_ph2_fall_ns` and `t_ph1_rise_ns` at that
+corner, so that PH1 and PH2 reach the bootstrap where clockgen puts them.
 
 ## What "works" means here
 
-- bootstrap (bootstrap_tb, VMON 0, 0.5, 1.0 and 1.5 V): drive = VGATE - VMON, least over the four
-  levels, >= 1.35 V (the budget, set at ss_cold, held at every crossing); VGATE below VBOT + Vth(MS)
-  before PH2's 10 % rise; VBOT within 0.05 mV of VMON well inside the ~480 ns track. Current at
-  1 MHz is given (budget 0.2 uA, at tt). The SOA margin (DR5: 1.98 V across gate, drain and source)
-  is given too: it is the pending soa rows' figure, not a budget of the crossings, and where it is
-  negative the row says so.
+- bootstrap (bootstrap_tb at VMON 0, 0.5, 1.0 and 1.5 V). The drive, VGATE - VMON, is taken as its
+  least over the four levels and must be at least 1.35 V, the budget set at ss_cold and held at
+  every crossing. VGATE must fall below VBOT + Vth(MS) before PH2's 10 % rise, and VBOT must come
+  within 0.05 mV of VMON well inside the track of about 470 ns. The current at 1 MHz is given
+  against its budget of 0.2 uA at tt. The SOA margin is given too, each device against its rating
+  (1.98 V for MS, 5.5 V for the 5 V devices), with the device that has the least and the margin of
+  M5A, the device of the finding corner_boot_m5a_cold.
 - clockgen + ctrl (clockgen_tb): the four phase gaps (PH1E-PH1, PH1-PH2, PH2-PH1E, PH2-PH1, 10 %
   to 10 %) >= 2 ns; >= 100 ns of settling before CMPCLK; the bootstrap's VGATE off before PH2;
   HYS steady through PH2; every GR/GN pair break-before-make at the switches' thresholds (GN below
@@ -54,27 +63,28 @@ them. The locked corners are in the table too, for comparison. strongarm_offset 
 
 ## The table
 
-Figures as the benches print them (build/h3/blocks/<bench>/<corner>/figures.txt). "Run" names the
-bench, the crossing and the tree.
+The figures are as the benches print them in each run's `figures.txt`, under build/try/blk_boot for
+the bootstrap and build/h3/blocks for the other blocks. "Run" names the bench, the crossing and the
+tree.
 
 | block | crossing | figures | works | run |
 |---|---|---|---|---|
-| bootstrap | tt: tt, 1.8 V, 27 C | drive 1.699 V; VGATE off 6.81 ns before PH2; VBOT settled in 15.1 ns; 0.072 uA; SOA +0.009 V (M3) | yes | bootstrap_tb, tt, working tree of 2026-12-25, schematic |
-| bootstrap | ss_cold: ss, 1.62 V, -20 C | drive 1.525 V; VGATE off 11.28 ns before PH2; VBOT settled in 17.3 ns; 0.070 uA; SOA -0.064 V (M5A) | yes; SOA short (open 2) | bootstrap_tb, ss_cold, working tree of 2026-12-25, schematic |
-| bootstrap | ff_hot: ff, 1.98 V, 85 C | drive 1.868 V; VGATE off 4.89 ns before PH2; VBOT settled in 14.2 ns; 0.135 uA; SOA -0.143 V (M3) | yes; SOA short (open 1) | bootstrap_tb, ff_hot, working tree of 2026-12-25, schematic |
-| bootstrap | ss_1v62_85c: ss, 1.62 V, 85 C | drive 1.526 V; VGATE off 10.88 ns before PH2; VBOT settled in 19.8 ns; 0.067 uA; SOA +0.043 V (M5A) | yes | bootstrap_tb, ss_1v62_85c, working tree of 2026-12-25, schematic |
-| bootstrap | ff_1v62_85c: ff, 1.62 V, 85 C | drive 1.525 V; VGATE off 8.30 ns before PH2; VBOT settled in 16.3 ns; 0.096 uA; SOA +0.145 V (M5A) | yes | bootstrap_tb, ff_1v62_85c, working tree of 2026-12-25, schematic |
-| bootstrap | ff_1v98_m20c: ff, 1.98 V, -20 C | drive 1.872 V; VGATE off 4.32 ns before PH2; VBOT settled in 12.8 ns; 0.078 uA; SOA -0.188 V (M3) | yes; SOA short (open 1) | bootstrap_tb, ff_1v98_m20c, working tree of 2026-12-25, schematic |
-| bootstrap | sf_1v62_m20c: sf, 1.62 V, -20 C | drive 1.524 V; VGATE off 10.39 ns before PH2; VBOT settled in 15.1 ns; 0.074 uA; SOA +0.032 V (M3) | yes | bootstrap_tb, sf_1v62_m20c, working tree of 2026-12-25, schematic |
-| bootstrap | sf_1v62_85c: sf, 1.62 V, 85 C | drive 1.525 V; VGATE off 9.64 ns before PH2; VBOT settled in 16.9 ns; 0.069 uA; SOA +0.075 V (MS) | yes | bootstrap_tb, sf_1v62_85c, working tree of 2026-12-25, schematic |
-| bootstrap | sf_1v98_m20c: sf, 1.98 V, -20 C | drive 1.867 V; VGATE off 4.96 ns before PH2; VBOT settled in 13.2 ns; 0.081 uA; SOA -0.215 V (M3) | yes; SOA short (open 1) | bootstrap_tb, sf_1v98_m20c, working tree of 2026-12-25, schematic |
-| bootstrap | sf_1v98_85c: sf, 1.98 V, 85 C | drive 1.867 V; VGATE off 5.50 ns before PH2; VBOT settled in 14.7 ns; 0.081 uA; SOA -0.152 V (M3) | yes; SOA short (open 1) | bootstrap_tb, sf_1v98_85c, working tree of 2026-12-25, schematic |
-| bootstrap | fs_1v62_m20c: fs, 1.62 V, -20 C | drive 1.530 V; VGATE off 9.38 ns before PH2; VBOT settled in 16.5 ns; 0.065 uA; SOA -0.088 V (M5A) | yes; SOA short (open 2) | bootstrap_tb, fs_1v62_m20c, working tree of 2026-12-25, schematic |
-| bootstrap | fs_1v62_85c: fs, 1.62 V, 85 C | drive 1.522 V; VGATE off 9.52 ns before PH2; VBOT settled in 19.5 ns; 0.088 uA; SOA +0.021 V (M5A) | yes | bootstrap_tb, fs_1v62_85c, working tree of 2026-12-25, schematic |
-| bootstrap | fs_1v98_m20c: fs, 1.98 V, -20 C | drive 1.873 V; VGATE off 4.85 ns before PH2; VBOT settled in 13.8 ns; 0.076 uA; SOA -0.141 V (M3) | yes; SOA short (open 1) | bootstrap_tb, fs_1v98_m20c, working tree of 2026-12-25, schematic |
-| bootstrap | fs_1v98_85c: fs, 1.98 V, 85 C | drive 1.865 V; VGATE off 5.57 ns before PH2; VBOT settled in 15.8 ns; 0.112 uA; SOA -0.105 V (M3) | yes; SOA short (open 1) | bootstrap_tb, fs_1v98_85c, working tree of 2026-12-25, schematic |
-| bootstrap | ss_cold_rclow: ss, 1.62 V, -20 C, R/C low | drive 1.513 V; VGATE off 11.29 ns before PH2; VBOT settled in 13.7 ns; 0.069 uA; SOA -0.059 V (M5A) | yes; SOA short (open 2) | bootstrap_tb, ss_cold_rclow, working tree of 2026-12-25, schematic |
-| bootstrap | ff_hot_rchigh: ff, 1.98 V, 85 C, R/C high | drive 1.880 V; VGATE off 4.89 ns before PH2; VBOT settled in 18.1 ns; 0.135 uA; SOA -0.151 V (M3) | yes; SOA short (open 1) | bootstrap_tb, ff_hot_rchigh, working tree of 2026-12-25, schematic |
+| bootstrap | tt: tt, 1.8 V, 27 C | drive 1.712 V; VGATE off 5.24 ns before PH2; VBOT settled in 15.7 ns; 0.086 uA; SOA +0.220 V (MS); M5A +3.31 V | yes | bootstrap_tb, tt, the tree of 2c5ed35, schematic |
+| bootstrap | ss_cold: ss, 1.62 V, -20 C | drive 1.542 V; VGATE off 8.80 ns before PH2; VBOT settled in 18.8 ns; 0.085 uA; SOA +0.369 V (MS); M5A +3.21 V | yes | bootstrap_tb, ss_cold, the tree of 2c5ed35, schematic |
+| bootstrap | ff_hot: ff, 1.98 V, 85 C | drive 1.880 V; VGATE off 3.67 ns before PH2; VBOT settled in 14.6 ns; 0.094 uA; SOA +0.049 V (MS); M5A +3.40 V | yes | bootstrap_tb, ff_hot, the tree of 2c5ed35, schematic |
+| bootstrap | ss_1v62_85c: ss, 1.62 V, 85 C | drive 1.538 V; VGATE off 8.34 ns before PH2; VBOT settled in 20.2 ns; 0.078 uA; SOA +0.373 V (MS); M5A +3.37 V | yes | bootstrap_tb, ss_1v62_85c, the tree of 2c5ed35, schematic |
+| bootstrap | ff_1v62_85c: ff, 1.62 V, 85 C | drive 1.537 V; VGATE off 6.56 ns before PH2; VBOT settled in 16.6 ns; 0.081 uA; SOA +0.370 V (MS); M5A +3.49 V | yes | bootstrap_tb, ff_1v62_85c, the tree of 2c5ed35, schematic |
+| bootstrap | ff_1v98_m20c: ff, 1.98 V, -20 C | drive 1.886 V; VGATE off 3.34 ns before PH2; VBOT settled in 13.2 ns; 0.093 uA; SOA +0.046 V (MS); M5A +3.28 V | yes | bootstrap_tb, ff_1v98_m20c, the tree of 2c5ed35, schematic |
+| bootstrap | sf_1v62_m20c: sf, 1.62 V, -20 C | drive 1.537 V; VGATE off 8.19 ns before PH2; VBOT settled in 16.9 ns; 0.120 uA; SOA +0.338 V (MS); M5A +3.38 V | yes | bootstrap_tb, sf_1v62_m20c, the tree of 2c5ed35, schematic |
+| bootstrap | sf_1v62_85c: sf, 1.62 V, 85 C | drive 1.533 V; VGATE off 7.52 ns before PH2; VBOT settled in 17.8 ns; 0.100 uA; SOA +0.348 V (MS); M5A +3.54 V | yes | bootstrap_tb, sf_1v62_85c, the tree of 2c5ed35, schematic |
+| bootstrap | sf_1v98_m20c: sf, 1.98 V, -20 C | drive 1.882 V; VGATE off 3.78 ns before PH2; VBOT settled in 13.8 ns; 0.109 uA; SOA +0.051 V (MS); M5A +3.34 V | yes | bootstrap_tb, sf_1v98_m20c, the tree of 2c5ed35, schematic |
+| bootstrap | sf_1v98_85c: sf, 1.98 V, 85 C | drive 1.877 V; VGATE off 4.10 ns before PH2; VBOT settled in 15.3 ns; 0.104 uA; SOA +0.054 V (MS); M5A +3.38 V | yes | bootstrap_tb, sf_1v98_85c, the tree of 2c5ed35, schematic |
+| bootstrap | fs_1v62_m20c: fs, 1.62 V, -20 C | drive 1.545 V; VGATE off 7.41 ns before PH2; VBOT settled in 17.0 ns; 0.068 uA; SOA +0.387 V (MS); M5A +3.15 V | yes | bootstrap_tb, fs_1v62_m20c, the tree of 2c5ed35, schematic |
+| bootstrap | fs_1v62_85c: fs, 1.62 V, 85 C | drive 1.541 V; VGATE off 7.32 ns before PH2; VBOT settled in 19.0 ns; 0.070 uA; SOA +0.379 V (MS); M5A +3.31 V | yes | bootstrap_tb, fs_1v62_85c, the tree of 2c5ed35, schematic |
+| bootstrap | fs_1v98_m20c: fs, 1.98 V, -20 C | drive 1.890 V; VGATE off 3.67 ns before PH2; VBOT settled in 14.2 ns; 0.083 uA; SOA +0.039 V (MS); M5A +3.10 V | yes | bootstrap_tb, fs_1v98_m20c, the tree of 2c5ed35, schematic |
+| bootstrap | fs_1v98_85c: fs, 1.98 V, 85 C | drive 1.883 V; VGATE off 4.10 ns before PH2; VBOT settled in 16.1 ns; 0.085 uA; SOA +0.045 V (MS); M5A +3.26 V | yes | bootstrap_tb, fs_1v98_85c, the tree of 2c5ed35, schematic |
+| bootstrap | ss_cold_rclow: ss, 1.62 V, -20 C, R/C low | drive 1.531 V; VGATE off 8.81 ns before PH2; VBOT settled in 15.6 ns; 0.085 uA; SOA +0.370 V (MS); M5A +3.21 V | yes | bootstrap_tb, ss_cold_rclow, the tree of 2c5ed35, schematic |
+| bootstrap | ff_hot_rchigh: ff, 1.98 V, 85 C, R/C high | drive 1.892 V; VGATE off 3.67 ns before PH2; VBOT settled in 18.4 ns; 0.095 uA; SOA +0.041 V (MS); M5A +3.40 V | yes | bootstrap_tb, ff_hot_rchigh, the tree of 2c5ed35, schematic |
 | clockgen + ctrl | tt: tt, 1.8 V, 27 C | least clear phase gap 4.66 ns; settling 487.9 ns; VGATE off 6.85 ns before PH2; GR/GN gap at the switches 0.207 ns, at 10 % 0.019 ns, TRIM change 0.035 ns; clockgen 0.356 uA, ctrl 0.203 uA | yes | clockgen_tb, tt, working tree of 2026-12-25, schematic |
 | clockgen + ctrl | ss_cold: ss, 1.62 V, -20 C | least clear phase gap 7.49 ns; settling 480.4 ns; VGATE off 11.32 ns before PH2; GR/GN gap at the switches 0.434 ns, at 10 % 0.073 ns, TRIM change 0.084 ns; clockgen 0.298 uA, ctrl 0.172 uA | yes | clockgen_tb, ss_cold, working tree of 2026-12-25, schematic |
 | clockgen + ctrl | ff_hot: ff, 1.98 V, 85 C | least clear phase gap 3.33 ns; settling 491.2 ns; VGATE off 4.92 ns before PH2; GR/GN gap at the switches 0.106 ns, at 10 % -0.011 ns (order lost 6 times), TRIM change 0.009 ns; clockgen 0.606 uA, ctrl 0.314 uA | yes; 10 % order lost (open 3) | clockgen_tb, ff_hot, working tree of 2026-12-25, schematic |
@@ -126,23 +136,20 @@ bench, the crossing and the tree.
 
 ## Open (each is kept as a row of the project's own configuration or listed in signoff/pending)
 
-1. **bootstrap, SOA at 1.98 V (ff_hot, ff_1v98_m20c, sf/fs at 1.98 V, ff_hot_rchigh).** Not a new
-   failure: the pending soa rows (design-review B5), after the third attempt; their figures on
-   the drawn core's extraction are in doc/failures.md (-0.13 to -0.16 V, CLKSB coupled to PH1 in
-   the layout). On this bench the worst device at 1.98 V is M3 (VGATE - CB_BOT while the level
-   shift pulls CB's bottom down faster than VGATE follows), -0.10 to -0.22 V: without CB_BOT's
-   wire estimate (6 fF before the core was drawn, 19 fF of wire in the extraction) CB_BOT falls
-   faster here than in the drawn core, where M3 reads +0.003 V at ff_hot and -0.038/-0.057 V at
-   1.98 V, -20 C (build/h3/soa_extr_after). The extraction is the figure to keep.
-2. **bootstrap, M5A at 1.62 V and -20 C (ss_cold -0.064 V, fs_1v62_m20c -0.088 V, ss_cold_rclow
-   -0.059 V), VMON 1.5 V.** Not an edge: as track starts VGATE steps to VMON + drive = 3.02 V
-   while N5, the cascode's source, can only rise to VDD - Vt(M5A) = 0.96-1.10 V, and slowly (M5A
-   in weak inversion, the dummy M5D's channel on N5): Vds(M5A) is above 1.98 V for the first
-   100-150 ns of each track, 2.07 V at most. Vds = VMON + drive - (VDD - Vt) is about VMON + Vt,
-   which no size moves; it is a device or topology question (a low-threshold cascode
-   sky130_fd_pr__nfet_01v8_lvt, a second cascode, or M5A's gate lifted in track), outside what
-   this attempt could change. At 1.62 V this is outside the soa rows' conditions (1.98 V only),
-   but it is the same rule.
+1. **bootstrap, SOA at 1.98 V (ff_hot, ff_1v98_m20c, sf and fs at 1.98 V, ff_hot_rchigh). Closed.**
+   With the 1.8 V cell these crossings read -0.10 to -0.22 V, kicks past the 1.98 V rails that no
+   size removed (doc/failures.md, "Bootstrap SOA"). On the cell with 5 V devices, MS is the worst
+   device at every crossing, with +0.039 to +0.054 V at 1.98 V, and every 5 V device keeps more
+   than 3 V. MS's margin is the room between the drive at VMON 0 and 1.98 V, and on the drawn
+   core's extraction, where CB's wiring lowers the drive, it is +0.098 V or more at VMON 0 and
+   +0.159 V or more in the soa rows (doc/blocks/bootstrap.md).
+2. **bootstrap, M5A at 1.62 V and -20 C (finding corner_boot_m5a_cold). Closed.** As track starts,
+   VGATE steps to VMON + drive while N5, the cascode's source, can rise only to VDD - Vt(M5A), so
+   Vds(M5A) is about VMON + Vt, which no size moves. The 1.8 V cell read -0.064 V at ss_cold,
+   -0.088 V at fs_1v62_m20c and -0.059 V at ss_cold_rclow against 1.98 V. M5A is now a 5 V device
+   rated 5.5 V and keeps +3.21 V at ss_cold, +3.15 V at fs_1v62_m20c and +3.10 V at fs_1v98_m20c,
+   the least at any crossing. The own row soa_low judges the same condition on the extraction
+   (+0.311 V at ss_cold, MS the worst device, M5A +2.48 V).
 3. **ctrl, GR/GN at 10 % at fast-NMOS hot and 1.98 V corners** (ff_hot, ff_hot_rchigh, fs at
    1.62 V 85 C and at 1.98 V): the rising line of a pair passes 10 % 2-20 ps before the falling one
    is below 10 % (2 to 15 of the 35 transitions checked). At the switches' own thresholds the gap stays
@@ -162,10 +169,15 @@ Notes:
   samples from -4.91 to +3.28 mV; budget 2.5 mV at X, met as a point estimate (95 % interval of
   the sigma 1.71-3.29 mV, as before: 2.23 mV in doc/blocks/strongarm.md, with the wire loads).
 - The passive crossings change only what holds a kit resistor or capacitor: bootstrap_tb (CB, and
-  C_S as 168 MIM units) moved (drive 1.525 -> 1.513 V at ss_cold_rclow, 1.868 -> 1.880 V at
+  C_S as 168 MIM units) moved (drive 1.542 -> 1.531 V at ss_cold_rclow, 1.880 -> 1.892 V at
   ff_hot_rchigh); strongarm_tran and srlatch_tran hold none and print the same figures as ss_cold
   and ff_hot to the last digit; clockgen_tb (one C_S MIM on the bootstrap's VBOT) moves in the
   fourth digit.
+- clockgen_tb ran again at all 16 corners with the 5 V bootstrap on PH1 (build/try/blk_cg, the tree
+  of 2c5ed35), to give the bootstrap's rows their edge times. Its phase gaps, settling, GR/GN gaps
+  and currents agree with the clockgen rows above within 0.005 ns, 0.04 ns, 0.002 ns and 0.001 uA.
+  Only VGATE's turn-off before PH2 moved, to 3.49 ns at ff_1v98_m20c (4.37 ns above) and 9.04 ns at
+  ss_cold (11.32 ns above), because the 5 V devices turn VGATE off more slowly.
 - clockgen's current at ff_hot (0.61 uA with ctrl's 0.31 uA) is above the 0.5 uA line for clocks
   and logic, whose budget is set at tt (0.36 + 0.20 = 0.56 uA at tt on this tree: ctrl's share
   grew with PHR's delay and latch from the 0.07 uA of doc/blocks/clockgen.md). That is a tt

@@ -178,12 +178,12 @@ tool slips are kept too, where they gave a wrong figure or none.
   The trim bench at ss_cold, -20 C, seeds 1-4 then trimmed to codes 30-32 with trip errors of
   1.8 to 3.0 mV (seed 3: code 30, 1197.0 mV).
 
-- **Bootstrap SOA: MS's gate oxide at 2.34 V at the start of track (open).** Symptom: `soa` at
-  ff_hot, VMON 1.5 V: worst margin -0.356 V, device MS, Vgs (VGATE - VBOT = 2.34 V for about
-  0.3 ns); at 1.98 V and -20 C -0.358 V (tt) and -0.281 V (ff) (soa, 713f0ef). Every other
-  bootstrap device also passes 1.98 V by 5 to 130 mV (M5A and M4B Vds 2.11 V, M1 Vgs 2.03 V,
-  the inverter's Vds 2.00 V). Cause: in redistribution VBOT sits at VREFN (0 V); at the start of
-  track M4 lifts VGATE to VMON + VDD in about 0.3 ns, faster than MS can charge C_S's bottom plates
+- **Bootstrap SOA: MS's gate oxide at 2.34 V at the start of track (closed by 5 V devices).**
+  Symptom: `soa` at ff_hot, VMON 1.5 V: worst margin -0.356 V, device MS, Vgs (VGATE - VBOT = 2.34 V
+  for about 0.3 ns); at 1.98 V and -20 C -0.358 V (tt) and -0.281 V (ff) (soa, 713f0ef). Every other
+  bootstrap device also passes 1.98 V by 5 to 130 mV (M5A and M4B Vds 2.11 V, M1 Vgs 2.03 V, the
+  inverter's Vds 2.00 V). Cause: in redistribution VBOT sits at VREFN (0 V); at the start of track
+  M4 lifts VGATE to VMON + VDD in about 0.3 ns, faster than MS can charge C_S's bottom plates
   (445 fF from VMON's 1 kOhm, about 1 ns), so the oxide at MS's VBOT end sees VGATE - VBOT. The
   small excesses elsewhere are edges that overshoot the 1.98 V rails by coupling.
   Attempt 1 (build/soa_try, not adopted): M4 made weaker (w=0.42, l=1, 2 and 4) so that VBOT follows
@@ -192,17 +192,17 @@ tool slips are kept too, where they gave a wrong figure or none.
   CB_TOP - VGATE = 2.2 to 2.6 V and M5A 2.2 to 2.5 V: the stress moves, it does not go. The
   attempt was not adopted; a fix needs VGATE held (not floating) until M4 takes it over, and
   a VBOT that starts nearer VMON.
-  Attempt 2 (adopted, commit 6d02181; doc/blocks/bootstrap.md): the bootstrap referred to VBOT
-  (M3, M4A and M4C on VBOT instead of VMON), so that CB holds VGATE at VBOT + VDD while VBOT
-  charges; M5's gate G5 = NOR(CLKS, CB_BOT), so that the pull-down waits for CB's bottom; M4B
-  driven from G5B; a half-size dummy on N5. On bootstrap_tb MS's worst margin became +0.055 V at
-  ff_hot, and the least margin of any device -0.102 V at ff_hot, -0.105 V at ff, 1.98 V, -20 C
-  (from -0.255 and -0.227 V): what is left are edge kicks of 60 to 105 mV past the rails on
-  G5B, VGATE/N5, CLKSB and G5, and M5A 9 mV over at ss_cold. Even the plain local inverter's
-  output is kicked 20 to 45 mV past its rail by its input edge at 1.98 V, so a rule of 1.98 V at
-  a 1.98 V supply is not met by any gate here as drawn. CB's bottom also dips to about -0.5 V at
-  the start of track (junctions forward-biased by up to 0.57 V for about 0.3 ns); its charge was
-  not estimated. The soa rows stay pending with their figures.
+  Attempt 2 (adopted, commit 6d02181): the bootstrap referred to VBOT (M3, M4A and M4C on VBOT
+  instead of VMON), so that CB holds VGATE at VBOT + VDD while VBOT charges; M5's gate G5 =
+  NOR(CLKS, CB_BOT), so that the pull-down waits for CB's bottom; M4B driven from G5B; a half-size
+  dummy on N5. On bootstrap_tb MS's worst margin became +0.055 V at ff_hot, and the least margin of
+  any device -0.102 V at ff_hot, -0.105 V at ff, 1.98 V, -20 C (from -0.255 and -0.227 V): what is
+  left are edge kicks of 60 to 105 mV past the rails on G5B, VGATE/N5, CLKSB and G5, and M5A 9 mV
+  over at ss_cold. Even the plain local inverter's output is kicked 20 to 45 mV past its rail by its
+  input edge at 1.98 V, so a rule of 1.98 V at a 1.98 V supply is not met by any gate here as drawn.
+  CB's bottom also dips to about -0.5 V at the start of track (junctions forward-biased by up to
+  0.57 V for about 0.3 ns); its charge was not estimated. The soa rows stay pending with their
+  figures.
   Attempt 3 (design-review B5; sizes only, no device or net added; cells/bootstrap.spice).
   Changed: XMGN1 l=0.15 -> 0.5 (G5 falls over ~0.2 ns instead of ~0.1, so G5B lifts the dummy M5D
   while M5 still conducts and drains its channel charge) and XMHP w=0.42 -> 0.84 (holds G5B at VDD
@@ -238,10 +238,10 @@ tool slips are kept too, where they gave a wrong figure or none.
   PH1's edge, 2.09 V, -0.112/-0.116 V; XMGP1 and XMGN2 w=0.84 (ratio kept, G5 held harder) with
   XMGN1 l=0.5 or 1: -0.070/-0.060 and -0.063/-0.057 V (G5's faster rise kicks G5B at the start of
   hold; at l=1 VBOT and G4 dip to -0.075 V); XM4B w=0.84 on top of the kept change: no gain.
-  On bootstrap_tb (doc/blocks/bootstrap.md, tt / ss_cold / ff_hot) the drive and the turn-off
-  before PH2 are unchanged within 0.1 % and 0.04 ns; the current rises 1.5 % at tt and ss_cold
-  (0.071 -> 0.072 uA, budget 0.2 uA at tt) and 16 % at ff_hot (0.116 -> 0.135 uA): the slower
-  G5 edge through G5B's now wider inverter conducts longer (short-circuit charge, not split
+  On bootstrap_tb at tt, ss_cold and ff_hot (doc/blocks/bootstrap.md at 60ceeca) the drive and the
+  turn-off before PH2 are unchanged within 0.1 % and 0.04 ns; the current rises 1.5 % at tt and
+  ss_cold (0.071 -> 0.072 uA, budget 0.2 uA at tt) and 16 % at ff_hot (0.116 -> 0.135 uA): the
+  slower G5 edge through G5B's now wider inverter conducts longer (short-circuit charge, not split
   further). The rows stay pending with the extraction's figures.
   Why a size change cannot close it, at a 1.98 V supply against a 1.98 V rule:
   - An edge's overshoot. A node held at a rail by a turning-off device takes an input edge's
@@ -271,6 +271,37 @@ tool slips are kept too, where they gave a wrong figure or none.
   devices that see VMON + VDD or PH1's edge as the kit's 5 V devices (g5v0d10v5), M2 kept on
   until M3 conducts (removes CB_BOT's -0.5 V and VBOT's dip), the CLKS-side gates driven from a
   slower local copy of PH1; each needs new devices or nets. The rows stay pending.
+  Fix (23a8071): every device but MS is a 5 V device (g5v0d10v5, rated 5.5 V), and MS, still a
+  1.8 V nfet, sits in an isolated p-well over deep n-well with its body on VBOT. The kicks past the
+  rails now fall on devices rated 5.5 V. While MS turns off, its gate-to-body voltage is at most
+  VGATE - VBOT, 1.47 V at ff_hot, where the body on VSS gave 2.05 to 2.1 V. The check judges each
+  device against its own rating, read from the cell. On the drawn core's extraction at VMON 1.5 V
+  (`signoff sim signoff/monitor.toml soa`, the tree of 2c5ed35):
+  | row | condition | least margin | worst device | least margin of a 5 V device |
+  |---|---|---|---|---|
+  | soa_hot | ff_hot | +0.191 V | MS, Vgs | +2.214 V (M5A) |
+  | soa_cold | tt, 1.98 V, -20 C | +0.159 V | MS, Vgs | +2.181 V (M5A) |
+  | soa_cold | ff, 1.98 V, -20 C | +0.182 V | MS, Vgs | +2.204 V (M5A) |
+  | soa_low | ss_cold | +0.311 V | MS, Vds | +2.481 V (M5A) |
+  The three rows and the corner-closing finding on M5A left signoff/pending (6b14f36). boot_drive
+  at ss_cold is 1.469 V on the core alone and 1.468 V in the monitor (doc/blocks/bootstrap.md).
+- **The bootstrap on 5 V devices: four slips on the way.**
+  - G5 shorted to VDD in the first LVS. Cause: XMGP1 (l = 1) is longer than its row-N partner
+    XMGN1 (l = 0.5), and the next device was placed past XMGN1 alone, so XMGP1's diffusion ran
+    into XMHP's. Fix (layout/bootstrap.py): each row-N device is placed past the longer of itself
+    and its row-P partner.
+  - The gate drop of MS (VGATE) collided with XM4's gate drop (G4). Cause: the island sat under the
+    drops of the M1/M4 well. Fix (layout/bootstrap.py): the island is placed so that the gate drop
+    of MS lands on XM4's drain drop, which is VGATE too.
+  - The array's VDD jumper met the bootstrap's tracks. Cause: with 5 V devices the bootstrap grew
+    from 37.2 to 41.5 um. Fix (layout/core.py): the bootstrap 4.8 um lower (BOOT_Y0 from 51.0 to
+    46.2 um), with the tracks of VMON and PH1E below it (from 48.9 to 44.3 um and 45.7 to 42.0 um).
+  - M3 too long, then too short. At l = 1 core_boot read 1.435 V at ss_cold, because CB_BOT lagged
+    VBOT by 45 mV 20 ns into track, where the measure starts. At l = 0.5 the drive was 1.479 V, but
+    M3 fought M2 at the start of hold and the bootstrap drew 0.106 uA at tt, against 0.079 uA at
+    l = 1 (26 fC a cycle). w = 0.84 at l = 0.5 gave 1.477 V, no gain, and M2 at twice the width drew
+    0.113 uA. Fix: l = 0.75, 1.469 V and 0.086 uA (core_boot at ss_cold in build/try/core_boot_ss to
+    core_boot_ss4, bootstrap_tb at tt in build/try/m3).
 - **Latches flipped by the integrator, not by the circuit.** Symptom: `ramp` failed at ss_cold
   and ff_hot at codes 0, 32 and 63 (cycle_ok = 0, 713f0ef): FLAG rose for about 12 ns in cycles
   whose decision was OUTN, far from the trip point. Between two time points 1.36 ns apart the SR

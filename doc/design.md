@@ -5,7 +5,9 @@ plates of C_S, a charge-redistribution array of `sky130_fd_pr__cap_mim_m3_1` uni
 charge with the reference charge of C_R and the trim bits, and a StrongARM latch decides on the
 difference. An SR latch holds the decision on FLAG. Every block is one hand-written SPICE
 subcircuit in `cells/` on the sky130A 1.8 V devices (`sky130_fd_pr__nfet_01v8` and
-`sky130_fd_pr__pfet_01v8`), except the array, whose netlist is generated. This guide follows the
+`sky130_fd_pr__pfet_01v8`), except the array, whose netlist is generated, and the bootstrap. Every
+bootstrap device but the switch MS is a 5 V device (`sky130_fd_pr__nfet_g5v0d10v5` and
+`sky130_fd_pr__pfet_g5v0d10v5`), because its nodes swing to VMON + VDD (`doc/blocks/bootstrap.md`). This guide follows the
 architecture ("moire-trip: architecture and budgets") as it is built.
 
 ## Conventions in the cells
@@ -169,15 +171,16 @@ non-zero on anything else:
 - an instance of a subcircuit, which could hide units
 - a missing file or a missing `.subckt array`
 
-## Departures from the plan's device table
+## The bootstrap against the architecture's device table
 
-The architecture's device table puts CB's bottom switch M3 and M4's gate switches M4A and M4C on
-VMON. Built that way, MS's gate oxide saw VGATE - VBOT = 2.34 V at ff_hot at each start of track,
-because VBOT starts from VREFN (0 V) while VGATE rose to VMON + VDD. That is more than the 1.98 V of
-design-review finding DR5. Referred to VBOT, CB holds VGATE at VBOT + VDD while VBOT charges, and
-the turn-off runs in order (CB's bottom first, then M5 through G5 = NOR(CLKS, CB_BOT)). The cell
-keeps the classic charge pump, the local inverter, the cascoded pull-down M5 and M5A, and CB on its
-own MIM (`doc/blocks/bootstrap.md` and `doc/failures.md`).
+The cell follows the architecture's device table, with M3, M4A and M4C referred to VBOT. The
+plan's first table had them on VMON, and built that way MS's gate oxide saw VGATE - VBOT = 2.34 V
+at ff_hot at each start of track, because VBOT starts from VREFN (0 V) while VGATE rose to
+VMON + VDD. Two things go beyond the table. Every device but MS is a 5 V device, and MS sits in its
+own p-well over deep n-well with its body on VBOT, so that no device sees more than its rating
+over whole cycles, edges included (design-review R3). The cell keeps the classic charge pump, the
+local inverter, the cascoded pull-down M5 and M5A, and CB on its own MIM (`doc/blocks/bootstrap.md`
+and `doc/failures.md`).
 
 ## Benches of the monitor
 

@@ -1,6 +1,8 @@
 * moire-trip bench fixture: the monitor, its supplies and drivers through real impedances.
 * Every bench .includes this file and adds its own VMON source, VVMON from node vmon_s to 0.
-* Parameters (a bench or signoff may restate them; the last .param wins):
+* Parameters, with defaults here. Signoff's values replace them (a command bench includes this
+* file ahead of signoff's header, and signoff appends its own to a deck bench), and a bench sets
+* only those that signoff does not:
 *   vdd        the supply (the corner's)
 *   trim_code  TRIM[5:0] as a number, 0..63
 *   hyst_en    HYST_EN, 0 or 1
@@ -18,7 +20,10 @@ XDUT vdd vss vrefn vmon vref clk trim5 trim4 trim3 trim2 trim1 trim0 hyst_en fla
 VRING ring 0 PULSE(-1 1 {ring_td} 1n 1n 4n 10n)
 VRING_EN ring_en 0 DC 0
 VSS_PHASE vss_phase 0 DC 1
-BVDD vdd_s 0 V = {vdd} + 0.075 * v(ring_en) * v(ring)
+* The supply's level is a source of its own (VVDD), so that a bench can change it between two
+* transients of one load (the trim search at 1.80 V, then the run's own supply).
+VVDD vdd_dc 0 DC {vdd}
+BVDD vdd_s 0 V = v(vdd_dc) + 0.075 * v(ring_en) * v(ring)
 RVDD vdd_s vdd_m 1
 VIDD vdd_m vdd DC 0
 BVSS vss_s 0 V = 0.025 * v(ring_en) * v(vss_phase) * v(ring)

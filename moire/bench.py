@@ -1,9 +1,11 @@
-"""The command benches that search (trim, hyst, latency, noise): the whole monitor in ngspice,
-one continuous transient, VMON and the tester's inputs changed between clock cycles.
+"""The command benches that search (trim, hyst, latency, noise, vref): the whole monitor in
+ngspice, one continuous transient, VMON and the tester's inputs changed between clock cycles.
 
 Run through signoff (`signoff sim signoff/monitor.toml hyst --corner tt`), which sets
-SIGNOFF_HEADER (models, temperature, vdd, seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR.
-Each prints its figures as `name = number` and exits non-zero when a simulation or a search fails.
+SIGNOFF_HEADER (models, temperature, vdd, seed and any parameter of the run), SIGNOFF_NETLIST (the
+leaf cells) and SIGNOFF_DIR. Each prints its figures as `name = number` and exits non-zero when a
+simulation or a search fails. A bench takes the supply, the temperature and any trim_code from
+signoff's header and restates none of them (moire.ngspice.deck refuses to).
 
 Cycle timing (docs/design.md): the sample is taken at CLK's rising edge r_k = tclk0 + k tclk, the
 decision at the falling edge f_k = r_k + tclk/2, and FLAG holds it from a few ns later. A step
@@ -37,6 +39,8 @@ TRIMMED_NEAR, TRIMMED_STEPS = 0.0064, 6  # a trimmed part: 1.20 V +/- 6.4 mV in 
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
 WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
                              # gave the same T with 1 as with 2 (within one 0.16 mV search step)
+R_ENTRY = 2                  # cycles 60 mV below T before each step of a release search
+TRIM_VDD, TRIM_TEMP = 1.80, 27.0       # the tester trims at 1.80 V and 27 C
 
 
 def trip_nominal(code):
@@ -48,23 +52,47 @@ def bits(code, vdd):
     return {f"vtrim{k}": vdd * ((code >> k) & 1) for k in range(6)}
 
 
-class Monitor:
-    """The monitor in its fixture, stepped one decision at a time."""
+def given_code():
+    """The trim code that signoff sets for this run (an `at` of its row), or None."""
+    value = ngspice.signoff_header()[2].get("trim_code")
+    if value is None:
+        return None
+    try:
+        code = float(value)
+    except ValueError:
+        raise ngspice.SimulationError(f"signoff's trim_code is {value!r}, not a number") from None
+    if code != int(code) or not 0 <= code <= 63:
+        raise ngspice.SimulationError(f"signoff's trim_code is {value}, not a code from 0 to 63")
+    return int(code)
 
-    def __init__(self, title, vdd=None, temp=None, tclk=1e-6, code=32, hyst=1, vmon=1.5, body="", cycles=400,
-                 ringing=None, ramp=False, saves=("v(flag)",), session=None, tmax=None):
-        self.vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-        self.tclk, self.k, self.code, self.sim_vmon = tclk, 0, code, vmon
+
+def codes_to_run(sweep):
+    """The codes a bench measures: signoff's trim_code alone where it sets one, else its own sweep."""
+    code = given_code()
+    return (code,) if code is not None else tuple(sweep)
+
+
+class Monitor:
+    """The monitor in its fixture, stepped one decision at a time, at signoff's supply and
+    temperature unless `condition` (vdd, temp) sets others for the first transient."""
+
+    def __init__(self, title, tclk=1e-6, code=32, hyst=1, vmon=1.5, body="", cycles=400, ringing=None, ramp=False,
+                 saves=("v(flag)",), session=None, tmax=None, condition=None):
+        self.vdd, self.temp, given = ngspice.signoff_header()
+        self.tclk, self.k, self.code, self.hyst, self.sim_vmon = tclk, 0, code, hyst, vmon
+        self.tmax = tmax
         self.began = time.monotonic()
-        params = {"vdd": self.vdd, "trim_code": code, "hyst_en": hyst, "tclk": f"{tclk:.9e}",
-                  "tclk0": f"{TCLK0:.9e}", "ring_td": f"{ringing:.9e}" if ringing else 1}
+        params = {"hyst_en": hyst, "tclk": f"{tclk:.9e}", "tclk0": f"{TCLK0:.9e}",
+                  "ring_td": f"{ringing:.9e}" if ringing else 1}
+        if "trim_code" not in given:
+            params["trim_code"] = code
+        elif given_code() != code:
+            raise ngspice.SimulationError(f"the bench starts at code {code}, and signoff sets trim_code {given['trim_code']}")
         if ramp:  # VMON = VVMON + a fall at 1 V/ms from the time VRAMP_T0 holds (1 s: never)
             body = (f"VVMON vmon_d 0 DC {vmon}\nBVMON_RAMP vmon_s vmon_d V = -1e3 * max(0, time - v(ramp_t0))\n"
                     f"VRAMP_T0 ramp_t0 0 DC 1\n{body}")
         else:
             body = f"VVMON vmon_s 0 DC {vmon}\n{body}"
-        if temp is not None:
-            body += f"\n.temp {temp}"
         deck = ngspice.deck(title, body, params, TCLK0 + cycles * tclk, step="10n", saves=saves, tmax=tmax)
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
         if session is None:
@@ -72,6 +100,33 @@ class Monitor:
         else:
             self.sim = session
             session.load(deck)
+        if condition is not None:
+            self.supply(*condition)
+        self.sim.run_until(self.fall(WARM - 1) + READ_AFTER)
+        self.k = WARM
+
+    def supply(self, vdd, temp):
+        """Set the supply, the drivers' levels and the temperature for the next transient."""
+        self.vdd = vdd
+        self.sim.alter("vvdd", vdd)
+        self.sim.command(f"alter @vclk[pulse] = [ 0 {vdd:.9g} {TCLK0:.9e} 1e-09 1e-09 {self.tclk / 2 - 1e-9:.9e} "
+                         f"{self.tclk:.9e} ]")
+        for name, value in bits(self.code, vdd).items():
+            self.sim.alter(name, value)
+        self.sim.alter("vhyst", vdd * self.hyst)
+        self.sim.command(f"set temp = {temp:.9g}")
+
+    def restart(self, vdd, temp, cycles, code=None, hyst=None, vmon=None):
+        """A new transient of the same load, from its operating point, at another supply and
+        temperature. Nothing is parsed again: each device keeps its mismatch draw."""
+        self.code = self.code if code is None else code
+        self.hyst = self.hyst if hyst is None else hyst
+        if vmon is not None:
+            self.sim.alter("vvmon", vmon)
+            self.sim_vmon = vmon
+        self.supply(vdd, temp)
+        self.sim.again(TCLK0 + cycles * self.tclk, step="10n", tmax=self.tmax)
+        self.began = time.monotonic()
         self.sim.run_until(self.fall(WARM - 1) + READ_AFTER)
         self.k = WARM
 
@@ -94,6 +149,7 @@ class Monitor:
             self.sim_vmon = vmon
         if hyst is not None:
             self.sim.alter("vhyst", self.vdd * hyst)
+            self.hyst = hyst
         for name, value in (source_values or {}).items():
             self.sim.alter(name, value)
 
@@ -110,6 +166,7 @@ class Monitor:
         flag = self.flag()
         self.sim.log.write(f"# step {self.k - 1}: vmon {self.sim_vmon:.6f} V, code {self.code}, flag {int(flag)}, "
                            f"{time.monotonic() - self.began:.1f} s\n")
+        self.sim.log.flush()
         return flag
 
     def resync(self):
@@ -137,23 +194,7 @@ class Monitor:
                                 wider=(centre - wide[0], centre + wide[0], wide[1]))
 
     def release(self, trip):
-        return search.find_release(self.step, trip, *R_NEAR, wider=R_WIDE)
-
-
-def vref(source_low=1e3, source_high=10e3):
-    """Code 32, HYST_EN = 0: the trip point T with VREF through 1 kOhm, then, in the same run, through
-    10 kOhm (the largest source the port allows, architecture "Ports"); the shift in T (own row
-    vref_source, review B1). The source changes mid-track, two cycles before the second search."""
-    mon = Monitor("vref: trip point through 1 kOhm and 10 kOhm of reference source", code=32, hyst=0,
-                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
-    mon.sim.command(f"alter rvref = {source_low:g}")
-    low = mon.trip(32)
-    mon.sim.command(f"alter rvref = {source_high:g}")
-    mon.hold(low + 0.040, 2, hyst=0)
-    high = mon.trip(32)
-    say("trip_mv_1k", low * 1e3)
-    say("trip_mv_10k", high * 1e3)
-    say("trip_shift_mv", (high - low) * 1e3)
+        return search.find_release(self.step, trip, *R_NEAR, entry=R_ENTRY, wider=R_WIDE)
 
 
 def say(name, value):
@@ -164,10 +205,31 @@ def say(name, value):
 
 # ---- the benches -----------------------------------------------------------------------------
 
+def vref(source_low=1e3, source_high=10e3):
+    """Code 32 (or signoff's trim_code), HYST_EN = 0: the trip point T with VREF through 1 kOhm,
+    then, in the same run, through 10 kOhm (the largest source the port allows, architecture
+    "Ports"); the shift in T (own row vref_source, review B1). The source changes mid-track, two
+    cycles before the second search."""
+    (code,) = codes_to_run((32,))
+    mon = Monitor("vref: trip point through 1 kOhm and 10 kOhm of reference source", code=code, hyst=0,
+                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
+    mon.sim.command(f"alter rvref = {source_low:g}")
+    low = mon.trip(code)
+    mon.sim.command(f"alter rvref = {source_high:g}")
+    mon.hold(low + 0.040, 2, hyst=0)
+    high = mon.trip(code)
+    say("trip_mv_1k", low * 1e3)
+    say("trip_mv_10k", high * 1e3)
+    say("trip_shift_mv", (high - low) * 1e3)
+
+
 def hyst():
-    """Trip point T and release point R at codes 0, 32 and 63; the window R - T of each."""
-    mon = Monitor("hyst: trip and release points at codes 0, 32, 63", cycles=3 * 80 + WARM + 5)
-    for code in (0, 32, 63):
+    """Trip point T and release point R at codes 0, 32 and 63 (or at signoff's trim_code alone);
+    the window R - T of each."""
+    codes = codes_to_run((0, 32, 63))
+    per_code = T_WIDE[1] + T_NEAR_STEPS + 2 + (R_ENTRY + 1) * (R_NEAR[2] + R_WIDE[2] + 2)
+    mon = Monitor("hyst: trip and release points", code=codes[0], cycles=WARM + len(codes) * per_code + 5)
+    for code in codes:
         trip = mon.trip(code)
         release = mon.release(trip)
         say(f"trip_mv_code{code}", trip * 1e3)
@@ -177,33 +239,37 @@ def hyst():
 
 def trim():
     """One mismatch sample: trimmed at 1.80 V, 27 C on the run's process, then its trip point at
-    the run's supply and temperature with that code. At 1.80 V and 27 C the untrimmed trip point
-    (code 32) is found first."""
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    at_trim = abs(vdd - 1.80) < 1e-9 and abs(temp - 27) < 1e-9
-    mon = Monitor("trim: search at 1.80 V, 27 C", vdd=1.80, temp=27, code=32, hyst=0, vmon=1.2,
-                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 6 + 5)
+    the run's supply and temperature with that code, in a second transient of the same load. At
+    1.80 V and 27 C the untrimmed trip point (code 32) is found first, and one transient serves."""
+    if given_code() is not None:
+        raise ngspice.SimulationError("trim chooses its own codes: signoff must not set trim_code for it")
+    vdd, temp, _ = ngspice.signoff_header()
+    at_trim = abs(vdd - TRIM_VDD) < 1e-9 and abs(temp - TRIM_TEMP) < 1e-9
+    mon = Monitor(f"trim: search at {TRIM_VDD:g} V, {TRIM_TEMP:g} C, then the trip point at {vdd:g} V, {temp:g} C",
+                  code=32, hyst=0, vmon=1.2, cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 6 + 5,
+                  condition=None if at_trim else (TRIM_VDD, TRIM_TEMP))
     if at_trim:
         say("untrimmed_trip_mv", mon.trip(32) * 1e3)
     code = search.trim_search(mon.step)
     say("trim_code", code)
     if not at_trim:
-        mon = Monitor(f"trim: trip point at {vdd:g} V, {temp:g} C, code {code}", code=code, hyst=0, vmon=1.2,
-                      cycles=WARM + TRIMMED_STEPS + TRIMMED_WIDE[1] + 2 + 5, session=mon.sim)
+        mon.restart(vdd, temp, cycles=WARM + TRIMMED_STEPS + TRIMMED_WIDE[1] + 2 + 5, code=code, hyst=0, vmon=1.2)
     trip = mon.trip(code, centre=1.20, near=TRIMMED_NEAR, steps=TRIMMED_STEPS, wide=TRIMMED_WIDE)
     say("trip_mv", trip * 1e3)
     say("trip_error_mv", abs(trip - 1.20) * 1e3)
 
 
 def latency(phases=4, above=0.004, limit_cycles=4):
-    """Code 32, HYST_EN = 1. T first; then, at four phases of the clock, VMON two cycles at T + 50 mV
-    (FLAG = 0), then from T + 4 mV falling at 1 V/ms through T; the delay from VMON = T to FLAG's
-    rise. Starting the 1 V/ms fall 4 mV above T (not 50 mV) saves 46 cycles a phase: every decision
-    above T reads FLAG = 0 either way, and the last four samples before T see the fall itself."""
+    """Code 32 (or signoff's trim_code), HYST_EN = 1. T first; then, at four phases of the clock,
+    VMON two cycles at T + 50 mV (FLAG = 0), then from T + 4 mV falling at 1 V/ms through T; the
+    delay from VMON = T to FLAG's rise. Starting the 1 V/ms fall 4 mV above T (not 50 mV) saves 46
+    cycles a phase: every decision above T reads FLAG = 0 either way, and the last four samples
+    before T see the fall itself."""
     slope = 1e3  # 1 V/ms
+    (code,) = codes_to_run((32,))
     cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
-    mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=32, hyst=0, cycles=cycles, ramp=True)
-    trip = mon.trip(32)
+    mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=code, hyst=0, cycles=cycles, ramp=True)
+    trip = mon.trip(code)
     say("trip_mv", trip * 1e3)
     delays = []
     for phase in range(phases):
@@ -229,7 +295,7 @@ def latency(phases=4, above=0.004, limit_cycles=4):
 
 
 def noise(runs=20, margin=0.015, noise_at_x=None):
-    """Code 32. T and R first, with quiet supplies; then the ringing (150 mVpp on VDD, 50 mVpp on VSS,
+    """Code 32 (or signoff's trim_code). T and R first, with quiet supplies; then the ringing (150 mVpp on VDD, 50 mVpp on VSS,
     100 MHz, 1 ns edges) starts and stays. Four runs of 20 cycles (architecture, "Active trip point"):
     A: FLAG 0, VMON = T + 15 mV, 20 safe decisions; B: HYST_EN = 0, VMON = T - 15 mV, 20 unsafe;
     C: FLAG 1 (entered from below), VMON = R - 15 mV, 20 unsafe; D: FLAG 1, VMON = R + 15 mV, the
@@ -238,6 +304,7 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     The clock runs at 1 MHz x (1 - 1/2000), so each edge meets every phase of the ringing in 0.5 ns
     steps over 20 cycles. ngspice's transient is noiseless: a seeded trrandom source coupled onto X
     adds the estimated thermal noise (an estimate, see docs/noise.md)."""
+    (code,) = codes_to_run((32,))
     sigma_x = NOISE_AT_X if noise_at_x is None else noise_at_x
     c_x, c_couple = 1.6e-12, 1e-15
     step_sigma = sigma_x * c_x / (c_couple * math.sqrt(2))  # X moves by c/C_X times the step of two draws
@@ -253,13 +320,13 @@ def noise(runs=20, margin=0.015, noise_at_x=None):
     # the cycles that find T and R when both lie in their near brackets; a wider retry takes more,
     # and the ringing source (started at this count to spare the quiet search its sub-ns steps,
     # enabled only at run A) is then running, silenced, through the retry's last cycles
-    quiet = WARM + T_NEAR_STEPS + 3 * R_NEAR[2]
-    cycles = quiet + (T_WIDE[1] + 1) + 3 * (R_WIDE[2] + 1) + 2 * (4 + 4 * runs) + 5
+    quiet = WARM + T_NEAR_STEPS + (R_ENTRY + 1) * R_NEAR[2]
+    cycles = quiet + (T_WIDE[1] + 1) + (R_ENTRY + 1) * (R_WIDE[2] + 1) + 2 * (4 + 4 * runs) + 5
     # The ringing source starts mid-track of the first ringing cycle: before it, its edges would hold
     # the quiet search to sub-ns time steps for nothing.
-    mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=32, hyst=0, cycles=cycles, body=body,
+    mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=code, hyst=0, cycles=cycles, body=body,
                   ringing=TCLK0 + (quiet - 0.5) * tclk, tmax="2n")
-    trip = mon.trip(32)
+    trip = mon.trip(code)
     release = mon.release(trip)
     if mon.k < quiet:
         raise search.SearchError(f"the quiet searches took {mon.k} cycles, fewer than {quiet}: the ringing would start late")

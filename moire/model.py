@@ -80,7 +80,7 @@ class Core:
         self.code, self.hys, self.vmon, self.vref = code, 0, vmon, VREF
         self.records = []
         deck = ngspice.deck("model: the drawn core in place", f"VVMON vmon_s 0 DC {vmon}",
-                            {"vdd": self.vdd, "trim_code": code, "hys": 0, "t_late": T_LATE * 1e9},
+                            {"trim_code": code, "hys": 0, "t_late": T_LATE * 1e9},
                             TCLK0 + (cycles + self.WARM + 1) * TCLK, step="10n", fixture="core_fixture.spice",
                             saves=("v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"))
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model"))

@@ -68,6 +68,15 @@ class Session:
         self.command(f"source {self.path}")
         self.time = 0.0
         self.started = False
+        self.restart = None
+
+    def again(self, tstop, step="10n", tmax=None):
+        """Start a new transient of the loaded circuit from its operating point on the next run_until,
+        with the sources and the temperature as they are set now. Nothing is parsed again, so every
+        device keeps its mismatch draw."""
+        self.time = 0.0
+        self.started = False
+        self.restart = f"tran {step} {tstop:.9e}" + (f" 0 {tmax}" if tmax else "")
 
     def _print(self, text, _id, _user):
         line = text.decode(errors="replace")
@@ -97,7 +106,7 @@ class Session:
             raise SimulationError(f"asked to run to {when:.6g} s, but the run is at {self.time:.6g} s")
         self.command("delete all")
         self.command(f"stop when time > {when:.9e}")
-        self.command("resume" if self.started else "run")
+        self.command("resume" if self.started else (self.restart or "run"))
         self.started = True
         reached = self.last("time")
         if reached < when:
@@ -127,15 +136,49 @@ class Session:
         self.log.close()
 
 
+def header_values(text):
+    """The supply, the temperature and every parameter that signoff's header sets: (vdd, temp,
+    {name in lower case: value as written}). A header without a supply or a temperature fails."""
+    params, temp = {}, None
+    for line in text.splitlines():
+        if match := re.match(r"\s*\.param\b(.*)", line, re.I):
+            pairs = re.findall(r"(\w+)\s*=\s*([^\s=]+)", match[1])
+            if not pairs:
+                raise SimulationError(f"a .param line of the header sets nothing: {line.strip()!r}")
+            params.update((name.lower(), value) for name, value in pairs)
+        elif match := re.match(r"\s*\.temp\s+(\S+)", line, re.I):
+            temp = match[1]
+    try:
+        return float(params["vdd"]), float(temp), params
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"the header sets no number for vdd ({params.get('vdd')!r}) "
+                              f"or for the temperature ({temp!r})") from None
+
+
+def signoff_header():
+    """header_values of the run's SIGNOFF_HEADER."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not pathlib.Path(path).is_file():
+        raise SimulationError("SIGNOFF_HEADER is not set or not a file: run this bench through signoff")
+    return header_values(pathlib.Path(path).read_text())
+
+
 def deck(title, body, params, tstop, step="0.5n", saves=(), tmax=None, fixture="fixture.spice"):
-    """A deck for a command bench: signoff's header and netlist, the fixture (a file in benches/:
-    the monitor's, or the core's), the bench's body."""
+    """A deck for a command bench: the fixture (a file in benches/: the monitor's, or the core's),
+    signoff's header and netlist, the bench's body and its own parameters.
+
+    The fixture comes before the header, so that signoff's parameters replace the fixture's
+    defaults (the last .param wins). A bench parameter that signoff sets for this run fails:
+    a bench never restates one."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run this bench through signoff")
+    given = signoff_header()[2]
+    if clash := sorted(name for name in params if name.lower() in given):
+        raise SimulationError(f"the bench would restate {', '.join(clash)}, which signoff sets for this run")
     root = pathlib.Path(__file__).resolve().parent.parent
-    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{root / "benches" / fixture}"', body]
+    lines = [f"* {title}", f'.include "{root / "benches" / fixture}"', f'.include "{header}"',
+             f'.include "{netlist}"', body]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [".save " + " ".join(saves)] if saves else []
     lines += [f".tran {step} {tstop:.9e}" + (f" 0 {tmax}" if tmax else ""), ".end", ""]

@@ -1,0 +1,3 @@
+.option seed=1 reltol=1e-4
+.temp 27
+.param trim_code=32

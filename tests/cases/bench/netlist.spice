@@ -1,0 +1,1 @@
+* the leaves, as signoff writes them (a stand-in for the deck's include line)

@@ -39,7 +39,9 @@ TRIMMED_NEAR, TRIMMED_STEPS = 0.0064, 6  # a trimmed part: 1.20 V +/- 6.4 mV in 
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
 WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
                              # gave the same T with 1 as with 2 (within one 0.16 mV search step)
-R_ENTRY = 2                  # cycles 60 mV below T before each step of a release search
+# cycles 60 mV below T before each step of a release search: one sets FLAG, and HYS acts from the
+# next PH2 (hyst at tt and ss_cold gave the same R with one as with two)
+R_ENTRY = 1
 TRIM_VDD, TRIM_TEMP = 1.80, 27.0       # the tester trims at 1.80 V and 27 C
 
 
@@ -261,27 +263,31 @@ def trim():
 
 def latency(phases=4, above=0.004, limit_cycles=4):
     """Code 32 (or signoff's trim_code), HYST_EN = 1. T first; then, at four phases of the clock,
-    VMON two cycles at T + 50 mV (FLAG = 0), then from T + 4 mV falling at 1 V/ms through T; the
+    VMON one cycle at T + 50 mV (FLAG = 0), then from T + 4 mV falling at 1 V/ms through T; the
     delay from VMON = T to FLAG's rise. Starting the 1 V/ms fall 4 mV above T (not 50 mV) saves 46
     cycles a phase: every decision above T reads FLAG = 0 either way, and the last four samples
-    before T see the fall itself."""
+    before T see the fall itself. The run goes on one cycle at a time after the crossing and stops
+    at the first cycle in which FLAG has risen."""
     slope = 1e3  # 1 V/ms
     (code,) = codes_to_run((32,))
-    cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (2 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
+    cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (1 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
     mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=code, hyst=0, cycles=cycles, ramp=True)
     trip = mon.trip(code)
     say("trip_mv", trip * 1e3)
     delays = []
     for phase in range(phases):
-        flags = mon.hold(trip + 0.050, 2, hyst=1)
-        if any(flags[1:]):
-            raise search.SearchError(f"FLAG did not clear at T + 50 mV: {flags}")
+        if mon.hold(trip + 0.050, 1, hyst=1)[-1]:
+            raise search.SearchError("FLAG did not clear at T + 50 mV")
         k = mon.k + int(round(above / slope / mon.tclk))
         crossing = mon.rise(k) - 5e-9 + phase * mon.tclk / 4
         mon.set(vmon=trip + above, source_values={"vramp_t0": crossing - above / slope})
-        mon.sim.run_until(crossing + limit_cycles * mon.tclk)
-        time, flag = mon.sim.vector("time"), mon.sim.vector("v(flag)")
-        rises = [t for t, v in zip(time, flag) if t > crossing - 2 * mon.tclk and v > mon.vdd / 2]
+        rises = []
+        for n in range(1, limit_cycles + 1):
+            mon.sim.run_until(crossing + n * mon.tclk)
+            time, flag = mon.sim.vector("time"), mon.sim.vector("v(flag)")
+            rises = [t for t, v in zip(time, flag) if t > crossing - 2 * mon.tclk and v > mon.vdd / 2]
+            if rises:
+                break
         if not rises:
             raise search.SearchError(f"FLAG did not rise within {limit_cycles} cycles of the crossing")
         delay = rises[0] - crossing

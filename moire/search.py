@@ -8,8 +8,8 @@ Design-review finding DR2: FLAG's state carries from one step to the next. With 
 step inside the window reads the previous state, so
 - the trip point T is searched with HYST_EN = 0, where every decision stands alone (with FLAG = 0,
   HYS = 0, so T is the same with HYST_EN = 1);
-- each step of the release-point search first holds VMON at least 60 mV below T for two cycles
-  (FLAG = 1), then steps to the level; a release there means the level is above R.
+- each step of the release-point search first holds VMON at least 60 mV below T for `entry`
+  cycles (FLAG = 1), then steps to the level; a release there means the level is above R.
 """
 
 

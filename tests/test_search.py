@@ -245,3 +245,14 @@ def test_release_narrow_bracket_needs_no_end_when_inside():
     found = find_release(rec.step, T32, 0.015, 0.045, 8, wider=(0.0, 0.080, 9))
     assert abs(found - (T32 + 0.0286)) <= 0.030 / 2 ** 8
     assert len(rec.calls) == 8 * 3
+
+
+def test_release_with_one_entry_cycle():
+    # one cycle 60 mV below T sets FLAG, and the level's decision sees the hysteresis
+    for window in (0.0215, 0.0362):
+        part = StandIn(linear_trip(0.0), window=window, code=32)
+        rec = Recorder(part)
+        found = find_release(rec.step, T32, 0.0, 0.060, 10, entry=1)
+        assert abs(found - (T32 + window)) <= 0.060 / 2 ** 10
+        assert len(rec.calls) == 10 * 2
+        assert all(rec.calls[n][0] == pytest.approx(T32 - 0.060) for n in range(0, 20, 2))

@@ -43,6 +43,11 @@ WARM = 1                     # cycles from power-up before the first step: vref 
 # next PH2 (hyst at tt and ss_cold gave the same R with one as with two)
 R_ENTRY = 1
 TRIM_VDD, TRIM_TEMP = 1.80, 27.0       # the tester trims at 1.80 V and 27 C
+# The largest time step. Only the quiet half-cycles, where nothing switches, take steps this long:
+# the clock's edges are breakpoints, and within 40 ns of each the step is under 1 ns. The 10 ns
+# of the transient's print step gave the same codes and trip points within one search step
+# (trim at ss_cold, -20 and 85 C, two seeds) in about 17 % more time.
+QUIET_TMAX = "50n"
 
 
 def trip_nominal(code):
@@ -214,7 +219,7 @@ def vref(source_low=1e3, source_high=10e3):
     cycles before the second search."""
     (code,) = codes_to_run((32,))
     mon = Monitor("vref: trip point through 1 kOhm and 10 kOhm of reference source", code=code, hyst=0,
-                  cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
+                  tmax=QUIET_TMAX, cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
     mon.sim.command(f"alter rvref = {source_low:g}")
     low = mon.trip(code)
     mon.sim.command(f"alter rvref = {source_high:g}")
@@ -230,7 +235,8 @@ def hyst():
     the window R - T of each."""
     codes = codes_to_run((0, 32, 63))
     per_code = T_WIDE[1] + T_NEAR_STEPS + 2 + (R_ENTRY + 1) * (R_NEAR[2] + R_WIDE[2] + 2)
-    mon = Monitor("hyst: trip and release points", code=codes[0], cycles=WARM + len(codes) * per_code + 5)
+    mon = Monitor("hyst: trip and release points", code=codes[0], cycles=WARM + len(codes) * per_code + 5,
+                  tmax=QUIET_TMAX)
     for code in codes:
         trip = mon.trip(code)
         release = mon.release(trip)
@@ -248,7 +254,7 @@ def trim():
     vdd, temp, _ = ngspice.signoff_header()
     at_trim = abs(vdd - TRIM_VDD) < 1e-9 and abs(temp - TRIM_TEMP) < 1e-9
     mon = Monitor(f"trim: search at {TRIM_VDD:g} V, {TRIM_TEMP:g} C, then the trip point at {vdd:g} V, {temp:g} C",
-                  code=32, hyst=0, vmon=1.2, cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 6 + 5,
+                  code=32, hyst=0, vmon=1.2, cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 6 + 5, tmax=QUIET_TMAX,
                   condition=None if at_trim else (TRIM_VDD, TRIM_TEMP))
     if at_trim:
         say("untrimmed_trip_mv", mon.trip(32) * 1e3)
@@ -271,7 +277,8 @@ def latency(phases=4, above=0.004, limit_cycles=4):
     slope = 1e3  # 1 V/ms
     (code,) = codes_to_run((32,))
     cycles = WARM + T_WIDE[1] + T_NEAR_STEPS + 2 + phases * (1 + int(above / slope / 1e-6) + limit_cycles + 2) + 5
-    mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=code, hyst=0, cycles=cycles, ramp=True)
+    mon = Monitor("latency: FLAG delay from a 1 V/ms fall through T", code=code, hyst=0, cycles=cycles, ramp=True,
+                  tmax=QUIET_TMAX)
     trip = mon.trip(code)
     say("trip_mv", trip * 1e3)
     delays = []

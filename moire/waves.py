@@ -16,7 +16,7 @@ import numpy as np
 TCLK0, TCLK = 0.25e-6, 1e-6   # the fixture's clock: first rising edge, period
 # benches/ramp.sp: VMON from T_nominal + RAMP_ABOVE (held RAMP_START cycles) down to
 # T_nominal - RAMP_BELOW and back, 1 mV a cycle (tests/test_waves.py reads the deck against these)
-RAMP_ABOVE, RAMP_BELOW, RAMP_START, RAMP_SLOPE = 0.031, 0.010, 3, 0.001
+RAMP_ABOVE, RAMP_BELOW, RAMP_START, RAMP_SLOPE = 0.031, 0.010, 2, 0.001
 
 
 class WaveError(RuntimeError):

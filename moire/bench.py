@@ -1,5 +1,6 @@
-"""The command benches that search (trim, hyst, latency, noise, vref): the whole monitor in
-ngspice, one continuous transient, VMON and the tester's inputs changed between clock cycles.
+"""The command benches that search (trim, hyst, latency, noise, noise_antiphase, vref): the whole
+monitor in ngspice, one continuous transient, VMON and the tester's inputs changed between clock
+cycles.
 
 Run through signoff (`signoff sim signoff/monitor.toml hyst --corner tt`), which sets
 SIGNOFF_HEADER (models, temperature, vdd, seed and any parameter of the run), SIGNOFF_NETLIST (the
@@ -307,59 +308,81 @@ def latency(phases=4, above=0.004, limit_cycles=4):
     say("flag_delay_us", search.latest(delays) * 1e6)
 
 
-def noise(runs=20, margin=0.015, noise_at_x=None):
-    """Code 32 (or signoff's trim_code). T and R first, with quiet supplies; then the ringing (150 mVpp on VDD, 50 mVpp on VSS,
-    100 MHz, 1 ns edges) starts and stays. Four runs of 20 cycles (architecture, "Active trip point"):
-    A: FLAG 0, VMON = T + 15 mV, 20 safe decisions; B: HYST_EN = 0, VMON = T - 15 mV, 20 unsafe;
-    C: FLAG 1 (entered from below), VMON = R - 15 mV, 20 unsafe; D: FLAG 1, VMON = R + 15 mV, the
-    first decision releases and 19 stay safe. The four runs are made with VSS ringing in phase with
-    VDD and again in antiphase (review case: a current pulse of the shared logic moves them apart).
-    The clock runs at 1 MHz x (1 - 1/2000), so each edge meets every phase of the ringing in 0.5 ns
-    steps over 20 cycles. ngspice's transient is noiseless: a seeded trrandom source coupled onto X
-    adds the estimated thermal noise (an estimate, see docs/noise.md)."""
+def noise(vss_sign=1, runs="abcd", cycles_a_run=20, margin=0.015, noise_at_x=None):
+    """Code 32 (or signoff's trim_code). T, and R where runs C or D are made, first, with quiet
+    supplies; then the ringing (150 mVpp on VDD, 50 mVpp on VSS, 100 MHz, 1 ns edges) starts and
+    stays. Runs of 20 cycles (architecture, "Active trip point"): A: FLAG 0, VMON = T + 15 mV, 20
+    safe decisions; B: HYST_EN = 0, VMON = T - 15 mV, 20 unsafe; C: FLAG 1 (entered from below),
+    VMON = R - 15 mV, 20 unsafe; D: FLAG 1, VMON = R + 15 mV, the first decision releases and 19
+    stay safe. VSS rings in phase with VDD (vss_sign = 1, bench `noise`) or in antiphase (-1, bench
+    `noise_antiphase`; review case: a current pulse of the shared logic moves them apart). The clock
+    runs at 1 MHz x (1 - 1/2000), so each edge meets every phase of the ringing in 0.5 ns steps
+    over 20 cycles. ngspice's transient is noiseless: a seeded trrandom source coupled onto X adds
+    the estimated thermal noise (an estimate, see docs/noise.md)."""
+    if runs not in ("abcd", "ab", "cd"):
+        raise search.SearchError(f"runs {runs!r}: abcd, ab or cd (D follows C, which leaves FLAG at 1)")
+    phase = "inphase" if vss_sign > 0 else "antiphase"
     (code,) = codes_to_run((32,))
+    needs_release = bool(set(runs) & set("cd"))
     sigma_x = NOISE_AT_X if noise_at_x is None else noise_at_x
     c_x, c_couple = 1.6e-12, 1e-15
     step_sigma = sigma_x * c_x / (c_couple * math.sqrt(2))  # X moves by c/C_X times the step of two draws
     tclk = 1e-6 / (1 - 1 / 2000)
-    # Integration: the ringing's 1 ns edges hold the time step under 1 ns for 173 of the 221
-    # cycles, so this bench takes the default trtol (7) in place of the configuration's trtol=1,
-    # and bounds the step at 2 ns for the quiet cycles: on the ramp deck at ss_cold a 2 ns bound
-    # alone kept the latches from flipping (docs/failures.md, "Latches flipped by the integrator");
-    # the noise bench itself was not run both ways. With trtol=1 a run took over 30 minutes.
+    # Integration: the ringing's 1 ns edges hold the time step under 1 ns in every ringing cycle,
+    # so this bench takes the default trtol (7) in place of the configuration's, and bounds the step
+    # at 2 ns for the quiet cycles: on the ramp deck at ss_cold a 2 ns bound alone kept the latches
+    # from flipping (docs/failures.md, "Latches flipped by the integrator").
     body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
             f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n"
             f".option trtol=7\n")
-    # the cycles that find T and R when both lie in their near brackets; a wider retry takes more,
+    # the cycles that find T (and R) when both lie in their near brackets; a wider retry takes more,
     # and the ringing source (started at this count to spare the quiet search its sub-ns steps,
-    # enabled only at run A) is then running, silenced, through the retry's last cycles
-    quiet = WARM + T_NEAR_STEPS + (R_ENTRY + 1) * R_NEAR[2]
-    cycles = quiet + (T_WIDE[1] + 1) + (R_ENTRY + 1) * (R_WIDE[2] + 1) + 2 * (4 + 4 * runs) + 5
+    # enabled only at the first run) is then running, silenced, through the retry's last cycles
+    quiet = WARM + T_NEAR_STEPS + (R_ENTRY + 1) * R_NEAR[2] * needs_release
+    retries = (T_WIDE[1] + 1) + (R_ENTRY + 1) * (R_WIDE[2] + 1) * needs_release
+    cycles = quiet + retries + 2 * len(runs) + cycles_a_run * len(runs) + 5
     # The ringing source starts mid-track of the first ringing cycle: before it, its edges would hold
     # the quiet search to sub-ns time steps for nothing.
-    mon = Monitor("noise: decisions under supply ringing", tclk=tclk, code=code, hyst=0, cycles=cycles, body=body,
-                  ringing=TCLK0 + (quiet - 0.5) * tclk, tmax="2n")
+    mon = Monitor(f"noise: decisions under supply ringing, VSS {phase}", tclk=tclk, code=code, hyst=0,
+                  cycles=cycles, body=body, ringing=TCLK0 + (quiet - 0.5) * tclk, tmax="2n")
     trip = mon.trip(code)
-    release = mon.release(trip)
+    say("trip_mv", trip * 1e3)
+    release = None
+    if needs_release:
+        release = mon.release(trip)
+        say("release_mv", release * 1e3)
     if mon.k < quiet:
         raise search.SearchError(f"the quiet searches took {mon.k} cycles, fewer than {quiet}: the ringing would start late")
-    say("trip_mv", trip * 1e3)
-    say("release_mv", release * 1e3)
-    total = 0
-    for sign, phase in ((1, "inphase"), (-1, "antiphase")):
-        mon.set(source_values={"vring_en": 1, "vss_phase": sign})
-        if mon.hold(trip + 0.080, 2, hyst=1)[-1]:
-            raise search.SearchError("FLAG did not clear at T + 80 mV before run A")
-        wrong = {"a": sum(mon.hold(trip + margin, runs, hyst=1)),
-                 "b": sum(not flag for flag in mon.hold(trip - margin, runs, hyst=0))}
-        if not mon.hold(trip - 0.060, 2, hyst=1)[-1]:
-            raise search.SearchError("FLAG did not set at T - 60 mV before run C")
-        wrong["c"] = sum(not flag for flag in mon.hold(release - margin, runs, hyst=1))
-        wrong["d"] = sum(mon.hold(release + margin, runs, hyst=1))
-        for run, count in wrong.items():
-            say(f"false_{run}_{phase}", count)
-        total += sum(wrong.values())
-    say("false_decisions", total)
+
+    # one entry cycle before A and before C, under the ringing
+    mon.set(source_values={"vring_en": 1, "vss_phase": vss_sign})
+    wrong = {}
+    for run in runs:
+        if run == "a":
+            if mon.hold(trip + 0.080, 1, hyst=1)[-1]:
+                raise search.SearchError("FLAG did not clear at T + 80 mV before run A")
+            wrong["a"] = sum(mon.hold(trip + margin, cycles_a_run, hyst=1))
+        elif run == "b":
+            wrong["b"] = sum(not flag for flag in mon.hold(trip - margin, cycles_a_run, hyst=0))
+        elif run == "c":
+            if not mon.hold(trip - 0.060, 1, hyst=1)[-1]:
+                raise search.SearchError("FLAG did not set at T - 60 mV before run C")
+            wrong["c"] = sum(not flag for flag in mon.hold(release - margin, cycles_a_run, hyst=1))
+        else:
+            wrong["d"] = sum(mon.hold(release + margin, cycles_a_run, hyst=1))
+    for run, count in wrong.items():
+        say(f"false_{run}_{phase}", count)
+    say("false_decisions", sum(wrong.values()))
+
+
+def noise_antiphase():
+    """The noise runs with VSS ringing in antiphase with VDD (own row noise_antiphase): runs A and B
+    where signoff sets noise_pair = 1, C and D where it sets 2, all four where it sets neither."""
+    pair = ngspice.signoff_header()[2].get("noise_pair")
+    runs = {None: "abcd", "1": "ab", "2": "cd"}.get(pair if pair is None else pair.removesuffix(".0"))
+    if runs is None:
+        raise search.SearchError(f"noise_pair is {pair!r}: 1 (runs A and B) or 2 (runs C and D)")
+    noise(vss_sign=-1, runs=runs)
 
 
 # Input-referred thermal noise at X, rms, an ESTIMATE (docs/noise.md, "Noise estimate"): the
@@ -370,7 +393,8 @@ NOISE_AT_X = 2.25e-4
 
 
 def main(argv):
-    benches = {"hyst": hyst, "trim": trim, "latency": latency, "noise": noise, "vref": vref}
+    benches = {"hyst": hyst, "trim": trim, "latency": latency, "noise": noise, "noise_antiphase": noise_antiphase,
+               "vref": vref}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m moire.bench {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from moire import bench, ngspice
+from moire import bench, ngspice, search
 
 CASES = pathlib.Path(__file__).parent / "cases" / "bench"
 
@@ -77,3 +77,15 @@ def test_trim_refuses_a_code_from_signoff(monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         bench.trim()
 
+
+def test_noise_antiphase_refuses_an_unknown_pair(monkeypatch):
+    header(monkeypatch, "header_pair3.spice")
+    with pytest.raises(search.SearchError):
+        bench.noise_antiphase()
+
+
+def test_noise_refuses_runs_out_of_order():
+    with pytest.raises(search.SearchError):
+        bench.noise(runs="dc")
+    with pytest.raises(search.SearchError):
+        bench.noise(runs="")

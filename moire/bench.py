@@ -38,6 +38,11 @@ R_NEAR = (0.0152, 0.0408, 7)           # release: T + 15.2 .. 40.8 mV in 7 halvi
 R_WIDE = (0.0, 0.080, 9)               # then T .. T + 80 mV in 9 halvings: 0.16 mV
 TRIMMED_NEAR, TRIMMED_STEPS = 0.0064, 6  # a trimmed part: 1.20 V +/- 6.4 mV in 6 halvings: 0.2 mV
 TRIMMED_WIDE = (0.04096, 9)            # then +/- 40.96 mV in 9 halvings: 0.16 mV
+# The vref bench's further searches: at codes 0 and 63 about the ideal trip point moved by code
+# 32's offset (the offsets of the three codes lay within 3 mV of each other on the extraction), and
+# through 10 kOhm about the same code's T through 1 kOhm (the row allows 2 mV of shift).
+CODE_NEAR, CODE_STEPS = 0.00512, 6     # +/- 5.12 mV in 6 halvings: 0.16 mV
+SHIFT_NEAR, SHIFT_STEPS = 0.00256, 5   # +/- 2.56 mV in 5 halvings: 0.16 mV
 WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
                              # gave the same T with 1 as with 2 (within one 0.16 mV search step)
 # cycles 60 mV below T before each step of a release search: one sets FLAG, and HYS acts from the
@@ -214,21 +219,32 @@ def say(name, value):
 # ---- the benches -----------------------------------------------------------------------------
 
 def vref(source_low=1e3, source_high=10e3):
-    """Code 32 (or signoff's trim_code), HYST_EN = 0: the trip point T with VREF through 1 kOhm,
-    then, in the same run, through 10 kOhm (the largest source the port allows, architecture
-    "Ports"); the shift in T (own row vref_source, review B1). The source changes mid-track, two
-    cycles before the second search."""
-    (code,) = codes_to_run((32,))
-    mon = Monitor("vref: trip point through 1 kOhm and 10 kOhm of reference source", code=code, hyst=0,
-                  tmax=QUIET_TMAX, cycles=WARM + 2 * (T_WIDE[1] + T_NEAR_STEPS + 2) + 2 + 5)
+    """HYST_EN = 0, codes 32, 0 and 63: the trip point T of each with VREF through 1 kOhm, then, in
+    the same run, through 10 kOhm (the largest source the port allows, architecture "Ports"); the
+    shift in T at each code, and the largest by magnitude (own row vref_source, review B1 and R9).
+    The source changes mid-track, two cycles before the first search through 10 kOhm."""
+    codes = codes_to_run((32, 0, 63))
+    searches = T_WIDE[1] + T_NEAR_STEPS + 2 + (len(codes) - 1) * (T_WIDE[1] + CODE_STEPS + 2)
+    mon = Monitor("vref: trip points through 1 kOhm and 10 kOhm of reference source", code=codes[0], hyst=0,
+                  tmax=QUIET_TMAX, cycles=WARM + searches + 2 + len(codes) * (T_WIDE[1] + SHIFT_STEPS + 2) + 5)
+
+    # through 1 kOhm: the first code's offset centres the others
     mon.sim.command(f"alter rvref = {source_low:g}")
-    low = mon.trip(code)
+    low = {codes[0]: mon.trip(codes[0])}
+    offset = low[codes[0]] - trip_nominal(codes[0])
+    for code in codes[1:]:
+        low[code] = mon.trip(code, centre=trip_nominal(code) + offset, near=CODE_NEAR, steps=CODE_STEPS)
+
+    # through 10 kOhm, from the last code back
     mon.sim.command(f"alter rvref = {source_high:g}")
-    mon.hold(low + 0.040, 2, hyst=0)
-    high = mon.trip(code)
-    say("trip_mv_1k", low * 1e3)
-    say("trip_mv_10k", high * 1e3)
-    say("trip_shift_mv", (high - low) * 1e3)
+    mon.hold(low[codes[-1]] + 0.040, 2, hyst=0)
+    high = {code: mon.trip(code, centre=low[code], near=SHIFT_NEAR, steps=SHIFT_STEPS) for code in reversed(codes)}
+
+    for code in sorted(codes):
+        say(f"trip_mv_1k_code{code}", low[code] * 1e3)
+        say(f"trip_mv_10k_code{code}", high[code] * 1e3)
+        say(f"trip_shift_mv_code{code}", (high[code] - low[code]) * 1e3)
+    say("trip_shift_mv", search.largest_magnitude([high[code] - low[code] for code in codes]) * 1e3)
 
 
 def hyst():

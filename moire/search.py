@@ -12,6 +12,8 @@ step inside the window reads the previous state, so
   cycles (FLAG = 1), then steps to the level; a release there means the level is above R.
 """
 
+import math
+
 
 class SearchError(RuntimeError):
     """The search could not stand: its bracket does not hold the point, or an entry failed."""
@@ -108,3 +110,14 @@ def latest(delays):
     if min(delays) < 0:
         raise SearchError(f"a negative delay {min(delays)!r}: FLAG rose before VMON reached the trip point")
     return max(delays)
+
+
+def largest_magnitude(values):
+    """The value of the largest magnitude, with its sign (the worst of shifts either way); an empty
+    list or a value that is not a number fails."""
+    values = list(values)
+    if not values:
+        raise SearchError("no value to take the largest of")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise SearchError(f"a value that is not a finite number among {values!r}")
+    return max(values, key=abs)

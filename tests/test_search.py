@@ -256,3 +256,16 @@ def test_release_with_one_entry_cycle():
         assert abs(found - (T32 + window)) <= 0.060 / 2 ** 10
         assert len(rec.calls) == 10 * 2
         assert all(rec.calls[n][0] == pytest.approx(T32 - 0.060) for n in range(0, 20, 2))
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert search.largest_magnitude([0.4e-3, -1.7e-3, 1.1e-3]) == -1.7e-3
+    assert search.largest_magnitude([1.1e-3, -1.7e-3, 0.4e-3]) == -1.7e-3
+    assert search.largest_magnitude([-0.2e-3, 1.9e-3, -1.1e-3]) == 1.9e-3
+    assert search.largest_magnitude([-1.1e-3, 1.9e-3, -0.2e-3]) == 1.9e-3
+
+
+@pytest.mark.parametrize("values", [[], [0.1e-3, float("nan")], [0.1e-3, "1.2"], [float("inf")]])
+def test_largest_magnitude_fails_on_no_value_or_a_garbled_one(values):
+    with pytest.raises(search.SearchError):
+        search.largest_magnitude(values)

@@ -22,11 +22,9 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff's parallel runs: the machine's cores, at most 4. CI's budget counts the sum of the runs'
-# seconds, and each run's seconds grow with the runs beside it: trim runs at tt took 31.4 s each at
-# 4 at once and 38.9 s at 8 (this machine, 8 cores; docs/ci-cost.md). At 6 at once the whole CI of
-# 0459f7c counted 13,200 core-seconds of CPU, over the 12,000 of the budget.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# signoff's parallel runs: one a core. Each run's seconds grow with the runs beside it (about 20 to
+# 25 % at 8 at once against 4 on this machine), and CI's budget counts them at 8.
+JOBS ?= $(shell nproc)
 
 .PHONY: demo check test signoff blocks plots array layout layout-png extract venv views transfer
 

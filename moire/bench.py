@@ -45,9 +45,9 @@ CODE_NEAR, CODE_STEPS = 0.00512, 6     # +/- 5.12 mV in 6 halvings: 0.16 mV
 SHIFT_NEAR, SHIFT_STEPS = 0.00256, 5   # +/- 2.56 mV in 5 halvings: 0.16 mV
 WARM = 1                     # cycles from power-up before the first step: vref at ss_cold and ff_hot
                              # gave the same T with 1 as with 2 (within one 0.16 mV search step)
-# cycles 60 mV below T before each step of a release search: one sets FLAG, and HYS acts from the
-# next PH2 (hyst at tt and ss_cold gave the same R with one as with two)
-R_ENTRY = 1
+# Cycles 60 mV below T before each step of a release search. One would set FLAG, but R depends on
+# this history: with one, the noise bench's R at tt read 1225.8 mV, against 1224.4 with two.
+R_ENTRY = 2
 TRIM_VDD, TRIM_TEMP = 1.80, 27.0       # the tester trims at 1.80 V and 27 C
 # The largest time step. Only the quiet half-cycles, where nothing switches, take steps this long:
 # the clock's edges are breakpoints, and within 40 ns of each the step is under 1 ns. The 10 ns

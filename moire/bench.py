@@ -50,9 +50,9 @@ WARM = 1                     # cycles from power-up before the first step: vref 
 R_ENTRY = 2
 TRIM_VDD, TRIM_TEMP = 1.80, 27.0       # the tester trims at 1.80 V and 27 C
 # The largest time step. Only the quiet half-cycles, where nothing switches, take steps this long:
-# the clock's edges are breakpoints, and within 40 ns of each the step is under 1 ns. The 10 ns
-# of the transient's print step gave the same codes and trip points within one search step
-# (trim at ss_cold, -20 and 85 C, two seeds) in about 17 % more time.
+# the clock's edges are breakpoints, and within 40 ns of each the step is under 1 ns. Against the
+# 10 ns of the transient's print step it gave the same codes and trip points within one search
+# step (trim at tt and ss_cold, hyst at tt and ss_cold), with about 9 % fewer time points a cycle.
 QUIET_TMAX = "50n"
 
 

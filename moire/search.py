@@ -8,9 +8,11 @@ Design-review finding DR2: FLAG's state carries from one step to the next. With 
 step inside the window reads the previous state, so
 - the trip point T is searched with HYST_EN = 0, where every decision stands alone (with FLAG = 0,
   HYS = 0, so T is the same with HYST_EN = 1);
-- each step of the release-point search first holds VMON at least 60 mV below T for two cycles
-  (FLAG = 1), then steps to the level; a release there means the level is above R.
+- each step of the release-point search first holds VMON at least 60 mV below T for `entry`
+  cycles (FLAG = 1), then steps to the level; a release there means the level is above R.
 """
+
+import math
 
 
 class SearchError(RuntimeError):
@@ -108,3 +110,14 @@ def latest(delays):
     if min(delays) < 0:
         raise SearchError(f"a negative delay {min(delays)!r}: FLAG rose before VMON reached the trip point")
     return max(delays)
+
+
+def largest_magnitude(values):
+    """The value of the largest magnitude, with its sign (the worst of shifts either way); an empty
+    list or a value that is not a number fails."""
+    values = list(values)
+    if not values:
+        raise SearchError("no value to take the largest of")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise SearchError(f"a value that is not a finite number among {values!r}")
+    return max(values, key=abs)

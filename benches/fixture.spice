@@ -1,13 +1,4 @@
-* moire-trip bench fixture: the monitor, its supplies and drivers through real impedances.
-* Every bench .includes this file and adds its own VMON source, VVMON from node vmon_s to 0.
-* Parameters, with defaults here. Signoff's values replace them (a command bench includes this
-* file ahead of signoff's header, and signoff appends its own to a deck bench), and a bench sets
-* only those that signoff does not:
-*   vdd        the supply (the corner's)
-*   trim_code  TRIM[5:0] as a number, 0..63
-*   hyst_en    HYST_EN, 0 or 1
-*   tclk       the clock period; tclk0 the time of CLK's first rising edge
-*   ring_td    when the 100 MHz supply ringing starts (its amplitude is switched by VRING_EN)
+* moire-trip bench fixture
 .include ../cells/monitor.spice
 .param trim_code=32 hyst_en=1 vref_v=0.6 tclk=1u tclk0=0.25u ring_td=1
 

@@ -1,18 +1,4 @@
-"""The command benches that search (trim, hyst, latency, noise, noise_antiphase, vref): the whole
-monitor in ngspice, one continuous transient, VMON and the tester's inputs changed between clock
-cycles.
-
-Run through signoff (`signoff sim signoff/monitor.toml hyst --corner tt`), which sets
-SIGNOFF_HEADER (models, temperature, vdd, seed and any parameter of the run), SIGNOFF_NETLIST (the
-leaf cells) and SIGNOFF_DIR. Each prints its figures as `name = number` and exits non-zero when a
-simulation or a search fails. A bench takes the supply, the temperature and any trim_code from
-signoff's header and restates none of them (moire.ngspice.deck refuses to).
-
-Cycle timing (docs/design.md): the sample is taken at CLK's rising edge r_k = tclk0 + k tclk, the
-decision at the falling edge f_k = r_k + tclk/2, and FLAG holds it from a few ns later. A step
-sets VMON mid-track (200 ns after the previous decision), changes TRIM at the tester's clock edge
-r_k, and reads FLAG 200 ns after f_k: the FLAG a tester reads at r_(k+1).
-"""
+"""Command benches that search"""
 
 import math
 import os
@@ -334,7 +320,7 @@ def noise(vss_sign=1, runs="abcd", cycles_a_run=20, margin=0.015, noise_at_x=Non
     `noise_antiphase`; review case: a current pulse of the shared logic moves them apart). The clock
     runs at 1 MHz x (1 - 1/2000), so each edge meets every phase of the ringing in 0.5 ns steps
     over 20 cycles. ngspice's transient is noiseless: a seeded trrandom source coupled onto X adds
-    the estimated thermal noise (an estimate, see docs/noise.md)."""
+    the estimated thermal noise (an estimate, see doc/noise.md)."""
     if runs not in ("abcd", "ab", "cd"):
         raise search.SearchError(f"runs {runs!r}: abcd, ab or cd (D follows C, which leaves FLAG at 1)")
     phase = "inphase" if vss_sign > 0 else "antiphase"
@@ -347,7 +333,7 @@ def noise(vss_sign=1, runs="abcd", cycles_a_run=20, margin=0.015, noise_at_x=Non
     # Integration: the ringing's 1 ns edges hold the time step under 1 ns in every ringing cycle,
     # so this bench takes the default trtol (7) in place of the configuration's, and bounds the step
     # at 2 ns for the quiet cycles: on the ramp deck at ss_cold a 2 ns bound alone kept the latches
-    # from flipping (docs/failures.md, "Latches flipped by the integrator").
+    # from flipping (doc/failures.md, "Latches flipped by the integrator").
     body = (f"CNOISE xdut.xcore.x noise_x {c_couple:g}\n"
             f"VNOISE noise_x 0 DC 0 TRRANDOM(2 {tclk:.9e} {TCLK0 + tclk / 4:.9e} {step_sigma:.6g} 0)\n"
             f".option trtol=7\n")
@@ -401,7 +387,7 @@ def noise_antiphase():
     noise(vss_sign=-1, runs=runs)
 
 
-# Input-referred thermal noise at X, rms, an ESTIMATE (docs/noise.md, "Noise estimate"): the
+# Input-referred thermal noise at X, rms, an ESTIMATE (doc/noise.md, "Noise estimate"): the
 # StrongARM's from .noise over its integration window (benches/blocks/strongarm_noise.sp) and kT/C
 # of X and Y, summed as variances, at ff_hot, the worst of the three corners (225 uV; tt 175 uV,
 # ss_cold 135 uV). The worst corner's figure is used at every corner.

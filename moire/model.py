@@ -1,33 +1,4 @@
-"""The model bench: block simulations of the drawn core give the real-number model's parameters,
-the model runs in Icarus, and its trip points are compared with the whole monitor's in transistors.
-
-    signoff sim signoff/monitor.toml model --corner tt --out build/model_tt
-
-One run at the run's corner (SIGNOFF_HEADER: models, temperature, supply; SIGNOFF_NETLIST: the
-drawn core's extraction and the other leaves), one ngspice session, two circuits:
-
-1. The core in place (benches/core_fixture.spice: phases and bottom-plate lines from kit copies of
-   clockgen's and ctrl's output stages, with the monitor's edges at this corner; VREF through the
-   bench's 1 kOhm; OUTP/OUTN loaded as in the monitor). Each cycle reads X - Y 5 ns before CMPCLK
-   rises, and the comparator's decision just before CMPCLK falls.
-   - Weights, each a charge step on X from one cycle to another at code 0, HYS 0, VMON V_LOW:
-     C_S's from a VMON step, C_R's from a VREF step, each trim bit's from its code 2**k, C_H's
-     from HYS = 1. w = C / C_tot, so the parasitic at X is what the weights leave of 1.
-   - The comparator's threshold in place (offset) at two codes other than 0, 32 and 63
-     (design-review P2: the trip offset is dynamic, kickback against the bottom plates'
-     impedances; no block alone shows it): VMON bisected to the decision's flip; the threshold is
-     the middle of X - Y of the two closest cycles that decided either way. The pedestal is X - Y
-     less the weights' charge equation, in every cycle at VREF 0.6 V, fitted as a line in VMON.
-2. The whole monitor (benches/fixture.spice, as every other bench): T at codes 0, 32 and 63,
-   found as the trip benches find it (moire.bench.Monitor.trip).
-
-Then the model (model/monitor.sv) with these parameters finds T at all 64 codes in Icarus
-(model/trip_tb.sv). Printed: trip_agreement_mv (the largest |model T - transistor T| at codes 0, 32
-and 63), the bits' steps, the trim's worst step error (trim_dnl_lsb: |step / LSB - 1|, LSB the mean
-step) and its least step, the parameters. Written to the run folder: model_params.svh, the
-parameters as the model's `define; transfer.csv, the model's T at every code (make transfer
-gathers them).
-"""
+"""The model bench"""
 
 import csv
 import math

@@ -1,10 +1,4 @@
-"""One ngspice session in this process, through the shared library, for benches that decide
-their next step from the last decision (searches): run to a time, read a node, alter a source,
-run on. The transient is one continuous run; nothing is restarted between steps.
-
-Any error that ngspice prints, a failed load, or a run that ends before the time asked for raises
-SimulationError: a search built on a broken simulation must not print a figure.
-"""
+"""One ngspice session through the shared library"""
 
 import ctypes
 import ctypes.util
@@ -62,6 +56,8 @@ class Session:
 
     def load(self, deck):
         """Load a circuit (a second one replaces the first as the one that runs)."""
+        if getattr(self, "stop_number", None) is not None:
+            self.command(f"delete {self.stop_number}")
         self.loads += 1
         self.path = self.folder / f"deck{self.loads}.sp"
         self.path.write_text(deck)
@@ -69,6 +65,7 @@ class Session:
         self.time = 0.0
         self.started = False
         self.restart = None
+        self.stop_number = None
 
     def again(self, tstop, step="10n", tmax=None):
         """Start a new transient of the loaded circuit from its operating point on the next run_until,
@@ -104,14 +101,27 @@ class Session:
         """Advance the transient (started on the first call) to just past `when` seconds."""
         if when <= self.time:
             raise SimulationError(f"asked to run to {when:.6g} s, but the run is at {self.time:.6g} s")
-        self.command("delete all")
+        # drop the last stop alone: `delete all` also drops the deck's saves, and ngspice then keeps
+        # every node of the run in memory (5 GB in a noise run)
+        if self.stop_number is not None:
+            self.command(f"delete {self.stop_number}")
         self.command(f"stop when time > {when:.9e}")
+        self.stop_number = self._last_stop()
         self.command("resume" if self.started else (self.restart or "run"))
         self.started = True
         reached = self.last("time")
         if reached < when:
             raise SimulationError(f"the transient stopped at {reached:.6g} s before {when:.6g} s (see {self.log.name})")
         self.time = reached
+
+    def _last_stop(self):
+        """The debug number that ngspice gave the newest stop."""
+        mark = len(self.lines)
+        self.command("status")
+        numbers = [int(m.group(1)) for line in self.lines[mark:] if (m := re.match(r"\s*(\d+)\s+stop\b", line))]
+        if not numbers:
+            raise SimulationError("ngspice lists no stop after one was set")
+        return max(numbers)
 
     def alter(self, source, value):
         """Set a DC source's value; it applies from the present time point on."""

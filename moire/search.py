@@ -1,16 +1,4 @@
-"""The project's search procedures, as the architecture reads the specification ("Reading of the
-specification"). Each works on a `step` function: step(vmon, code=None, hyst=None) sets VMON (and
-the trim code and HYST_EN where given) before the next sample, lets one decision happen, and
-returns FLAG after it (True = VMON below the active trip point). The transistor benches give a
-step that runs ngspice one clock cycle; the tests give stand-ins with a known answer.
-
-Design-review finding DR2: FLAG's state carries from one step to the next. With HYST_EN = 1 a
-step inside the window reads the previous state, so
-- the trip point T is searched with HYST_EN = 0, where every decision stands alone (with FLAG = 0,
-  HYS = 0, so T is the same with HYST_EN = 1);
-- each step of the release-point search first holds VMON at least 60 mV below T for `entry`
-  cycles (FLAG = 1), then steps to the level; a release there means the level is above R.
-"""
+"""Search procedures of the benches"""
 
 import math
 

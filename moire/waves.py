@@ -1,11 +1,4 @@
-"""Figures read off waveforms that a deck wrote with `wrdata` (columns: time, value, time, value...).
-
-    python3 -m moire.waves ramp   # after benches/ramp.sp: cycle_ok, trip_mv, release_mv
-    python3 -m moire.waves boot   # after benches/boot.sp: drive_min_v and the drive at each VMON
-    python3 -m moire.waves soa    # after benches/soa.sp: the worst device's margin
-
-Each reads $SIGNOFF_DIR and prints `name = number`; a missing, short or garbled file raises.
-"""
+"""Figures read off waveforms"""
 
 import os
 import pathlib

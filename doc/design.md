@@ -189,6 +189,54 @@ Most include `benches/fixture.spice`, which drives the monitor from bench source
 source impedances (VMON and VREF through 1 kOhm, CLK, TRIM and HYST_EN through 100 Ohm), with the
 first rising edge of CLK at tclk0 = 0.25 us and a period tclk of 1 us.
 
+The fixture sets these parameters, and signoff's values replace them. A command bench includes
+the fixture ahead of signoff's header, and signoff appends its own to a deck bench, so a bench sets
+only the parameters that signoff does not (design-review R8).
+
+| parameter | meaning | default |
+|---|---|---|
+| vdd | the supply, the corner's | 1.8 |
+| trim_code | TRIM[5:0] as a number, 0 to 63 | 32 |
+| hyst_en | HYST_EN, 0 or 1 | 1 |
+| tclk, tclk0 | the clock period and the time of CLK's first rising edge | 1 us, 0.25 us |
+| ring_td | when the 100 MHz supply ringing starts, its amplitude switched by VRING_EN | 1 s |
+
+### The ramp
+
+The `ramp` deck holds VMON 31 mV above T_nominal = 0.6 V x (304 + code) / 168 for two cycles, lets
+it fall 1 mV a cycle to 10 mV below T_nominal, and brings it back at the same rate. The span holds
+the window and a margin. On the drawn core's extraction T lay 3 to 6 mV below T_nominal at codes 0,
+32 and 63 at every corner, and R at most 27 mV above it (ramp, the CI run of 0459f7c), so the
+margins are 4 mV past the lowest T and the highest R. A trip point outside the span fails the row,
+because FLAG then never rises or never falls. The post script prints cycle_ok = 1 when FLAG rises
+exactly once on the fall, falls exactly once on the rise, and is steady everywhere else, through
+every comparator reset. `tests/test_waves.py` holds the deck's numbers equal to `moire/waves.py`'s
+RAMP_ABOVE, RAMP_BELOW and RAMP_START.
+
+### Command benches that search
+
+The trim, hyst, latency, noise, noise_antiphase and vref benches (`moire/bench.py`) run the whole
+monitor in one continuous ngspice transient, through the shared library (`moire/ngspice.py`), and
+change VMON and the tester's inputs between clock cycles. signoff sets SIGNOFF_HEADER (models,
+temperature, supply, seed and any parameter of the run), SIGNOFF_NETLIST (the leaf cells) and
+SIGNOFF_DIR. Each bench prints its figures as `name = number` and exits non-zero when a simulation
+or a search fails. Any error that ngspice prints, a failed load, or a run that ends before the time
+asked for stops the bench, so a search built on a broken simulation never prints a figure.
+
+The sample is taken at CLK's rising edge r_k = tclk0 + k tclk and the decision made at the falling
+edge f_k = r_k + tclk / 2. A step sets VMON mid-track, 200 ns after the previous decision, changes
+TRIM at the tester's clock edge r_k, and reads FLAG 200 ns after f_k, which is the FLAG a tester
+reads at r_(k+1).
+
+The searches (`moire/search.py`) work on a step function that sets VMON, and the code and HYST_EN
+where given, lets one decision happen and returns FLAG. FLAG's state carries from one step to the
+next (design-review DR2), so the trip point T is searched with HYST_EN = 0, where every decision
+stands alone and T is the same as with HYST_EN = 1 while FLAG = 0. Each step of the release-point
+search first holds VMON at least 60 mV below T for two cycles, so that FLAG = 1, and then steps to
+the level. A release there means that the level lies above R. Each search starts from a bracket
+where the answer is known to lie and falls back on a wider one, and ends finer than 0.2 mV. The
+tests drive the searches with a stand-in whose T, R and window are known (`moire/standin.py`).
+
 ### Supply current
 
 `benches/supply.sp` measures the average current from VDD and VMON together over 20 whole cycles
@@ -300,6 +348,27 @@ drawn core's extraction at the run's corner (`moire/model.py`). The model's defa
 array's ideal ratios with no pedestal, no threshold and no parasitic capacitance at X.
 
 ## The model bench
+
+The model bench (`moire/model.py`) makes one run at the run's corner, in one ngspice session with
+two circuits.
+
+1. The core in place (`benches/core_fixture.spice`), with its phases and bottom-plate lines from
+   kit copies of clockgen's and ctrl's output stages at the monitor's edges for this corner, VREF
+   through the bench's 1 kOhm, and OUTP and OUTN loaded as in the monitor. Each cycle reads X - Y
+   5 ns before CMPCLK rises and the comparator's decision just before CMPCLK falls. Each weight is
+   a charge step on X between two cycles at code 0, HYS 0: C_S's from a VMON step, C_R's from a
+   VREF step, each trim bit's from its own code and C_H's from HYS = 1. The comparator's
+   threshold in place is bisected at two codes other than 0, 32 and 63, because the trip offset is
+   dynamic and no block alone shows it (design-review P2). The pedestal is X - Y less the charge
+   equation, fitted as a line in VMON.
+2. The whole monitor (`benches/fixture.spice`), where T is found at codes 0, 32 and 63 as the trip
+   benches find it.
+
+The model (`model/monitor.sv`) then finds T at all 64 codes in Icarus with these parameters. The
+bench prints trip_agreement_mv (the largest difference from the transistors at codes 0, 32 and
+63), each bit's step, the worst step error trim_dnl_lsb and the parameters. It writes
+`model_params.svh` and `transfer.csv` (the model's T at every code, which `make transfer`
+gathers) into the run's folder.
 
 The model bench finds the model's trip point T at each code in Icarus with `model/trip_tb.sv`, as
 the transistor benches find it. HYST_EN is 0 and each step is one decision. The bench sets VMON and

@@ -81,6 +81,23 @@ tool slips are kept too, where they gave a wrong figure or none.
   once, the flow on one core, a trimmed part's T bracketed at +/-6.4 mV, the ramp's margins cut to
   4 mV; the CI of 3bb7ac8 counted 10,966 core-seconds (doc/ci-cost.md).
 
+- **A noise run held every node in memory.** Symptom: an in-phase noise run at ss_cold grew to
+  5.4 GB of memory (the lead's check of a run of the CI cuts), where nine noise runs at once on a
+  machine of 23 GB would not fit. Cause: moire/ngspice.py cleared its last stop with `delete all`,
+  which in ngspice also drops the deck's `.save` list, so the transient kept every node of the
+  monitor (about 800 vectors). Fix: the session deletes its own stop alone, by the number that
+  `status` gives it. Ten cycles of the monitor then keep two vectors, and a hyst run at tt peaked
+  at 339 MB with the same trip points.
+- **Cuts that moved a figure (review R2).** Each cut of CI was judged by a pair of runs before and
+  after it, and kept only where no figure moved by more than one search step. One entry cycle
+  before a release step, in place of two, moved the noise bench's R at tt from 1224.4 to 1225.8 mV
+  (seven steps), because R depends on how long FLAG has been 1 before the step. Two entry cycles
+  stay. trtol=5 moved trimmed trip points at ss_cold by up to 0.8 mV and trtol=4 one at tt, 85 C by
+  0.4 mV, so trtol=3 stays, and a tolerance change now needs the trim bench at several corners as
+  its proof, not the vref bench alone. A ringing source written as a behavioural trapezoid, with no
+  breakpoints, took more iterations than the pulse source, and Gear of order 3 or 4 changed
+  nothing.
+
 ## Layout
 
 - **A wider pfet outgrew its well.** Symptom: the bootstrap alone failed DRC and LVS and the

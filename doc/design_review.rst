@@ -187,7 +187,8 @@ reach is at fault.
        -20 C.
      - high
      - Every bootstrap device but MS is a thick-oxide g5v0d10v5 device, judged against its 5.5 V
-       rating. See ``doc/blocks/bootstrap.md``.
+       rating, and MS sits in its own p-well with its body on VBOT (F8). The soa check reads each
+       device's type and nets from the cell. See ``doc/blocks/bootstrap.md``.
      - Own rows soa_hot, soa_cold and soa_low on the extraction; boot_drive at ss_cold at least
        1.35 V on both configurations.
    * - R4
@@ -195,8 +196,9 @@ reach is at fault.
      - tt on the extraction, 2.788 uA, of which VMON 1.838 uA. VBOT's wiring 712 fF against C_S's
        445 fF.
      - medium
-     - VBOT's tracks leave the shield and the other tracks (``layout/array.py``).
-     - ``make wiring`` prints VBOT's wiring from the extraction; supply_current_stretch.
+     - VBOT's tracks run alone in open gaps between shielded bands of the other tracks, one track
+       for two rows (``layout/array.py``, ``doc/failures.md``). VBOT's wiring fell to 296 fF.
+     - ``make wiring`` prints VBOT's wiring from the extraction; supply_current_stretch at tt.
    * - R5
      - The datasheet lacked what an integrator needs.
      - No FLAG delay from CLK, no charge per sample, no state before the first decision, no pin
@@ -222,14 +224,18 @@ reach is at fault.
      - The hyst bench restated a parameter that signoff sets.
      - ``signoff sim ... hyst --at trim_code=0,63`` printed the same lines for both.
      - low
-     - No bench restates a parameter that signoff sets.
-     - ``hyst`` with ``--at trim_code`` (``doc/ci-cost.md``).
+     - A command bench includes the fixture ahead of signoff's header and restates nothing that
+       signoff sets, and ``moire.ngspice.deck`` refuses a parameter that the header sets.
+     - ``signoff sim signoff/monitor.toml hyst --corner tt --at trim_code=0,63`` printed code 0's
+       T and R alone (1081.6 and 1110.3 mV) and code 63's alone (1307.9 and 1336.8 mV) on the tree
+       of 36a50a2; ``tests/test_bench.py``.
    * - R9
      - vref_source judged code 32 only.
      - tt, VREF through 30 kOhm, T moved -2.08 mV at code 0 against -1.12 mV at code 32.
      - medium
-     - The vref bench prints the shift at codes 0, 32 and 63 and the row judges the worst.
-     - vref_source at every corner.
+     - The vref bench prints the shift at codes 0, 32 and 63 and the row judges the largest.
+     - vref_source at every corner. On the tree of 36a50a2 at tt the shifts were -0.56, +0.24 and
+       +0.72 mV at codes 0, 32 and 63.
    * - R10
      - FLAG's first decision after a start from an operating point can be wrong.
      - tt, VMON 0 V, the operating point leaves clockgen mid-redistribution, so the first decision
@@ -286,3 +292,40 @@ reach is at fault.
      - medium
      - The search starts on START's rising edge.
      - ``logic_bench``.
+   * - F8
+     - The soa check counted MS's gate to bulk while VGATE fell through VMON + 0.5 V.
+     - ff_hot, VMON 1.5 V: with MS's bulk on VSS, VGATE passes 1.98 to 2.1 V with the channel
+       called off at every start of hold, -0.077 V for any size, since the bootstrap must lift the
+       gate to VMON + VDD.
+     - high
+     - MS sits in its own p-well over deep n-well with its body on VBOT, so that its gate to body
+       is its Vgs in track and at most 1.47 V in hold. The check's rule was kept.
+     - soa_hot, soa_cold and soa_low, MS the worst device at +0.14 to +0.31 V.
+   * - F9
+     - A noise run held every node of the monitor in memory.
+     - An in-phase noise run at ss_cold grew to 5.4 GB, where nine noise runs at once would not fit
+       in 23 GB.
+     - medium
+     - The session deletes its own stop alone and keeps the deck's saves.
+     - A noise run at tt peaked at 348 MB with the same figures (``doc/failures.md``).
+   * - F10
+     - The release point depends on how long FLAG was 1 before the step.
+     - One entry cycle before a release step moved R by 1.4 mV at tt against two.
+     - low
+     - Two entry cycles kept. A cut of cycles is kept only where a pair of runs shows no figure
+       moving by more than one search step.
+     - ``doc/ci-cost.md``.
+   * - F11
+     - Y couples 1.78 fF to VBOT since VBOT's tracks left the shield.
+     - Extraction of the new array: 0.05 fF before.
+     - low
+     - None. It moves every trip point by the same ratio, which the trim takes, and X and Y stay
+       matched to 1.42 fF between them.
+     - ``make wiring``; trip_over_corners.
+   * - F12
+     - CB's bottom plate dips to about -0.47 V at each start of track.
+     - Every corner, for about 0.3 ns, before M3 conducts.
+     - low
+     - None yet. The junctions pass little charge for so short a time, and the check does not
+       count forward bias.
+     - ``bootstrap_tb`` (``doc/blocks/bootstrap.md``).

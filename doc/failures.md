@@ -98,6 +98,21 @@ tool slips are kept too, where they gave a wrong figure or none.
   breakpoints, took more iterations than the pulse source, and Gear of order 3 or 4 changed
   nothing.
 
+- **KLU.** Symptom: in the first whole CI on the 5 V bootstrap, function_corners failed at ss_cold,
+  code 0: FLAG rose at 36.790 us and fell 9 ns later with no decision between, while the SR
+  latch's inputs PB and NB both sat at VDD (a copy of the run's deck that also wrote OUTP, OUTN,
+  PB, NB and X - Y). With the largest step at its default, the same deck flipped the latch the
+  other way at 74.79 us. The latency runs at tt and ss_cold took 350 to 490 s against 60 s at
+  ff_hot: every cycle with HYS = 1 and FLAG = 1 took about 4,500 time points and 50 s instead of
+  630 points and 1.7 s. Cause: the KLU solver on the extraction with the 5 V bootstrap. The same
+  cycles took 1.7 s with the schematic bootstrap put into the same extraction, 2.1 s with the
+  default Sparse solver, and the ramp was clean with Sparse, or with KLU and bypass off. A latch
+  that flips with both inputs high, and a slowdown that follows the order of the netlist's
+  devices, are the solver's, not the circuit's. Fix: the configurations use the Sparse solver.
+  The trip points are the same (hyst at tt, every T and R equal to the last 0.1 mV), the ramp at
+  ss_cold, code 0 passes, and a latency run at tt takes 110 s. Sparse costs about 30 % more in
+  ordinary cycles (two trim runs at tt, 299 against 227 s).
+
 ## Layout
 
 - **A wider pfet outgrew its well.** Symptom: the bootstrap alone failed DRC and LVS and the

@@ -543,7 +543,7 @@ to 130 mV more drive than the extraction.
 
 Both runs are `signoff sim signoff/core.toml core_boot --corner tt,ss_cold,ff_hot` on the tree of
 60ceeca, the second with `--schematic`. The configuration uses the monitor's numerics (reltol =
-1e-4, Gear, trtol = 3, KLU and bypass), because the fixture's edge tables were measured with them.
+1e-4, Gear, trtol = 3 and bypass), because the fixture's edge tables were measured with them.
 Its two planted faults patch what both the schematic and the drawing are made from, and
 `make layout` remakes the core in the copy. With `wells_to_vdd` (M1 and M4 with their n-well on
 VDD) boot_drive must fail, and with `missing_via3` LVS must fail.

@@ -329,3 +329,10 @@ reach is at fault.
      - None yet. The junctions pass little charge for so short a time, and the check does not
        count forward bias.
      - ``bootstrap_tb`` (``doc/blocks/bootstrap.md``).
+   * - F13
+     - The KLU solver flipped the SR latch with both of its inputs high.
+     - The CI run of b652034: function_corners failed at ss_cold, code 0, with a 9 ns pulse on
+       FLAG, and cycles with HYS = 1 took 30 times the steps.
+     - high
+     - The configurations use the default Sparse solver, at about 30 % more CPU.
+     - ``ramp`` at ss_cold, code 0, and ``latency`` at tt on d01f57c; the whole CI.

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waves import WaveError, crossings, read, _folder, _say, TCLK0, TCLK
+from .waves import WaveError, crossings, read, run_post, _folder, _say, TCLK0, TCLK
 
 DECISION_WINDOW = 100e-9     # FLAG's edge must follow CLK's falling edge within this
 READ_AFTER = 200e-9          # FLAG read this long after a decision, as the benches read it
@@ -147,16 +147,7 @@ def post_firstflag():
 
 
 def main(argv):
-    posts = {"ports": post_ports, "clkstop": post_clkstop, "firstflag": post_firstflag}
-    if len(argv) != 1 or argv[0] not in posts:
-        print(f"usage: python3 -m moire.datasheet {{{'|'.join(posts)}}}", file=sys.stderr)
-        return 2
-    try:
-        posts[argv[0]]()
-    except (WaveError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("moire.datasheet", {"ports": post_ports, "clkstop": post_clkstop, "firstflag": post_firstflag}, argv)
 
 
 if __name__ == "__main__":

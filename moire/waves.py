@@ -219,10 +219,10 @@ def post_soa():
     _say("worst_margin_v", margin)
 
 
-def main(argv):
-    posts = {"ramp": post_ramp, "boot": post_boot, "soa": post_soa}
+def run_post(module, posts, argv):
+    """Run the post script that argv names; 1 when its waveform is missing or garbled."""
     if len(argv) != 1 or argv[0] not in posts:
-        print(f"usage: python3 -m moire.waves {{{'|'.join(posts)}}}", file=sys.stderr)
+        print(f"usage: python3 -m {module} {{{'|'.join(posts)}}}", file=sys.stderr)
         return 2
     try:
         posts[argv[0]]()
@@ -230,6 +230,10 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return run_post("moire.waves", {"ramp": post_ramp, "boot": post_boot, "soa": post_soa}, argv)
 
 
 if __name__ == "__main__":

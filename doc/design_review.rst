@@ -336,3 +336,9 @@ reach is at fault.
      - high
      - The configurations use the default Sparse solver, at about 30 % more CPU.
      - ``ramp`` at ss_cold, code 0, and ``latency`` at tt on d01f57c; the whole CI.
+   * - F14
+     - No soa row judges the StrongARM.
+     - ff_hot, ed37339's extraction: the latch PMOS sees 2.19 V gate to body as OUTP dips (F6).
+     - high
+     - None. No row sets a device rating, and the datasheet's Ratings says so.
+     - None.

@@ -43,9 +43,12 @@ switched to it.
 
 ## Ratings
 
-These are the limits within which the macro's devices stay inside the kit's ratings. They are set
-by the devices, and the soa rows below check the bootstrap, the one block whose nodes swing past
-the supply.
+These are the limits of what you may apply to the macro, and they are set by the devices. The
+1.98 V of VDD is its DC level, the top of the supply range, and the 150 mVpp of ringing that the
+operating conditions allow rides on top of it. The soa rows below judge the bootstrap alone, on a
+quiet supply, so none of them includes the ringing. No soa row judges the StrongARM. At each rising
+edge of the comparator clock its outputs dip about 0.19 V below VSS for a few ns (design-review
+finding F6), and its latch devices then see more than VDD.
 
 | quantity | least | most | what sets it |
 |---|---|---|---|
@@ -78,12 +81,14 @@ One cycle of CLK runs as follows.
 |---|---|
 | CLK rises | the sample of VMON is taken and redistribution starts |
 | while CLK is high | the array settles for about 500 ns |
-| CLK falls | the StrongARM decides, and FLAG takes the decision a few ns later |
+| CLK falls | the StrongARM decides, and FLAG takes the decision |
 | after the decision | the comparator resets and the switch tracks VMON until CLK rises |
 
-`doc/cycle.png` shows one cycle, and `doc/design.md` the phases in detail. FLAG holds each decision
-until the next falling edge of CLK, so you can read it at any rising edge. The ports table below
-gives FLAG's delay after CLK's falling edge at each corner, a few ns against the 500 ns half cycle.
+`doc/cycle.png` shows one cycle, and `doc/design.md` the phases in detail. The ports table below
+gives FLAG's delay after CLK's falling edge at each corner, with VMON 50 mV from the trip point.
+Nearer the trip point the StrongARM regenerates more slowly and the delay grows, still well inside
+the 500 ns half cycle. FLAG holds each decision until the next falling edge of CLK, so read it at a
+rising edge of CLK.
 
 A change of TRIM or HYST_EN that is settled 50 ns before a falling edge of CLK is used by the
 decision at that edge. A tester that sets TRIM at rising edge n therefore reads that code's FLAG at
@@ -175,9 +180,9 @@ codes 16 and 47.
 The bootstrap lifts its switch's gate to VMON + VDD, up to about 3.5 V. Every bootstrap device but
 the switch MS is a 5 V device (g5v0d10v5), judged against its 5.5 V rating. MS is a 1.8 V device in
 its own p-well with its body on VBOT, so its gate oxide sees only its gate-to-channel voltage. The
-own rows soa_hot, soa_cold and soa_low check every device over whole cycles, edges included, with
-VMON at 1.5 V, at ff_hot, at 1.98 V and -20 C, and at ss_cold. Their figures are in the table
-above.
+own rows soa_hot, soa_cold and soa_low check every bootstrap device over whole cycles, edges
+included, with VMON at 1.5 V, at ff_hot, at 1.98 V and -20 C, and at ss_cold. Their figures are in
+the table above.
 
 ## Layout
 

@@ -95,9 +95,23 @@ search, and CODE and REJECT then hold the result until START rises again.
 
 ## Test time
 
-One search takes six cycles for the bits, one for the first check, two for the settling cycles
-and one for the second check, plus the tester's two level changes. That is about 12 us at 1 MHz
-plus your settling time.
+The edge of CLK that sees START asks for 1.200 V. The table counts the rising edges after it, state
+by state, up to the one that raises DONE. It assumes the fastest tester that the procedure allows,
+which raises LEVEL_READY in the cycle after the edge at which it sees LEVEL_REQ.
+
+| state | edges | what the edges do |
+|---|---|---|
+| WAIT_HI | 2 | the tester sees LEVEL_REQ at the first and answers, and the machine sees LEVEL_READY at the second |
+| SETTLE_HI | 1 | sets the trial of bit 5 on the settled level |
+| SEARCH | 6 | each reads one trial's FLAG and sets the next trial |
+| CHECK_HI | 1 | reads the check at 1.200 V and asks for 1.192 V |
+| WAIT_LO | 2 | as WAIT_HI |
+| SETTLE_LO | 1 | one cycle on the settled level |
+| CHECK_LO | 1 | reads the check at 1.192 V and raises DONE |
+
+That is 14 cycles, so the least test time is 14 us at 1 MHz, with VMON settled at each level
+within the cycle in which the tester answers. Every further cycle that your tester waits for VMON
+to settle before it raises LEVEL_READY adds 1 us, at either level.
 
 ## How the procedure is verified
 

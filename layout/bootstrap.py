@@ -31,6 +31,7 @@ THICK = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 NW_HV = 0.33         # n-well around 5 V p-diffusion and n-taps
 NW_HV_SPACE = 2.0    # between 5 V n-wells of different nets
 HVI_NW_SPACE = 0.7   # hvi to a 1.8 V n-well
+HVI_DIFF = 0.185     # hvi around 5 V diffusion and taps (the kit's 0.18, diff/tap.22)
 # MS's island
 HOLE_W, HOLE_H = 2.1, 2.2
 DNW_IN, DNW_OUT = 1.03, 0.4      # the ring's n-well inside and outside the deep n-well's edge
@@ -291,12 +292,24 @@ def draw_bootstrap(layout, schematic=SCHEMATIC):
     dv.tap(c, "ptap", n_left - 0.3, vss_rail[0], n_right + 0.2, vss_rail[1])
 
     # hvi over all but the island
-    hvi = db.DBox(min(n_left - 0.3, vdd_well[0]) - 0.185, vss_rail[0] - 0.125,
-                  max(n_right + 0.2 + 0.185, cb_well[2]), max(vdd_well[3], cb_well[3]))
+    # HVI_DIFF past the VSS rail's p-tap at the bottom and past row N at the sides
+    hvi = db.DBox(min(n_left - 0.3, vdd_well[0]) - HVI_DIFF, vss_rail[0] - HVI_DIFF,
+                  max(n_right + 0.2 + HVI_DIFF, cb_well[2]), max(vdd_well[3], cb_well[3]))
     keep_out = db.DBox(ring.left - HVI_NW_SPACE, hvi.bottom - 1, hvi.right + 1, ring.top + HVI_NW_SPACE)
     dbu = c.layout().dbu
     marker = db.Region(hvi.to_itype(dbu)) - db.Region(keep_out.to_itype(dbu))
     c.shapes(c.layout().layer(*DRAW["hvi"])).insert(marker)
+    # Check diff/tap.22 here: signoff's decks don't hold it
+    # sky130A_mr.drc has no rule for hvi around diffusion, and Magic reads hvi only as the kind of
+    # the diffusion under it.
+    ly = c.layout()
+    difftap = db.Region()
+    for name in ("diff", "tap"):
+        difftap += db.Region(c.begin_shapes_rec(ly.layer(*DRAW[name])))
+    short = marker.enclosing_check(difftap.merged(), round(0.18 / dbu))
+    if not short.is_empty():
+        where = short.bbox().to_dtype(dbu)
+        raise ValueError(f"hvi encloses diffusion or tap by less than 0.18 um (diff/tap.22) in {where}")
 
     # Ports
     dv.label(c, "met1", db.DBox(X_LEFT, vdd_rail.bottom, X_LEFT + 0.4, vdd_rail.top), vdd)

@@ -20,13 +20,14 @@ divider and no bias.
 | HYST_EN | input | VDD logic | 1 in use; 0 during the tester's trim search |
 | FLAG | output | VDD logic, drives 20 fF or one standard-cell input | 1 = VMON below the active trip point |
 
-The whole monitor is built in transistors. Its sampling core (bootstrapped switch, CB, trim
-array and StrongARM latch) is drawn by one klayout.db script, is clean in Magic's and the KLayout
-deck's DRC and matched by netgen LVS, and every row of the specification is simulated on its
-extraction. The clock generator, the bottom-plate logic and the SR latch are schematics with
-estimated wire loads. Beside the circuit you find a real-number SystemVerilog model, the
-production tester's trim search with its self-checking bench and its run through the kit's stock
-OpenROAD flow, the datasheet (`doc/datasheet.md`) and the trim procedure
+The whole monitor is built in transistors. Its sampling core (bootstrapped switch, CB, trim array
+and StrongARM latch) is drawn by one klayout.db script. It is clean in the DRC that signoff runs
+(Magic's full rules and the kit's sky130A_mr.drc) and matched by netgen LVS, and the drawing itself
+checks hvi's 0.18 um around diffusion and taps (diff/tap.22), which neither deck holds. Every row of
+the specification is simulated on its extraction. The clock generator, the bottom-plate logic and
+the SR latch are schematics with estimated wire loads. Beside the circuit you find a real-number
+SystemVerilog model, the production tester's trim search with its self-checking bench and its run
+through the kit's stock OpenROAD flow, the datasheet (`doc/datasheet.md`) and the trim procedure
 (`doc/trim-procedure.md`).
 
 ## Block diagram

@@ -174,6 +174,12 @@ tool slips are kept too, where they gave a wrong figure or none.
   wide. VBOT's wiring became 295.5 fF and X's and Y's 337 fF (from 358), and the supply row 2.081
   uA at tt (supply, the tree of 603ce5d). Y now couples 1.78 fF to VBOT (from 0.05 fF), a new
   difference between X and Y that the trim takes with the rest.
+- **hvi short of the VSS rail's p-tap.** Symptom: the kit's KLayout deck `sky130A.lydrc`, with its
+  front-end rules on, gave one hvdifftap.22 marker (hvi around diffusion or tap, 0.18 um) at
+  (-5.063, 56.44) in the core, while signoff's DRC passed. Cause: the bootstrap's hvi ended 0.125
+  um below the rail's p-tap; sky130A_mr.drc has no rule for hvi around diffusion, and Magic reads
+  hvi only as the kind of the diffusion under it. Fix (layout/bootstrap.py): hvi reaches 0.185 um
+  past the p-tap, as at the sides, and the drawing checks diff/tap.22 itself.
 
 ## Circuits
 

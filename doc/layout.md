@@ -376,6 +376,7 @@ itself.
 | n-well around 5 V p-diffusion and n-taps | 0.33 um |
 | between 5 V n-wells of different nets (the VDD well and the M1/M4 well on CB_TOP) | 2.0 um |
 | hvi to a 1.8 V n-well (the ring of MS) | 0.7 um |
+| hvi around 5 V diffusion and taps (diff/tap.22) | 0.185 um, checked by the drawing |
 | deep n-well to any other n-well | 4.5 um, checked by the drawing |
 
 Every 5 V device of the cell has l = 0.5 um or more, the kit's least length for g5v0d10v5.

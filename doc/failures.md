@@ -113,6 +113,20 @@ tool slips are kept too, where they gave a wrong figure or none.
   ss_cold, code 0 passes, and a latency run at tt takes 110 s. Sparse costs about 30 % more in
   ordinary cycles (two trim runs at tt, 299 against 227 s).
 
+- **A latch held balanced by bypass.** Symptom: with hvi moved by 0.06 um in the bootstrap, which
+  changed the extraction's device order and some couplings by up to 0.16 fF, vref_source at
+  ss_cold read -3.12 mV (limit 2 mV): T at code 0 through 1 kOhm was 1084.75 mV, against 1082.0
+  mV on the extraction before and 1081.6 mV through 10 kOhm. A copy of the run's deck that also
+  wrote OUTP, OUTN, X and Y showed the first decision at code 0 (X - Y +0.81 mV) with both
+  StrongARM outputs at 0.727 V, 0.38 mV apart and unmoving, for the whole 500 ns of CMPCLK. With no
+  DONE, the clock generator skipped the next track and redistribution, so the next step read the
+  stale X - Y at VMON 2.6 mV above T and FLAG stayed 1. Cause: bypass. A device is not evaluated
+  again while its terminal voltages move by less than reltol times their size, and the latch's
+  slow start from balance stayed under that, so it never grew. Fix: the monitor's configuration
+  runs without bypass. The same deck then decides that cycle in 50 ns, and vref at ss_cold gives
+  T at code 0 of 1082.2 mV through 1 kOhm and a largest shift of -0.56 mV. A cycle takes about
+  25 % longer (14 steps at ss_cold, 55.0 against 43.8 s).
+
 ## Layout
 
 - **A wider pfet outgrew its well.** Symptom: the bootstrap alone failed DRC and LVS and the

@@ -543,8 +543,10 @@ to 130 mV more drive than the extraction.
 | schematic (V) | 1.742 | 1.569 | 1.906 | build/try/cbs |
 
 Both runs are `signoff sim signoff/core.toml core_boot --corner tt,ss_cold,ff_hot` on the tree of
-60ceeca, the second with `--schematic`. The configuration uses the monitor's numerics (reltol =
-1e-4, Gear, trtol = 3 and bypass), because the fixture's edge tables were measured with them.
+60ceeca, the second with `--schematic`. The configuration uses the monitor's tolerances (reltol =
+1e-4, Gear, trtol = 3) with bypass, because the fixture's edge tables were measured with them. The
+monitor itself runs without bypass, which held its latch balanced through a decision; boot_drive
+reads no decision.
 Its two planted faults patch what both the schematic and the drawing are made from, and
 `make layout` remakes the core in the copy. With `wells_to_vdd` (M1 and M4 with their n-well on
 VDD) boot_drive must fail, and with `missing_via3` LVS must fail.

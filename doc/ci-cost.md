@@ -43,6 +43,12 @@ a ringing source with no breakpoints (more iterations), and Gear of order 3 or 4
 Two changes add runs. The vref row now judges codes 0, 32 and 63 (design-review R9), 38 cycles a run
 instead of 19, and the own row soa_low adds one soa run at ss_cold.
 
+One change makes every monitor cycle slower. The monitor runs without bypass, which held the
+StrongARM balanced through a decision (`doc/failures.md`, "A latch held balanced by bypass"), and
+a cycle takes about 25 % longer. `make check` took 3654 s and `.ci/run` 26,975 CPU-seconds (user
+and system, the shell's `time`) in the CI run of 68e0c94, against 2754 s of `make check` in the
+CI run of 77c404b. Neither run is inside the budget above.
+
 ## The budget
 
 <!-- budget: written from the CI run named in it -->

@@ -81,13 +81,13 @@ tool slips are kept too, where they gave a wrong figure or none.
   once, the flow on one core, a trimmed part's T bracketed at +/-6.4 mV, the ramp's margins cut to
   4 mV; the CI of 3bb7ac8 counted 10,966 core-seconds (doc/ci-cost.md).
 
-- **A noise run held every node in memory.** Symptom: an in-phase noise run at ss_cold grew to
-  5.4 GB of memory (the lead's check of a run of the CI cuts), where nine noise runs at once on a
-  machine of 23 GB would not fit. Cause: moire/ngspice.py cleared its last stop with `delete all`,
-  which in ngspice also drops the deck's `.save` list, so the transient kept every node of the
-  monitor (about 800 vectors). Fix: the session deletes its own stop alone, by the number that
-  `status` gives it. Ten cycles of the monitor then keep two vectors, and a hyst run at tt peaked
-  at 339 MB with the same trip points.
+- **A noise run held every node in memory.** Symptom: an in-phase noise run at ss_cold grew to 5.4
+  GB of memory (a check run of the CI cuts), where nine noise runs at once on a machine of 23 GB
+  would not fit. Cause: moire/ngspice.py cleared its last stop with `delete all`, which in ngspice
+  also drops the deck's `.save` list, so the transient kept every node of the monitor (about 800
+  vectors). Fix: the session deletes its own stop alone, by the number that `status` gives it. Ten
+  cycles of the monitor then keep two vectors, and a hyst run at tt peaked at 339 MB with the same
+  trip points.
 - **Cuts that moved a figure (review R2).** Each cut of CI was judged by a pair of runs before and
   after it, and kept only where no figure moved by more than one search step. One entry cycle
   before a release step, in place of two, moved the noise bench's R at tt from 1224.4 to 1225.8 mV
@@ -114,18 +114,19 @@ tool slips are kept too, where they gave a wrong figure or none.
   ordinary cycles (two trim runs at tt, 299 against 227 s).
 
 - **A latch held balanced by bypass.** Symptom: with hvi moved by 0.06 um in the bootstrap, which
-  changed the extraction's device order and some couplings by up to 0.16 fF, vref_source at
-  ss_cold read -3.12 mV (limit 2 mV): T at code 0 through 1 kOhm was 1084.75 mV, against 1082.0
-  mV on the extraction before and 1081.6 mV through 10 kOhm. A copy of the run's deck that also
-  wrote OUTP, OUTN, X and Y showed the first decision at code 0 (X - Y +0.81 mV) with both
-  StrongARM outputs at 0.727 V, 0.38 mV apart and unmoving, for the whole 500 ns of CMPCLK. With no
-  DONE, the clock generator skipped the next track and redistribution, so the next step read the
-  stale X - Y at VMON 2.6 mV above T and FLAG stayed 1. Cause: bypass. A device is not evaluated
-  again while its terminal voltages move by less than reltol times their size, and the latch's
-  slow start from balance stayed under that, so it never grew. Fix: the monitor's configuration
-  runs without bypass. The same deck then decides that cycle in 50 ns, and vref at ss_cold gives
-  T at code 0 of 1082.2 mV through 1 kOhm and a largest shift of -0.56 mV. A cycle takes about
-  25 % longer (14 steps at ss_cold, 55.0 against 43.8 s).
+  changed the extraction's device order and some couplings by up to 0.16 fF, vref_source at ss_cold
+  read -3.12 mV (limits -2 and 2 mV) in the CI run of 3ee80fc: T at code 0 through 1 kOhm was
+  1084.75 mV, against 1082.0 mV on the extraction of 77c404b (signoff sim vref, ss_cold) and 1081.6
+  mV through 10 kOhm in both. A copy of the run's deck that also wrote OUTP, OUTN, X and Y showed
+  the first decision at code 0 (X - Y +0.81 mV) with both StrongARM outputs at 0.727 V, 0.38 mV
+  apart and unmoving, for the whole 500 ns of CMPCLK. With no DONE, the clock generator skipped the
+  next track and redistribution, so the next step read the stale X - Y at VMON 2.6 mV above T and
+  FLAG stayed 1. Cause: bypass. A device is not evaluated again while its terminal voltages move by
+  less than reltol times their size, and the latch's slow start from balance stayed under that, so
+  it never grew. Fix: the monitor's configuration runs without bypass. The same deck then decides
+  that cycle in 50 ns, and vref at ss_cold gives T at code 0 of 1082.2 mV through 1 kOhm and a
+  largest shift of -0.56 mV (the CI run of 68e0c94). A cycle takes about 25 % longer (the copied
+  deck's first 14 steps at ss_cold, alone on the machine: 55.0 against 43.8 s).
 
 ## Layout
 
@@ -190,10 +191,10 @@ tool slips are kept too, where they gave a wrong figure or none.
   difference between X and Y that the trim takes with the rest.
 - **hvi short of the VSS rail's p-tap.** Symptom: the kit's KLayout deck `sky130A.lydrc`, with its
   front-end rules on, gave one hvdifftap.22 marker (hvi around diffusion or tap, 0.18 um) at
-  (-5.063, 56.44) in the core, while signoff's DRC passed. Cause: the bootstrap's hvi ended 0.125
-  um below the rail's p-tap; sky130A_mr.drc has no rule for hvi around diffusion, and Magic reads
-  hvi only as the kind of the diffusion under it. Fix (layout/bootstrap.py): hvi reaches 0.185 um
-  past the p-tap, as at the sides, and the drawing checks diff/tap.22 itself.
+  (-5.063, 56.44) in the core of 77c404b, while signoff's DRC passed. Cause: the bootstrap's hvi
+  ended 0.125 um below the rail's p-tap; sky130A_mr.drc has no rule for hvi around diffusion, and
+  Magic reads hvi only as the kind of the diffusion under it. Fix (layout/bootstrap.py): hvi reaches
+  0.185 um past the p-tap, as at the sides, and the drawing checks diff/tap.22 itself.
 
 ## Circuits
 
